@@ -1,0 +1,175 @@
+use std::collections::BTreeSet;
+use std::fs;
+use std::path::Path;
+
+use toml::{Table, Value};
+
+use crate::compiler::{compile, Built};
+use crate::device::MosParams;
+use crate::primitive::{ccpair, PatternSpec};
+use crate::tech::{MosType, GRID, KIT};
+
+const PRIMITIVES: [&str; 1] = ["ccpair"];
+const CELL_KEYS: [&str; 6] = ["primitive", "device", "w", "l", "fingers", "pattern"];
+
+/// One cell of a description, checked and ready to compile.
+#[derive(Clone, Debug)]
+pub struct CellSpec {
+    pub primitive: String,
+    pub pattern: PatternSpec,
+}
+
+fn field_error(file: &str, field: &str, reason: impl AsRef<str>) -> String {
+    format!("{}: {}: {}", file, field, reason.as_ref())
+}
+
+/// A length in um as written, turned into nm on the 5 nm grid.
+fn length_nm(file: &str, field: &str, value: &Value) -> Result<i64, String> {
+    let um = match value {
+        Value::Float(number) => *number,
+        Value::Integer(number) => *number as f64,
+        other => return Err(field_error(file, field, format!("must be a length in um, found {}", other.type_str()))),
+    };
+    if !um.is_finite() || um <= 0.0 {
+        return Err(field_error(file, field, format!("must be a positive length, found {}", um)));
+    }
+    let nm = um * 1000.0;
+    let whole = nm.round();
+    if (nm - whole).abs() > 1e-6 || (whole as i64) % GRID != 0 {
+        return Err(field_error(file, field, format!("{} um is off the {} nm grid", um, GRID)));
+    }
+    Ok(whole as i64)
+}
+
+fn required<'a>(file: &str, field: &str, table: &'a Table, key: &str) -> Result<&'a Value, String> {
+    table.get(key).ok_or_else(|| field_error(file, &format!("{}.{}", field, key), "missing"))
+}
+
+fn text<'a>(file: &str, field: &str, value: &'a Value) -> Result<&'a str, String> {
+    value
+        .as_str()
+        .ok_or_else(|| field_error(file, field, format!("must be a string, found {}", value.type_str())))
+}
+
+fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, String> {
+    let field = format!("cell[{}]", index);
+    let table = value
+        .as_table()
+        .ok_or_else(|| field_error(file, &field, "must be a table"))?;
+    for key in table.keys() {
+        if !CELL_KEYS.contains(&key.as_str()) {
+            return Err(field_error(file, &format!("{}.{}", field, key), "unknown field"));
+        }
+    }
+
+    let primitive = text(file, &format!("{}.primitive", field), required(file, &field, table, "primitive")?)?;
+    if !PRIMITIVES.contains(&primitive) {
+        return Err(field_error(
+            file,
+            &format!("{}.primitive", field),
+            format!("unknown primitive '{}' (known: {})", primitive, PRIMITIVES.join(", ")),
+        ));
+    }
+
+    let device_field = format!("{}.device", field);
+    let device = text(file, &device_field, required(file, &field, table, "device")?)?;
+    let kind = MosType::from_name(device).ok_or_else(|| {
+        let known: Vec<&str> = MosType::ALL.iter().map(|kind| kind.name()).collect();
+        field_error(file, &device_field, format!("unknown device '{}' (known: {})", device, known.join(", ")))
+    })?;
+
+    let w_field = format!("{}.w", field);
+    let w = length_nm(file, &w_field, required(file, &field, table, "w")?)?;
+    let (min_w, w_rule) = kind.min_width();
+    if w < min_w {
+        return Err(field_error(
+            file,
+            &w_field,
+            format!("{} nm is below the minimum transistor width of {} nm ({})", w, min_w, w_rule),
+        ));
+    }
+    let l_field = format!("{}.l", field);
+    let l = length_nm(file, &l_field, required(file, &field, table, "l")?)?;
+    let (min_l, l_rule) = kind.min_length();
+    if l < min_l {
+        return Err(field_error(
+            file,
+            &l_field,
+            format!("{} nm is below the minimum gate length of {} nm for {} ({})", l, min_l, kind.name(), l_rule),
+        ));
+    }
+
+    let fingers_field = format!("{}.fingers", field);
+    let fingers = match table.get("fingers") {
+        None => 1,
+        Some(Value::Integer(count)) if *count >= 1 && *count <= 64 => *count,
+        Some(other) => {
+            return Err(field_error(file, &fingers_field, format!("must be a whole number from 1 to 64, found {}", other)))
+        }
+    };
+
+    let pattern_field = format!("{}.pattern", field);
+    let rows = required(file, &field, table, "pattern")?
+        .as_array()
+        .ok_or_else(|| field_error(file, &pattern_field, "must be a list of rows, top row first"))?
+        .iter()
+        .enumerate()
+        .map(|(row, value)| text(file, &format!("{}[{}]", pattern_field, row), value).map(str::to_string))
+        .collect::<Result<Vec<String>, String>>()?;
+
+    let pattern = PatternSpec {
+        params: MosParams { kind, w, l, fingers },
+        rows,
+    };
+    Ok(CellSpec {
+        primitive: primitive.to_string(),
+        pattern,
+    })
+}
+
+/// Reads a cell description. Every fault names the file, the field and the reason.
+pub fn parse(file: &str, source: &str) -> Result<Vec<CellSpec>, String> {
+    let table: Table = source
+        .parse()
+        .map_err(|err: toml::de::Error| format!("{}: not a readable cell description: {}", file, err.message()))?;
+    for key in table.keys() {
+        if key != "kit" && key != "cell" {
+            return Err(field_error(file, key, "unknown field"));
+        }
+    }
+    let kit = text(file, "kit", table.get("kit").ok_or_else(|| field_error(file, "kit", "missing"))?)?;
+    if kit != KIT {
+        return Err(field_error(file, "kit", format!("unknown kit '{}' (known: {})", kit, KIT)));
+    }
+    let cells = table
+        .get("cell")
+        .ok_or_else(|| field_error(file, "cell", "missing: no cell is described"))?
+        .as_array()
+        .ok_or_else(|| field_error(file, "cell", "must be an array of tables ([[cell]])"))?;
+    if cells.is_empty() {
+        return Err(field_error(file, "cell", "no cell is described"));
+    }
+    cells.iter().enumerate().map(|(index, value)| parse_cell(file, index, value)).collect()
+}
+
+/// Reads, checks and compiles every cell of a description, writing nothing.
+pub fn build(path: &Path) -> Result<Vec<Built>, String> {
+    let file = path.display().to_string();
+    let source = fs::read_to_string(path).map_err(|err| format!("{}: cannot read: {}", file, err))?;
+    let specs = parse(&file, &source)?;
+    let mut built = Vec::new();
+    let mut names = BTreeSet::new();
+    for (index, spec) in specs.iter().enumerate() {
+        let field = format!("cell[{}].pattern", index);
+        let group = match spec.primitive.as_str() {
+            "ccpair" => ccpair(&spec.pattern),
+            other => Err(format!("unknown primitive '{}'", other)),
+        }
+        .map_err(|reason| field_error(&file, &field, reason))?;
+        if !names.insert(group.name.clone()) {
+            return Err(field_error(&file, &format!("cell[{}]", index), format!("describes {} a second time", group.name)));
+        }
+        built.push(compile(&group, &file).map_err(|reason| field_error(&file, &field, reason))?);
+    }
+    Ok(built)
+}

@@ -1,0 +1,7 @@
+pub mod compiler;
+pub mod description;
+pub mod device;
+pub mod geom;
+pub mod layout;
+pub mod primitive;
+pub mod tech;

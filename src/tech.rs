@@ -1,0 +1,262 @@
+use std::fmt;
+
+/// A drawn GDS layer, named as in the Magic tech file's calma section.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub name: &'static str,
+    pub layer: i16,
+    pub datatype: i16,
+}
+
+impl fmt::Display for Layer {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{} ({}/{})", self.name, self.layer, self.datatype)
+    }
+}
+
+const fn layer(name: &'static str, layer: i16, datatype: i16) -> Layer {
+    Layer { name, layer, datatype }
+}
+
+// LAYERS (sky130A.tech, calma lines; the same numbers open sky130A_mr.drc)
+pub const NWELL: Layer = layer("NWELL", 64, 20);
+pub const DIFF: Layer = layer("DIFF", 65, 20);
+pub const TAP: Layer = layer("TAP", 65, 44);
+pub const LVTN: Layer = layer("LVTN", 125, 44);
+pub const NSDM: Layer = layer("NSDM", 93, 44);
+pub const PSDM: Layer = layer("PSDM", 94, 20);
+pub const NPC: Layer = layer("NPC", 95, 20);
+pub const POLY: Layer = layer("POLY", 66, 20);
+pub const LICON: Layer = layer("CONT", 66, 44);
+pub const LI: Layer = layer("LI", 67, 20);
+pub const MCON: Layer = layer("MCON", 67, 44);
+pub const MET1: Layer = layer("MET1", 68, 20);
+pub const VIA1: Layer = layer("VIA1", 68, 44);
+pub const MET2: Layer = layer("MET2", 69, 20);
+pub const MET1_TEXT: Layer = layer("MET1TXT", 68, 5);
+pub const MET1_PIN: Layer = layer("MET1PIN", 68, 16);
+pub const MET2_TEXT: Layer = layer("MET2TXT", 69, 5);
+pub const MET2_PIN: Layer = layer("MET2PIN", 69, 16);
+
+pub const ALL_LAYERS: [Layer; 18] = [
+    NWELL, DIFF, TAP, LVTN, NSDM, PSDM, NPC, POLY, LICON, LI, MCON, MET1, VIA1, MET2, MET1_TEXT,
+    MET1_PIN, MET2_TEXT, MET2_PIN,
+];
+
+/// Routing metals as LEF names them.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Metal {
+    Li1,
+    Met1,
+    Met2,
+}
+
+impl Metal {
+    pub fn lef_name(self) -> &'static str {
+        match self {
+            Metal::Li1 => "li1",
+            Metal::Met1 => "met1",
+            Metal::Met2 => "met2",
+        }
+    }
+
+    pub fn drawing(self) -> Layer {
+        match self {
+            Metal::Li1 => LI,
+            Metal::Met1 => MET1,
+            Metal::Met2 => MET2,
+        }
+    }
+
+    pub fn text(self) -> Option<Layer> {
+        match self {
+            Metal::Li1 => None,
+            Metal::Met1 => Some(MET1_TEXT),
+            Metal::Met2 => Some(MET2_TEXT),
+        }
+    }
+
+    pub fn pin(self) -> Option<Layer> {
+        match self {
+            Metal::Li1 => None,
+            Metal::Met1 => Some(MET1_PIN),
+            Metal::Met2 => Some(MET2_PIN),
+        }
+    }
+}
+
+// DESIGN RULES (nm, periphery rules of sky130A_mr.drc and the full style of sky130A.tech)
+pub const GRID: i64 = 5; // x.1b
+
+pub const NWELL_WIDTH: i64 = 840; // nwell.1
+pub const NWELL_PDIFF_ENCLOSURE: i64 = 180; // difftap.8
+pub const NWELL_NTAP_ENCLOSURE: i64 = 180; // difftap.10
+
+pub const DIFF_WIDTH: i64 = 150; // difftap.1
+pub const DIFF_MOS_WIDTH: i64 = 420; // difftap.2
+pub const DIFF_SPACE: i64 = 270; // difftap.3
+
+pub const LVTN_WIDTH: i64 = 380; // lvtn.1a
+pub const LVTN_GATE_ENCLOSURE: i64 = 180; // lvtn.4b
+pub const IMPLANT_WIDTH: i64 = 380; // nsdm.2, psdm.2
+pub const IMPLANT_DIFF_ENCLOSURE: i64 = 125; // psd.5a, nsd.5a
+
+pub const POLY_WIDTH: i64 = 150; // poly.1a
+pub const POLY_LVT_PMOS_LENGTH: i64 = 350; // poly.1b
+pub const POLY_SPACE: i64 = 210; // poly.2
+pub const POLY_DIFF_SPACE: i64 = 75; // poly.4
+pub const DIFF_GATE_EXTENSION: i64 = 250; // poly.7
+pub const POLY_GATE_EXTENSION: i64 = 130; // poly.8
+
+pub const LICON_SIZE: i64 = 170; // licon.1
+pub const LICON_SPACE: i64 = 170; // licon.2
+pub const LICON_DIFF_ENCLOSURE: i64 = 40; // licon.5a
+pub const LICON_DIFF_ENCLOSURE_ONE: i64 = 60; // licon.5c
+pub const LICON_TAP_ENCLOSURE_ONE: i64 = 120; // licon.7
+pub const LICON_POLY_ENCLOSURE: i64 = 50; // licon.8
+pub const LICON_POLY_ENCLOSURE_ONE: i64 = 80; // licon.8a
+pub const LICON_GATE_SPACE: i64 = 55; // licon.11
+pub const POLY_LICON_DIFF_SPACE: i64 = 190; // licon.14
+pub const NPC_LICON_ENCLOSURE: i64 = 100; // licon.15
+pub const NPC_WIDTH: i64 = 270; // npc.1
+
+pub const LI_WIDTH: i64 = 170; // li.1
+pub const LI_SPACE: i64 = 170; // li.3
+pub const LI_LICON_ENCLOSURE_ONE: i64 = 80; // li.5
+pub const LI_AREA: i64 = 56_100; // li.6, nm2
+
+pub const MCON_SIZE: i64 = 170; // ct.1
+pub const MCON_SPACE: i64 = 190; // ct.2
+
+pub const MET1_WIDTH: i64 = 140; // m1.1
+pub const MET1_SPACE: i64 = 140; // m1.2
+pub const MET1_MCON_ENCLOSURE: i64 = 30; // m1.4
+pub const MET1_MCON_ENCLOSURE_ONE: i64 = 60; // m1.5
+pub const MET1_AREA: i64 = 83_000; // m1.6, nm2
+
+pub const VIA1_SIZE: i64 = 150; // via.1a
+pub const VIA1_SPACE: i64 = 170; // via.2
+pub const MET1_VIA1_ENCLOSURE: i64 = 55; // via.4a
+pub const MET1_VIA1_ENCLOSURE_ONE: i64 = 85; // via.5a
+
+pub const MET2_WIDTH: i64 = 140; // m2.1
+pub const MET2_SPACE: i64 = 140; // m2.2
+pub const MET2_VIA1_ENCLOSURE: i64 = 55; // m2.4
+pub const MET2_VIA1_ENCLOSURE_ONE: i64 = 85; // m2.5
+pub const MET2_AREA: i64 = 67_600; // m2.6, nm2
+
+/// Rule values that sky130A_mr.drc states in its messages, for the test that reads the deck.
+pub const DECK_RULES: [(&str, i64); 25] = [
+    ("nwell.1", NWELL_WIDTH),
+    ("difftap.1_a", DIFF_WIDTH),
+    ("difftap.3", DIFF_SPACE),
+    ("lvtn.1a", LVTN_WIDTH),
+    ("nsdm.2", IMPLANT_WIDTH),
+    ("psdm.2", IMPLANT_WIDTH),
+    ("poly.1a", POLY_WIDTH),
+    ("poly.2", POLY_SPACE),
+    ("npc.1", NPC_WIDTH),
+    ("licon.2", LICON_SPACE),
+    ("licon.3", LICON_SIZE),
+    ("li.1", LI_WIDTH),
+    ("li.3", LI_SPACE),
+    ("li.5", LI_LICON_ENCLOSURE_ONE),
+    ("ct.2", MCON_SPACE),
+    ("m1.1", MET1_WIDTH),
+    ("m1.2", MET1_SPACE),
+    ("m1.5", MET1_MCON_ENCLOSURE_ONE),
+    ("via.1a_a", VIA1_SIZE),
+    ("via.2", VIA1_SPACE),
+    ("via.4a", MET1_VIA1_ENCLOSURE),
+    ("via.5a", MET1_VIA1_ENCLOSURE_ONE),
+    ("m2.1", MET2_WIDTH),
+    ("m2.2", MET2_SPACE),
+    ("m2.4", MET2_VIA1_ENCLOSURE),
+];
+
+/// Minimum areas that sky130A_mr.drc states, in nm2.
+pub const DECK_AREAS: [(&str, i64); 3] = [("li.6", LI_AREA), ("m1.6", MET1_AREA), ("m2.6", MET2_AREA)];
+
+// KIT
+pub const KIT: &str = "sky130A";
+
+/// The transistors that the device module draws.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum MosType {
+    NfetLvt,
+    PfetLvt,
+}
+
+impl MosType {
+    pub const ALL: [MosType; 2] = [MosType::NfetLvt, MosType::PfetLvt];
+
+    /// The device name in a cell description.
+    pub fn name(self) -> &'static str {
+        match self {
+            MosType::NfetLvt => "nfet_01v8_lvt",
+            MosType::PfetLvt => "pfet_01v8_lvt",
+        }
+    }
+
+    /// The kit's subcircuit, as Magic extracts it and the models define it.
+    pub fn model(self) -> &'static str {
+        match self {
+            MosType::NfetLvt => "sky130_fd_pr__nfet_01v8_lvt",
+            MosType::PfetLvt => "sky130_fd_pr__pfet_01v8_lvt",
+        }
+    }
+
+    /// Short tag used in cell names.
+    pub fn tag(self) -> &'static str {
+        match self {
+            MosType::NfetLvt => "nlvt",
+            MosType::PfetLvt => "plvt",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<MosType> {
+        MosType::ALL.into_iter().find(|kind| kind.name() == name)
+    }
+
+    pub fn is_pmos(self) -> bool {
+        self == MosType::PfetLvt
+    }
+
+    pub fn min_length(self) -> (i64, &'static str) {
+        match self {
+            MosType::NfetLvt => (POLY_WIDTH, "poly.1a"),
+            MosType::PfetLvt => (POLY_LVT_PMOS_LENGTH, "poly.1b"),
+        }
+    }
+
+    pub fn min_width(self) -> (i64, &'static str) {
+        (DIFF_MOS_WIDTH, "difftap.2")
+    }
+
+    /// Implant over the channel and source and drain.
+    pub fn diff_implant(self) -> Layer {
+        if self.is_pmos() {
+            PSDM
+        } else {
+            NSDM
+        }
+    }
+
+    /// Implant over the body tap.
+    pub fn tap_implant(self) -> Layer {
+        if self.is_pmos() {
+            NSDM
+        } else {
+            PSDM
+        }
+    }
+
+    /// The net that the body, the guard ring and every dummy terminal sit on.
+    pub fn rail(self) -> &'static str {
+        if self.is_pmos() {
+            "VDD"
+        } else {
+            "VSS"
+        }
+    }
+}

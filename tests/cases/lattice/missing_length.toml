@@ -1,0 +1,7 @@
+kit = "sky130A"
+
+[[cell]]
+primitive = "ccpair"
+device = "nfet_01v8_lvt"
+w = 6.0
+pattern = ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]

@@ -1,0 +1,8 @@
+kit = "sky130A"
+
+[[cell]]
+primitive = "ccpair"
+device = "nfet_01v8_lvt"
+w = 6.002
+l = 2.0
+pattern = ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]

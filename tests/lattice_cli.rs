@@ -1,0 +1,129 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/lattice").join(name)
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("lattice_cli").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    folder
+}
+
+/// Runs `lattice build` on a case; returns (success, stderr, out folder).
+fn build(name: &str) -> (bool, String, PathBuf) {
+    let out = scratch(name);
+    let result = Command::new(env!("CARGO_BIN_EXE_lattice"))
+        .args(["build", "--cells"])
+        .arg(case(name))
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .expect("lattice runs");
+    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), out)
+}
+
+/// The build must fail, name the file, the field and the reason, and write nothing.
+fn refuses(name: &str, field: &str, reason: &str) -> String {
+    let (ok, stderr, out) = build(name);
+    assert!(!ok, "{} was accepted", name);
+    assert!(stderr.contains(name), "{}: error does not name the file: {}", name, stderr);
+    assert!(stderr.contains(field), "{}: error does not name {}: {}", name, field, stderr);
+    assert!(stderr.contains(reason), "{}: error does not say '{}': {}", name, reason, stderr);
+    assert!(!out.exists(), "{}: something was written to {}", name, out.display());
+    stderr
+}
+
+// LIMITS
+#[test]
+fn width_at_minimum_builds() {
+    let (ok, stderr, out) = build("w_at_minimum.toml");
+    assert!(ok, "{}", stderr);
+    assert!(out.join("gds/ccpair_nlvt_w420_l150_nf1_2x4.gds").exists());
+}
+
+#[test]
+fn width_5nm_below_minimum_fails() {
+    refuses("w_below_minimum.toml", "cell[0].w", "below the minimum transistor width of 420 nm (difftap.2)");
+}
+
+#[test]
+fn nfet_length_below_minimum_fails() {
+    refuses("l_below_minimum_nfet.toml", "cell[0].l", "below the minimum gate length of 150 nm for nfet_01v8_lvt (poly.1a)");
+}
+
+#[test]
+fn pfet_length_at_minimum_builds() {
+    let (ok, stderr, _) = build("l_at_minimum_pfet.toml");
+    assert!(ok, "{}", stderr);
+}
+
+#[test]
+fn pfet_length_5nm_below_minimum_fails() {
+    refuses("l_below_minimum_pfet.toml", "cell[0].l", "below the minimum gate length of 350 nm for pfet_01v8_lvt (poly.1b)");
+}
+
+#[test]
+fn off_grid_sizes_fail() {
+    refuses("w_off_grid.toml", "cell[0].w", "6.002 um is off the 5 nm grid");
+    refuses("l_off_grid.toml", "cell[0].l", "2.0025 um is off the 5 nm grid");
+}
+
+// NAMES AND FORM
+#[test]
+fn unknown_device_fails() {
+    refuses("unknown_device.toml", "cell[0].device", "unknown device 'jfet_01v8'");
+}
+
+#[test]
+fn unknown_kit_fails() {
+    refuses("unknown_kit.toml", "kit", "unknown kit 'nokit'");
+}
+
+#[test]
+fn incomplete_description_fails() {
+    refuses("missing_length.toml", "cell[0].l", "missing");
+}
+
+#[test]
+fn garbled_description_fails() {
+    refuses("garbled.toml", "garbled.toml", "not a readable cell description");
+}
+
+#[test]
+fn missing_description_fails() {
+    refuses("no_such_file.toml", "no_such_file.toml", "cannot read");
+}
+
+#[test]
+fn open_dummy_ring_fails() {
+    refuses("open_dummy_ring.toml", "cell[0].pattern", "the dummy ring needs 'D'");
+}
+
+// CENTROID GUARD
+#[test]
+fn centroid_guard_accepts_balanced_pattern() {
+    let (ok, stderr, _) = build("centroid_balanced.toml");
+    assert!(ok, "{}", stderr);
+}
+
+#[test]
+fn centroid_guard_refuses_a_moved_left() {
+    let stderr = refuses("centroid_a_left.toml", "cell[0].pattern", "centroids differ");
+    assert!(stderr.contains("device A") && stderr.contains("device B"), "{}", stderr);
+}
+
+#[test]
+fn centroid_guard_refuses_a_moved_right() {
+    let stderr = refuses("centroid_a_right.toml", "cell[0].pattern", "centroids differ");
+    assert!(stderr.contains("device A") && stderr.contains("device B"), "{}", stderr);
+}
+
+#[test]
+fn fingers_are_drawn_and_listed() {
+    let (ok, stderr, out) = build("two_fingers.toml");
+    assert!(ok, "{}", stderr);
+    let netlist = std::fs::read_to_string(out.join("spice/ccpair_nlvt_w3000_l1000_nf2_2x4.spice")).unwrap();
+    assert_eq!(netlist.lines().filter(|line| line.starts_with("XA")).count(), 8);
+}
