@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "ratio.sp"
+SCHEMATIC = ROOT / "schematic"
+CASES = ROOT / "tests" / "cases" / "ratio"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+CELLS = [
+    "ccpair_nlvt_w6000_l2000_nf1_2x8",
+    "ccpair_plvt_w4000_l2000_nf1_2x8",
+    "ccpair_nlvt_w3000_l1000_nf1_2x4",
+    "ccpair_plvt_w2000_l1000_nf1_2x4",
+]
+GROUP_FIGURES = {cell: f"error_{cell}_pct" for cell in CELLS}
+FIGURES = list(GROUP_FIGURES.values()) + ["worst_error_pct"]
+
+VDD = 1.2  # tt corner
+TEMP = 27
+TIMEOUT_S = 60
+WORKERS = 2
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+FIGURE_LINE = re.compile(r"(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|\binterrupted\b|\baborted\b", re.IGNORECASE)
+
+# Error of a two-device group whose current ratio is k, both shares 1/2:
+# I_A / (I_total / 2) - 1 = 2k / (k + 1) - 1 = (k - 1) / (k + 1).
+# The stand-ins scale m, which scales a device's current exactly, so k is the
+# m ratio (1.0102 gives 0.0102 / 2.0102 = 0.5074 %).
+def hand_error_pct(ratio):
+    return 100 * abs(ratio - 1) / (ratio + 1)
+
+
+HAND_TOLERANCE = 0.01  # relative
+CLEAN_MAX_PCT = 0.05
+LIMIT_PCT = 0.5
+
+
+class RunFailed(Exception):
+    pass
+
+
+# CELL NETLISTS
+def cell_files(case=None, drop=()):
+    files = {cell: SCHEMATIC / f"{cell}.spice" for cell in CELLS}
+    if case:
+        stand_ins = sorted((CASES / case).glob("*.spice"))
+        if not stand_ins:
+            raise RunFailed(f"case {case} holds no stand-in netlist")
+        for path in stand_ins:
+            if path.stem not in files:
+                raise RunFailed(f"stand-in {path} names no cell of the bench")
+            files[path.stem] = path
+    for cell in drop:
+        del files[cell]
+    return files
+
+
+# WRAPPER DECK
+# The bench keeps no models or cells of its own, as signoff supplies them, so
+# the wrapper puts the kit's models, the corner and the netlists under its title.
+def wrapper_deck(files):
+    title, body = BENCH.read_text().split("\n", 1)
+    lines = [title, f".lib {MODELS} tt", f".param vdd={VDD}", f".temp {TEMP}"]
+    lines += [f".include {path}" for path in files.values()]
+    return "\n".join(lines) + "\n" + body
+
+
+# OUTPUT
+def parse(output):
+    figures = {}
+    problems = []
+    for line in output.splitlines():
+        text = line.strip()
+        named = next((name for name in FIGURES if text.startswith(name)), None)
+        if named:
+            match = FIGURE_LINE.fullmatch(text)
+            if not match or match[1] != named:
+                problems.append(f"unparsed figure line: {text}")
+            elif named in figures:
+                problems.append(f"figure printed twice: {named}")
+            else:
+                figures[named] = float(match[2])
+        elif ERROR_LINE.search(text):
+            problems.append(text)
+    problems += [f"no figure {name}" for name in FIGURES if name not in figures]
+    return figures, problems
+
+
+def run_deck(files, timeout=TIMEOUT_S, ngspice=None):
+    ngspice = ngspice or shutil.which("ngspice")
+    if not ngspice:
+        raise RunFailed("ngspice not found")
+    if not MODELS.is_file():
+        raise RunFailed(f"no models at {MODELS}")
+
+    with tempfile.TemporaryDirectory(prefix="ratio_") as folder:
+        Path(folder, ".spiceinit").write_text(SPICEINIT)
+        Path(folder, "deck.sp").write_text(wrapper_deck(files))
+        try:
+            run = subprocess.run(
+                [ngspice, "-b", "deck.sp"],
+                cwd=folder,
+                stdin=subprocess.DEVNULL,
+                capture_output=True,
+                text=True,
+                errors="replace",
+                timeout=timeout,
+            )
+        except subprocess.TimeoutExpired:
+            raise RunFailed(f"ngspice ran past {timeout} s")
+        except OSError as error:
+            raise RunFailed(f"ngspice did not start: {error}")
+
+    output = run.stdout + run.stderr
+    figures, problems = parse(output)
+    if run.returncode != 0:
+        problems.insert(0, f"ngspice exit {run.returncode}")
+    if problems:
+        raise RunFailed("; ".join(problems))
+    return figures
+
+
+# SIMULATED CASES
+SIMULATED = {
+    "plain": lambda: cell_files(),
+    "past_limit": lambda: cell_files("past_limit"),
+    "width_past_limit": lambda: cell_files("width_past_limit"),
+    "last_worse": lambda: cell_files("last_worse"),
+    "first_worse": lambda: cell_files("first_worse"),
+    "missing": lambda: cell_files(drop=["ccpair_nlvt_w3000_l1000_nf1_2x4"]),
+    "garbled": lambda: cell_files("garbled"),
+}
+
+
+def outcome(files):
+    try:
+        return run_deck(files())
+    except RunFailed as failure:
+        return failure
+
+
+class RatioBench(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            futures = {name: pool.submit(outcome, files) for name, files in SIMULATED.items()}
+        cls.results = {name: future.result() for name, future in futures.items()}
+
+    def figures(self, case):
+        result = self.results[case]
+        if isinstance(result, RunFailed):
+            self.fail(f"{case}: {result}")
+        return result
+
+    def assertNear(self, value, expected):
+        self.assertLess(abs(value - expected), HAND_TOLERANCE * expected, f"{value} against hand value {expected}")
+
+    def assertClean(self, figures, cells):
+        for cell in cells:
+            self.assertLess(figures[GROUP_FIGURES[cell]], CLEAN_MAX_PCT, cell)
+
+    def test_plain_schematics(self):
+        figures = self.figures("plain")
+        self.assertClean(figures, CELLS)
+        self.assertLess(figures["worst_error_pct"], CLEAN_MAX_PCT)
+
+    def test_just_past_limit(self):
+        figures = self.figures("past_limit")
+        worst = figures["worst_error_pct"]
+        self.assertGreater(worst, LIMIT_PCT)
+        self.assertNear(worst, hand_error_pct(1.0102))  # 0.5074 %
+        self.assertEqual(worst, figures[GROUP_FIGURES[CELLS[0]]])
+        self.assertClean(figures, CELLS[1:])
+
+    # The kit's lvt model moves the current by about 1.3 times a change of W at
+    # this bias, so a W of 1.0102 times reads near 0.66 % and not 0.51 %.
+    def test_width_just_past_limit(self):
+        figures = self.figures("width_past_limit")
+        worst = figures["worst_error_pct"]
+        self.assertGreater(worst, LIMIT_PCT)
+        self.assertLess(worst, 2 * hand_error_pct(1.0102))
+        self.assertEqual(worst, figures[GROUP_FIGURES[CELLS[0]]])
+        self.assertClean(figures, CELLS[1:])
+
+    def test_worst_in_last_group(self):
+        figures = self.figures("last_worse")
+        first = figures[GROUP_FIGURES[CELLS[0]]]
+        last = figures[GROUP_FIGURES[CELLS[-1]]]
+        self.assertNear(first, hand_error_pct(1.005))  # 0.2494 %, B of the first group
+        self.assertNear(last, hand_error_pct(1.015))  # 0.7444 %, A of the last group
+        self.assertEqual(figures["worst_error_pct"], last)
+        self.assertClean(figures, CELLS[1:-1])
+
+    def test_worst_in_first_group(self):
+        figures = self.figures("first_worse")
+        first = figures[GROUP_FIGURES[CELLS[0]]]
+        last = figures[GROUP_FIGURES[CELLS[-1]]]
+        self.assertNear(first, hand_error_pct(1.015))  # 0.7444 %, B of the first group
+        self.assertNear(last, hand_error_pct(1.005))  # 0.2494 %, A of the last group
+        self.assertEqual(figures["worst_error_pct"], first)
+        self.assertClean(figures, CELLS[1:-1])
+
+    def assertSimulationFailed(self, case):
+        result = self.results[case]
+        self.assertIsInstance(result, RunFailed)
+        self.assertRegex(str(result), "ngspice exit|no figure worst_error_pct")
+
+    def test_missing_cell_fails(self):
+        self.assertSimulationFailed("missing")
+
+    def test_garbled_cell_fails(self):
+        self.assertSimulationFailed("garbled")
+
+    # HARNESS
+    def test_missing_ngspice_fails(self):
+        with self.assertRaises(RunFailed):
+            run_deck(cell_files(), ngspice="/nonexistent/ngspice")
+
+    def test_timeout_fails(self):
+        with self.assertRaises(RunFailed):
+            run_deck(cell_files(), timeout=1)
+
+    def test_bad_output_fails(self):
+        good = "\n".join(f"{name} = 1.0e-10" for name in FIGURES)
+        figures, problems = parse(good)
+        self.assertEqual(problems, [])
+        self.assertEqual(len(figures), len(FIGURES))
+
+        for output in [
+            good.replace("worst_error_pct = 1.0e-10", "worst_error_pct = nan"),
+            good.replace("worst_error_pct = 1.0e-10", "worst_error_pct = 1.0e-10 %"),
+            good.replace("worst_error_pct = 1.0e-10", ""),
+            good + "\nworst_error_pct = 0",
+            good + "\nError: unknown subckt",
+        ]:
+            self.assertNotEqual(parse(output)[1], [], output)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

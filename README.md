@@ -1,0 +1,76 @@
+# dactyl-lattice
+
+Matched-device layout primitives for SKY130 (sky130A), written in Rust on gds21 and lef21. The
+`lattice` command turns a cell description into GDS, LEF and SPICE, and the machine's `signoff`
+command judges every cell: KLayout and Magic DRC on the kit's full decks, Magic extraction with
+netgen LVS, RC extraction, the LEF abstract, and the project's ngspice benches on the extracted
+netlists at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+## Setting up and running
+
+On a fresh machine with the tools listed below, from the top of a clone:
+
+```
+make          # builds lattice and every cell of the gallery into build/
+make test     # Rust tests, the layout generator's bad-input cases and the ratio bench's tests
+```
+
+`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/primitives.toml`
+on the cells just built, prints `signoff/pending` and fails when any step fails.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Rust (cargo, with `RUSTUP_HOME=/root/.rustup`) | the `dactyl-lattice` package and `lattice` |
+| ngspice 45 | the ratio bench and its tests |
+| Magic, netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
+| sky130A under `$PDK_ROOT` | layers, rules, models and decks |
+| make, python3, rsync (Debian) | the build and the Python tests |
+
+The crates come from crates.io as served: gds21 0.2.0 and lef21 0.2.0, which are the versions
+the plan names, plus toml 1 and chrono 0.4. `Cargo.lock` is committed and every build is
+`--locked`.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `src/` | the library (tech, geom, layout, device, primitive, compiler, description) and `lattice` |
+| `cells/gallery.toml` | the gallery's cell descriptions |
+| `schematic/` | the hand-written netlists that LVS compares against |
+| `benches/` | ngspice benches |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | Rust tests, `tests/ratio/`, and the cases they read in `tests/cases/` |
+| `doc/` | the review table and notes |
+| `study/` | device studies run outside CI |
+
+A cell description names the kit and lists cells. Each cell gives the primitive, the device
+(`nfet_01v8_lvt` or `pfet_01v8_lvt`), W and L in um on the 5 nm grid, the fingers per segment
+and the pattern, one letter per segment with `D` for a dummy, top row first. A pattern must be
+ringed by dummies. The cell's name follows from its parameters, so
+`ccpair_nlvt_w6000_l2000_nf1_2x8` is an n-channel common-centroid pair of 6/2 segments in two
+rows of eight inside its dummy ring. A bad description stops `lattice` with an error that names
+the file, the field and the reason, and nothing is written.
+
+## Gallery
+
+| cell | device | segments per device | ports |
+|---|---|---|---|
+| `ccpair_nlvt_w6000_l2000_nf1_2x8` | nfet_01v8_lvt 6/2 (input pair M1, M2) | 8 | DA GA DB GB S VSS |
+| `ccpair_plvt_w4000_l2000_nf1_2x8` | pfet_01v8_lvt 4/2 (load pair M3, M4) | 8 | DA GA DB GB S VDD |
+| `ccpair_nlvt_w3000_l1000_nf1_2x4` | nfet_01v8_lvt 3/1 | 4 | DA GA DB GB S VSS |
+| `ccpair_plvt_w2000_l1000_nf1_2x4` | pfet_01v8_lvt 2/1 | 4 | DA GA DB GB S VDD |
+
+Each pair is drawn ABBA over BAAB inside a full ring of dummies of the same W and L, whose
+terminals all sit on the rail. A closed p+ tap ring (n-channel) or n+ tap ring in the n-well
+(p-channel) encloses the group and carries the rail. Sources and drains are strapped in met1 down
+to met2 trunks below each row and gates up to trunks above it, one trunk per net and row. The
+signal nets run on met1 spines left of the ring, which are the cell's pins and carry the net
+names. The compiler refuses a pattern whose devices' gate-area centroids differ.
+
+## Runs
+
+| run | when (UTC) | verdict or figure |
+|---|---|---|
