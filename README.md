@@ -74,3 +74,17 @@ names. The compiler refuses a pattern whose devices' gate-area centroids differ.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `lattice build` of the four gallery cells (release binary, 2 cores) | 2026-12-25 10:06 | 0.01 s |
+| `signoff run signoff/primitives.toml` (2 cores, lock compared) | 2026-12-25 10:07 | 9.6 s, `SIGNOFF PASS primitives: 6 passed; not applicable: rebuilt, goals, faults` |
+| ratio_error in that run (RC-extracted, tt, ss_cold, ff_hot) | 2026-12-25 10:07 | worst 2.67e-05 % at ff_hot, limit 0.5 % |
+| `.ci/run` on a clean clone with an empty HOME (2 cores) | 2026-12-25 10:05 | passed in 1 min 19 s, last sign-off line `SIGNOFF PASS` |
+| `python3 tests/ratio/test_ratio.py` | 2026-12-25 10:05 | 10 tests passed in 21 s |
+| `signoff run --only drc,lvs,pex` outside CI on three extra sizes (nfet 0.42/0.15, pfet 1/0.35, nfet 3/1 with two fingers) | 2026-12-25 10:04 | all items passed; these cells are not in CI |
+| `study/native_follower/run.sh` | 2026-12-25 10:00 | see its notes |
+
+## Open items
+
+`signoff/pending` lists what is not built or not met, and CI prints it. The primitives of the
+next part (the ratioed mirror array, interdigitated segments, the MIM capacitor and the poly
+resistor) are not listed there, because `signoff` refuses a pending row under which nothing
+fails and they are not yet cells of `signoff/primitives.toml`.
