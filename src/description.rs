@@ -51,6 +51,21 @@ fn text<'a>(file: &str, field: &str, value: &'a Value) -> Result<&'a str, String
         .ok_or_else(|| field_error(file, field, format!("must be a string, found {}", value.type_str())))
 }
 
+/// A required length that must reach the kit's minimum.
+fn sized(file: &str, field: &str, table: &Table, key: &str, minimum: (i64, &str), what: &str) -> Result<i64, String> {
+    let name = format!("{}.{}", field, key);
+    let value = length_nm(file, &name, required(file, field, table, key)?)?;
+    let (least, rule) = minimum;
+    if value < least {
+        return Err(field_error(
+            file,
+            &name,
+            format!("{} nm is below the minimum {} of {} nm ({})", value, what, least, rule),
+        ));
+    }
+    Ok(value)
+}
+
 fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, String> {
     let field = format!("cell[{}]", index);
     let table = value
@@ -78,26 +93,8 @@ fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, Strin
         field_error(file, &device_field, format!("unknown device '{}' (known: {})", device, known.join(", ")))
     })?;
 
-    let w_field = format!("{}.w", field);
-    let w = length_nm(file, &w_field, required(file, &field, table, "w")?)?;
-    let (min_w, w_rule) = kind.min_width();
-    if w < min_w {
-        return Err(field_error(
-            file,
-            &w_field,
-            format!("{} nm is below the minimum transistor width of {} nm ({})", w, min_w, w_rule),
-        ));
-    }
-    let l_field = format!("{}.l", field);
-    let l = length_nm(file, &l_field, required(file, &field, table, "l")?)?;
-    let (min_l, l_rule) = kind.min_length();
-    if l < min_l {
-        return Err(field_error(
-            file,
-            &l_field,
-            format!("{} nm is below the minimum gate length of {} nm for {} ({})", l, min_l, kind.name(), l_rule),
-        ));
-    }
+    let w = sized(file, &field, table, "w", kind.min_width(), "transistor width")?;
+    let l = sized(file, &field, table, "l", kind.min_length(), &format!("gate length for {}", kind.name()))?;
 
     let fingers_field = format!("{}.fingers", field);
     let fingers = match table.get("fingers") {

@@ -50,7 +50,7 @@ fn width_5nm_below_minimum_fails() {
 
 #[test]
 fn nfet_length_below_minimum_fails() {
-    refuses("l_below_minimum_nfet.toml", "cell[0].l", "below the minimum gate length of 150 nm for nfet_01v8_lvt (poly.1a)");
+    refuses("l_below_minimum_nfet.toml", "cell[0].l", "below the minimum gate length for nfet_01v8_lvt of 150 nm (poly.1a)");
 }
 
 #[test]
@@ -61,7 +61,7 @@ fn pfet_length_at_minimum_builds() {
 
 #[test]
 fn pfet_length_5nm_below_minimum_fails() {
-    refuses("l_below_minimum_pfet.toml", "cell[0].l", "below the minimum gate length of 350 nm for pfet_01v8_lvt (poly.1b)");
+    refuses("l_below_minimum_pfet.toml", "cell[0].l", "below the minimum gate length for pfet_01v8_lvt of 350 nm (poly.1b)");
 }
 
 #[test]

@@ -193,23 +193,21 @@ class RatioBench(unittest.TestCase):
         self.assertEqual(worst, figures[GROUP_FIGURES[CELLS[0]]])
         self.assertClean(figures, CELLS[1:])
 
-    def test_worst_in_last_group(self):
-        figures = self.figures("last_worse")
+    # The two groups carry unequal errors, the larger one first in one case and last in the other.
+    def assertWorstPicked(self, case, first_ratio, last_ratio):
+        figures = self.figures(case)
         first = figures[GROUP_FIGURES[CELLS[0]]]
         last = figures[GROUP_FIGURES[CELLS[-1]]]
-        self.assertNear(first, hand_error_pct(1.005))  # 0.2494 %, B of the first group
-        self.assertNear(last, hand_error_pct(1.015))  # 0.7444 %, A of the last group
-        self.assertEqual(figures["worst_error_pct"], last)
+        self.assertNear(first, hand_error_pct(first_ratio))  # B of the first group
+        self.assertNear(last, hand_error_pct(last_ratio))  # A of the last group
+        self.assertEqual(figures["worst_error_pct"], max(first, last))
         self.assertClean(figures, CELLS[1:-1])
 
+    def test_worst_in_last_group(self):
+        self.assertWorstPicked("last_worse", 1.005, 1.015)  # 0.2494 % and 0.7444 %
+
     def test_worst_in_first_group(self):
-        figures = self.figures("first_worse")
-        first = figures[GROUP_FIGURES[CELLS[0]]]
-        last = figures[GROUP_FIGURES[CELLS[-1]]]
-        self.assertNear(first, hand_error_pct(1.015))  # 0.7444 %, B of the first group
-        self.assertNear(last, hand_error_pct(1.005))  # 0.2494 %, A of the last group
-        self.assertEqual(figures["worst_error_pct"], first)
-        self.assertClean(figures, CELLS[1:-1])
+        self.assertWorstPicked("first_worse", 1.015, 1.005)
 
     def assertSimulationFailed(self, case):
         result = self.results[case]
