@@ -66,12 +66,17 @@ let error_ccpair_plvt_w4000_l2000_nf1_2x8_pct = error[1]
 let error_ccpair_nlvt_w3000_l1000_nf1_2x4_pct = error[2]
 let error_ccpair_plvt_w2000_l1000_nf1_2x4_pct = error[3]
 let worst_error_pct = vecmax(error)
+let segment_current = 1e6 * total / (seg_a + seg_b)
+let segment_current_min_ua = vecmin(segment_current)
+let segment_current_max_ua = vecmax(segment_current)
 
 print error_ccpair_nlvt_w6000_l2000_nf1_2x8_pct
 print error_ccpair_plvt_w4000_l2000_nf1_2x8_pct
 print error_ccpair_nlvt_w3000_l1000_nf1_2x4_pct
 print error_ccpair_plvt_w2000_l1000_nf1_2x4_pct
 print worst_error_pct
+print segment_current_min_ua
+print segment_current_max_ua
 .endc
 
 .end

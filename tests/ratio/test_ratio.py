@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -14,14 +15,11 @@ SCHEMATIC = ROOT / "schematic"
 CASES = ROOT / "tests" / "cases" / "ratio"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
-CELLS = [
-    "ccpair_nlvt_w6000_l2000_nf1_2x8",
-    "ccpair_plvt_w4000_l2000_nf1_2x8",
-    "ccpair_nlvt_w3000_l1000_nf1_2x4",
-    "ccpair_plvt_w2000_l1000_nf1_2x4",
-]
+# The bench's X1 to X4 follow the order of the sign-off configuration's cells.
+CELLS = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
 GROUP_FIGURES = {cell: f"error_{cell}_pct" for cell in CELLS}
-FIGURES = list(GROUP_FIGURES.values()) + ["worst_error_pct"]
+CURRENT_FIGURES = ["segment_current_min_ua", "segment_current_max_ua"]
+FIGURES = list(GROUP_FIGURES.values()) + ["worst_error_pct"] + CURRENT_FIGURES
 
 VDD = 1.2  # tt corner
 TEMP = 27
@@ -174,6 +172,12 @@ class RatioBench(unittest.TestCase):
         figures = self.figures("plain")
         self.assertClean(figures, CELLS)
         self.assertLess(figures["worst_error_pct"], CLEAN_MAX_PCT)
+
+    # Each group is fed 1 uA per segment; a wrong source value shows here.
+    def test_one_microamp_per_segment(self):
+        figures = self.figures("plain")
+        for name in CURRENT_FIGURES:
+            self.assertNear(figures[name], 1.0)
 
     def test_just_past_limit(self):
         figures = self.figures("past_limit")
