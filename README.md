@@ -77,8 +77,8 @@ names. The compiler refuses a pattern whose devices' gate-area centroids differ.
 | `lattice build` of the four gallery cells (release binary, 2 cores) | 2026-12-25 10:06 | 0.01 s |
 | `signoff run signoff/primitives.toml` (2 cores, lock compared) | 2026-12-25 10:07 | 9.6 s, `SIGNOFF PASS primitives: 6 passed; not applicable: rebuilt, goals, faults` |
 | ratio_error in that run (RC-extracted, tt, ss_cold, ff_hot) | 2026-12-25 10:07 | worst 2.67e-05 % at ff_hot, limit 0.5 % |
-| `.ci/run` on a clean clone with an empty HOME (2 cores) | 2026-12-25 10:05 | passed in 1 min 19 s, last sign-off line `SIGNOFF PASS` |
-| `python3 tests/ratio/test_ratio.py` | 2026-12-25 10:05 | 10 tests passed in 21 s |
+| `.ci/run` on a clean clone with an empty HOME (2 cores) | 2026-12-25 10:12 | passed in 1 min 18 s, last sign-off line `SIGNOFF PASS` |
+| `python3 tests/ratio/test_ratio.py` (in `.ci/run`) | 2026-12-25 10:12 | 11 tests passed in 22 s |
 | `signoff run --only drc,lvs,pex` outside CI on three extra sizes (nfet 0.42/0.15, pfet 1/0.35, nfet 3/1 with two fingers) | 2026-12-25 10:04 | all items passed; these cells are not in CI |
 | `study/native_follower/run.sh` | 2026-12-25 10:00 | see its notes |
 
