@@ -1,7 +1,8 @@
-* ratio bench: drain current shares of the gallery's matched pairs
+* ratio bench: drain current shares of the gallery's matched groups
 
-* MATCHED PAIRS
-* Each 0 V source is turned so that its device's drain current reads positive.
+* MATCHED GROUPS
+* Each group's gates and drains sit at one voltage, fed with 1 uA per segment. Each 0 V
+* source is turned so that its device's drain current reads positive.
 X1 da1 g1 db1 g1 0 0 ccpair_nlvt_w6000_l2000_nf1_2x8
 Vma1 g1 da1 0
 Vmb1 g1 db1 0
@@ -22,6 +23,17 @@ Vma4 da4 g4 0
 Vmb4 db4 g4 0
 Ibias4 g4 0 8u
 
+X5 da5 db5 dc5 g5 0 mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13
+Vma5 g5 da5 0
+Vmb5 g5 db5 0
+Vmc5 g5 dc5 0
+Ibias5 0 g5 26u
+
+X6 da6 g6 db6 g6 vdd vdd idpair_plvt_w4000_l2000_nf1_2x8
+Vma6 da6 g6 0
+Vmb6 db6 g6 0
+Ibias6 g6 0 16u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -29,51 +41,87 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* SEGMENTS OF X1 TO X4
-let seg_a = vector(4)
-let seg_b = vector(4)
-let seg_a[0] = 8
-let seg_b[0] = 8
-let seg_a[1] = 8
-let seg_b[1] = 8
-let seg_a[2] = 4
-let seg_b[2] = 4
-let seg_a[3] = 4
-let seg_b[3] = 4
+* DEVICES: drain current and segment count, grouped as X1 to X6
+let current = vector(13)
+let segments = vector(13)
+let current[0] = i(vma1)
+let current[1] = i(vmb1)
+let current[2] = i(vma2)
+let current[3] = i(vmb2)
+let current[4] = i(vma3)
+let current[5] = i(vmb3)
+let current[6] = i(vma4)
+let current[7] = i(vmb4)
+let current[8] = i(vma5)
+let current[9] = i(vmb5)
+let current[10] = i(vmc5)
+let current[11] = i(vma6)
+let current[12] = i(vmb6)
+let segments[0] = 8
+let segments[1] = 8
+let segments[2] = 8
+let segments[3] = 8
+let segments[4] = 4
+let segments[5] = 4
+let segments[6] = 4
+let segments[7] = 4
+let segments[8] = 2
+let segments[9] = 4
+let segments[10] = 20
+let segments[11] = 8
+let segments[12] = 8
 
-* DRAIN CURRENTS
-let current_a = vector(4)
-let current_b = vector(4)
-let current_a[0] = i(vma1)
-let current_b[0] = i(vmb1)
-let current_a[1] = i(vma2)
-let current_b[1] = i(vmb2)
-let current_a[2] = i(vma3)
-let current_b[2] = i(vmb3)
-let current_a[3] = i(vma4)
-let current_b[3] = i(vmb4)
+* GROUP TOTALS, per device
+let group_current = vector(13)
+let group_segments = vector(13)
+let group_current[0] = current[0] + current[1]
+let group_current[1] = group_current[0]
+let group_current[2] = current[2] + current[3]
+let group_current[3] = group_current[2]
+let group_current[4] = current[4] + current[5]
+let group_current[5] = group_current[4]
+let group_current[6] = current[6] + current[7]
+let group_current[7] = group_current[6]
+let group_current[8] = current[8] + current[9] + current[10]
+let group_current[9] = group_current[8]
+let group_current[10] = group_current[8]
+let group_current[11] = current[11] + current[12]
+let group_current[12] = group_current[11]
+let group_segments[0] = 16
+let group_segments[1] = 16
+let group_segments[2] = 16
+let group_segments[3] = 16
+let group_segments[4] = 8
+let group_segments[5] = 8
+let group_segments[6] = 8
+let group_segments[7] = 8
+let group_segments[8] = 26
+let group_segments[9] = 26
+let group_segments[10] = 26
+let group_segments[11] = 16
+let group_segments[12] = 16
 
-* ERROR PER GROUP
-let total = current_a + current_b
-let error_a = 100 * abs(current_a / (total * seg_a / (seg_a + seg_b)) - 1)
-let error_b = 100 * abs(current_b / (total * seg_b / (seg_a + seg_b)) - 1)
-* larger of A and B
-let error = (error_a + error_b + abs(error_a - error_b)) / 2
+* ERROR PER DEVICE
+let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
+let segment_current = 1e6 * group_current / group_segments
 
-* FIGURES
-let error_ccpair_nlvt_w6000_l2000_nf1_2x8_pct = error[0]
-let error_ccpair_plvt_w4000_l2000_nf1_2x8_pct = error[1]
-let error_ccpair_nlvt_w3000_l1000_nf1_2x4_pct = error[2]
-let error_ccpair_plvt_w2000_l1000_nf1_2x4_pct = error[3]
-let worst_error_pct = vecmax(error)
-let segment_current = 1e6 * total / (seg_a + seg_b)
-let segment_current_min_ua = vecmin(segment_current)
-let segment_current_max_ua = vecmax(segment_current)
+* WORST OF EACH GROUP
+let error_ccpair_nlvt_w6000_l2000_nf1_2x8_pct = vecmax(error[0,1])
+let error_ccpair_plvt_w4000_l2000_nf1_2x8_pct = vecmax(error[2,3])
+let error_ccpair_nlvt_w3000_l1000_nf1_2x4_pct = vecmax(error[4,5])
+let error_ccpair_plvt_w2000_l1000_nf1_2x4_pct = vecmax(error[6,7])
+let error_mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13_pct = vecmax(error[8,10])
+let error_idpair_plvt_w4000_l2000_nf1_2x8_pct = vecmax(error[11,12])
+let worst_error_pct = vecmax(error[0,12])
+let segment_current_min_ua = vecmin(segment_current[0,12])
+let segment_current_max_ua = vecmax(segment_current[0,12])
 
 print error_ccpair_nlvt_w6000_l2000_nf1_2x8_pct
 print error_ccpair_plvt_w4000_l2000_nf1_2x8_pct
 print error_ccpair_nlvt_w3000_l1000_nf1_2x4_pct
 print error_ccpair_plvt_w2000_l1000_nf1_2x4_pct
+print error_mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13_pct
+print error_idpair_plvt_w4000_l2000_nf1_2x8_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua

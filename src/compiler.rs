@@ -36,6 +36,8 @@ pub struct Group {
     pub params: MosParams,
     pub pattern: Vec<Vec<char>>,
     pub devices: Vec<DeviceNets>,
+    /// Ports in netlist order, the rail last.
+    pub ports: Vec<String>,
     pub rail: String,
 }
 
@@ -96,31 +98,6 @@ impl Group {
             },
         }
     }
-
-    /// Ports in netlist order: drain and gate of each device, the sources, then the rail.
-    pub fn ports(&self) -> Vec<String> {
-        let mut ports: Vec<String> = Vec::new();
-        let mut push = |net: &String| {
-            if !ports.contains(net) {
-                ports.push(net.clone());
-            }
-        };
-        for device in &self.devices {
-            if device.drain != self.rail {
-                push(&device.drain);
-            }
-            if device.gate != self.rail {
-                push(&device.gate);
-            }
-        }
-        for device in &self.devices {
-            if device.source != self.rail {
-                push(&device.source);
-            }
-        }
-        push(&self.rail);
-        ports
-    }
 }
 
 /// Gate-area centroid of each device, as (sum of area times twice the centre, sum of area).
@@ -178,7 +155,7 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
     let rows = group.pattern.len();
 
     // Trunks of each row: sources and drains below, gates above, in port order
-    let order: Vec<String> = group.ports();
+    let order: Vec<String> = group.ports.clone();
     let mut row_nets = Vec::new();
     for line in &group.pattern {
         let mut bottom = Vec::new();

@@ -6,10 +6,10 @@ use toml::{Table, Value};
 
 use crate::compiler::{compile, Built};
 use crate::device::MosParams;
-use crate::primitive::{ccpair, PatternSpec};
+use crate::primitive::{ccpair, interdigitated, mirror, PatternSpec};
 use crate::tech::{MosType, GRID, KIT};
 
-const PRIMITIVES: [&str; 1] = ["ccpair"];
+const PRIMITIVES: [&str; 3] = ["ccpair", "mirror", "idpair"];
 const CELL_KEYS: [&str; 6] = ["primitive", "device", "w", "l", "fingers", "pattern"];
 
 /// One cell of a description, checked and ready to compile.
@@ -160,6 +160,8 @@ pub fn build(path: &Path) -> Result<Vec<Built>, String> {
         let field = format!("cell[{}].pattern", index);
         let group = match spec.primitive.as_str() {
             "ccpair" => ccpair(&spec.pattern),
+            "mirror" => mirror(&spec.pattern),
+            "idpair" => interdigitated(&spec.pattern),
             other => Err(format!("unknown primitive '{}'", other)),
         }
         .map_err(|reason| field_error(&file, &field, reason))?;

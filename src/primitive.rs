@@ -26,7 +26,7 @@ impl PatternSpec {
         (grid.len().saturating_sub(2), grid.first().map_or(0, |row| row.len().saturating_sub(2)))
     }
 
-    fn count(&self, letter: char) -> usize {
+    pub fn count(&self, letter: char) -> usize {
         self.rows.iter().flat_map(|row| row.chars()).filter(|c| *c == letter).count()
     }
 }
@@ -81,10 +81,24 @@ pub fn check_pattern(spec: &PatternSpec, letters: &[char], min_core_rows: usize)
 }
 
 /// Cell name from the parameters, so equal parameter sets give the same cell.
-pub fn ccpair_name(spec: &PatternSpec) -> String {
+fn group_name(primitive: &str, spec: &PatternSpec, counts: &str) -> String {
     let (rows, columns) = spec.core_size();
     let MosParams { kind, w, l, fingers } = spec.params;
-    format!("ccpair_{}_w{}_l{}_nf{}_{}x{}", kind.tag(), w, l, fingers, rows, columns)
+    format!("{}_{}_w{}_l{}_nf{}_{}{}x{}", primitive, kind.tag(), w, l, fingers, counts, rows, columns)
+}
+
+pub fn ccpair_name(spec: &PatternSpec) -> String {
+    group_name("ccpair", spec, "")
+}
+
+/// A mirror's name carries its ratio, the segment count of each device in letter order.
+pub fn mirror_name(spec: &PatternSpec, letters: &[char]) -> String {
+    let counts: Vec<String> = letters.iter().map(|letter| spec.count(*letter).to_string()).collect();
+    group_name("mirror", spec, &format!("r{}_", counts.join("_")))
+}
+
+pub fn interdigitated_name(spec: &PatternSpec) -> String {
+    group_name("idpair", spec, "")
 }
 
 /// The common-centroid pair with its dummy ring: devices A and B, with ports
@@ -100,8 +114,92 @@ pub fn ccpair(spec: &PatternSpec) -> Result<Group, String> {
             DeviceNets::new('A', "DA", "GA", "S"),
             DeviceNets::new('B', "DB", "GB", "S"),
         ],
+        ports: pair_ports(&rail),
         rail,
     })
+}
+
+/// Letters of a mirror's devices: A, B, C, E and on, skipping the dummy's D, each present and
+/// none left out.
+fn mirror_letters(spec: &PatternSpec) -> Result<Vec<char>, String> {
+    let mut letters: Vec<char> = spec
+        .rows
+        .iter()
+        .flat_map(|row| row.chars())
+        .filter(|letter| *letter != DUMMY)
+        .collect();
+    letters.sort_unstable();
+    letters.dedup();
+    if letters.len() < 2 {
+        return Err("a mirror needs at least two devices (letters A and B)".to_string());
+    }
+    let expected: Vec<char> = ('A'..='Z').filter(|letter| *letter != DUMMY).take(letters.len()).collect();
+    if letters != expected {
+        return Err(format!(
+            "mirror devices are lettered {} for {} devices, found {}",
+            expected.iter().collect::<String>(),
+            letters.len(),
+            letters.iter().collect::<String>()
+        ));
+    }
+    Ok(letters)
+}
+
+/// The ratioed mirror array with its dummy ring: devices A, B, C and on share the gate G and
+/// have their sources on the rail, so the ratio is the ratio of their segment counts. Ports
+/// are the drains in letter order, G and the rail.
+pub fn mirror(spec: &PatternSpec) -> Result<Group, String> {
+    let letters = mirror_letters(spec)?;
+    check_pattern(spec, &letters, 1)?;
+    let rail = spec.params.kind.rail().to_string();
+    let devices: Vec<DeviceNets> =
+        letters.iter().map(|letter| DeviceNets::new(*letter, &format!("D{}", letter), "G", &rail)).collect();
+    let mut ports: Vec<String> = devices.iter().map(|device| device.drain.clone()).collect();
+    ports.push("G".to_string());
+    ports.push(rail.clone());
+    Ok(Group {
+        name: mirror_name(spec, &letters),
+        params: spec.params,
+        pattern: spec.grid(),
+        devices,
+        ports,
+        rail,
+    })
+}
+
+/// Interdigitated segments of devices A and B with their dummy ring: inside the ring every
+/// row alternates A and B. Ports as the common-centroid pair.
+pub fn interdigitated(spec: &PatternSpec) -> Result<Group, String> {
+    check_pattern(spec, &['A', 'B'], 1)?;
+    let grid = spec.grid();
+    for (row_index, row) in grid.iter().enumerate().skip(1).take(grid.len() - 2) {
+        let core = &row[1..row.len() - 1];
+        if let Some(column) = core.windows(2).position(|pair| pair[0] == pair[1]) {
+            return Err(format!(
+                "row {} columns {} and {} are both '{}', but interdigitated rows alternate A and B",
+                row_index,
+                column + 1,
+                column + 2,
+                core[column]
+            ));
+        }
+    }
+    let rail = spec.params.kind.rail().to_string();
+    Ok(Group {
+        name: interdigitated_name(spec),
+        params: spec.params,
+        pattern: grid,
+        devices: vec![
+            DeviceNets::new('A', "DA", "GA", "S"),
+            DeviceNets::new('B', "DB", "GB", "S"),
+        ],
+        ports: pair_ports(&rail),
+        rail,
+    })
+}
+
+fn pair_ports(rail: &str) -> Vec<String> {
+    ["DA", "GA", "DB", "GB", "S", rail].iter().map(|net| net.to_string()).collect()
 }
 
 // GUARD RING

@@ -127,3 +127,65 @@ fn fingers_are_drawn_and_listed() {
     let netlist = std::fs::read_to_string(out.join("spice/ccpair_nlvt_w3000_l1000_nf2_2x4.spice")).unwrap();
     assert_eq!(netlist.lines().filter(|line| line.starts_with("XA")).count(), 8);
 }
+
+// MIRROR
+#[test]
+fn one_row_mirror_in_its_ring_builds() {
+    let (ok, stderr, out) = build("mirror_one_row.toml");
+    assert!(ok, "{}", stderr);
+    let name = "mirror_nlvt_w1000_l500_nf1_r1_2_2_1x5";
+    let netlist = std::fs::read_to_string(out.join(format!("spice/{}.spice", name))).unwrap();
+    assert!(netlist.contains(&format!(".subckt {} DA DB DC G VSS\n", name)), "{}", netlist);
+    let count = |prefix: &str| netlist.lines().filter(|line| line.starts_with(prefix)).count();
+    assert_eq!((count("XA"), count("XB"), count("XC"), count("XD")), (1, 2, 2, 16));
+    assert!(netlist.contains("XA1 DA G VSS VSS "), "{}", netlist);
+}
+
+#[test]
+fn mirror_off_centroid_fails() {
+    let stderr = refuses("mirror_off_centroid.toml", "cell[0].pattern", "centroids differ");
+    assert!(stderr.contains("device B"), "{}", stderr);
+}
+
+#[test]
+fn mirror_letters_without_gap() {
+    refuses("mirror_letter_gap.toml", "cell[0].pattern", "mirror devices are lettered ABC for 3 devices, found ABE");
+}
+
+#[test]
+fn mirror_of_one_device_fails() {
+    refuses("mirror_one_device.toml", "cell[0].pattern", "a mirror needs at least two devices");
+}
+
+#[test]
+fn mirror_open_ring_fails() {
+    refuses("mirror_open_ring.toml", "cell[0].pattern", "row 2 column 6 is 'C', but the dummy ring needs 'D'");
+}
+
+// INTERDIGITATED
+#[test]
+fn interdigitated_rows_build() {
+    for (case, name) in [
+        ("idpair_one_row.toml", "idpair_plvt_w1000_l500_nf1_1x5"),
+        ("idpair_two_rows.toml", "idpair_plvt_w1000_l500_nf1_2x4"),
+    ] {
+        let (ok, stderr, out) = build(case);
+        assert!(ok, "{}: {}", case, stderr);
+        let netlist = std::fs::read_to_string(out.join(format!("spice/{}.spice", name))).unwrap();
+        assert!(netlist.contains(&format!(".subckt {} DA GA DB GB S VDD\n", name)), "{}", netlist);
+    }
+}
+
+#[test]
+fn interdigitated_rows_must_alternate() {
+    refuses(
+        "idpair_not_alternating.toml",
+        "cell[0].pattern",
+        "row 1 columns 2 and 3 are both 'B', but interdigitated rows alternate A and B",
+    );
+}
+
+#[test]
+fn interdigitated_off_centroid_fails() {
+    refuses("idpair_off_centroid.toml", "cell[0].pattern", "centroids differ");
+}

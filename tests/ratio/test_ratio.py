@@ -15,9 +15,16 @@ SCHEMATIC = ROOT / "schematic"
 CASES = ROOT / "tests" / "cases" / "ratio"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
-# The bench's X1 to X4 follow the order of the sign-off configuration's cells.
-CELLS = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
+# Every gallery cell whose schematic holds a transistor is a matched group, and the bench
+# must print its error; the capacitor and the resistor hold none.
+LIBRARY = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
+MOS_LINE = re.compile(r"^X\S*\s.*\bsky130_fd_pr__[np]fet_", re.MULTILINE)
+CELLS = [cell for cell in LIBRARY if MOS_LINE.search((SCHEMATIC / f"{cell}.spice").read_text())]
 GROUP_FIGURES = {cell: f"error_{cell}_pct" for cell in CELLS}
+FIRST_PAIR = "ccpair_nlvt_w6000_l2000_nf1_2x8"
+LAST_PAIR = "ccpair_plvt_w2000_l1000_nf1_2x4"
+MIRROR = "mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13"
+MIRROR_SEGMENTS = (2, 4, 20)
 CURRENT_FIGURES = ["segment_current_min_ua", "segment_current_max_ua"]
 FIGURES = list(GROUP_FIGURES.values()) + ["worst_error_pct"] + CURRENT_FIGURES
 
@@ -37,6 +44,13 @@ ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|\binterrupted\b|\baborted\b", re.I
 # m ratio (1.0102 gives 0.0102 / 2.0102 = 0.5074 %).
 def hand_error_pct(ratio):
     return 100 * abs(ratio - 1) / (ratio + 1)
+
+
+# In a group of several devices, device x with n_x segments whose current is scaled by k_x
+# reads k_x * N / sum(k_i * n_i) - 1, N being the group's segment count.
+def hand_errors_pct(segments, scales):
+    weighted = sum(n * k for n, k in zip(segments, scales))
+    return [100 * abs(k * sum(segments) / weighted - 1) for k in scales]
 
 
 HAND_TOLERANCE = 0.01  # relative
@@ -136,6 +150,8 @@ SIMULATED = {
     "width_past_limit": lambda: cell_files("width_past_limit"),
     "last_worse": lambda: cell_files("last_worse"),
     "first_worse": lambda: cell_files("first_worse"),
+    "mirror_a_worse": lambda: cell_files("mirror_a_worse"),
+    "mirror_b_worse": lambda: cell_files("mirror_b_worse"),
     "missing": lambda: cell_files(drop=["ccpair_nlvt_w3000_l1000_nf1_2x4"]),
     "garbled": lambda: cell_files("garbled"),
 }
@@ -184,8 +200,8 @@ class RatioBench(unittest.TestCase):
         worst = figures["worst_error_pct"]
         self.assertGreater(worst, LIMIT_PCT)
         self.assertNear(worst, hand_error_pct(1.0102))  # 0.5074 %
-        self.assertEqual(worst, figures[GROUP_FIGURES[CELLS[0]]])
-        self.assertClean(figures, CELLS[1:])
+        self.assertEqual(worst, figures[GROUP_FIGURES[FIRST_PAIR]])
+        self.assertClean(figures, [cell for cell in CELLS if cell != FIRST_PAIR])
 
     # The kit's lvt model moves the current by about 1.3 times a change of W at
     # this bias, so a W of 1.0102 times reads near 0.66 % and not 0.51 %.
@@ -194,24 +210,45 @@ class RatioBench(unittest.TestCase):
         worst = figures["worst_error_pct"]
         self.assertGreater(worst, LIMIT_PCT)
         self.assertLess(worst, 2 * hand_error_pct(1.0102))
-        self.assertEqual(worst, figures[GROUP_FIGURES[CELLS[0]]])
-        self.assertClean(figures, CELLS[1:])
+        self.assertEqual(worst, figures[GROUP_FIGURES[FIRST_PAIR]])
+        self.assertClean(figures, [cell for cell in CELLS if cell != FIRST_PAIR])
 
     # The two groups carry unequal errors, the larger one first in one case and last in the other.
     def assertWorstPicked(self, case, first_ratio, last_ratio):
         figures = self.figures(case)
-        first = figures[GROUP_FIGURES[CELLS[0]]]
-        last = figures[GROUP_FIGURES[CELLS[-1]]]
-        self.assertNear(first, hand_error_pct(first_ratio))  # B of the first group
-        self.assertNear(last, hand_error_pct(last_ratio))  # A of the last group
+        first = figures[GROUP_FIGURES[FIRST_PAIR]]
+        last = figures[GROUP_FIGURES[LAST_PAIR]]
+        self.assertNear(first, hand_error_pct(first_ratio))  # B of the first pair
+        self.assertNear(last, hand_error_pct(last_ratio))  # A of the last pair
         self.assertEqual(figures["worst_error_pct"], max(first, last))
-        self.assertClean(figures, CELLS[1:-1])
+        self.assertClean(figures, [cell for cell in CELLS if cell not in (FIRST_PAIR, LAST_PAIR)])
 
     def test_worst_in_last_group(self):
         self.assertWorstPicked("last_worse", 1.005, 1.015)  # 0.2494 % and 0.7444 %
 
     def test_worst_in_first_group(self):
         self.assertWorstPicked("first_worse", 1.015, 1.005)
+
+    # Within the mirror the worst device is picked, A (M8) in one case and B (M7) in the other.
+    # C carries 20 of 26 segments, so its error is at most 0.3 times the others' and it can't
+    # be the worst.
+    def assertMirrorWorst(self, case, scales):
+        figures = self.figures(case)
+        expected = max(hand_errors_pct(MIRROR_SEGMENTS, scales))
+        self.assertNear(figures[GROUP_FIGURES[MIRROR]], expected)
+        self.assertEqual(figures["worst_error_pct"], figures[GROUP_FIGURES[MIRROR]])
+        self.assertClean(figures, [cell for cell in CELLS if cell != MIRROR])
+
+    def test_worst_in_mirror_a(self):
+        self.assertMirrorWorst("mirror_a_worse", (1.01, 1, 1))  # 0.9224 % against 0.0769 %
+
+    def test_worst_in_mirror_b(self):
+        self.assertMirrorWorst("mirror_b_worse", (1, 1.01, 1))  # 0.8449 % against 0.1536 %
+
+    def test_every_matched_cell_has_a_figure(self):
+        self.assertIn(MIRROR, CELLS)
+        printed = re.findall(r"^print (error_\w+_pct)$", BENCH.read_text(), re.MULTILINE)
+        self.assertEqual(sorted(printed), sorted(GROUP_FIGURES.values()))
 
     def assertSimulationFailed(self, case):
         result = self.results[case]
