@@ -34,6 +34,16 @@ Vma6 da6 g6 0
 Vmb6 db6 g6 0
 Ibias6 g6 0 16u
 
+X7 da7 db7 g7 vdd mirror_plvt_w2000_l1000_nf1_r2_4_2x3
+Vma7 da7 g7 0
+Vmb7 db7 g7 0
+Ibias7 g7 0 6u
+
+X8 da8 g8 db8 g8 0 0 idpair_nlvt_w3000_l1000_nf1_2x4
+Vma8 g8 da8 0
+Vmb8 g8 db8 0
+Ibias8 0 g8 8u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -41,9 +51,9 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* DEVICES: drain current and segment count, grouped as X1 to X6
-let current = vector(13)
-let segments = vector(13)
+* DEVICES: drain current and segment count, grouped as X1 to X8
+let current = vector(17)
+let segments = vector(17)
 let current[0] = i(vma1)
 let current[1] = i(vmb1)
 let current[2] = i(vma2)
@@ -57,6 +67,10 @@ let current[9] = i(vmb5)
 let current[10] = i(vmc5)
 let current[11] = i(vma6)
 let current[12] = i(vmb6)
+let current[13] = i(vma7)
+let current[14] = i(vmb7)
+let current[15] = i(vma8)
+let current[16] = i(vmb8)
 let segments[0] = 8
 let segments[1] = 8
 let segments[2] = 8
@@ -70,10 +84,14 @@ let segments[9] = 4
 let segments[10] = 20
 let segments[11] = 8
 let segments[12] = 8
+let segments[13] = 2
+let segments[14] = 4
+let segments[15] = 4
+let segments[16] = 4
 
 * GROUP TOTALS, per device
-let group_current = vector(13)
-let group_segments = vector(13)
+let group_current = vector(17)
+let group_segments = vector(17)
 let group_current[0] = current[0] + current[1]
 let group_current[1] = group_current[0]
 let group_current[2] = current[2] + current[3]
@@ -87,6 +105,10 @@ let group_current[9] = group_current[8]
 let group_current[10] = group_current[8]
 let group_current[11] = current[11] + current[12]
 let group_current[12] = group_current[11]
+let group_current[13] = current[13] + current[14]
+let group_current[14] = group_current[13]
+let group_current[15] = current[15] + current[16]
+let group_current[16] = group_current[15]
 let group_segments[0] = 16
 let group_segments[1] = 16
 let group_segments[2] = 16
@@ -100,6 +122,10 @@ let group_segments[9] = 26
 let group_segments[10] = 26
 let group_segments[11] = 16
 let group_segments[12] = 16
+let group_segments[13] = 6
+let group_segments[14] = 6
+let group_segments[15] = 8
+let group_segments[16] = 8
 
 * ERROR PER DEVICE
 let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
@@ -112,9 +138,11 @@ let error_ccpair_nlvt_w3000_l1000_nf1_2x4_pct = vecmax(error[4,5])
 let error_ccpair_plvt_w2000_l1000_nf1_2x4_pct = vecmax(error[6,7])
 let error_mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13_pct = vecmax(error[8,10])
 let error_idpair_plvt_w4000_l2000_nf1_2x8_pct = vecmax(error[11,12])
-let worst_error_pct = vecmax(error[0,12])
-let segment_current_min_ua = vecmin(segment_current[0,12])
-let segment_current_max_ua = vecmax(segment_current[0,12])
+let error_mirror_plvt_w2000_l1000_nf1_r2_4_2x3_pct = vecmax(error[13,14])
+let error_idpair_nlvt_w3000_l1000_nf1_2x4_pct = vecmax(error[15,16])
+let worst_error_pct = vecmax(error)
+let segment_current_min_ua = vecmin(segment_current)
+let segment_current_max_ua = vecmax(segment_current)
 
 print error_ccpair_nlvt_w6000_l2000_nf1_2x8_pct
 print error_ccpair_plvt_w4000_l2000_nf1_2x8_pct
@@ -122,6 +150,8 @@ print error_ccpair_nlvt_w3000_l1000_nf1_2x4_pct
 print error_ccpair_plvt_w2000_l1000_nf1_2x4_pct
 print error_mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13_pct
 print error_idpair_plvt_w4000_l2000_nf1_2x8_pct
+print error_mirror_plvt_w2000_l1000_nf1_r2_4_2x3_pct
+print error_idpair_nlvt_w3000_l1000_nf1_2x4_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua
