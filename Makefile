@@ -3,7 +3,7 @@ PYTHON ?= python3
 LATTICE := target/release/lattice
 CELLS := cells/gallery.toml
 
-.PHONY: all cells test test-rust test-ratio signoff clean
+.PHONY: all cells test test-rust test-ratio test-matching check-matching signoff clean
 
 all: cells
 
@@ -14,13 +14,22 @@ $(LATTICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 cells: $(LATTICE)
 	$(LATTICE) build --cells $(CELLS) --out build
 
-test: test-rust test-ratio
+test: test-rust test-ratio test-matching
 
 test-rust:
 	$(CARGO) test --locked --release
 
 test-ratio:
 	$(PYTHON) tests/ratio/test_ratio.py
+
+test-matching:
+	$(PYTHON) tests/matching/test_matching.py
+
+# The matching check on every cell that has a match file
+check-matching: cells
+	@status=0; for match in schematic/*.match; do \
+	  $(PYTHON) check/matching.py build/gds/$$(basename $$match .match).gds $$match || status=1; \
+	done; exit $$status
 
 signoff: cells
 	signoff run signoff/primitives.toml

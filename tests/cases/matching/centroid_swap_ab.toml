@@ -1,0 +1,16 @@
+kit = "sky130A"
+
+# The first device row has one A swapped with the B to its right.
+[[cell]]
+primitive = "ccpair"
+device = "nfet_01v8_lvt"
+w = 3.0
+l = 1.0
+pattern = ["DDDDDD", "DBABAD", "DBAABD", "DDDDDD"]
+
+[[cell]]
+primitive = "ccpair"
+device = "pfet_01v8_lvt"
+w = 2.0
+l = 1.0
+pattern = ["DDDDDD", "DBABAD", "DBAABD", "DDDDDD"]

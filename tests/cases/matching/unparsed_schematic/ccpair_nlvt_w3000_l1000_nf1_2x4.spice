@@ -1,0 +1,5 @@
+* smaller n-channel pair whose XMB line gives m as a word
+.subckt ccpair_nlvt_w3000_l1000_nf1_2x4 DA GA DB GB S VSS
+XMA DA GA S VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 m=4
+XMB DB GB S VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 m=four
+.ends

@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[2]
+CHECK = ROOT / "check" / "matching.py"
+SCHEMATIC = ROOT / "schematic"
+CASES = ROOT / "tests" / "cases" / "matching"
+PATCHES = Path(__file__).resolve().parent / "patches"
+TARGET = ROOT / "build" / "matching" / "cargo"  # shared by the patched copies, so reruns are quick
+
+WORKERS = 2
+TIMEOUT_S = 600
+
+# Patches and the case descriptions built with each
+PATCHED = {
+    "centroid_guard_off": ["centroid_swap_ab", "centroid_swap_ba"],
+    "end_dummy_missing": ["small_pairs"],
+    "ring_tap_gap": ["small_pairs"],
+    "ring_device_implant": ["small_pairs"],
+}
+NFET = "ccpair_nlvt_w3000_l1000_nf1_2x4"
+PFET = "ccpair_plvt_w2000_l1000_nf1_2x4"
+INPUT_PAIR = "ccpair_nlvt_w6000_l2000_nf1_2x8"
+
+spec = importlib.util.spec_from_file_location("matching", CHECK)
+matching = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(matching)
+
+
+class BuildFailed(Exception):
+    pass
+
+
+# BUILDS
+def run(command, cwd, env=None):
+    try:
+        result = subprocess.run(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BuildFailed(f"{' '.join(map(str, command))}: {error}")
+    if result.returncode != 0:
+        raise BuildFailed(f"{' '.join(map(str, command))} exit {result.returncode}: {result.stderr[-2000:]}")
+
+
+def cargo_env(target=None):
+    env = dict(os.environ)
+    env.setdefault("CARGO_BUILD_JOBS", "2")
+    env.pop("CARGO_TARGET_DIR", None)
+    if target:
+        env["CARGO_TARGET_DIR"] = str(target)
+    return env
+
+
+def gallery(out):
+    run(["cargo", "build", "--locked", "--release"], ROOT, cargo_env())
+    run([ROOT / "target" / "release" / "lattice", "build", "--cells", ROOT / "cells" / "gallery.toml", "--out", out], ROOT)
+    return out
+
+
+# The copies get fresh file times, so that cargo rebuilds the crate for every patch. With
+# the times kept, the shared target folder can take one patched copy for another.
+def patched(patch, scratch):
+    copy = scratch / "source"
+    copy.mkdir(parents=True)
+    for name in ["Cargo.toml", "Cargo.lock"]:
+        shutil.copyfile(ROOT / name, copy / name)
+    shutil.copytree(ROOT / "src", copy / "src", copy_function=shutil.copyfile)
+    run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-i", PATCHES / f"{patch}.patch"], copy)
+    run(["cargo", "build", "--locked", "--release"], copy, cargo_env(TARGET))
+    outs = {}
+    for case in PATCHED[patch]:
+        outs[case] = scratch / case
+        run([TARGET / "release" / "lattice", "build", "--cells", CASES / f"{case}.toml", "--out", outs[case]], ROOT)
+    return outs
+
+
+# EDITED GDS COPIES
+def met1_texts(layout, net):
+    layer = layout.find_layer(*matching.MET1_TEXT)
+    return [(cell.shapes(layer), shape) for cell in layout.each_cell() for shape in cell.shapes(layer).each()
+            if shape.is_text() and shape.text_string == net]
+
+
+def without_label(source, target, net):
+    """Copy of a GDS with every met1 text of one net removed; returns how many went."""
+    layout = db.Layout()
+    layout.read(str(source))
+    found = met1_texts(layout, net)
+    for shapes, shape in found:
+        shapes.erase(shape)
+    layout.write(str(target))
+    return len(found)
+
+
+def with_second_label(source, target, net, other):
+    """Copy of a GDS with a text of `other` placed on the first text of `net`."""
+    layout = db.Layout()
+    layout.read(str(source))
+    shapes, shape = met1_texts(layout, net)[0]
+    shapes.insert(db.Text(other, shape.text_trans))
+    layout.write(str(target))
+
+
+# CHECK RUNS
+def check(gds, match):
+    try:
+        result = subprocess.run([sys.executable, CHECK, gds, match], stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        return (None, "", f"check ran past {TIMEOUT_S} s")
+    return (result.returncode, result.stdout, result.stderr)
+
+
+def setUpModule():
+    global SCRATCH, BUILT, RESULTS
+    SCRATCH = tempfile.TemporaryDirectory(prefix="matching_")
+    scratch = Path(SCRATCH.name)
+    BUILT = {}
+    for name, build in [("gallery", lambda: gallery(scratch / "gallery"))] + [
+            (patch, lambda patch=patch: patched(patch, scratch / patch)) for patch in PATCHED]:
+        try:
+            BUILT[name] = build()
+        except BuildFailed as failure:
+            BUILT[name] = failure
+
+    # Check runs, each (GDS, match file)
+    runs = {}
+    if isinstance(BUILT["gallery"], Path):
+        gds = BUILT["gallery"] / "gds"
+        for match in sorted(SCHEMATIC.glob("*.match")):
+            runs[("gallery", match.stem)] = (gds / f"{match.stem}.gds", match)
+
+        unlabelled = scratch / "unlabelled"
+        unlabelled.mkdir()
+        BUILT["labels_removed"] = without_label(gds / f"{NFET}.gds", unlabelled / f"{NFET}.gds", "GA")
+        runs[("unlabelled", NFET)] = (unlabelled / f"{NFET}.gds", SCHEMATIC / f"{NFET}.match")
+        shorted = scratch / "shorted"
+        shorted.mkdir()
+        with_second_label(gds / f"{NFET}.gds", shorted / f"{NFET}.gds", "GA", "GB")
+        runs[("shorted", NFET)] = (shorted / f"{NFET}.gds", SCHEMATIC / f"{NFET}.match")
+
+        absent = scratch / "absent_in_schematic"
+        shutil.copytree(CASES / "absent_in_schematic", absent)
+        shutil.copyfile(SCHEMATIC / f"{NFET}.spice", absent / f"{NFET}.spice")
+        for name, folder in [("absent_in_schematic", absent), ("absent_in_layout", CASES / "absent_in_layout"),
+                             ("garbled_match", CASES / "garbled"), ("unparsed_schematic", CASES / "unparsed_schematic"),
+                             ("segment_count", CASES / "segment_count"), ("missing_match", scratch / "nowhere")]:
+            runs[(name, NFET)] = (gds / f"{NFET}.gds", folder / f"{NFET}.match")
+
+        runs[("missing_gds", NFET)] = (scratch / "nowhere" / f"{NFET}.gds", SCHEMATIC / f"{NFET}.match")
+        garbled = scratch / "garbled.gds"
+        garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+        runs[("garbled_gds", NFET)] = (garbled, SCHEMATIC / f"{NFET}.match")
+    for patch in PATCHED:
+        if isinstance(BUILT[patch], dict):
+            for case, out in BUILT[patch].items():
+                for cell in [NFET, PFET]:
+                    runs[(f"{patch}/{case}", cell)] = (out / "gds" / f"{cell}.gds", SCHEMATIC / f"{cell}.match")
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {key: pool.submit(check, *paths) for key, paths in runs.items()}
+    RESULTS = {key: future.result() for key, future in futures.items()}
+
+
+def tearDownModule():
+    SCRATCH.cleanup()
+
+
+class Matching(unittest.TestCase):
+    def result(self, case, cell, build):
+        if isinstance(BUILT[build], BuildFailed):
+            self.fail(f"{build}: {BUILT[build]}")
+        return RESULTS[(case, cell)]
+
+    def rule(self, stdout, cell, group, rule):
+        lines = [line for line in stdout.splitlines() if line.startswith(f"{cell} {group} {rule} ")]
+        self.assertEqual(len(lines), 1, stdout)
+        return lines[0]
+
+    def assertRule(self, stdout, cell, group, rule, verdict):
+        line = self.rule(stdout, cell, group, rule)
+        self.assertTrue(line.startswith(f"{cell} {group} {rule} {verdict}: "), line)
+        return line
+
+    def assertFailsOnly(self, case, build, cell, rule, others=("centroid", "dummies", "ring")):
+        code, stdout, stderr = self.result(case, cell, build)
+        self.assertEqual(code, 1, stdout + stderr)
+        line = self.assertRule(stdout, cell, "pair", rule, "FAIL")
+        for other in others:
+            if other != rule:
+                self.assertRule(stdout, cell, "pair", other, "PASS")
+        return line
+
+    def assertRefused(self, case, message):
+        code, stdout, stderr = self.result(case, NFET, "gallery")
+        self.assertEqual(code, 2, stdout + stderr)
+        self.assertIn(message, stderr)
+        self.assertNotIn("PASS", stdout)
+
+    # GALLERY
+    def test_every_match_file_passes(self):
+        matches = sorted(SCHEMATIC.glob("*.match"))
+        self.assertGreaterEqual(len(matches), 4)
+        for match in matches:
+            code, stdout, stderr = self.result("gallery", match.stem, "gallery")
+            self.assertEqual(code, 0, stdout + stderr)
+            for group in tomllib.loads(match.read_text())["group"]:
+                for rule in ["centroid", "dummies", "ring"]:
+                    self.assertRule(stdout, match.stem, group["name"], rule, "PASS")
+
+    # By hand, in nm, for the input pair (DABBAABBAD over DBAABBAABD inside the dummy ring):
+    # - A sits in columns 1 4 5 8 of the upper device row and 2 3 6 7 of the lower one, B in
+    #   the others, so both devices average column 4.5 and row 1.5 (rows from 0 at the bottom)
+    # - a gate spans x 285 to 2285 and y 0 to 6000 of its segment, centre (1285, 3000)
+    # - a segment's diffusion starts 1760 above its row (four trunks of 400 less a met2
+    #   space, then 300), the column pitch is 2840 and the row pitch 9560
+    # - before the move to the origin the centroid is (4.5 * 2840 + 1285, 1.5 * 9560 + 1760
+    #   + 3000) = (14065, 19100), and the cell's lower left corner is (-2670, 405)
+    # - so both centroids lie at (14065 + 2670, 19100 - 405) = (16735, 18695)
+    def test_input_pair_centroid_by_hand(self):
+        code, stdout, stderr = self.result("gallery", INPUT_PAIR, "gallery")
+        self.assertEqual(code, 0, stdout + stderr)
+        line = self.rule(stdout, INPUT_PAIR, "input_pair", "centroid")
+        for device in ["XMA", "XMB"]:
+            found = re.search(rf"{device} 8/8 segments at \(([-\d.]+), ([-\d.]+)\) um", line)
+            self.assertIsNotNone(found, line)
+            self.assertAlmostEqual(float(found[1]) * 1000, 16735, delta=1)
+            self.assertAlmostEqual(float(found[2]) * 1000, 18695, delta=1)
+
+    # CENTROID
+    # One A and one B trade places in the upper device row, so A's mean column moves by a
+    # half from the B's, which is 920 nm at the 3/1 and 2/1 column pitch of 1840 nm.
+    def centroid_swap(self, case, a_right):
+        for cell in [NFET, PFET]:
+            line = self.assertFailsOnly(f"centroid_guard_off/{case}", "centroid_guard_off", cell, "centroid")
+            self.assertIn("largest distance 920.000 nm", line)
+            xs = {device: float(x) for device, x in re.findall(r"(XM[AB]) 4/4 segments at \(([-\d.]+),", line)}
+            self.assertEqual(len(xs), 2, line)
+            self.assertEqual(xs["XMA"] > xs["XMB"], a_right, line)
+
+    def test_a_swapped_with_b_fails(self):
+        self.centroid_swap("centroid_swap_ab", a_right=True)
+
+    def test_b_swapped_with_a_fails(self):
+        self.centroid_swap("centroid_swap_ba", a_right=False)
+
+    def test_centroid_limit(self):
+        self.assertEqual(matching.centroids_coincide([(100.0, 200.0), (103.0, 204.0)]), (True, 5.0))
+        ok, distance = matching.centroids_coincide([(100.0, 200.0), (105.001, 200.0)])
+        self.assertFalse(ok)
+        self.assertAlmostEqual(distance, 5.001, places=6)
+
+    # The widest pair is compared first in one order and last in the other.
+    def test_centroid_limit_picks_widest_pair(self):
+        a, b, c = (0.0, 0.0), (5.001, 0.0), (2.5, 0.0)
+        for points in [[a, b, c], [c, a, b]]:
+            ok, distance = matching.centroids_coincide(points)
+            self.assertFalse(ok, points)
+            self.assertAlmostEqual(distance, 5.001, places=6)
+        a, b, c = (0.0, 0.0), (5.0, 0.0), (2.5, 0.0)
+        for points in [[a, b, c], [c, a, b]]:
+            self.assertEqual(matching.centroids_coincide(points), (True, 5.0))
+
+    # The schematic asks for one segment more of XMA and one fewer of XMB than are drawn.
+    def test_segment_count_against_m_fails(self):
+        code, stdout, stderr = self.result("segment_count", NFET, "gallery")
+        self.assertEqual(code, 1, stdout + stderr)
+        line = self.assertRule(stdout, NFET, "pair", "centroid", "FAIL")
+        self.assertIn("XMA has 4 segments, m=5", line)
+        self.assertIn("XMB has 4 segments, m=3", line)
+        self.assertIn("largest distance 0.000 nm", line)
+
+    # DUMMIES
+    def test_missing_end_dummy_fails(self):
+        for cell in [NFET, PFET]:
+            line = self.assertFailsOnly("end_dummy_missing/small_pairs", "end_dummy_missing", cell, "dummies")
+            self.assertIn("at the left end of row 3: a segment of XMA", line)
+
+    # RING
+    def test_ring_gap_fails(self):
+        for cell in [NFET, PFET]:
+            line = self.assertFailsOnly("ring_tap_gap/small_pairs", "ring_tap_gap", cell, "ring")
+            self.assertIn("no closed tap ring encloses the group", line)
+
+    # The bodies lose their tap too, so the dummies fail alongside.
+    def test_ring_of_wrong_tap_fails(self):
+        for cell, found, wanted in [(NFET, "n+ tap outside the n-well", "p+ tap"),
+                                    (PFET, "p+ tap in the n-well", "n+ tap in the n-well")]:
+            line = self.assertFailsOnly("ring_device_implant/small_pairs", "ring_device_implant", cell, "ring",
+                                        others=("centroid",))
+            self.assertIn(f"closed ring of {found} on", line)
+            self.assertIn(f"a closed ring of {wanted} is needed", line)
+
+    # BAD INPUTS
+    def test_missing_gds_fails(self):
+        self.assertRefused("missing_gds", "GDS file not found")
+
+    def test_garbled_gds_fails(self):
+        self.assertRefused("garbled_gds", "not a readable GDS file")
+
+    def test_missing_match_file_fails(self):
+        self.assertRefused("missing_match", "match file not found")
+
+    def test_garbled_match_file_fails(self):
+        self.assertRefused("garbled_match", "not a readable match file")
+
+    def test_device_absent_from_schematic_fails(self):
+        self.assertRefused("absent_in_schematic", "XMC is not an instance of")
+
+    def test_device_absent_from_layout_fails(self):
+        self.assertRefused("absent_in_layout", "XMC (gate GA, drain and source DB S) has no segment in the layout")
+
+    def test_unlabelled_net_fails(self):
+        self.assertRefused("unlabelled", "net GA (gate of XMA) is not labelled in the layout")
+        self.assertGreater(BUILT["labels_removed"], 0)
+
+    def test_shorted_labels_fail(self):
+        self.assertRefused("shorted", "labels GA,GB are on one net (gate of XMA)")
+
+    def test_unparsed_schematic_line_fails(self):
+        self.assertRefused("unparsed_schematic", ":4: unparsed schematic line: XMB")
+
+
+if __name__ == "__main__":
+    unittest.main()
