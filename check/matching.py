@@ -263,9 +263,16 @@ def extract(path):
             if not shapes.is_empty():
                 tap_nets.append((kind, shapes, net_name(net)))
 
-    # Segments: diffusion islands with their gates
+    # Segments: diffusion islands with their gates, found through a grid of island-sized bins
     islands = list(diff.each_merged())
     segments = [Segment(polygon.bbox()) for polygon in islands]
+    bin_size = max([max(segment.box.width(), segment.box.height()) for segment in segments] or [1])
+    bins = {}
+    for index, segment in enumerate(segments):
+        box = segment.box
+        for column in range(box.left // bin_size, box.right // bin_size + 1):
+            for row in range(box.bottom // bin_size, box.top // bin_size + 1):
+                bins.setdefault((column, row), []).append(index)
     internal = l2n.internal_layout()
     for device in circuit.each_device():
         cls = device.device_class()
@@ -280,8 +287,9 @@ def extract(path):
         gate = Gate(cls.name, round(device.parameter("W") * 1000), round(device.parameter("L") * 1000),
                     terminal["G"], tuple(sorted((terminal["S"], terminal["D"]))), terminal["B"], polygon)
         center = polygon.bbox().center()
-        home = [segment for segment, island in zip(segments, islands)
-                if segment.box.contains(center) and island.inside(center)]
+        near = bins.get((center.x // bin_size, center.y // bin_size), [])
+        home = [segments[index] for index in near
+                if segments[index].box.contains(center) and islands[index].inside(center)]
         if len(home) != 1:
             raise CheckError(f"{path}: gate at {center} lies on {len(home)} diffusions")
         home[0].gates.append(gate)

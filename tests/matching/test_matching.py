@@ -33,6 +33,8 @@ PATCHED = {
 NFET = "ccpair_nlvt_w3000_l1000_nf1_2x4"
 PFET = "ccpair_plvt_w2000_l1000_nf1_2x4"
 INPUT_PAIR = "ccpair_nlvt_w6000_l2000_nf1_2x8"
+MIRROR = "mirror_plvt_w2000_l1000_nf1_r2_4_2x3"
+BIAS_MIRROR = "mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13"
 
 spec = importlib.util.spec_from_file_location("matching", CHECK)
 matching = importlib.util.module_from_spec(spec)
@@ -166,8 +168,8 @@ def setUpModule():
     for patch in PATCHED:
         if isinstance(BUILT[patch], dict):
             for case, out in BUILT[patch].items():
-                for cell in [NFET, PFET]:
-                    runs[(f"{patch}/{case}", cell)] = (out / "gds" / f"{cell}.gds", SCHEMATIC / f"{cell}.match")
+                for gds in sorted((out / "gds").glob("*.gds")):
+                    runs[(f"{patch}/{case}", gds.stem)] = (gds, SCHEMATIC / f"{gds.stem}.match")
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(check, *paths) for key, paths in runs.items()}
@@ -194,13 +196,13 @@ class Matching(unittest.TestCase):
         self.assertTrue(line.startswith(f"{cell} {group} {rule} {verdict}: "), line)
         return line
 
-    def assertFailsOnly(self, case, build, cell, rule, others=("centroid", "dummies", "ring")):
+    def assertFailsOnly(self, case, build, cell, rule, others=("centroid", "dummies", "ring"), group="pair"):
         code, stdout, stderr = self.result(case, cell, build)
         self.assertEqual(code, 1, stdout + stderr)
-        line = self.assertRule(stdout, cell, "pair", rule, "FAIL")
+        line = self.assertRule(stdout, cell, group, rule, "FAIL")
         for other in others:
             if other != rule:
-                self.assertRule(stdout, cell, "pair", other, "PASS")
+                self.assertRule(stdout, cell, group, other, "PASS")
         return line
 
     def assertRefused(self, case, message):
@@ -255,6 +257,23 @@ class Matching(unittest.TestCase):
 
     def test_b_swapped_with_a_fails(self):
         self.centroid_swap("centroid_swap_ba", a_right=False)
+
+    # In the 1:2 mirror one of A's two segments moves a 1840 nm pitch and one of B's four
+    # moves back by it, so the centroids part by 1840 / 2 + 1840 / 4 = 1380 nm.
+    def test_mirror_swaps_fail(self):
+        for case, a_right in [("centroid_swap_ab", True), ("centroid_swap_ba", False)]:
+            line = self.assertFailsOnly(f"centroid_guard_off/{case}", "centroid_guard_off", MIRROR, "centroid",
+                                        group="mirror")
+            self.assertIn("largest distance 1380.000 nm (XMA to XMB", line)
+            xs = {device: float(x) for device, x in re.findall(r"(XM[AB]) \d/\d segments at \(([-\d.]+),", line)}
+            self.assertEqual(xs["XMA"] > xs["XMB"], a_right, line)
+
+    # In the bias mirror one of M7's four segments moves right by the 3840 nm pitch and one of
+    # M6's twenty moves left by it: 960 + 192 = 1152 nm between them, 960 nm from M8 to M7.
+    def test_bias_mirror_swap_fails(self):
+        line = self.assertFailsOnly("centroid_guard_off/centroid_swap_ab", "centroid_guard_off", BIAS_MIRROR,
+                                    "centroid", group="bias_mirror")
+        self.assertIn("largest distance 1152.000 nm (XM7 to XM6", line)
 
     def test_centroid_limit(self):
         self.assertEqual(matching.centroids_coincide([(100.0, 200.0), (103.0, 204.0)]), (True, 5.0))

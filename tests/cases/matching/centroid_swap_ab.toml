@@ -14,3 +14,24 @@ device = "pfet_01v8_lvt"
 w = 2.0
 l = 1.0
 pattern = ["DDDDDD", "DBABAD", "DBAABD", "DDDDDD"]
+
+# Mirror at 1:2, the upper row's A swapped with the B to its right
+[[cell]]
+primitive = "mirror"
+device = "pfet_01v8_lvt"
+w = 2.0
+l = 1.0
+pattern = ["DDDDD", "DBBAD", "DBABD", "DDDDD"]
+
+# Bias mirror at 2:4:20, the upper row's C at column 5 swapped with the B to its right
+[[cell]]
+primitive = "mirror"
+device = "nfet_01v8_lvt"
+w = 4.0
+l = 3.0
+pattern = [
+  "DDDDDDDDDDDDDDD",
+  "DCCCCBCABCCCCCD",
+  "DCCCCCBABCCCCCD",
+  "DDDDDDDDDDDDDDD",
+]

@@ -14,3 +14,11 @@ device = "pfet_01v8_lvt"
 w = 2.0
 l = 1.0
 pattern = ["DDDDDD", "DABABD", "DBAABD", "DDDDDD"]
+
+# Mirror at 1:2, the upper row's A swapped with the B to its left
+[[cell]]
+primitive = "mirror"
+device = "pfet_01v8_lvt"
+w = 2.0
+l = 1.0
+pattern = ["DDDDD", "DABBD", "DBABD", "DDDDD"]
