@@ -56,7 +56,7 @@ def timed(command, cwd):
 
 def main():
     runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/benchmark").resolve()
-    print(f"cores: {os.cpu_count()}, best of {REPEATS} runs each")
+    print(f"cores: {len(os.sched_getaffinity(0))} of {os.cpu_count()}, best of {REPEATS} runs each")
     print("| segments | lattice build (s) | matching check (s) |")
     print("|---|---|---|")
     for side in SIDES:
