@@ -5,9 +5,11 @@ use std::path::Path;
 use toml::{Table, Value};
 
 use crate::compiler::{compile, Built};
-use crate::device::MosParams;
+use crate::device::{MimParams, MosParams, Passive, ResParams, MIM_MAX_UNITS, RES_MAX_SEGMENTS};
 use crate::primitive::{ccpair, PatternSpec};
-use crate::tech::{MosType, GRID, KIT};
+use crate::tech::{
+    res_high_po_model, MosType, GRID, KIT, MIM_MAX_SIDE, MIM_MIN_SIDE, RES_HIGH_PO_WIDTHS, RES_MIN_LENGTH,
+};
 
 const PRIMITIVES: [&str; 1] = ["ccpair"];
 const CELL_KEYS: [&str; 6] = ["primitive", "device", "w", "l", "fingers", "pattern"];
@@ -17,6 +19,13 @@ const CELL_KEYS: [&str; 6] = ["primitive", "device", "w", "l", "fingers", "patte
 pub struct CellSpec {
     pub primitive: String,
     pub pattern: PatternSpec,
+}
+
+/// A cell of a description: a matched group or a passive device.
+#[derive(Clone, Debug)]
+pub enum Entry {
+    Group(CellSpec),
+    Passive(Passive),
 }
 
 fn field_error(file: &str, field: &str, reason: impl AsRef<str>) -> String {
@@ -79,10 +88,11 @@ fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, Strin
 
     let primitive = text(file, &format!("{}.primitive", field), required(file, &field, table, "primitive")?)?;
     if !PRIMITIVES.contains(&primitive) {
+        let known: Vec<&str> = PRIMITIVES.iter().chain(PASSIVES.iter()).copied().collect();
         return Err(field_error(
             file,
             &format!("{}.primitive", field),
-            format!("unknown primitive '{}' (known: {})", primitive, PRIMITIVES.join(", ")),
+            format!("unknown primitive '{}' (known: {})", primitive, known.join(", ")),
         ));
     }
 
@@ -124,8 +134,86 @@ fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, Strin
     })
 }
 
+// PASSIVES
+const PASSIVES: [&str; 2] = ["mim", "poly_res"];
+const MIM_KEYS: [&str; 5] = ["primitive", "w", "l", "rows", "columns"];
+const RES_KEYS: [&str; 4] = ["primitive", "w", "l", "segments"];
+
+/// A required whole count from 1 to `most`.
+fn count(file: &str, field: &str, table: &Table, key: &str, most: i64) -> Result<i64, String> {
+    let name = format!("{}.{}", field, key);
+    match required(file, field, table, key)? {
+        Value::Integer(count) if *count >= 1 && *count <= most => Ok(*count),
+        other => Err(field_error(file, &name, format!("must be a whole number from 1 to {}, found {}", most, other))),
+    }
+}
+
+/// A MIM unit plate's side, within the sides that the kit's generator draws.
+fn plate_side(file: &str, field: &str, table: &Table, key: &str) -> Result<i64, String> {
+    let side = sized(file, field, table, key, (MIM_MIN_SIDE, "wmin and lmin of the kit's MIM generator"), "MIM plate side")?;
+    if side > MIM_MAX_SIDE {
+        return Err(field_error(
+            file,
+            &format!("{}.{}", field, key),
+            format!(
+                "{} nm is above the maximum MIM plate side of {} nm (wmax and lmax of the kit's MIM generator)",
+                side, MIM_MAX_SIDE
+            ),
+        ));
+    }
+    Ok(side)
+}
+
+fn parse_passive(file: &str, index: usize, primitive: &str, table: &Table) -> Result<Passive, String> {
+    let field = format!("cell[{}]", index);
+    let keys: &[&str] = if primitive == "mim" { &MIM_KEYS } else { &RES_KEYS };
+    for key in table.keys() {
+        if !keys.contains(&key.as_str()) {
+            return Err(field_error(
+                file,
+                &format!("{}.{}", field, key),
+                format!("unknown field for {} (known: {})", primitive, keys.join(", ")),
+            ));
+        }
+    }
+
+    if primitive == "mim" {
+        return Ok(Passive::Mim(MimParams {
+            w: plate_side(file, &field, table, "w")?,
+            l: plate_side(file, &field, table, "l")?,
+            rows: count(file, &field, table, "rows", MIM_MAX_UNITS)?,
+            columns: count(file, &field, table, "columns", MIM_MAX_UNITS)?,
+        }));
+    }
+
+    let width_field = format!("{}.w", field);
+    let w = length_nm(file, &width_field, required(file, &field, table, "w")?)?;
+    if res_high_po_model(w).is_none() {
+        let widths: Vec<String> = RES_HIGH_PO_WIDTHS.iter().map(|(width, _)| format!("{}", *width as f64 / 1000.0)).collect();
+        return Err(field_error(
+            file,
+            &width_field,
+            format!("{} nm is not one of the kit's fixed widths for res_high_po ({} um)", w, widths.join(", ")),
+        ));
+    }
+    Ok(Passive::Res(ResParams {
+        w,
+        l: sized(file, &field, table, "l", (RES_MIN_LENGTH, "P+ poly.1a between the contacts as Magic reads them"), "resistor length")?,
+        segments: count(file, &field, table, "segments", RES_MAX_SEGMENTS)?,
+    }))
+}
+
+fn parse_entry(file: &str, index: usize, value: &Value) -> Result<Entry, String> {
+    match (value.as_table(), value.get("primitive").and_then(Value::as_str)) {
+        (Some(table), Some(primitive)) if PASSIVES.contains(&primitive) => {
+            parse_passive(file, index, primitive, table).map(Entry::Passive)
+        }
+        _ => parse_cell(file, index, value).map(Entry::Group),
+    }
+}
+
 /// Reads a cell description. Every fault names the file, the field and the reason.
-pub fn parse(file: &str, source: &str) -> Result<Vec<CellSpec>, String> {
+pub fn parse(file: &str, source: &str) -> Result<Vec<Entry>, String> {
     let table: Table = source
         .parse()
         .map_err(|err: toml::de::Error| format!("{}: not a readable cell description: {}", file, err.message()))?;
@@ -146,7 +234,7 @@ pub fn parse(file: &str, source: &str) -> Result<Vec<CellSpec>, String> {
     if cells.is_empty() {
         return Err(field_error(file, "cell", "no cell is described"));
     }
-    cells.iter().enumerate().map(|(index, value)| parse_cell(file, index, value)).collect()
+    cells.iter().enumerate().map(|(index, value)| parse_entry(file, index, value)).collect()
 }
 
 /// Reads, checks and compiles every cell of a description, writing nothing.
@@ -156,7 +244,18 @@ pub fn build(path: &Path) -> Result<Vec<Built>, String> {
     let specs = parse(&file, &source)?;
     let mut built = Vec::new();
     let mut names = BTreeSet::new();
-    for (index, spec) in specs.iter().enumerate() {
+    for (index, entry) in specs.iter().enumerate() {
+        let spec = match entry {
+            Entry::Passive(passive) => {
+                let item = passive.build(&file).map_err(|reason| field_error(&file, &format!("cell[{}]", index), reason))?;
+                if !names.insert(item.cell.name.clone()) {
+                    return Err(field_error(&file, &format!("cell[{}]", index), format!("describes {} a second time", item.cell.name)));
+                }
+                built.push(item);
+                continue;
+            }
+            Entry::Group(spec) => spec,
+        };
         let field = format!("cell[{}].pattern", index);
         let group = match spec.primitive.as_str() {
             "ccpair" => ccpair(&spec.pattern),

@@ -298,3 +298,444 @@ mod tests {
         assert!(bar_li > LI_AREA);
     }
 }
+
+// PASSIVES
+use crate::compiler::Built;
+use crate::layout::{Cell, PortUse};
+use crate::primitive::guard_ring;
+
+/// Most unit plates along either side of a MIM array. Sixteen of the largest span about
+/// 500 um, more than the op amp's whole area budget.
+pub const MIM_MAX_UNITS: i64 = 16;
+/// Most segments of a resistor. 64 segments of 0.35 by 50 um make about 3.2 Mohm, over twice
+/// the bias generator's largest resistor.
+pub const RES_MAX_SEGMENTS: i64 = 64;
+/// Gap between unit plates. capm.2a allows 840 nm on a shared bottom plate, but then the top
+/// plates are 990 nm apart and the two ends of a strap that lie within 400 nm of a plate come
+/// closer than the 400 nm of Magic's met4.5a. At capm.2b's 1200 nm, which the kit's generator
+/// also uses, they are 550 nm apart.
+pub const MIM_UNIT_SPACE: i64 = CAPM_PLATE_SPACE;
+/// Met4 strap between neighbouring top plates, narrower than the smallest plate.
+pub const MIM_STRAP_WIDTH: i64 = 1000;
+/// Poly beyond the resistor body at each end: the contact slot and its li.5 enclosure. Magic
+/// checks it as 2160 nm, because its contact reaches RES_CONTACT_REACH into the body.
+pub const RES_HEAD_LENGTH: i64 = RES_LICON_LENGTH + LI_LICON_ENCLOSURE_ONE;
+
+/// A MIM capacitor sky130_fd_pr__cap_mim_m3_1 of `rows` by `columns` unit plates, each `w` by
+/// `l` of capm in nm, joined in parallel.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub struct MimParams {
+    pub w: i64,
+    pub l: i64,
+    pub rows: i64,
+    pub columns: i64,
+}
+
+/// A res_high_po resistor of `segments` strips of width `w` and body length `l` in nm, joined
+/// in series.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub struct ResParams {
+    pub w: i64,
+    pub l: i64,
+    pub segments: i64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Passive {
+    Mim(MimParams),
+    Res(ResParams),
+}
+
+impl MimParams {
+    pub fn name(&self) -> String {
+        format!("mim_m3_w{}_l{}_{}x{}", self.w, self.l, self.rows, self.columns)
+    }
+}
+
+impl ResParams {
+    pub fn name(&self) -> String {
+        format!("res_hpo_w{}_l{}_s{}", self.w, self.l, self.segments)
+    }
+}
+
+impl Passive {
+    pub fn name(&self) -> String {
+        match self {
+            Passive::Mim(params) => params.name(),
+            Passive::Res(params) => params.name(),
+        }
+    }
+
+    /// The cell with its netlist; `source` names the description in the netlist's header.
+    pub fn build(&self, source: &str) -> Result<Built, String> {
+        match self {
+            Passive::Mim(params) => mim_cell(*params, source),
+            Passive::Res(params) => res_cell(*params, source),
+        }
+    }
+}
+
+fn microns(nm: i64) -> String {
+    let text = format!("{}.{:03}", nm / 1000, nm % 1000);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// As many cuts as fit in `area`, in rows and columns, centred.
+fn cut_grid(area: Rect, size: i64, space: i64) -> Vec<Rect> {
+    let columns = cut_row(area.x0, area.x1, size, space);
+    let rows = cut_row(area.y0, area.y1, size, space);
+    rows.iter()
+        .flat_map(|y0| columns.iter().map(move |x0| Rect::new(*x0, *y0, x0 + size, y0 + size)))
+        .collect()
+}
+
+/// Checks a finished passive cell and writes its netlist.
+fn finish(mut cell: Cell, instances: Vec<String>, what: &str, source: &str) -> Result<Built, String> {
+    cell.to_origin();
+    let off_grid = cell.off_grid();
+    if !off_grid.is_empty() {
+        return Err(format!("{}: {} shapes off the 5 nm grid, first {}", cell.name, off_grid.len(), off_grid[0]));
+    }
+    let ports: Vec<&str> = cell.ports.iter().map(|(net, _)| net.as_str()).collect();
+    let mut netlist = format!(
+        "* {}: written by lattice from {}, one instance per {}\n.subckt {} {}\n",
+        cell.name,
+        source,
+        what,
+        cell.name,
+        ports.join(" ")
+    );
+    for line in instances {
+        netlist.push_str(&line);
+        netlist.push('\n');
+    }
+    netlist.push_str(".ends\n");
+    Ok(Built {
+        cell,
+        netlist,
+        placed: Vec::new(),
+    })
+}
+
+// MIM CAPACITOR
+/// One unit plate with the lower left corner of its capm at (x, y): the capm, the via3 array
+/// on it and the met4 top plate over them. Returns the shapes and the top plate. The met3
+/// bottom plate is drawn once under the whole array.
+pub fn mim_unit(params: &MimParams, x: i64, y: i64) -> (Vec<Shape>, Rect) {
+    let capm = Rect::new(x, y, x + params.w, y + params.l);
+    let mut shapes = vec![Shape { layer: CAPM, rect: capm }];
+    for via in cut_grid(capm.grow(-CAPM_VIA3_ENCLOSURE), VIA3_SIZE, VIA3_SPACE) {
+        shapes.push(Shape { layer: VIA3, rect: via });
+    }
+    let plate = capm.grow(MET4_VIA3_ENCLOSURE - CAPM_VIA3_ENCLOSURE);
+    shapes.push(Shape { layer: MET4, rect: plate });
+    (shapes, plate)
+}
+
+/// The MIM array: unit plates on one met3 bottom plate, their top plates joined by met4
+/// straps along every row and column. Ports TOP (met4) and BOT (met3), top plate first as the
+/// kit's device has it. Every met3 and met4 shape is a pin, because the LEF writer lists
+/// obstructions only up to met2.
+pub fn mim_cell(params: MimParams, source: &str) -> Result<Built, String> {
+    let MimParams { w, l, rows, columns } = params;
+    let mut cell = Cell::new(params.name());
+    let mut instances = Vec::new();
+
+    // Unit plates, bottom row first
+    let mut plates: Vec<Vec<Rect>> = Vec::new();
+    for row in 0..rows {
+        let mut line = Vec::new();
+        for column in 0..columns {
+            let (shapes, plate) = mim_unit(&params, column * (w + MIM_UNIT_SPACE), row * (l + MIM_UNIT_SPACE));
+            cell.add_all(shapes);
+            cell.add_pin("TOP", Metal::Met4, plate);
+            line.push(plate);
+            instances.push(format!(
+                "XC{} TOP BOT {} W={} L={}",
+                instances.len() + 1,
+                MIM_MODEL,
+                microns(w),
+                microns(l)
+            ));
+        }
+        plates.push(line);
+    }
+
+    // Straps between top plates
+    let half = MIM_STRAP_WIDTH / 2;
+    let mut straps = Vec::new();
+    for line in &plates {
+        for pair in line.windows(2) {
+            let y = snap_down(pair[0].center().y);
+            straps.push(Rect::new(pair[0].x1, y - half, pair[1].x0, y + half));
+        }
+    }
+    for pair in plates.windows(2) {
+        for (below, above) in pair[0].iter().zip(&pair[1]) {
+            let x = snap_down(below.center().x);
+            straps.push(Rect::new(x - half, below.y1, x + half, above.y0));
+        }
+    }
+    for strap in straps {
+        cell.add(MET4, strap);
+        cell.add_pin("TOP", Metal::Met4, strap);
+    }
+
+    // Bottom plate
+    let capms = Rect::bounding(cell.shapes_on(CAPM)).ok_or_else(|| format!("{}: no unit plate", cell.name))?;
+    let bottom = capms.grow(MET3_CAPM_ENCLOSURE);
+    cell.add(MET3, bottom);
+    cell.add_pin("BOT", Metal::Met3, bottom);
+
+    cell.ports = vec![("TOP".to_string(), PortUse::Signal), ("BOT".to_string(), PortUse::Signal)];
+    finish(cell, instances, "unit plate", source)
+}
+
+// POLY RESISTOR
+/// One res_high_po strip with the left edge of its poly at x: the body (POLYRES) from y = 0
+/// to l and a contact head below and above it, each with its slots, li1, mcons and a met1 pad
+/// over the head. Returns the shapes and the two pads, bottom first.
+pub fn res_strip(params: &ResParams, x: i64) -> (Vec<Shape>, [Rect; 2]) {
+    let ResParams { w, l, .. } = *params;
+    let mut shapes = Vec::new();
+    let mut push = |layer: Layer, rect: Rect| shapes.push(Shape { layer, rect });
+
+    let poly = Rect::new(x, -RES_HEAD_LENGTH, x + w, l + RES_HEAD_LENGTH);
+    push(POLY, poly);
+    push(POLYRES, Rect::new(x, 0, x + w, l));
+    push(NPC, poly.grow(RES_NPC_ENCLOSURE));
+
+    // Heads: slots flush with the body, li1 and met1 over them
+    let slots = cut_row(x + LI_LICON_ENCLOSURE_ONE, x + w - LI_LICON_ENCLOSURE_ONE, RES_LICON_WIDTH, RES_LICON_SPACE);
+    let mut pads = [Rect::new(0, 0, 0, 0); 2];
+    for (end, (y0, y1)) in [(-RES_LICON_LENGTH, 0), (l, l + RES_LICON_LENGTH)].into_iter().enumerate() {
+        for slot in &slots {
+            push(LICON, Rect::new(*slot, y0, slot + RES_LICON_WIDTH, y1));
+        }
+        let pad = Rect::new(x, y0 - LI_LICON_ENCLOSURE_ONE, x + w, y1 + LI_LICON_ENCLOSURE_ONE);
+        push(LI, pad);
+        for mcon in cut_grid(pad.grow(-MET1_MCON_ENCLOSURE_ONE), MCON_SIZE, MCON_SPACE) {
+            push(MCON, mcon);
+        }
+        push(MET1, pad);
+        pads[end] = pad;
+    }
+    (shapes, pads)
+}
+
+/// The resistor: its segments side by side, joined in series by met1 over alternate heads,
+/// between one dummy strip on each side, inside a p+ tap ring that is the body of every strip.
+/// Ports A, B and VSS.
+///
+/// The dummies give the outer segments the same neighbours as the inner ones, so the poly
+/// and implant edges of every segment are drawn alike and the series value carries no error
+/// from the ends of the row. Each dummy has both heads on the ring, and the netlist lists it.
+pub fn res_cell(params: ResParams, source: &str) -> Result<Built, String> {
+    let ResParams { w, l, segments } = params;
+    let model = res_high_po_model(w)
+        .ok_or_else(|| format!("{} nm is not one of the kit's fixed widths for res_high_po", w))?;
+    let mut cell = Cell::new(params.name());
+    let strips = segments + 2;
+
+    let mut pads: Vec<[Rect; 2]> = Vec::new();
+    for index in 0..strips {
+        let (shapes, strip_pads) = res_strip(&params, index * (w + RES_SPACE));
+        cell.add_all(shapes);
+        pads.push(strip_pads);
+    }
+
+    // Series joints: segment k (strip k + 1) meets the next one at its top head when k is even
+    let mut nets = vec!["A".to_string()];
+    for segment in 0..segments - 1 {
+        let end = if segment % 2 == 0 { 1 } else { 0 };
+        let (from, to) = (pads[segment as usize + 1][end], pads[segment as usize + 2][end]);
+        cell.add(MET1, Rect::new(from.x0, from.y0, to.x1, to.y1));
+        nets.push(format!("J{}", segment + 1));
+    }
+    nets.push("B".to_string());
+    let a_pad = pads[1][0];
+    let b_pad = pads[segments as usize][if segments % 2 == 1 { 1 } else { 0 }];
+    cell.add_pin("A", Metal::Met1, a_pad);
+    cell.add_pin("B", Metal::Met1, b_pad);
+
+    // Implants and the ring
+    let bodies = Rect::bounding(cell.shapes_on(POLY)).ok_or_else(|| format!("{}: no strip", cell.name))?;
+    let inner = bodies.grow(RES_DIFF_SPACE);
+    cell.add(RPM, bodies.grow(RPM_POLY_ENCLOSURE));
+    cell.add(PSDM, inner);
+    // The p+ ring of an n-channel group, which puts the substrate under the strips on VSS
+    let (ring, ring_met1) = guard_ring(MosType::NfetLvt, inner);
+    cell.add_all(ring);
+    for rect in &ring_met1 {
+        cell.add_pin("VSS", Metal::Met1, *rect);
+    }
+
+    // Dummies onto the ring's left and right sides
+    for end in 0..2 {
+        let left = pads[0][end];
+        let right = pads[strips as usize - 1][end];
+        cell.add(MET1, Rect::new(inner.x0 - TAP_WIDTH, left.y0, left.x1, left.y1));
+        cell.add(MET1, Rect::new(right.x0, right.y0, inner.x1 + TAP_WIDTH, right.y1));
+    }
+
+    let mut instances = Vec::new();
+    for (index, pair) in nets.windows(2).enumerate() {
+        instances.push(format!("XR{} {} {} VSS {} L={}", index + 1, pair[0], pair[1], model, microns(l)));
+    }
+    for index in 1..=2 {
+        instances.push(format!("XD{} VSS VSS VSS {} L={}", index, model, microns(l)));
+    }
+
+    cell.ports = vec![
+        ("A".to_string(), PortUse::Signal),
+        ("B".to_string(), PortUse::Signal),
+        ("VSS".to_string(), PortUse::Ground),
+    ];
+    finish(cell, instances, "strip, dummies included", source)
+}
+
+#[cfg(test)]
+mod passive_tests {
+    use super::*;
+
+    fn res(w: i64, segments: i64) -> Built {
+        res_cell(ResParams { w, l: 3050, segments }, "test").unwrap()
+    }
+
+    fn mim(rows: i64, columns: i64) -> Built {
+        mim_cell(MimParams { w: 12_100, l: 12_100, rows, columns }, "test").unwrap()
+    }
+
+    fn pin(built: &Built, net: &str) -> Rect {
+        built.cell.pins.iter().find(|pin| pin.net == net).unwrap().rect
+    }
+
+    #[test]
+    fn names_follow_parameters() {
+        assert_eq!(Passive::Mim(MimParams { w: 12_100, l: 12_000, rows: 2, columns: 3 }).name(), "mim_m3_w12100_l12000_2x3");
+        assert_eq!(Passive::Res(ResParams { w: 350, l: 3050, segments: 2 }).name(), "res_hpo_w350_l3050_s2");
+    }
+
+    #[test]
+    fn resistor_ends_on_its_free_head() {
+        for segments in 1..=4 {
+            let built = res(350, segments);
+            let (a, b) = (pin(&built, "A"), pin(&built, "B"));
+            let heads = |rect: Rect| built.cell.shapes_on(MET1).filter(|pad| **pad == rect).count();
+            assert_eq!((heads(a), heads(b)), (1, 1));
+            assert_eq!(a.y1 < b.y0, segments % 2 == 1, "{} segments: A {:?}, B {:?}", segments, a, b);
+            assert_eq!(b.x0 - a.x0, (segments - 1) * (350 + RES_SPACE));
+        }
+    }
+
+    #[test]
+    fn resistor_netlist_chains_segments() {
+        let built = res(350, 3);
+        let lines: Vec<&str> = built.netlist.lines().filter(|line| line.starts_with('X')).collect();
+        assert_eq!(
+            lines,
+            vec![
+                "XR1 A J1 VSS sky130_fd_pr__res_high_po_0p35 L=3.05",
+                "XR2 J1 J2 VSS sky130_fd_pr__res_high_po_0p35 L=3.05",
+                "XR3 J2 B VSS sky130_fd_pr__res_high_po_0p35 L=3.05",
+                "XD1 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.05",
+                "XD2 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.05",
+            ]
+        );
+        assert!(built.netlist.contains(".subckt res_hpo_w350_l3050_s3 A B VSS\n"));
+    }
+
+    #[test]
+    fn resistor_keeps_its_implant_and_ring_rules() {
+        let built = res(350, 1);
+        let rpm: Vec<&Rect> = built.cell.shapes_on(RPM).collect();
+        assert_eq!(rpm.len(), 1);
+        assert!(rpm[0].width() >= RPM_WIDTH && rpm[0].height() >= RPM_WIDTH);
+        let npc: Vec<&Rect> = built.cell.shapes_on(NPC).collect();
+        for pair in npc.windows(2) {
+            assert!(pair[1].x0 - pair[0].x1 >= NPC_SPACE);
+        }
+        let poly = Rect::bounding(built.cell.shapes_on(POLY)).unwrap();
+        for tap in built.cell.shapes_on(TAP) {
+            let gap = (tap.x0 - poly.x1).max(poly.x0 - tap.x1).max(tap.y0 - poly.y1).max(poly.y0 - tap.y1);
+            assert!(gap >= RES_DIFF_SPACE, "tap {:?} is {} nm from the strips", tap, gap);
+        }
+    }
+
+    /// Slots per head as the kit's generator draws them at each width.
+    #[test]
+    fn wide_strips_get_the_generators_slots() {
+        for ((width, _), slots) in RES_HIGH_PO_WIDTHS.iter().zip([1, 1, 2, 4, 8]) {
+            let (shapes, _) = res_strip(&ResParams { w: *width, l: 3050, segments: 1 }, 0);
+            let heads = shapes.iter().filter(|shape| shape.layer == LICON).count();
+            assert_eq!(heads, 2 * slots, "{} nm", width);
+        }
+    }
+
+    #[test]
+    fn mim_metal_is_all_pins() {
+        let built = mim(2, 3);
+        for metal in [Metal::Met3, Metal::Met4] {
+            for rect in built.cell.shapes_on(metal.drawing()) {
+                assert!(built.cell.pins.iter().any(|pin| pin.metal == metal && pin.rect == *rect), "{:?} is no pin", rect);
+            }
+        }
+    }
+
+    #[test]
+    fn mim_keeps_its_enclosures() {
+        let built = mim(2, 2);
+        let capms: Vec<&Rect> = built.cell.shapes_on(CAPM).collect();
+        assert_eq!(capms.len(), 4);
+        let bottom = Rect::bounding(built.cell.shapes_on(MET3)).unwrap();
+        assert_eq!(bottom, Rect::bounding(capms.iter().copied()).unwrap().grow(MET3_CAPM_ENCLOSURE));
+        for via in built.cell.shapes_on(VIA3) {
+            let capm = capms.iter().find(|capm| capm.contains(via)).expect("via3 on a plate");
+            assert!(capm.grow(-CAPM_VIA3_ENCLOSURE).contains(via));
+            assert!(built.cell.shapes_on(MET4).any(|plate| plate.grow(-MET4_VIA3_ENCLOSURE).contains(via)));
+        }
+        assert!(capms[1].x0 - capms[0].x1 >= CAPM_SPACE);
+        assert!(bottom.width().min(bottom.height()) >= MET3_WIDTH && bottom.area() >= MET3_AREA);
+        assert_eq!(built.netlist.lines().filter(|line| line.starts_with("XC")).count(), 4);
+    }
+
+    #[test]
+    fn smallest_plates_and_straps_keep_metal_rules() {
+        assert!(MIM_MIN_SIDE >= CAPM_WIDTH);
+        let built = mim_cell(MimParams { w: MIM_MIN_SIDE, l: MIM_MIN_SIDE, rows: 2, columns: 2 }, "test").unwrap();
+        for rect in built.cell.shapes_on(MET4) {
+            assert!(rect.width().min(rect.height()) >= MET4_WIDTH, "{:?}", rect);
+        }
+        let plate = built.cell.shapes_on(MET4).map(|rect| rect.area()).max().unwrap();
+        assert!(plate >= MET4_AREA && MIM_MIN_SIDE - 2 * (CAPM_VIA3_ENCLOSURE - MET4_VIA3_ENCLOSURE) > MIM_STRAP_WIDTH);
+    }
+
+    #[test]
+    fn strap_ends_keep_met4_wide_spacing() {
+        // Each strap's two pieces within 400 nm of a plate must stay 400 nm apart (met4.5a).
+        let plate_gap = MIM_UNIT_SPACE + 2 * (CAPM_VIA3_ENCLOSURE - MET4_VIA3_ENCLOSURE);
+        assert!(plate_gap - 2 * MET4_WIDE_SPACE >= MET4_WIDE_SPACE);
+        let built = mim(1, 2);
+        let plates: Vec<&Rect> = built.cell.shapes_on(MET4).filter(|rect| rect.width() > MIM_STRAP_WIDTH).collect();
+        assert_eq!(plates[1].x0 - plates[0].x1, plate_gap);
+    }
+
+    #[test]
+    fn mim_straps_join_every_plate() {
+        let built = mim(3, 2);
+        let plates: Vec<Rect> = built.cell.shapes_on(MET4).copied().collect();
+        // 6 plates, 3 straps across the rows and 4 between them
+        assert_eq!(plates.len(), 6 + 3 + 4);
+        let mut joined = vec![0usize];
+        while let Some(next) = (0..plates.len()).find(|index| {
+            !joined.contains(index)
+                && joined.iter().any(|known| {
+                    let (a, b) = (plates[*known], plates[*index]);
+                    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+                })
+        }) {
+            joined.push(next);
+        }
+        assert_eq!(joined.len(), plates.len());
+    }
+}

@@ -37,10 +37,21 @@ pub const MET1_TEXT: Layer = layer("MET1TXT", 68, 5);
 pub const MET1_PIN: Layer = layer("MET1PIN", 68, 16);
 pub const MET2_TEXT: Layer = layer("MET2TXT", 69, 5);
 pub const MET2_PIN: Layer = layer("MET2PIN", 69, 16);
+pub const POLYRES: Layer = layer("POLYRES", 66, 13);
+pub const RPM: Layer = layer("RPM", 86, 20);
+pub const MET3: Layer = layer("MET3", 70, 20);
+pub const VIA3: Layer = layer("VIA3", 70, 44);
+pub const CAPM: Layer = layer("CAPM", 89, 44);
+pub const MET4: Layer = layer("MET4", 71, 20);
+pub const MET3_TEXT: Layer = layer("MET3TXT", 70, 5);
+pub const MET3_PIN: Layer = layer("MET3PIN", 70, 16);
+pub const MET4_TEXT: Layer = layer("MET4TXT", 71, 5);
+pub const MET4_PIN: Layer = layer("MET4PIN", 71, 16);
 
-pub const ALL_LAYERS: [Layer; 18] = [
+pub const ALL_LAYERS: [Layer; 28] = [
     NWELL, DIFF, TAP, LVTN, NSDM, PSDM, NPC, POLY, LICON, LI, MCON, MET1, VIA1, MET2, MET1_TEXT,
-    MET1_PIN, MET2_TEXT, MET2_PIN,
+    MET1_PIN, MET2_TEXT, MET2_PIN, POLYRES, RPM, MET3, VIA3, CAPM, MET4, MET3_TEXT, MET3_PIN,
+    MET4_TEXT, MET4_PIN,
 ];
 
 /// Routing metals as LEF names them.
@@ -49,6 +60,8 @@ pub enum Metal {
     Li1,
     Met1,
     Met2,
+    Met3,
+    Met4,
 }
 
 impl Metal {
@@ -57,6 +70,8 @@ impl Metal {
             Metal::Li1 => "li1",
             Metal::Met1 => "met1",
             Metal::Met2 => "met2",
+            Metal::Met3 => "met3",
+            Metal::Met4 => "met4",
         }
     }
 
@@ -65,6 +80,8 @@ impl Metal {
             Metal::Li1 => LI,
             Metal::Met1 => MET1,
             Metal::Met2 => MET2,
+            Metal::Met3 => MET3,
+            Metal::Met4 => MET4,
         }
     }
 
@@ -73,6 +90,8 @@ impl Metal {
             Metal::Li1 => None,
             Metal::Met1 => Some(MET1_TEXT),
             Metal::Met2 => Some(MET2_TEXT),
+            Metal::Met3 => Some(MET3_TEXT),
+            Metal::Met4 => Some(MET4_TEXT),
         }
     }
 
@@ -81,6 +100,8 @@ impl Metal {
             Metal::Li1 => None,
             Metal::Met1 => Some(MET1_PIN),
             Metal::Met2 => Some(MET2_PIN),
+            Metal::Met3 => Some(MET3_PIN),
+            Metal::Met4 => Some(MET4_PIN),
         }
     }
 }
@@ -145,8 +166,48 @@ pub const MET2_VIA1_ENCLOSURE: i64 = 55; // m2.4
 pub const MET2_VIA1_ENCLOSURE_ONE: i64 = 85; // m2.5
 pub const MET2_AREA: i64 = 67_600; // m2.6, nm2
 
+// MIM CAPACITOR
+pub const MET3_WIDTH: i64 = 300; // m3.1
+pub const MET3_AREA: i64 = 240_000; // m3.6, nm2
+pub const VIA3_SIZE: i64 = 200; // via3.1_a, and at most that (via3.1_b)
+pub const VIA3_SPACE: i64 = 200; // via3.2
+pub const MET4_WIDTH: i64 = 300; // m4.1
+pub const MET4_VIA3_ENCLOSURE: i64 = 65; // m4.3
+pub const MET4_AREA: i64 = 240_000; // m4.4a, nm2
+pub const MET4_WIDE_SPACE: i64 = 400; // m4.5ab, met4.5a in Magic
+pub const CAPM_WIDTH: i64 = 1000; // capm.1
+pub const CAPM_SPACE: i64 = 840; // capm.2a
+pub const CAPM_PLATE_SPACE: i64 = 1200; // capm.2b
+pub const MET3_CAPM_ENCLOSURE: i64 = 140; // capm.3
+pub const CAPM_VIA3_ENCLOSURE: i64 = 140; // capm.4
+/// Unit plate sides that the kit's MIM generator accepts (wmin, lmin, wmax and lmax of
+/// sky130_fd_pr__cap_mim_m3_1 in sky130A.tcl). capm.1 alone would allow 1 um.
+pub const MIM_MIN_SIDE: i64 = 2000;
+pub const MIM_MAX_SIDE: i64 = 30_000;
+
+// POLY RESISTOR
+pub const RPM_WIDTH: i64 = 1270; // rpm.1a
+pub const RPM_POLY_ENCLOSURE: i64 = 200; // rpm.3, the grow of Magic's RPM output
+pub const NPC_SPACE: i64 = 270; // npc.2
+/// Magic's NPC output around a precision resistor and its contacts.
+pub const RES_NPC_ENCLOSURE: i64 = 95;
+pub const RES_LICON_WIDTH: i64 = 190; // licon.1b
+pub const RES_LICON_LENGTH: i64 = 2000; // licon.1c
+/// Gap between the contact slots of a wide resistor, as Magic's CONT output draws them.
+pub const RES_LICON_SPACE: i64 = 520;
+pub const RES_DIFF_SPACE: i64 = 480; // poly.9
+/// Gap between resistor strips in the kit's generator (res_spacing). It leaves each strip's
+/// own NPC 290 nm from the next one's, clear of npc.2.
+pub const RES_SPACE: i64 = 480;
+pub const RES_MIN_WIDTH: i64 = 350; // P+ poly.1a
+/// Body next to each contact that Magic reads as contact (the grow of its xpc input).
+pub const RES_CONTACT_REACH: i64 = 80;
+/// Shortest body. Magic checks the body left between its contacts against P+ poly.1a, so a
+/// body under 510 nm fails its DRC, as the kit's generator does at its own lmin of 500 nm.
+pub const RES_MIN_LENGTH: i64 = RES_MIN_WIDTH + 2 * RES_CONTACT_REACH;
+
 /// Rule values that sky130A_mr.drc states in its messages, for the test that reads the deck.
-pub const DECK_RULES: [(&str, i64); 25] = [
+pub const DECK_RULES: [(&str, i64); 39] = [
     ("nwell.1", NWELL_WIDTH),
     ("difftap.1_a", DIFF_WIDTH),
     ("difftap.3", DIFF_SPACE),
@@ -172,10 +233,30 @@ pub const DECK_RULES: [(&str, i64); 25] = [
     ("m2.1", MET2_WIDTH),
     ("m2.2", MET2_SPACE),
     ("m2.4", MET2_VIA1_ENCLOSURE),
+    ("m3.1", MET3_WIDTH),
+    ("via3.1_a", VIA3_SIZE),
+    ("via3.1_b", VIA3_SIZE),
+    ("via3.2", VIA3_SPACE),
+    ("m4.1", MET4_WIDTH),
+    ("m4.3", MET4_VIA3_ENCLOSURE),
+    ("capm.1", CAPM_WIDTH),
+    ("capm.2a", CAPM_SPACE),
+    ("capm.2b", CAPM_PLATE_SPACE),
+    ("m4.5ab", MET4_WIDE_SPACE),
+    ("capm.3", MET3_CAPM_ENCLOSURE),
+    ("capm.4", CAPM_VIA3_ENCLOSURE),
+    ("rpm.1a", RPM_WIDTH),
+    ("npc.2", NPC_SPACE),
 ];
 
 /// Minimum areas that sky130A_mr.drc states, in nm2.
-pub const DECK_AREAS: [(&str, i64); 3] = [("li.6", LI_AREA), ("m1.6", MET1_AREA), ("m2.6", MET2_AREA)];
+pub const DECK_AREAS: [(&str, i64); 5] = [
+    ("li.6", LI_AREA),
+    ("m1.6", MET1_AREA),
+    ("m2.6", MET2_AREA),
+    ("m3.6", MET3_AREA),
+    ("m4.4a", MET4_AREA),
+];
 
 // KIT
 pub const KIT: &str = "sky130A";
@@ -259,4 +340,27 @@ impl MosType {
             "VSS"
         }
     }
+}
+
+// PASSIVE DEVICES
+/// The MIM capacitor; Magic extracts it with the top plate (capm) first.
+pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+// The poly resistors are res_high_po. The bias generator's probe met its 0.8 to 1.3 band with
+// this family, because its temperature coefficient flattens the sum of the PTAT and CTAT
+// currents, while a constant-gm reference on res_xhigh_po rose 1.96 times from tt to ff_hot
+// (design review, finding 2). Rz uses the same family.
+/// The widths in nm at which the kit draws and models res_high_po, with the subcircuit that
+/// Magic extracts for each.
+pub const RES_HIGH_PO_WIDTHS: [(i64, &str); 5] = [
+    (350, "sky130_fd_pr__res_high_po_0p35"),
+    (690, "sky130_fd_pr__res_high_po_0p69"),
+    (1410, "sky130_fd_pr__res_high_po_1p41"),
+    (2850, "sky130_fd_pr__res_high_po_2p85"),
+    (5730, "sky130_fd_pr__res_high_po_5p73"),
+];
+
+/// The res_high_po subcircuit of a width, or None off the kit's fixed widths.
+pub fn res_high_po_model(width: i64) -> Option<&'static str> {
+    RES_HIGH_PO_WIDTHS.iter().find(|(fixed, _)| *fixed == width).map(|(_, model)| *model)
 }

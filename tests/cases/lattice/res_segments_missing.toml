@@ -1,0 +1,6 @@
+kit = "sky130A"
+
+[[cell]]
+primitive = "poly_res"
+w = 0.35
+l = 3.05

@@ -1,0 +1,8 @@
+kit = "sky130A"
+
+[[cell]]
+primitive = "poly_res"
+w = 0.35
+l = 3.05
+segments = 2
+fingers = 1

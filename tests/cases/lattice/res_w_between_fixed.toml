@@ -1,0 +1,7 @@
+kit = "sky130A"
+
+[[cell]]
+primitive = "poly_res"
+w = 1.0
+l = 3.05
+segments = 2
