@@ -21,7 +21,8 @@ The layout library is built in parts:
   bench, and ``signoff run signoff/primitives.toml`` in CI.
 - Part 2 adds the ratioed mirror array (the 2:4:20 bias mirror with its full
   dummy ring included), interdigitated segments, the MIM capacitor, the poly
-  resistor, and the matching check with its tests.
+  resistor, the passives bench, and the matching check with its tests, and
+  runs the check on every matched gallery cell in CI.
 - Part 3 adds the excess-bias sizing module and the two designs of the
   reference spreadsheet.
 - The op amp, opamp_cd and mux blocks, with their benches and faults, come in
@@ -78,8 +79,10 @@ Findings
      - Rz is sized at fs_hot with the kit's devices. About 8 kohm gives 58 to
        61 deg with 40 fF of routing.
      - phase_margin row at fs_hot, and the cc_halved fault
-     - open, a later part (op amp). The MIM capacitor and poly resistor
-       primitives come in part 2.
+     - open, a later part (op amp). The MIM capacitor and res_high_po
+       resistor exist since part 2 (cells mim_m3_w12100_l12100_2x2 and
+       res_hpo_w350_l3050_s2, signed off with their own cc_capacitance and
+       rz_resistance rows), but Rz has not been sized at fs_hot yet.
    * - 5
      - With M9's body on the substrate, holding OUT at 0.6 V at tt needs 1.04
        to 1.19 V on its gate, which leaves M5 0.01 to 0.16 V and in triode.
@@ -108,7 +111,10 @@ Findings
      - Every matched group, mirrors included, is drawn with a full dummy ring.
        The rule is kept.
      - matching check on the 2:4:20 bias mirror with its full dummy ring
-     - open, part 2
+     - covered. ``make check-matching`` in CI passes every rule on
+       mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13 (4 rows and 15 columns, every
+       end a dummy on VSS), and tests/matching holds a case with one end
+       dummy left out, which fails the rule.
    * - 8
      - Moving one segment of the segment_off_centroid fault onto an occupied
        column changes the pattern, so the centroid guard refuses it and the
@@ -119,7 +125,10 @@ Findings
        ``says`` is the check's centroid message.
      - the segment_off_centroid fault entry in signoff/opamp.toml
      - open, a later part (op amp). The guard is built in part 1 and the
-       matching check in part 2.
+       matching check in part 2. tests/matching already builds swapped
+       patterns with the guard disabled by a patch, and the check fails their
+       centroid rule (920 nm on the pairs, 1380 nm and 1152 nm on the
+       mirrors), but the fault entry itself needs signoff/opamp.toml.
    * - 9
      - While ``opamp:*`` is in the locked envelope, a later 59 dB at fs_hot
        can be listed as pending, signoff ends OPEN and CI passes.

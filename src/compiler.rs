@@ -3,7 +3,7 @@ use std::fs;
 use std::path::Path;
 
 use crate::device::{group_implants, mos_segment, MosParams, Segment, Terminal, STRAP_WIDTH, TAP_WIDTH, TRUNK_WIDTH};
-use crate::geom::Rect;
+use crate::geom::{microns, Rect};
 use crate::layout::{Cell, PortUse};
 use crate::primitive::{guard_ring, DUMMY};
 use crate::tech::*;
@@ -72,11 +72,6 @@ pub const ROW_GAP: i64 = 200;
 pub const RING_CLEARANCE: i64 = 350;
 /// Overhang of a strap, stub or trunk past the via at its end (via.5a, m2.5).
 const VIA_END: i64 = MET1_VIA1_ENCLOSURE_ONE;
-
-fn um(nm: i64) -> String {
-    let text = format!("{}.{:03}", nm / 1000, nm % 1000);
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
-}
 
 fn via_at(x: i64, y: i64) -> Rect {
     Rect::new(x - VIA1_SIZE / 2, y - VIA1_SIZE / 2, x - VIA1_SIZE / 2 + VIA1_SIZE, y - VIA1_SIZE / 2 + VIA1_SIZE)
@@ -257,8 +252,8 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
                     group.net(*letter, Some(Terminal::Source)),
                     group.rail,
                     params.kind.model(),
-                    um(params.w),
-                    um(params.l)
+                    microns(params.w),
+                    microns(params.l)
                 ));
             }
         }
@@ -335,26 +330,34 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
             (net.clone(), port_use)
         })
         .collect();
+    let netlist = finish(&mut cell, &netlist_lines, "drawn finger, dummies included", source)?;
+
+    Ok(Built { cell, netlist, placed })
+}
+
+/// Moves a drawn cell to the origin, refuses it if anything lies off the grid, and writes its
+/// netlist from the cell's ports and the given instance lines.
+pub fn finish(cell: &mut Cell, instances: &[String], what: &str, source: &str) -> Result<String, String> {
     cell.to_origin();
     let off_grid = cell.off_grid();
     if !off_grid.is_empty() {
-        return Err(format!("{}: {} shapes off the 5 nm grid, first {}", group.name, off_grid.len(), off_grid[0]));
+        return Err(format!("{}: {} shapes off the 5 nm grid, first {}", cell.name, off_grid.len(), off_grid[0]));
     }
-
+    let ports: Vec<&str> = cell.ports.iter().map(|(net, _)| net.as_str()).collect();
     let mut netlist = format!(
-        "* {}: written by lattice from {}, one instance per drawn finger, dummies included\n.subckt {} {}\n",
-        group.name,
+        "* {}: written by lattice from {}, one instance per {}\n.subckt {} {}\n",
+        cell.name,
         source,
-        group.name,
-        order.join(" ")
+        what,
+        cell.name,
+        ports.join(" ")
     );
-    for line in netlist_lines {
-        netlist.push_str(&line);
+    for line in instances {
+        netlist.push_str(line);
         netlist.push('\n');
     }
     netlist.push_str(".ends\n");
-
-    Ok(Built { cell, netlist, placed })
+    Ok(netlist)
 }
 
 /// Writes GDS, LEF and SPICE of every built cell under `out`.

@@ -1,4 +1,4 @@
-use crate::geom::{cut_row, snap_down, snap_up, Rect};
+use crate::geom::{cut_row, microns, snap_down, snap_up, Rect};
 use crate::layout::Shape;
 use crate::tech::*;
 
@@ -300,7 +300,7 @@ mod tests {
 }
 
 // PASSIVES
-use crate::compiler::Built;
+use crate::compiler::{self, Built};
 use crate::layout::{Cell, PortUse};
 use crate::primitive::guard_ring;
 
@@ -375,11 +375,6 @@ impl Passive {
     }
 }
 
-fn microns(nm: i64) -> String {
-    let text = format!("{}.{:03}", nm / 1000, nm % 1000);
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
-}
-
 /// As many cuts as fit in `area`, in rows and columns, centred.
 fn cut_grid(area: Rect, size: i64, space: i64) -> Vec<Rect> {
     let columns = cut_row(area.x0, area.x1, size, space);
@@ -391,25 +386,7 @@ fn cut_grid(area: Rect, size: i64, space: i64) -> Vec<Rect> {
 
 /// Checks a finished passive cell and writes its netlist.
 fn finish(mut cell: Cell, instances: Vec<String>, what: &str, source: &str) -> Result<Built, String> {
-    cell.to_origin();
-    let off_grid = cell.off_grid();
-    if !off_grid.is_empty() {
-        return Err(format!("{}: {} shapes off the 5 nm grid, first {}", cell.name, off_grid.len(), off_grid[0]));
-    }
-    let ports: Vec<&str> = cell.ports.iter().map(|(net, _)| net.as_str()).collect();
-    let mut netlist = format!(
-        "* {}: written by lattice from {}, one instance per {}\n.subckt {} {}\n",
-        cell.name,
-        source,
-        what,
-        cell.name,
-        ports.join(" ")
-    );
-    for line in instances {
-        netlist.push_str(&line);
-        netlist.push('\n');
-    }
-    netlist.push_str(".ends\n");
+    let netlist = compiler::finish(&mut cell, &instances, what, source)?;
     Ok(Built {
         cell,
         netlist,

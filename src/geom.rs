@@ -105,6 +105,12 @@ pub fn snap_up(value: i64) -> i64 {
     -snap_down(-value)
 }
 
+/// A length in nm written in um as SPICE reads it, without trailing zeros.
+pub fn microns(nm: i64) -> String {
+    let text = format!("{}.{:03}", nm / 1000, nm % 1000);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
 /// Places as many cuts of `size` at `space` as fit between `start` and `end`, centred.
 /// Returns the lower edge of each cut, on the grid.
 pub fn cut_row(start: i64, end: i64, size: i64, space: i64) -> Vec<i64> {

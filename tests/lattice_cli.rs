@@ -1,39 +1,6 @@
-use std::path::{Path, PathBuf};
-use std::process::Command;
+mod common;
 
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/lattice").join(name)
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("lattice_cli").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
-
-/// Runs `lattice build` on a case; returns (success, stderr, out folder).
-fn build(name: &str) -> (bool, String, PathBuf) {
-    let out = scratch(name);
-    let result = Command::new(env!("CARGO_BIN_EXE_lattice"))
-        .args(["build", "--cells"])
-        .arg(case(name))
-        .arg("--out")
-        .arg(&out)
-        .output()
-        .expect("lattice runs");
-    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), out)
-}
-
-/// The build must fail, name the file, the field and the reason, and write nothing.
-fn refuses(name: &str, field: &str, reason: &str) -> String {
-    let (ok, stderr, out) = build(name);
-    assert!(!ok, "{} was accepted", name);
-    assert!(stderr.contains(name), "{}: error does not name the file: {}", name, stderr);
-    assert!(stderr.contains(field), "{}: error does not name {}: {}", name, field, stderr);
-    assert!(stderr.contains(reason), "{}: error does not say '{}': {}", name, reason, stderr);
-    assert!(!out.exists(), "{}: something was written to {}", name, out.display());
-    stderr
-}
+use common::{build, refuses};
 
 // LIMITS
 #[test]

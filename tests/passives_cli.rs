@@ -4,6 +4,9 @@ use std::process::{Command, Stdio};
 use std::thread;
 use std::time::{Duration, Instant};
 
+mod common;
+
+use common::{build_file, refuses, root, scratch};
 use dactyl_lattice::description;
 use dactyl_lattice::device::RES_HEAD_LENGTH;
 use dactyl_lattice::tech::*;
@@ -14,50 +17,13 @@ const RES_CELL: &str = "res_hpo_w350_l3050_s2";
 const SMALL_MIM_CELL: &str = "mim_m3_w8000_l6000_1x2";
 const SMALL_RES_CELL: &str = "res_hpo_w690_l5000_s4";
 
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn case(name: &str) -> PathBuf {
-    root().join("tests/cases/lattice").join(name)
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("passives_cli").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
-
-/// Runs `lattice build` on a description; returns (success, stderr, out folder).
-fn build_file(cells: &Path, name: &str) -> (bool, String, PathBuf) {
-    let out = scratch(name);
-    let result = Command::new(env!("CARGO_BIN_EXE_lattice"))
-        .args(["build", "--cells"])
-        .arg(cells)
-        .arg("--out")
-        .arg(&out)
-        .output()
-        .expect("lattice runs");
-    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), out)
-}
-
 /// The case must build and write every named cell.
 fn builds(name: &str, cells: &[&str]) {
-    let (ok, stderr, out) = build_file(&case(name), name);
+    let (ok, stderr, out) = common::build(name);
     assert!(ok, "{}: {}", name, stderr);
     for cell in cells {
         assert!(out.join(format!("gds/{}.gds", cell)).exists(), "{}: no {}", name, cell);
     }
-}
-
-/// The build must fail, name the file, the field and the reason, and write nothing.
-fn refuses(name: &str, field: &str, reason: &str) {
-    let (ok, stderr, out) = build_file(&case(name), name);
-    assert!(!ok, "{} was accepted", name);
-    assert!(stderr.contains(name), "{}: error does not name the file: {}", name, stderr);
-    assert!(stderr.contains(field), "{}: error does not name {}: {}", name, field, stderr);
-    assert!(stderr.contains(reason), "{}: error does not say '{}': {}", name, reason, stderr);
-    assert!(!out.exists(), "{}: something was written to {}", name, out.display());
 }
 
 // GALLERY CELLS
