@@ -1,22 +1,25 @@
 # dactyl-lattice
 
 Matched-device layout primitives for SKY130 (sky130A), written in Rust on gds21 and lef21. The
-`lattice` command turns a cell description into GDS, LEF and SPICE, and the machine's `signoff`
+`lattice` command turns a cell description into GDS, LEF and SPICE. The machine's `signoff`
 command judges every cell: KLayout and Magic DRC on the kit's full decks, Magic extraction with
 netgen LVS, RC extraction, the LEF abstract, and the project's ngspice benches on the extracted
-netlists at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off.
+netlists at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. The
+project's own layout check, `check/matching.py`, reads each matched group back from its GDS and
+holds it to the matching rules below.
 
 ## Setting up and running
 
 On a fresh machine with the tools listed below, from the top of a clone:
 
 ```
-make          # builds lattice and every cell of the gallery into build/
-make test     # Rust tests, the layout generator's bad-input cases and the ratio bench's tests
+make                 # builds lattice and every cell of the gallery into build/
+make check-matching  # the matching check on every gallery cell that has a match file
+make test            # Rust tests, the generator's bad-input cases, the bench and check tests
 ```
 
-`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/primitives.toml`
-on the cells just built, prints `signoff/pending` and fails when any step fails.
+`.ci/run` installs what it uses, runs these three, then `signoff run signoff/primitives.toml` on
+the cells just built, prints `signoff/pending` and fails when any step fails.
 
 ## Tools
 
@@ -24,14 +27,15 @@ on the cells just built, prints `signoff/pending` and fails when any step fails.
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Rust (cargo, with `RUSTUP_HOME=/root/.rustup`) | the `dactyl-lattice` package and `lattice` |
-| ngspice 45 | the ratio bench and its tests |
+| ngspice 45 | the ratio and passives benches and their tests |
 | Magic, netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
+| KLayout's Python module (`klayout.db` in `python3`) | the matching check |
 | sky130A under `$PDK_ROOT` | layers, rules, models and decks |
-| make, python3, rsync (Debian) | the build and the Python tests |
+| make, python3, rsync, patch (Debian) | the build, the Python tests, and the patched copies of the generator in the check's tests |
 
-The crates come from crates.io as served: gds21 0.2.0 and lef21 0.2.0, which are the versions
-the plan names, plus toml 1 and chrono 0.4. `Cargo.lock` is committed and every build is
-`--locked`.
+The crates come from the Rust package registry as served: gds21 0.2.0 and lef21 0.2.0, which
+are the versions that the architecture document names, plus toml 1 and chrono 0.4. `Cargo.lock`
+is committed and every build is `--locked`.
 
 ## Layout
 
@@ -39,52 +43,147 @@ the plan names, plus toml 1 and chrono 0.4. `Cargo.lock` is committed and every 
 |---|---|
 | `src/` | the library (tech, geom, layout, device, primitive, compiler, description) and `lattice` |
 | `cells/gallery.toml` | the gallery's cell descriptions |
-| `schematic/` | the hand-written netlists that LVS compares against |
-| `benches/` | ngspice benches |
+| `schematic/` | the hand-written netlists that LVS compares against, and the match files |
+| `check/` | `matching.py`, the matching check |
+| `benches/` | ngspice benches (ratio, passives) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | Rust tests, `tests/ratio/`, and the cases they read in `tests/cases/` |
+| `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, and the cases they read in `tests/cases/` |
 | `doc/` | the review table and notes |
-| `study/` | device studies run outside CI |
+| `study/` | studies and the benchmark, run outside CI |
 
-A cell description names the kit and lists cells. Each cell gives the primitive, the device
-(`nfet_01v8_lvt` or `pfet_01v8_lvt`), W and L in um on the 5 nm grid, the fingers per segment
-and the pattern, one letter per segment with `D` for a dummy, top row first. A pattern must be
-ringed by dummies. The cell's name follows from its parameters, so
-`ccpair_nlvt_w6000_l2000_nf1_2x8` is an n-channel common-centroid pair of 6/2 segments in two
-rows of eight inside its dummy ring. A bad description stops `lattice` with an error that names
-the file, the field and the reason, and nothing is written.
+A cell description names the kit and lists cells. A matched group gives the primitive
+(`ccpair`, `mirror` or `idpair`), the device (`nfet_01v8_lvt` or `pfet_01v8_lvt`), W and L in
+um on the 5 nm grid, the fingers per segment and the pattern, one letter per segment with `D`
+for a dummy, top row first. A pattern must be ringed by dummies, and the compiler refuses one
+whose devices' gate-area centroids differ.
+
+| primitive | letters | ports | pattern rule |
+|---|---|---|---|
+| `ccpair` | A, B | DA GA DB GB S, rail | at least two device rows |
+| `mirror` | A, B, C, E and on (D is the dummy) | DA DB ..., G, rail | gates joined on G, sources on the rail; the ratio is the ratio of segment counts |
+| `idpair` | A, B | DA GA DB GB S, rail | every device row alternates A and B |
+
+The passives give `primitive = "mim"` with the unit plate's `w` and `l` (2 to 30 um) and `rows`
+and `columns` of plates, or `primitive = "poly_res"` with a strip width `w` of the kit's
+res_high_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), the body length `l` (at least 0.51 um)
+and the `segments` in series. The cell's name follows from its parameters, so
+`mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13` is an n-channel mirror of 4/3 segments at 2:4:20 in
+two rows of thirteen inside its dummy ring. A bad description stops `lattice` with an error that
+names the file, the field and the reason, and nothing is written.
 
 ## Gallery
 
 | cell | device | segments per device | ports |
 |---|---|---|---|
-| `ccpair_nlvt_w6000_l2000_nf1_2x8` | nfet_01v8_lvt 6/2 (input pair M1, M2) | 8 | DA GA DB GB S VSS |
-| `ccpair_plvt_w4000_l2000_nf1_2x8` | pfet_01v8_lvt 4/2 (load pair M3, M4) | 8 | DA GA DB GB S VDD |
-| `ccpair_nlvt_w3000_l1000_nf1_2x4` | nfet_01v8_lvt 3/1 | 4 | DA GA DB GB S VSS |
-| `ccpair_plvt_w2000_l1000_nf1_2x4` | pfet_01v8_lvt 2/1 | 4 | DA GA DB GB S VDD |
+| `ccpair_nlvt_w6000_l2000_nf1_2x8` | nfet_01v8_lvt 6/2 (input pair M1, M2) | 8, 8 | DA GA DB GB S VSS |
+| `ccpair_plvt_w4000_l2000_nf1_2x8` | pfet_01v8_lvt 4/2 (load pair M3, M4) | 8, 8 | DA GA DB GB S VDD |
+| `ccpair_nlvt_w3000_l1000_nf1_2x4` | nfet_01v8_lvt 3/1 | 4, 4 | DA GA DB GB S VSS |
+| `ccpair_plvt_w2000_l1000_nf1_2x4` | pfet_01v8_lvt 2/1 | 4, 4 | DA GA DB GB S VDD |
+| `mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13` | nfet_01v8_lvt 4/3 (bias mirror M8, M7, M6 of the first cut) | 2, 4, 20 | DA DB DC G VSS |
+| `mirror_plvt_w2000_l1000_nf1_r2_4_2x3` | pfet_01v8_lvt 2/1 | 2, 4 | DA DB G VDD |
+| `idpair_plvt_w4000_l2000_nf1_2x8` | pfet_01v8_lvt 4/2 | 8, 8 | DA GA DB GB S VDD |
+| `idpair_nlvt_w3000_l1000_nf1_2x4` | nfet_01v8_lvt 3/1 | 4, 4 | DA GA DB GB S VSS |
+| `mim_m3_w12100_l12100_2x2` | cap_mim_m3_1, four 12.1 x 12.1 um plates (Cc, 1.2 pF) | | TOP BOT |
+| `mim_m3_w8000_l6000_1x2` | cap_mim_m3_1, two 8 x 6 um plates | | TOP BOT |
+| `res_hpo_w350_l3050_s2` | res_high_po_0p35, two 3.05 um strips (Rz, 8 kohm) | | A B VSS |
+| `res_hpo_w690_l5000_s4` | res_high_po_0p69, four 5 um strips | | A B VSS |
 
-Each pair is drawn ABBA over BAAB inside a full ring of dummies of the same W and L, whose
-terminals all sit on the rail. A closed p+ tap ring (n-channel) or n+ tap ring in the n-well
-(p-channel) encloses the group and carries the rail. Sources and drains are strapped in met1 down
-to met2 trunks below each row and gates up to trunks above it, one trunk per net and row. The
-signal nets run on met1 spines left of the ring, which are the cell's pins and carry the net
-names. The compiler refuses a pattern whose devices' gate-area centroids differ.
+Each matched group is drawn inside a full ring of dummies of the same W and L, whose terminals
+all sit on the rail, and a closed p+ tap ring (n-channel) or n+ tap ring in the n-well
+(p-channel) encloses it and carries the rail. Sources and drains are strapped in met1 down to
+met2 trunks below each row and gates up to trunks above it, one trunk per net and row. The signal
+nets run on met1 spines left of the ring, which are the cell's pins and carry the net names. The
+pairs are drawn ABBA over BAAB, the interdigitated pairs ABAB over BABA, and the bias mirror
+keeps M8 in the centre column with M7 beside it, so that every device is symmetric about the
+group's centre.
+
+The MIM capacitor shares one met3 bottom plate under all units. Each unit has its own capm,
+via3 array and met4 top plate, and met4 straps join the top plates. The plates are 1.2 um
+apart, because at capm.2a's 0.84 um the strap ends break Magic's met4.5a. The resistor uses
+res_high_po, whose temperature coefficient flattens the bias generator's PTAT plus CTAT sum.
+Its strips are joined in series in met1, with a dummy strip on each side tied to VSS, inside a
+p+ ring that is the body. Magic reports a 0.50 um body drawn by the kit's own generator as
+too narrow (P+ poly.1a), so our shortest body is 0.51 um.
+
+## Matching check
+
+`python3 check/matching.py GDS MATCH` extracts the MOS devices of the GDS with KLayout's
+netlist extractor, names nets from the met1 and met2 labels, and groups segments into devices
+by their gate, drain and source nets. The match file (`schematic/CELL.match`, TOML) lists each
+matched group by instance name, and the check reads those instances' nets, model, W, L and m
+from `schematic/CELL.spice`. For every group it prints one line per rule:
+
+| rule | requires |
+|---|---|
+| centroid | the area-weighted centroids of the devices' gate regions coincide within 5 nm, and each device has as many segments of its size as its m |
+| dummies | every row end and column end of the group holds a dummy of a listed size with gate, source, drain and body on the rail |
+| ring | a closed tap ring of the right type (p+ tap, or n+ tap in the n-well) encloses the group and is on the rail |
+
+It exits 1 when a rule fails and 2 on a missing or garbled GDS, match file or schematic line, a
+listed device that the schematic or the layout lacks, a net of a listed device that is not
+labelled, or a crash. Rows and columns are the segments inside the group's ring, clustered by
+their diffusion's position, so the check assumes that each group has a ring of its own.
+
+`tests/matching/` builds the gallery and, from patched copies of the generator
+(`tests/matching/patches/`, each a deliberate test bug), cells with a swapped segment (both
+orders, on the pairs and both mirrors), a missing end dummy, a gap in the guard ring and a ring
+of the wrong tap type. Each must fail its rule and pass the others, but for the ring of the
+wrong tap type, which fails the dummy rule too because the bodies lose their tap. The input
+pair's printed centroid, (16.7350, 18.6950) um, equals the one computed by hand from the pattern
+and the pitch.
 
 ## Runs
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
-| `lattice build` of the four gallery cells (release binary, 2 cores) | 2026-12-25 10:06 | 0.01 s |
-| `signoff run signoff/primitives.toml` (2 cores, lock compared) | 2026-12-25 10:07 | 9.6 s, `SIGNOFF PASS primitives: 6 passed; not applicable: rebuilt, goals, faults` |
-| ratio_error in that run (RC-extracted, tt, ss_cold, ff_hot) | 2026-12-25 10:07 | worst 2.67e-05 % at ff_hot, limit 0.5 % |
-| `.ci/run` on a clean clone with an empty HOME (2 cores) | 2026-12-25 10:12 | passed in 1 min 18 s, last sign-off line `SIGNOFF PASS` |
-| `python3 tests/ratio/test_ratio.py` (in `.ci/run`) | 2026-12-25 10:12 | 11 tests passed in 22 s |
-| `signoff run --only drc,lvs,pex` outside CI on three extra sizes (nfet 0.42/0.15, pfet 1/0.35, nfet 3/1 with two fingers) | 2026-12-25 10:04 | all items passed; these cells are not in CI |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores | 2026-12-25 12:54 | passed in 2 min 24 s, last sign-off line `SIGNOFF PASS primitives: 6 passed; not applicable: rebuilt, goals, faults` |
+| `make check-matching` in that run | 2026-12-25 12:52 | every rule of the 8 matched cells passed (24 lines) |
+| `cargo test` in that run | 2026-12-25 12:52 | 76 tests passed |
+| `python3 tests/ratio/test_ratio.py` in that run | 2026-12-25 12:53 | 14 tests passed in 22 s |
+| `python3 tests/matching/test_matching.py` in that run | 2026-12-25 12:54 | 21 tests passed in 52 s, patched generator built from cold |
+| ratio_error in that run's sign-off (RC-extracted, tt, ss_cold, ff_hot) | 2026-12-25 12:54 | worst 0.0441 % at ss_cold, from the bias mirror; every pair and interdigitated pair under 1e-4 %, the small mirror under 6e-4 %; limit 0.5 % |
+| cc_capacitance in that run (mim_m3_w12100_l12100_2x2, extracted) | 2026-12-25 12:54 | 1.256 pF at tt, 1.107 to 1.415 pF over the corners; our bounds 1.0 to 1.45 pF |
+| rz_resistance in that run (res_hpo_w350_l3050_s2, extracted) | 2026-12-25 12:54 | 7.996 kohm at tt, 7.428 to 8.598 kohm over the corners; our bounds 7.2 to 8.8 kohm |
+| `lattice build` of the twelve gallery cells (release binary, 2 cores) | 2026-12-25 12:55 | 0.02 s |
+| `signoff run --only drc,lvs,pex,lef` outside CI on nine more passive sizes (all five resistor widths, 1 and 3 segments, a 0.51 um body, plates of 2 and 30 um, 3 x 2 plates) | 2026-12-25 | all items passed; these cells are not in CI |
+| `signoff run --only drc,lvs,pex` outside CI on three extra pair sizes (nfet 0.42/0.15, pfet 1/0.35, nfet 3/1 with two fingers) | 2026-12-25 10:04 | all items passed; these cells are not in CI |
 | `study/native_follower/run.sh` | 2026-12-25 10:00 | see its notes |
+
+The extracted Cc reads about 55 fF above its schematic at every corner (1.256 pF against the
+1.2005 pF of the schematic and of the hand calculation from the kit's model at tt, 4.6 %). The
+extracted netlist holds 13.8 fF of wiring capacitance between TOP and BOT for each plate, about
+what Magic's met4 to met3 overlap (84 aF/um2 in its tech file) gives across a 12.1 um plate with
+its edges. There the capm plate lies between the two metals, and the MIM model already counts
+the plates. We have not changed the design or the extraction for it, and the op amp's phase-
+margin runs will see the larger value.
+
+The resistor is extracted with `parasitics = "c"`. With "rc", Magic adds about 16 ohm of li1,
+contact and mcon at each head that the kit's model already counts (8.062 kohm against 7.996 kohm
+at tt).
+
+### Benchmark
+
+`study/benchmark/run.py` builds and checks square checkerboard arrays of nfet_01v8_lvt 1/0.5
+segments (an `idpair` core inside its dummy ring), best of three runs each. It is not part of CI.
+
+| segments | `lattice build` (s) | matching check (s) |
+|---|---|---|
+| 16 | 0.003 | 0.18 |
+| 256 | 0.008 | 0.28 |
+| 1024 | 0.021 | 0.61 |
+| 4096 | 0.071 | 2.10 |
+
+That run was made on 2026-12-25 at 12:55, pinned to 2 of the machine's 8 cores, and each
+command is single-threaded. From 1024 to 4096 segments the build grows 3.4 times and the
+check 4.4 times once its start of about 0.17 s is taken off, so both grow about linearly. Below
+1024 segments the fixed start of each command dominates. The first version of the check grew
+with the square of the segment count (6.4 s at 4096 in a run at 12:36), because it looked up
+each gate's diffusion among all of them. It now looks them up in a grid of bins. The arrays
+were not run through DRC or sign-off.
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met, and CI prints it. The primitives of the
-next part (the ratioed mirror array, interdigitated segments, the MIM capacitor and the poly
-resistor) are not listed there, because `signoff` refuses a pending row under which nothing
-fails and they are not yet cells of `signoff/primitives.toml`.
+`signoff/pending` lists what is not built or not met, and CI prints it. The primitives are all
+built now, so the matching row is gone from it. Not run: mismatch for ratio_error (the row has
+no samples), the crossings of the passives, and DRC on groups larger than the gallery's, whose
+tap rows for the kit's latch-up rules (LU.2, LU.3) are not built yet.
