@@ -411,8 +411,8 @@ pub fn mim_unit(params: &MimParams, x: i64, y: i64) -> (Vec<Shape>, Rect) {
 
 /// The MIM array: unit plates on one met3 bottom plate, their top plates joined by met4
 /// straps along every row and column. Ports TOP (met4) and BOT (met3), top plate first as the
-/// kit's device has it. Every met3 and met4 shape is a pin, because the LEF writer lists
-/// obstructions only up to met2.
+/// kit's device has it. Every met4 shape is part of TOP and the met3 plate is BOT, so all of
+/// them are pins.
 pub fn mim_cell(params: MimParams, source: &str) -> Result<Built, String> {
     let MimParams { w, l, rows, columns } = params;
     let mut cell = Cell::new(params.name());

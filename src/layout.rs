@@ -237,7 +237,7 @@ impl Cell {
         }
 
         // Obstruction: every metal shape that is not a pin, as one box per layer
-        for metal in [Metal::Li1, Metal::Met1, Metal::Met2] {
+        for metal in Metal::ALL {
             let pinned: Vec<&Rect> = self.pins.iter().filter(|pin| pin.metal == metal).map(|pin| &pin.rect).collect();
             let blocked = Rect::bounding(
                 self.shapes_on(metal.drawing()).filter(|rect| !pinned.contains(rect)),
@@ -265,5 +265,22 @@ impl Cell {
         self.to_lef()
             .save(path)
             .map_err(|err| format!("{}: cannot write LEF: {:?}", path.display(), err))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::{MET3, MET4};
+
+    #[test]
+    fn unpinned_metal_of_every_layer_is_obstructed() {
+        let mut cell = Cell::new("obstructed");
+        cell.add(MET3, Rect::new(0, 0, 1000, 1000));
+        cell.add(MET4, Rect::new(0, 0, 2000, 500));
+        cell.add_pin("TOP", Metal::Met4, Rect::new(0, 0, 2000, 500));
+        cell.ports = vec![("TOP".to_string(), PortUse::Signal)];
+        let obstructed: Vec<String> = cell.to_lef().macros[0].obs.iter().map(|layer| layer.layer_name.clone()).collect();
+        assert_eq!(obstructed, vec!["met3".to_string()]);
     }
 }

@@ -65,6 +65,8 @@ pub enum Metal {
 }
 
 impl Metal {
+    pub const ALL: [Metal; 5] = [Metal::Li1, Metal::Met1, Metal::Met2, Metal::Met3, Metal::Met4];
+
     pub fn lef_name(self) -> &'static str {
         match self {
             Metal::Li1 => "li1",
