@@ -14,7 +14,7 @@ $(LATTICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 cells: $(LATTICE)
 	$(LATTICE) build --cells $(CELLS) --out build
 
-test: test-rust test-ratio test-matching
+test: test-rust test-ratio test-matching test-fit
 
 test-rust:
 	$(CARGO) test --locked --release
@@ -24,6 +24,9 @@ test-ratio:
 
 test-matching:
 	$(PYTHON) tests/matching/test_matching.py
+
+test-fit:
+	$(PYTHON) fit/test_fit.py
 
 # The matching check on every cell that has a match file
 check-matching: cells
