@@ -4,4 +4,5 @@ pub mod device;
 pub mod geom;
 pub mod layout;
 pub mod primitive;
+pub mod sizing;
 pub mod tech;

@@ -1,9 +1,9 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use dactyl_lattice::{compiler, description};
+use dactyl_lattice::{compiler, description, sizing};
 
-const USAGE: &str = "usage: lattice build [--cells FILE] [--out DIR]";
+const USAGE: &str = "usage: lattice build [--cells FILE] [--out DIR]\n       lattice size FILE";
 
 fn run(arguments: &[String]) -> Result<(), String> {
     let Some(command) = arguments.first() else {
@@ -27,6 +27,19 @@ fn run(arguments: &[String]) -> Result<(), String> {
             for item in &built {
                 println!("{}", item.cell.name);
             }
+            Ok(())
+        }
+        "size" => {
+            let [file] = &arguments[1..] else {
+                return Err(format!("size takes one design file\n{}", USAGE));
+            };
+            let (process, designs) = sizing::read(Path::new(file))?;
+            let rows = designs
+                .iter()
+                .map(|design| sizing::size(&process, design))
+                .collect::<Result<Vec<_>, _>>()
+                .map_err(|error| format!("{}: {}", file, error))?;
+            print!("{}", sizing::table(&rows));
             Ok(())
         }
         "help" | "--help" | "-h" => {

@@ -79,6 +79,8 @@ def patched(patch, scratch):
     for name in ["Cargo.toml", "Cargo.lock"]:
         shutil.copyfile(ROOT / name, copy / name)
     shutil.copytree(ROOT / "src", copy / "src", copy_function=shutil.copyfile)
+    (copy / "fit").mkdir()
+    shutil.copyfile(ROOT / "fit/sky130.toml", copy / "fit/sky130.toml")
     run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-i", PATCHES / f"{patch}.patch"], copy)
     run(["cargo", "build", "--locked", "--release"], copy, cargo_env(TARGET))
     outs = {}
