@@ -6,7 +6,8 @@ command judges every cell: KLayout and Magic DRC on the kit's full decks, Magic 
 netgen LVS, RC extraction, the LEF abstract, and the project's ngspice benches on the extracted
 netlists at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. The
 project's own layout check, `check/matching.py`, reads each matched group back from its GDS and
-holds it to the matching rules below.
+holds it to the matching rules below. `lattice size` sizes the two-stage op amp by the
+excess-bias method of the reference, with square-law parameters fitted to the kit's models.
 
 ## Setting up and running
 
@@ -15,7 +16,8 @@ On a fresh machine with the tools listed below, from the top of a clone:
 ```
 make                 # builds lattice and every cell of the gallery into build/
 make check-matching  # the matching check on every gallery cell that has a match file
-make test            # Rust tests, the generator's bad-input cases, the bench and check tests
+make test            # Rust tests, the generator's bad-input cases, the bench and check tests,
+                     # the fit's and the sizing tests, and two ngspice runs of sized op amps
 ```
 
 `.ci/run` installs what it uses, runs these three, then `signoff run signoff/primitives.toml` on
@@ -27,7 +29,7 @@ the cells just built, prints `signoff/pending` and fails when any step fails.
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Rust (cargo, with `RUSTUP_HOME=/root/.rustup`) | the `dactyl-lattice` package and `lattice` |
-| ngspice 45 | the ratio and passives benches and their tests |
+| ngspice 45 | the ratio and passives benches, the sizing comparison, the fit decks, and their tests |
 | Magic, netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
 | KLayout's Python module (`klayout.db` in `python3`) | the matching check |
 | sky130A under `$PDK_ROOT` | layers, rules, models and decks |
@@ -47,9 +49,10 @@ is committed and every build is `--locked`.
 | `check/` | `matching.py`, the matching check |
 | `benches/` | ngspice benches (ratio, passives) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, and the cases they read in `tests/cases/` |
-| `doc/` | the review table and notes |
-| `study/` | studies and the benchmark, run outside CI |
+| `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, `tests/sizing/`, the cases they read in `tests/cases/`, and the spreadsheet cut from the reference in `tests/fixtures/` |
+| `fit/` | the SKY130 square-law fit: its ngspice decks, `fit.py` and the table it writes |
+| `doc/` | the review table and notes (`doc/sizing.md` for the sizing) |
+| `study/` | studies and the benchmark, run outside CI (`study/sizing/` simulates sized op amps) |
 
 A cell description names the kit and lists cells. A matched group gives the primitive
 (`ccpair`, `mirror` or `idpair`), the device (`nfet_01v8_lvt` or `pfet_01v8_lvt`), W and L in
@@ -132,6 +135,23 @@ wrong tap type, which fails the dummy rule too because the bodies lose their tap
 pair's printed centroid, (16.7350, 18.6950) um, equals the one computed by hand from the pattern
 and the pitch.
 
+## Sizing
+
+`lattice size FILE` reads a design file (a `[process]` table and one or more `[[design]]`
+rows) and prints one line per design with the columns of the reference's spreadsheet (Fig. 2):
+gain, input common-mode range, output swing, power, 3 sigma offset, active area, and W/L, W and
+L of M1 to M8. The process is given in place or named `sky130`, which takes the parameters that
+`fit/fit.py` fitted to the kit's nfet_01v8_lvt and pfet_01v8_lvt at five lengths. A |VEB| under
+100 mV is marked in the `notes` column, not refused. The fields, the equations, the reference's
+two designs cell by cell, the 1.2 V design table and its comparison with ngspice are in
+`doc/sizing.md`.
+
+The method reproduces 42 of the spreadsheet's 64 cells. The other 22 contradict the sheet's own
+entries or its printed uCox, and each stays in `tests/sizing_sheet.rs` as a listed miss with its
+reason in `signoff/pending`. The square law predicts the gain within 0.3 dB where every device
+has at least 0.1 V of excess bias, but it overstates the gain of the 1.2 V design by 10 dB and
+its UGF by 2.2 times, because M1 and M7 must run below 100 mV there. That case is listed too.
+
 ## Runs
 
 | run | when (UTC) | verdict or figure |
@@ -148,6 +168,8 @@ and the pitch.
 | `signoff run --only drc,lvs,pex,lef` outside CI on nine more passive sizes (all five resistor widths, 1 and 3 segments, a 0.51 um body, plates of 2 and 30 um, 3 x 2 plates) | 2026-12-25 | all items passed; these cells are not in CI |
 | `signoff run --only drc,lvs,pex` outside CI on three extra pair sizes (nfet 0.42/0.15, pfet 1/0.35, nfet 3/1 with two fingers) | 2026-12-25 10:04 | all items passed; these cells are not in CI |
 | `study/native_follower/run.sh` | 2026-12-25 10:00 | see its notes |
+| `fit/sweep.sp`, `fit/mismatch.sp` and `fit/fit.py` | 2026-12-25 | the table of `fit/sky130.toml`; see `fit/README.md` |
+| `study/sizing/run.py` on designs 1 to 3 of `study/sizing/opamp.toml` (200 offset samples, seed 1) and on the strong-inversion case | 2026-12-25 13:26 | the tables of `doc/sizing.md` |
 
 The extracted Cc reads about 55 fF above its schematic at every corner (1.256 pF against the
 1.2005 pF of the schematic and of the hand calculation from the kit's model at tt, 4.6 %). The
@@ -183,7 +205,8 @@ were not run through DRC or sign-off.
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met, and CI prints it. The primitives are all
-built now, so the matching row is gone from it. Not run: mismatch for ratio_error (the row has
+`signoff/pending` lists what is not built or not met, and CI prints it. The primitives and the
+sizing are built, so their rows are gone from it, and the sizing's 23 listed misses stand there
+as `tests:sizing:` rows. Not run: mismatch for ratio_error (the row has
 no samples), the crossings of the passives, and DRC on groups larger than the gallery's, whose
 tap rows for the kit's latch-up rules (LU.2, LU.3) are not built yet.
