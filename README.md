@@ -156,14 +156,15 @@ its UGF by 2.2 times, because M1 and M7 must run below 100 mV there. That case i
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 67690f5) | 2026-12-25 13:01 | passed in 2 min 19 s, last sign-off line `SIGNOFF PASS primitives: 6 passed; not applicable: rebuilt, goals, faults` |
-| `make check-matching` in that run | 2026-12-25 12:59 | every rule of the 8 matched cells passed (24 lines) |
-| `cargo test` in that run | 2026-12-25 12:59 | 77 tests passed |
-| `python3 tests/ratio/test_ratio.py` in that run | 2026-12-25 13:00 | 14 tests passed in 22 s |
-| `python3 tests/matching/test_matching.py` in that run | 2026-12-25 13:01 | 21 tests passed in 50 s, patched generator built from cold |
-| ratio_error in that run's sign-off (RC-extracted, tt, ss_cold, ff_hot) | 2026-12-25 13:01 | worst 0.0441 % at ss_cold, from the bias mirror; every pair and interdigitated pair under 1e-4 %, the small mirror under 6e-4 %; limit 0.5 % |
-| cc_capacitance in that run (mim_m3_w12100_l12100_2x2, extracted) | 2026-12-25 13:01 | 1.256 pF at tt, 1.107 to 1.415 pF over the corners; our bounds 1.0 to 1.45 pF |
-| rz_resistance in that run (res_hpo_w350_l3050_s2, extracted) | 2026-12-25 13:01 | 7.996 kohm at tt, 7.428 to 8.598 kohm over the corners; our bounds 7.2 to 8.8 kohm |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 5b26a73) | 2026-12-25 13:32 to 13:35 | passed in 3 min 1 s, last sign-off line `SIGNOFF PASS primitives: 6 passed; not applicable: rebuilt, goals, faults` |
+| `make check-matching` in that run | 2026-12-25 13:32 to 13:35 | every rule of the 8 matched cells passed (24 lines) |
+| `cargo test` in that run | 2026-12-25 13:32 to 13:35 | 92 tests passed |
+| `python3 tests/ratio/test_ratio.py` in that run | 2026-12-25 13:32 to 13:35 | 14 tests passed in 21 s |
+| `python3 tests/matching/test_matching.py` in that run | 2026-12-25 13:32 to 13:35 | 21 tests passed in 53 s, patched generator built from cold |
+| `make test-fit` and `make test-sizing` in that run | 2026-12-25 13:32 to 13:35 | 43 and 2 + 20 tests passed; the 23 listed misses of the sizing printed |
+| ratio_error in that run's sign-off (RC-extracted, tt, ss_cold, ff_hot) | 2026-12-25 13:32 to 13:35 | worst 0.0441 % at ss_cold, from the bias mirror; limit 0.5 % |
+| cc_capacitance and rz_resistance in that run (extracted) | 2026-12-25 13:32 to 13:35 | worst 1.415 pF and 8.598 kohm; our bounds 1.0 to 1.45 pF and 7.2 to 8.8 kohm |
+| the same three figures in the run at 67690f5 | 2026-12-25 13:01 | ratio_error: every pair and interdigitated pair under 1e-4 %, the small mirror under 6e-4 %; Cc 1.256 pF at tt and 1.107 to 1.415 pF over the corners; Rz 7.996 kohm at tt and 7.428 to 8.598 kohm |
 | `lattice build` of the twelve gallery cells (release binary, 2 cores) | 2026-12-25 12:55 | 0.02 s |
 | `signoff run --only drc,lvs,pex,lef` outside CI on nine more passive sizes (all five resistor widths, 1 and 3 segments, a 0.51 um body, plates of 2 and 30 um, 3 x 2 plates) | 2026-12-25 | all items passed; these cells are not in CI |
 | `signoff run --only drc,lvs,pex` outside CI on three extra pair sizes (nfet 0.42/0.15, pfet 1/0.35, nfet 3/1 with two fingers) | 2026-12-25 10:04 | all items passed; these cells are not in CI |
