@@ -38,7 +38,7 @@ With fitted parameters, uCox, VT, lambda and AVT move with L, linearly in ln(L) 
 
 ## The reference's two designs
 
-`tests/fixtures/sizing/` holds the spreadsheet's Model Region and its two design rows, cut from the reference's tab-separated copy of Fig. 2 by `cut_sheet.py` (run once, not by CI). `tests/sizing_sheet.rs` sizes both rows and compares all 64 cells of the Performance Region and Device Geometries with the printed values, each within half a unit of its last printed digit. 42 cells match. The other 22 are listed misses, one row each in `signoff/pending` under `tests:sizing:`, and the test fails if a miss is not listed or a listed cell starts to match.
+`tests/fixtures/sizing/` holds the spreadsheet's Model Region and its two design rows, cut from the reference's tab-separated copy of Fig. 2 by `cut_sheet.py` (run once, not by CI). `tests/sizing_sheet.rs` sizes both rows and compares all 64 cells of the Performance Region and Device Geometries with the printed values, each within half a unit of its last printed digit. In the CI run of 2026-12-25 13:32 (README, Runs) 42 cells matched. The other 22 are listed misses, one row each in `signoff/pending` under `tests:sizing:`, and the test fails if a miss is not listed or a listed cell starts to match.
 
 | cells | sheet | method | why |
 |---|---|---|---|
@@ -76,7 +76,7 @@ The n-channel law fits within 1.1 to 1.7 % rms over the window. The p-channel la
 
 `study/sizing/opamp.toml` holds three rows for our specification: VDD 1.2 V, a 2 pF load, at least 60 dB, 5 MHz and 55 degrees, a sigma of offset of at most 2 mV at 1.08 V, and at most 60 uA with the bias generator. Every row keeps the first cut's currents (IT 6 uA, I2 30 uA, IBIAS 3 uA, 46.8 uW), Lmin of 0.35 um (our least length) and LSF 4, so M5 to M8 are 1.4 um long.
 
-The input common mode sets the first choice. The inputs sit at VDD/2, 0.54 V at the low supply, and the method's lower limit is VEB7 + VEB1 + VTn. With the fitted VTn of 0.42 to 0.45 V, VEB7 + VEB1 must stay under about 0.11 V, so M1 and M7 cannot both keep the reference's 100 mV floor. Design 1 keeps the floor and is in the table to show the cost.
+The input common mode sets the first choice. The inputs sit at VDD/2, 0.54 V at the low supply, and the method's lower limit is VEB7 + VEB1 + VTn. With the fitted VTn of 0.42 to 0.45 V, VEB7 + VEB1 must stay under about 0.11 V, so M1 and M7 cannot both keep the reference's 100 mV floor. Design 1 keeps the floor and is in the table to show the cost. The table is the output of `lattice size study/sizing/opamp.toml` at commit 2492879 (2026-12-25).
 
 | design | VEB1, VEB3, VEB5, VEB6 (V) | A1, A3 (um2) | gain (dB) | vcm range (V) | swing (V) | 3 sigma offset (mV) | area (um2) | notes |
 |---|---|---|---|---|---|---|---|---|
