@@ -37,7 +37,6 @@ enum Model {
 
 #[derive(Clone, Debug)]
 pub struct Process {
-    pub name: String,
     model: Model,
     pub lmin: f64, // um
     pub lsf: f64,
@@ -162,7 +161,7 @@ pub fn size(process: &Process, design: &Design) -> Result<Sized, String> {
             _ => None,
         };
         let mut length = scaled;
-        let mut law = process.law(CHANNEL[device], length).0;
+        let (mut law, mut outside) = process.law(CHANNEL[device], length);
         let mut r = ratio_of(&law, current, veb);
 
         // Area-critical devices: L = sqrt(A/r), refitted while the law moves with L
@@ -172,7 +171,7 @@ pub fn size(process: &Process, design: &Design) -> Result<Sized, String> {
                 let next = (area / r).sqrt();
                 let moved = (next - length).abs();
                 length = next;
-                law = process.law(CHANNEL[device], length).0;
+                (law, outside) = process.law(CHANNEL[device], length);
                 r = ratio_of(&law, current, veb);
                 if moved < FIT_SETTLED_UM {
                     settled = true;
@@ -194,7 +193,7 @@ pub fn size(process: &Process, design: &Design) -> Result<Sized, String> {
         ratio[device] = r;
         l[device] = length;
         laws[device] = law;
-        if process.law(CHANNEL[device], length).1 {
+        if outside {
             notes.push(format!("l{}_outside_fit", device + 1));
         }
         if length < process.lmin * (1.0 - 1e-9) {
@@ -308,7 +307,7 @@ fn parse_process(file: &str, table: &Table) -> Result<Process, String> {
                 return Err(field_error(file, &format!("process.{}", key), "given together with a named process"));
             }
             let model = fitted(SKY130_FIT, "fit/sky130.toml")?;
-            Ok(Process { name: name.to_string(), model, lmin, lsf })
+            Ok(Process { model, lmin, lsf })
         }
         None => {
             let lambda = positive(file, "process", table, "lambda")?;
@@ -324,7 +323,7 @@ fn parse_process(file: &str, table: &Table) -> Result<Process, String> {
                 lambda,
                 avt: positive(file, "process", table, "avtp0")?,
             };
-            Ok(Process { name: "given".to_string(), model: Model::Fixed { n, p }, lmin, lsf })
+            Ok(Process { model: Model::Fixed { n, p }, lmin, lsf })
         }
     }
 }
@@ -514,7 +513,7 @@ avt = 1e-2
 "#;
 
     fn process() -> Process {
-        Process { name: "test".to_string(), model: fitted(TWO_POINTS, "two").unwrap(), lmin: 0.35, lsf: 4.0 }
+        Process { model: fitted(TWO_POINTS, "two").unwrap(), lmin: 0.35, lsf: 4.0 }
     }
 
     #[test]

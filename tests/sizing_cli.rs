@@ -2,7 +2,7 @@
 
 mod common;
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use dactyl_lattice::sizing::{parse, size, Sized};
@@ -11,15 +11,15 @@ fn case(name: &str) -> PathBuf {
     common::root().join("tests/cases/sizing").join(name)
 }
 
-/// Runs `lattice size` on a case; returns (success, stdout, stderr).
-fn run(name: &str) -> (bool, String, String) {
-    let result = Command::new(env!("CARGO_BIN_EXE_lattice"))
-        .arg("size")
-        .arg(case(name))
-        .output()
-        .expect("lattice runs");
+/// Runs `lattice size` on a design file; returns (success, stdout, stderr).
+fn size_file(file: &Path) -> (bool, String, String) {
+    let result = Command::new(env!("CARGO_BIN_EXE_lattice")).arg("size").arg(file).output().expect("lattice runs");
     let text = |bytes: &[u8]| String::from_utf8_lossy(bytes).to_string();
     (result.status.success(), text(&result.stdout), text(&result.stderr))
+}
+
+fn run(name: &str) -> (bool, String, String) {
+    size_file(&case(name))
 }
 
 fn refuses(name: &str, field: &str, reason: &str) {
@@ -50,12 +50,7 @@ fn close(value: f64, expected: f64, relative: f64) -> bool {
 
 #[test]
 fn table_has_one_row_per_design() {
-    let (ok, stdout, stderr) = Command::new(env!("CARGO_BIN_EXE_lattice"))
-        .arg("size")
-        .arg(common::root().join("tests/fixtures/sizing/sheet.toml"))
-        .output()
-        .map(|out| (out.status.success(), String::from_utf8_lossy(&out.stdout).to_string(), String::from_utf8_lossy(&out.stderr).to_string()))
-        .unwrap();
+    let (ok, stdout, stderr) = size_file(&common::root().join("tests/fixtures/sizing/sheet.toml"));
     assert!(ok, "{}", stderr);
     let lines: Vec<&str> = stdout.lines().collect();
     assert_eq!(lines.len(), 3, "{}", stdout);

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Simulates one design of a sizing table at tt and sets the square-law prediction beside it.
 
-python3 study/sizing/run.py [--design NAME] [--run DIR] [--samples N] [--seed N]
+python3 study/sizing/run.py [--designs FILE | --table FILE] [--design NAME] [--vcm V] [--ac-only]
+                            [--run DIR] [--samples N] [--seed N]
 """
 
 import argparse
@@ -171,6 +172,8 @@ def main():
             text = arguments.table.read_text()
         else:
             lattice = ROOT / "target/release/lattice"
+            if not lattice.is_file():
+                raise Failure(f"{lattice}: not built (make)")
             result = subprocess.run([str(lattice), "size", str(arguments.designs)], capture_output=True, text=True)
             if result.returncode != 0:
                 raise Failure(f"lattice size failed: {result.stderr.strip()}")
