@@ -2,59 +2,21 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 
-use crate::device::{group_implants, mos_segment, MosParams, Segment, Terminal, STRAP_WIDTH, TAP_WIDTH, TRUNK_WIDTH};
+use crate::device::{
+    group_implants, guard_ring, mos_segment, tap_row, Segment, Terminal, STRAP_WIDTH, TAP_WIDTH, TRUNK_WIDTH,
+};
 use crate::geom::{microns, Rect};
-use crate::layout::{Cell, PortUse};
-use crate::primitive::{guard_ring, DUMMY};
+use crate::layout::{finish, Built, Cell, PortUse};
+use crate::primitive::{Group, DUMMY};
 use crate::tech::*;
 
-/// The nets of one device of a matched group, named as in the schematic.
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct DeviceNets {
-    pub letter: char,
-    pub drain: String,
-    pub gate: String,
-    pub source: String,
-}
-
-impl DeviceNets {
-    pub fn new(letter: char, drain: &str, gate: &str, source: &str) -> DeviceNets {
-        DeviceNets {
-            letter,
-            drain: drain.to_string(),
-            gate: gate.to_string(),
-            source: source.to_string(),
-        }
-    }
-}
-
-/// A matched group ready to tile: segment size, letter grid (top row first), the nets of
-/// every letter and the rail that dummies, body and guard ring sit on.
-#[derive(Clone, Debug)]
-pub struct Group {
-    pub name: String,
-    pub params: MosParams,
-    pub pattern: Vec<Vec<char>>,
-    pub devices: Vec<DeviceNets>,
-    /// Ports in netlist order, the rail last.
-    pub ports: Vec<String>,
-    pub rail: String,
-}
-
-/// A segment as placed, for the centroid guard and the netlist.
+/// A segment as placed, for the centroid guard.
 #[derive(Clone, Debug)]
 pub struct Placed {
     pub letter: char,
     pub row: usize,
     pub column: usize,
     pub gates: Vec<Rect>,
-}
-
-#[derive(Clone, Debug)]
-pub struct Built {
-    pub cell: Cell,
-    pub netlist: String,
-    pub placed: Vec<Placed>,
 }
 
 // ROUTING GRID
@@ -67,34 +29,26 @@ pub const BAR_TRACK_GAP: i64 = 20;
 /// Between the last trunk of a row and the first of the next. Straps and stubs end 30 nm
 /// past their trunk, so this leaves a met1 space between rows too.
 pub const ROW_GAP: i64 = 200;
-/// From the outermost segment, strap or stub to the inner edge of the guard ring. It keeps
-/// the group's implant and LVT marker clear of the ring's implant.
+/// From the outermost segment, strap or stub to the inner edge of the guard ring or of a tap
+/// row. It keeps the group's implant and LVT marker clear of the tap's implant.
 pub const RING_CLEARANCE: i64 = 350;
 /// Overhang of a strap, stub or trunk past the via at its end (via.5a, m2.5).
 const VIA_END: i64 = MET1_VIA1_ENCLOSURE_ONE;
+/// How far a strap or stub ends past the outer edge of its trunk.
+pub const TRUNK_OVERHANG: i64 = VIA1_SIZE / 2 + VIA_END - TRUNK_WIDTH / 2;
+/// From the outer edge of a row's trunks to the centre line of a tap row.
+pub const TAP_OFFSET: i64 = TRUNK_OVERHANG + RING_CLEARANCE + TAP_WIDTH / 2;
+/// Between two rows that hold a tap row, in place of ROW_GAP.
+pub const TAP_ROW_GAP: i64 = 2 * TAP_OFFSET;
+/// Tap rows go in mirrored pairs of gaps, and every choice of pairs is tried, so the number
+/// of pairs is bounded. 16 pairs allow 33 rows.
+pub const MOST_TAP_PAIRS: usize = 16;
 
 fn via_at(x: i64, y: i64) -> Rect {
     Rect::new(x - VIA1_SIZE / 2, y - VIA1_SIZE / 2, x - VIA1_SIZE / 2 + VIA1_SIZE, y - VIA1_SIZE / 2 + VIA1_SIZE)
 }
 
-impl Group {
-    fn device(&self, letter: char) -> Option<&DeviceNets> {
-        self.devices.iter().find(|device| device.letter == letter)
-    }
-
-    /// Net of a terminal of the segment with this letter; dummies are tied to the rail.
-    fn net(&self, letter: char, terminal: Option<Terminal>) -> String {
-        match self.device(letter) {
-            None => self.rail.clone(),
-            Some(device) => match terminal {
-                None => device.gate.clone(),
-                Some(Terminal::Drain) => device.drain.clone(),
-                Some(Terminal::Source) => device.source.clone(),
-            },
-        }
-    }
-}
-
+// CENTROID GUARD
 /// Gate-area centroid of each device, as (sum of area times twice the centre, sum of area).
 fn centroid_sums(placed: &[Placed]) -> BTreeMap<char, (i128, i128, i128)> {
     let mut sums: BTreeMap<char, (i128, i128, i128)> = BTreeMap::new();
@@ -138,20 +92,29 @@ pub fn check_centroids(name: &str, placed: &[Placed]) -> Result<(), String> {
     Ok(())
 }
 
-struct Row {
+// ROW FRAME
+/// Trunks of one row: sources and drains below its segments, gates above, in port order.
+struct RowNets {
     bottom: Vec<String>,
     top: Vec<String>,
 }
 
-/// Tiles the group's pattern, routes every terminal to its net and rings it.
-pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
-    let params = group.params;
-    let segment: Segment = mos_segment(params);
-    let rows = group.pattern.len();
+/// What every row of a group shares, in nm from the row's base (the lower edge of its lowest
+/// trunk), and the trunks of each row in pattern order (top row first).
+struct Frame {
+    segment: Segment,
+    nets: Vec<RowNets>,
+    bottom_zone: i64,
+    diff_y: i64,
+    top_zone_y: i64,
+    height: i64,
+    column_pitch: i64,
+}
 
-    // Trunks of each row: sources and drains below, gates above, in port order
-    let order: Vec<String> = group.ports.clone();
-    let mut row_nets = Vec::new();
+fn frame(group: &Group) -> Frame {
+    let segment = mos_segment(group.params);
+    let rank = |net: &String| group.ports.iter().position(|port| port == net).unwrap_or(usize::MAX);
+    let mut nets = Vec::new();
     for line in &group.pattern {
         let mut bottom = Vec::new();
         let mut top = Vec::new();
@@ -167,37 +130,231 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
                 top.push(gate);
             }
         }
-        let rank = |net: &String| order.iter().position(|port| port == net).unwrap_or(usize::MAX);
         bottom.sort_by_key(rank);
         top.sort_by_key(rank);
-        row_nets.push(Row { bottom, top });
+        nets.push(RowNets { bottom, top });
     }
-    let bottom_tracks = row_nets.iter().map(|row| row.bottom.len()).max().unwrap_or(0) as i64;
-    let top_tracks = row_nets.iter().map(|row| row.top.len()).max().unwrap_or(0) as i64;
+    let bottom_tracks = nets.iter().map(|row| row.bottom.len()).max().unwrap_or(0) as i64;
+    let top_tracks = nets.iter().map(|row| row.top.len()).max().unwrap_or(0) as i64;
 
-    // Row geometry, measured from the row's lowest trunk
     let bottom_zone = bottom_tracks * TRACK_PITCH - MET2_SPACE;
     let diff_y = bottom_zone + DIFF_TRACK_GAP;
-    let top_zone_y = diff_y + segment.params.top_extent() + BAR_TRACK_GAP;
-    let row_height = top_zone_y + top_tracks * TRACK_PITCH - MET2_SPACE;
-    let row_pitch = row_height + ROW_GAP;
-    let column_pitch = params.diff_width() + DIFF_SPACE;
+    let top_zone_y = diff_y + group.params.top_extent() + BAR_TRACK_GAP;
+    Frame {
+        nets,
+        bottom_zone,
+        diff_y,
+        top_zone_y,
+        height: top_zone_y + top_tracks * TRACK_PITCH - MET2_SPACE,
+        column_pitch: group.params.diff_width() + DIFF_SPACE,
+        segment,
+    }
+}
 
-    let mut cell = Cell::new(group.name.clone());
-    let mut placed = Vec::new();
-    let mut netlist_lines = Vec::new();
+impl Frame {
+    /// Centre line of a row's source and drain trunk, or of its gate trunk.
+    fn track_y(&self, base: i64, above: bool, track: usize) -> i64 {
+        let track = track as i64;
+        if above {
+            base + self.top_zone_y + track * TRACK_PITCH + TRUNK_WIDTH / 2
+        } else {
+            base + self.bottom_zone - track * TRACK_PITCH - TRUNK_WIDTH / 2
+        }
+    }
+
+    /// The rows as the tap-row plan sees them, bottom row first.
+    fn spans(&self) -> Vec<RowSpan> {
+        let strap_reach = VIA1_SIZE / 2 + VIA_END;
+        let params = self.segment.params;
+        self.nets
+            .iter()
+            .rev()
+            .map(|nets| {
+                let low = self.track_y(0, false, nets.bottom.len().saturating_sub(1)) - strap_reach;
+                let high = self.track_y(0, true, nets.top.len().saturating_sub(1)) + strap_reach;
+                RowSpan {
+                    height: self.height,
+                    drawn: (low.min(self.diff_y + params.bottom_extent()), high.max(self.diff_y + params.top_extent())),
+                    diff: (self.diff_y, self.diff_y + params.w),
+                }
+            })
+            .collect()
+    }
+
+    /// Widest distance across the group from any diffusion to the guard ring's left or right
+    /// contacts, the ring hugging the outermost segments.
+    fn across(&self, columns: usize) -> i64 {
+        let width = self.segment.params.diff_width();
+        let right_edge = (columns as i64 - 1) * self.column_pitch + width;
+        let left = -RING_CLEARANCE - TAP_WIDTH / 2;
+        let right = right_edge + RING_CLEARANCE + TAP_WIDTH / 2;
+        (0..columns as i64)
+            .map(|column| farthest((column * self.column_pitch, column * self.column_pitch + width), left, right))
+            .max()
+            .unwrap_or(0)
+    }
+}
+
+// TAP ROWS
+/// A segment row as the tap-row plan sees it, in nm from the row's base: the frame's height,
+/// the lowest and highest points drawn, and the diffusion.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct RowSpan {
+    pub height: i64,
+    pub drawn: (i64, i64),
+    pub diff: (i64, i64),
+}
+
+/// Farthest that any point of `span` lies from the nearer of two tap lines, one below it
+/// and one above.
+pub fn farthest(span: (i64, i64), below: i64, above: i64) -> i64 {
+    let (low, high) = span;
+    if 2 * low >= below + above {
+        above - low
+    } else if 2 * high <= below + above {
+        high - below
+    } else {
+        (above - below + 1) / 2
+    }
+}
+
+/// Base of every row, bottom row first, with a tap row in each of `gaps`. Gap g lies between
+/// rows g - 1 and g.
+pub fn row_bases(rows: &[RowSpan], gaps: &[usize]) -> Vec<i64> {
+    let mut bases = Vec::with_capacity(rows.len());
+    let mut base = 0;
+    for (index, row) in rows.iter().enumerate() {
+        bases.push(base);
+        base += row.height + if gaps.contains(&(index + 1)) { TAP_ROW_GAP } else { ROW_GAP };
+    }
+    bases
+}
+
+/// Centre lines of every tap that the rows see from below and above: the guard ring's bottom
+/// and top contacts and each tap row, from the bottom.
+pub fn tap_lines(rows: &[RowSpan], gaps: &[usize]) -> Vec<i64> {
+    let bases = row_bases(rows, gaps);
+    let (Some(first), Some(last)) = (rows.first(), rows.last()) else {
+        return Vec::new();
+    };
+    let edge = RING_CLEARANCE + TAP_WIDTH / 2;
+    let mut lines = vec![bases[0] + first.drawn.0 - edge];
+    let mut sorted = gaps.to_vec();
+    sorted.sort_unstable();
+    lines.extend(sorted.iter().map(|gap| bases[*gap] - TAP_OFFSET));
+    lines.push(bases[rows.len() - 1] + last.drawn.1 + edge);
+    lines
+}
+
+/// Farthest that any diffusion lies from a tap, along y, with a tap row in each of `gaps`;
+/// with the row that holds that point.
+pub fn worst_reach(rows: &[RowSpan], gaps: &[usize]) -> (i64, usize) {
+    let bases = row_bases(rows, gaps);
+    let lines = tap_lines(rows, gaps);
+    let mut worst = (i64::MIN, 0);
+    for (index, row) in rows.iter().enumerate() {
+        let diff = (bases[index] + row.diff.0, bases[index] + row.diff.1);
+        let below = lines.iter().copied().filter(|line| *line <= diff.0).max().unwrap_or(i64::MIN / 4);
+        let above = lines.iter().copied().filter(|line| *line >= diff.1).min().unwrap_or(i64::MAX / 4);
+        let distance = farthest(diff, below, above);
+        if distance > worst.0 {
+            worst = (distance, index);
+        }
+    }
+    worst
+}
+
+/// The gaps that get a tap row: none when the ring's sides reach across the group; else the
+/// fewest, in mirrored pairs about the group's centre, that bring every diffusion under the
+/// latch-up reach of a tap, and of those the set with the smallest worst distance.
+pub fn plan_tap_rows(rows: &[RowSpan], across: i64) -> Result<Vec<usize>, String> {
+    if across < LATCHUP_TAP_REACH || rows.is_empty() {
+        return Ok(Vec::new());
+    }
+    let count = rows.len();
+    let pairs: Vec<Vec<usize>> =
+        (1..=count / 2).map(|gap| if 2 * gap == count { vec![gap] } else { vec![gap, count - gap] }).collect();
+    if pairs.len() > MOST_TAP_PAIRS {
+        return Err(format!(
+            "tap rows are planned for at most {} rows, the pattern has {}",
+            2 * MOST_TAP_PAIRS + 1,
+            count
+        ));
+    }
+    let mut best: Option<(usize, i64, Vec<usize>)> = None;
+    for mask in 0..1usize << pairs.len() {
+        let mut gaps: Vec<usize> =
+            pairs.iter().enumerate().filter(|(bit, _)| mask >> bit & 1 == 1).flat_map(|(_, pair)| pair.clone()).collect();
+        gaps.sort_unstable();
+        let (distance, _) = worst_reach(rows, &gaps);
+        if distance >= LATCHUP_TAP_REACH {
+            continue;
+        }
+        let better = match &best {
+            None => true,
+            Some((tap_rows, least, _)) => (gaps.len(), distance) < (*tap_rows, *least),
+        };
+        if better {
+            best = Some((gaps.len(), distance, gaps));
+        }
+    }
+    match best {
+        Some((_, _, gaps)) => Ok(gaps),
+        None => {
+            let every: Vec<usize> = (1..count).collect();
+            let (distance, row) = worst_reach(rows, &every);
+            Err(format!(
+                "no tap rows bring every diffusion within {} um of a tap: row {} from the bottom lies {} um \
+                 from the nearest even with a tap row in every gap",
+                microns(LATCHUP_TAP_REACH),
+                row,
+                microns(distance)
+            ))
+        }
+    }
+}
+
+// PLACE
+/// The drawn segments and what routing needs of them.
+struct Placement {
+    placed: Vec<Placed>,
+    netlist: Vec<String>,
+    /// Diffusion of every row, bottom row first.
+    row_diffs: Vec<Rect>,
+    /// Via centres along each trunk, keyed by (row, above, net), and each trunk's centre line.
+    trunk_vias: BTreeMap<(usize, bool, String), Vec<i64>>,
+    trunk_y: BTreeMap<(usize, bool, String), i64>,
+}
+
+/// Draws every segment at its row and column, carries its terminals to their trunks and
+/// lists its fingers.
+fn place(group: &Group, frame: &Frame, bases: &[i64], cell: &mut Cell) -> Placement {
+    let params = group.params;
+    let segment = &frame.segment;
+    let rows = group.pattern.len();
+    let columns = group.pattern.first().map_or(0, |line| line.len()) as i64;
+    let mut placement = Placement {
+        placed: Vec::new(),
+        netlist: Vec::new(),
+        row_diffs: bases
+            .iter()
+            .map(|base| {
+                let y = base + frame.diff_y;
+                Rect::new(0, y, (columns - 1) * frame.column_pitch + params.diff_width(), y + params.w)
+            })
+            .collect(),
+        trunk_vias: BTreeMap::new(),
+        trunk_y: BTreeMap::new(),
+    };
     let mut count: BTreeMap<char, usize> = BTreeMap::new();
-    // trunk key: (row, above, net) -> via x centres
-    let mut trunk_vias: BTreeMap<(usize, bool, String), Vec<i64>> = BTreeMap::new();
-    let mut trunk_y: BTreeMap<(usize, bool, String), i64> = BTreeMap::new();
 
     for (line_index, line) in group.pattern.iter().enumerate() {
         let row = rows - 1 - line_index;
-        let base = row as i64 * row_pitch;
-        let nets = &row_nets[line_index];
+        let base = bases[row];
+        let nets = &frame.nets[line_index];
         for (column, letter) in line.iter().enumerate() {
-            let dx = column as i64 * column_pitch;
-            let dy = base + diff_y;
+            let dx = column as i64 * frame.column_pitch;
+            let dy = base + frame.diff_y;
             for shape in &segment.shapes {
                 cell.add(shape.layer, shape.rect.translate(dx, dy));
             }
@@ -205,45 +362,43 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
             // Sources and drains down to their trunks
             for strap in &segment.straps {
                 let net = group.net(*letter, Some(strap.terminal));
-                let track = nets.bottom.iter().position(|name| *name == net).expect("net has a trunk") as i64;
-                let track_top = base + bottom_zone - track * TRACK_PITCH;
-                let center_y = track_top - TRUNK_WIDTH / 2;
+                let track = nets.bottom.iter().position(|name| *name == net).expect("net has a trunk");
+                let center_y = frame.track_y(base, false, track);
                 let rect = strap.rect.translate(dx, dy);
                 let center_x = rect.center().x;
                 let via = via_at(center_x, center_y);
                 cell.add(MET1, Rect::new(rect.x0, via.y0 - VIA_END, rect.x1, rect.y1));
                 cell.add(VIA1, via);
                 let key = (row, false, net);
-                trunk_vias.entry(key.clone()).or_default().push(center_x);
-                trunk_y.insert(key, center_y);
+                placement.trunk_vias.entry(key.clone()).or_default().push(center_x);
+                placement.trunk_y.insert(key, center_y);
             }
 
             // Gate up to its trunk
             let gate_net = group.net(*letter, None);
-            let track = nets.top.iter().position(|name| *name == gate_net).expect("gate has a trunk") as i64;
-            let track_bottom = base + top_zone_y + track * TRACK_PITCH;
-            let center_y = track_bottom + TRUNK_WIDTH / 2;
+            let track = nets.top.iter().position(|name| *name == gate_net).expect("gate has a trunk");
+            let center_y = frame.track_y(base, true, track);
             let stub = segment.gate_stub.translate(dx, dy);
             let center_x = stub.center().x;
             let via = via_at(center_x, center_y);
             cell.add(MET1, Rect::new(stub.x0, stub.y0, stub.x1, via.y1 + VIA_END));
             cell.add(VIA1, via);
             let key = (row, true, gate_net.clone());
-            trunk_vias.entry(key.clone()).or_default().push(center_x);
-            trunk_y.insert(key, center_y);
+            placement.trunk_vias.entry(key.clone()).or_default().push(center_x);
+            placement.trunk_y.insert(key, center_y);
 
-            placed.push(Placed {
+            placement.placed.push(Placed {
                 letter: *letter,
                 row,
                 column,
                 gates: segment.gates.iter().map(|gate| gate.translate(dx, dy)).collect(),
             });
 
-            // Netlist: one instance per finger
+            // One instance per finger
             let number = count.entry(*letter).or_insert(0);
             for _ in 0..params.fingers {
                 *number += 1;
-                netlist_lines.push(format!(
+                placement.netlist.push(format!(
                     "X{}{} {} {} {} {} {} W={} L={} nf=1",
                     letter,
                     number,
@@ -258,31 +413,49 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
             }
         }
     }
+    placement
+}
 
-    check_centroids(&group.name, &placed)?;
+// RING AND TAP ROWS
+/// Implants and LVT marker over each band of rows between tap rows, the guard ring around
+/// everything drawn so far, and the tap rows across it. Returns the ring's inside edge.
+fn ring(group: &Group, gaps: &[usize], bases: &[i64], row_diffs: &[Rect], cell: &mut Cell) -> Rect {
+    let kind = group.params.kind;
+    let inner = cell.bbox().grow(RING_CLEARANCE);
 
-    // Implants and marker over the whole group, then the guard ring around everything so far
-    let diffs = Rect::bounding(cell.shapes_on(DIFF)).expect("group has segments");
-    let implants = group_implants(params.kind, diffs);
-    let content = cell.bbox();
-    cell.add_all(implants);
-    let inner = content.grow(RING_CLEARANCE);
-    let (ring, ring_met1) = guard_ring(params.kind, inner);
-    cell.add_all(ring);
+    let mut band_start = 0;
+    for end in gaps.iter().copied().chain([row_diffs.len()]) {
+        if let Some(diffs) = Rect::bounding(row_diffs[band_start..end].iter()) {
+            cell.add_all(group_implants(kind, diffs));
+        }
+        band_start = end;
+    }
+
+    let (shapes, ring_met1) = guard_ring(kind, inner);
+    cell.add_all(shapes);
     for rect in &ring_met1 {
         cell.add_pin(&group.rail, Metal::Met1, *rect);
     }
+    for gap in gaps {
+        let (shapes, met1) = tap_row(kind, inner, bases[*gap] - TAP_OFFSET);
+        cell.add_all(shapes);
+        cell.add_pin(&group.rail, Metal::Met1, met1);
+    }
+    inner
+}
+
+// ROUTE
+/// Met2 trunks along each row, the rail's onto both sides of the ring and each signal's to a
+/// met1 spine left of the ring, nearest first in port order.
+fn route(group: &Group, placement: &Placement, inner: Rect, cell: &mut Cell) -> Result<(), String> {
     let ring_left_x = inner.x0 - TAP_WIDTH / 2;
     let ring_right_x = inner.x1 + TAP_WIDTH / 2;
-
-    // Spines for the signal nets, left of the ring, nearest first in port order
-    let signals: Vec<String> = order.iter().filter(|net| **net != group.rail).cloned().collect();
+    let signals: Vec<String> = group.ports.iter().filter(|net| **net != group.rail).cloned().collect();
     let spine_x = |index: usize| inner.x0 - TAP_WIDTH - MET1_SPACE - STRAP_WIDTH / 2 - index as i64 * (STRAP_WIDTH + MET1_SPACE);
     let mut spine_span: BTreeMap<String, (i64, i64)> = BTreeMap::new();
 
-    // Trunks
-    for ((row, above, net), xs) in &trunk_vias {
-        let center_y = trunk_y[&(*row, *above, net.clone())];
+    for ((row, above, net), xs) in &placement.trunk_vias {
+        let center_y = placement.trunk_y[&(*row, *above, net.clone())];
         let low = center_y - TRUNK_WIDTH / 2;
         let high = low + TRUNK_WIDTH;
         let right_via = xs.iter().max().copied().unwrap_or(0);
@@ -302,6 +475,7 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
         };
         cell.add(MET2, Rect::new(x0, low, x1, high));
     }
+
     for (index, net) in signals.iter().enumerate() {
         let Some((low, high)) = spine_span.get(net) else {
             return Err(format!("{}: net {} reaches no segment", group.name, net));
@@ -316,48 +490,56 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
         cell.add(MET1, spine);
         cell.add_pin(net, Metal::Met1, spine);
     }
+    Ok(())
+}
 
-    cell.ports = order
+// WRITE
+fn ports(group: &Group) -> Vec<(String, PortUse)> {
+    group
+        .ports
         .iter()
         .map(|net| {
             let port_use = if *net != group.rail {
                 PortUse::Signal
-            } else if params.kind.is_pmos() {
+            } else if group.params.kind.is_pmos() {
                 PortUse::Power
             } else {
                 PortUse::Ground
             };
             (net.clone(), port_use)
         })
-        .collect();
-    let netlist = finish(&mut cell, &netlist_lines, "drawn finger, dummies included", source)?;
-
-    Ok(Built { cell, netlist, placed })
+        .collect()
 }
 
-/// Moves a drawn cell to the origin, refuses it if anything lies off the grid, and writes its
-/// netlist from the cell's ports and the given instance lines.
-pub fn finish(cell: &mut Cell, instances: &[String], what: &str, source: &str) -> Result<String, String> {
-    cell.to_origin();
-    let off_grid = cell.off_grid();
-    if !off_grid.is_empty() {
-        return Err(format!("{}: {} shapes off the 5 nm grid, first {}", cell.name, off_grid.len(), off_grid[0]));
-    }
-    let ports: Vec<&str> = cell.ports.iter().map(|(net, _)| net.as_str()).collect();
-    let mut netlist = format!(
-        "* {}: written by lattice from {}, one instance per {}\n.subckt {} {}\n",
-        cell.name,
-        source,
-        what,
-        cell.name,
-        ports.join(" ")
-    );
-    for line in instances {
-        netlist.push_str(line);
-        netlist.push('\n');
-    }
-    netlist.push_str(".ends\n");
-    Ok(netlist)
+/// The gaps of a group that get a tap row, bottom first.
+pub fn tap_rows(group: &Group) -> Result<Vec<usize>, String> {
+    plan(group, &frame(group))
+}
+
+fn plan(group: &Group, frame: &Frame) -> Result<Vec<usize>, String> {
+    let columns = group.pattern.first().map_or(0, |line| line.len());
+    let rule = if group.params.kind.is_pmos() { "LU.3" } else { "LU.2" };
+    plan_tap_rows(&frame.spans(), frame.across(columns)).map_err(|reason| format!("{}: {} ({})", group.name, reason, rule))
+}
+
+/// Tiles the group's pattern with its tap rows, routes every terminal to its net and rings it.
+pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
+    let frame = frame(group);
+    let gaps = plan(group, &frame)?;
+    let bases = row_bases(&frame.spans(), &gaps);
+
+    let mut cell = Cell::new(group.name.clone());
+    let placement = place(group, &frame, &bases, &mut cell);
+    let with_tap_rows = |reason: String| match gaps.is_empty() {
+        true => reason,
+        false => format!("{}, with tap rows over rows {:?} from the bottom", reason, gaps),
+    };
+    check_centroids(&group.name, &placement.placed).map_err(with_tap_rows)?;
+
+    let inner = ring(group, &gaps, &bases, &placement.row_diffs, &mut cell);
+    route(group, &placement, inner, &mut cell)?;
+    cell.ports = ports(group);
+    finish(cell, &placement.netlist, "drawn finger, dummies included", source)
 }
 
 /// Writes GDS, LEF and SPICE of every built cell under `out`.
@@ -373,4 +555,189 @@ pub fn write_all(built: &[Built], out: &Path) -> Result<(), String> {
         fs::write(&path, &item.netlist).map_err(|err| format!("{}: {}", path.display(), err))?;
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::MosParams;
+    use crate::primitive::{ccpair, PatternSpec};
+
+    fn pair(w: i64, fingers: i64, rows: &[&str]) -> Group {
+        ccpair(&PatternSpec {
+            params: MosParams { kind: MosType::NfetLvt, w, l: 2000, fingers },
+            rows: rows.iter().map(|row| row.to_string()).collect(),
+        })
+        .unwrap()
+    }
+
+    const FOUR_ROWS: [&str; 6] = ["DDDDDD", "DABBAD", "DBAABD", "DBAABD", "DABBAD", "DDDDDD"];
+    const THREE_ROWS: [&str; 5] = ["DDDDDD", "DABBAD", "DBAABD", "DABBAD", "DDDDDD"];
+
+    /// Two rows 20 um tall, drawn 30 nm past their frame, with the diffusion from `low` to
+    /// `high`. The ring's contacts lie at -525 nm and 2 x 20 um + 725 nm, so row 0's diffusion
+    /// is `high` + 525 nm from the lower one, and row 1's is 20 um + 525 nm - `low` from the
+    /// upper one.
+    fn two_rows(low: i64, high: i64) -> Vec<RowSpan> {
+        vec![RowSpan { height: 20_000, drawn: (-30, 20_030), diff: (low, high) }; 2]
+    }
+
+    // LATCH-UP REACH
+    #[test]
+    fn upper_row_just_inside_gets_no_tap_row() {
+        assert_eq!(worst_reach(&two_rows(5530, 13_530), &[]), (14_995, 1));
+        assert_eq!(plan_tap_rows(&two_rows(5530, 13_530), 20_000), Ok(vec![]));
+    }
+
+    #[test]
+    fn upper_row_just_past_gets_one() {
+        assert_eq!(worst_reach(&two_rows(5525, 13_525), &[]), (15_000, 1));
+        assert_eq!(plan_tap_rows(&two_rows(5525, 13_525), 20_000), Ok(vec![1]));
+        assert_eq!(worst_reach(&two_rows(5525, 13_525), &[1]), (10_525, 0));
+    }
+
+    #[test]
+    fn lower_row_just_inside_gets_no_tap_row() {
+        assert_eq!(worst_reach(&two_rows(6000, 14_470), &[]), (14_995, 0));
+        assert_eq!(plan_tap_rows(&two_rows(6000, 14_470), 20_000), Ok(vec![]));
+    }
+
+    #[test]
+    fn lower_row_just_past_gets_one() {
+        assert_eq!(worst_reach(&two_rows(6000, 14_475), &[]), (15_000, 0));
+        assert_eq!(plan_tap_rows(&two_rows(6000, 14_475), 20_000), Ok(vec![1]));
+    }
+
+    #[test]
+    fn ring_sides_within_reach_need_no_tap_row() {
+        assert_eq!(plan_tap_rows(&two_rows(5525, 13_525), 14_995), Ok(vec![]));
+        assert_eq!(plan_tap_rows(&two_rows(5525, 13_525), 15_000), Ok(vec![1]));
+    }
+
+    #[test]
+    fn worst_row_is_the_taller_in_either_order() {
+        let short = RowSpan { height: 10_000, drawn: (-30, 10_030), diff: (2000, 8000) };
+        let tall = RowSpan { height: 30_000, drawn: (-30, 30_030), diff: (2000, 28_000) };
+        let (up, up_row) = worst_reach(&[short, tall], &[]);
+        let (down, down_row) = worst_reach(&[tall, short], &[]);
+        assert_eq!((up_row, down_row), (1, 0));
+        assert!(up > 15_000 && down > 15_000, "{} {}", up, down);
+    }
+
+    #[test]
+    fn farthest_point_in_either_half() {
+        assert_eq!(farthest((0, 100), -1000, 9000), 1100);
+        assert_eq!(farthest((7900, 8000), -1000, 9000), 1100);
+        assert_eq!(farthest((3000, 5000), -1000, 9000), 5000);
+    }
+
+    #[test]
+    fn fewest_tap_rows_then_nearest() {
+        // Six rows need two tap rows; of the two mirrored pairs only gaps 2 and 4 reach.
+        let rows = vec![RowSpan { height: 11_000, drawn: (-30, 11_030), diff: (1700, 9700) }; 6];
+        assert_eq!(plan_tap_rows(&rows, 20_000), Ok(vec![2, 4]));
+        assert!(worst_reach(&rows, &[3]).0 >= LATCHUP_TAP_REACH);
+    }
+
+    #[test]
+    fn too_tall_a_row_is_refused() {
+        let rows = vec![RowSpan { height: 35_000, drawn: (-30, 35_030), diff: (1700, 33_700) }; 4];
+        let err = plan_tap_rows(&rows, 20_000).unwrap_err();
+        assert!(err.contains("no tap rows bring every diffusion within 15 um"), "{}", err);
+    }
+
+    #[test]
+    fn too_many_rows_are_refused() {
+        let rows = vec![RowSpan { height: 10_000, drawn: (-30, 10_030), diff: (1700, 8000) }; 35];
+        let err = plan_tap_rows(&rows, 20_000).unwrap_err();
+        assert!(err.contains("at most 33 rows, the pattern has 35"), "{}", err);
+        assert!(plan_tap_rows(&rows[..33], 20_000).is_ok());
+    }
+
+    // CENTROIDS WITH TAP ROWS
+    /// Gate-area centroid of each device in nm, from the placed gates alone.
+    fn centroids(placed: &[Placed]) -> BTreeMap<char, (f64, f64)> {
+        let mut sums: BTreeMap<char, (f64, f64, f64)> = BTreeMap::new();
+        for segment in placed.iter().filter(|segment| segment.letter != DUMMY) {
+            for gate in &segment.gates {
+                let entry = sums.entry(segment.letter).or_insert((0.0, 0.0, 0.0));
+                let area = gate.area() as f64;
+                entry.0 += area * gate.center().x as f64;
+                entry.1 += area * gate.center().y as f64;
+                entry.2 += area;
+            }
+        }
+        sums.into_iter().map(|(letter, (x, y, area))| (letter, (x / area, y / area))).collect()
+    }
+
+    fn placed_with_tap_rows(group: &Group) -> (Vec<usize>, Vec<i64>, Vec<Placed>) {
+        let frame = frame(group);
+        let gaps = plan(group, &frame).unwrap();
+        let bases = row_bases(&frame.spans(), &gaps);
+        let placement = place(group, &frame, &bases, &mut Cell::new("probe"));
+        (gaps, bases, placement.placed)
+    }
+
+    #[test]
+    fn centroids_coincide_with_tap_rows_over_an_even_row_count() {
+        let (gaps, bases, placed) = placed_with_tap_rows(&pair(8000, 3, &FOUR_ROWS));
+        assert_eq!(gaps, vec![2, 4]);
+        assert_ne!(bases[2] - bases[1], bases[3] - bases[2]);
+        let found = centroids(&placed);
+        assert!((found[&'A'].0 - found[&'B'].0).abs() < 0.5 && (found[&'A'].1 - found[&'B'].1).abs() < 0.5, "{:?}", found);
+    }
+
+    #[test]
+    fn centroids_coincide_with_tap_rows_over_an_odd_row_count() {
+        let (gaps, _, placed) = placed_with_tap_rows(&pair(8000, 3, &THREE_ROWS));
+        assert_eq!(gaps, vec![2, 3]);
+        let found = centroids(&placed);
+        assert!((found[&'A'].0 - found[&'B'].0).abs() < 0.5 && (found[&'A'].1 - found[&'B'].1).abs() < 0.5, "{:?}", found);
+    }
+
+    /// Rows of 3, 0, 3 and 2 A segments from the bottom balance at an even row pitch only.
+    const UNEVEN: [&str; 6] = ["DDDDDD", "DABBAD", "DAABAD", "DBBBBD", "DABAAD", "DDDDDD"];
+
+    #[test]
+    fn pattern_balanced_only_at_even_pitch_is_refused_with_tap_rows() {
+        assert!(compile(&pair(1000, 1, &UNEVEN), "test").is_ok());
+        let err = compile(&pair(8000, 3, &UNEVEN), "test").unwrap_err();
+        assert!(err.starts_with("ccpair_nlvt_w8000_l2000_nf3_4x4: centroids differ"), "{}", err);
+        assert!(err.contains("with tap rows over rows [2, 4]"), "{}", err);
+    }
+
+    // DRAWN TAP ROWS
+    /// Farthest Chebyshev distance from any sampled diffusion point to the centre of a tap
+    /// contact, measured on the drawn shapes.
+    fn drawn_reach(cell: &Cell) -> i64 {
+        let taps: Vec<&Rect> = cell.shapes_on(TAP).collect();
+        let contacts: Vec<(i64, i64)> = cell
+            .shapes_on(LICON)
+            .filter(|cut| taps.iter().any(|tap| tap.contains(cut)))
+            .map(|cut| (cut.center().x, cut.center().y))
+            .collect();
+        let mut worst = 0;
+        for diff in cell.shapes_on(DIFF) {
+            let steps = |low: i64, high: i64| (0..=20).map(move |step| low + (high - low) * step / 20);
+            for x in steps(diff.x0, diff.x1) {
+                for y in steps(diff.y0, diff.y1) {
+                    let nearest = contacts.iter().map(|(cx, cy)| (x - cx).abs().max((y - cy).abs())).min().unwrap();
+                    worst = worst.max(nearest);
+                }
+            }
+        }
+        worst
+    }
+
+    #[test]
+    fn drawn_tap_rows_bring_every_diffusion_within_reach() {
+        let group = pair(8000, 3, &FOUR_ROWS);
+        let built = compile(&group, "test").unwrap();
+        let rows: Vec<&Rect> = built.cell.shapes_on(TAP).filter(|tap| tap.height() == TAP_WIDTH && tap.width() > 30_000).collect();
+        assert_eq!(rows.len(), 2 + 2, "ring bottom and top, and two tap rows");
+        let reach = drawn_reach(&built.cell);
+        assert!(reach < LATCHUP_TAP_REACH, "{} nm", reach);
+        let frame = frame(&group);
+        assert!(reach <= worst_reach(&frame.spans(), &[2, 4]).0, "drawn {} nm", reach);
+    }
 }

@@ -4,7 +4,8 @@ use std::path::Path;
 
 use toml::{Table, Value};
 
-use crate::compiler::{compile, Built};
+use crate::compiler::compile;
+use crate::layout::Built;
 use crate::device::{MimParams, MosParams, Passive, ResParams, MIM_MAX_UNITS, RES_MAX_SEGMENTS};
 use crate::primitive::{ccpair, interdigitated, mirror, PatternSpec};
 use crate::tech::{

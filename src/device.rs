@@ -235,6 +235,99 @@ pub fn tap_strip(kind: MosType, rect: Rect, cut_span: (i64, i64)) -> Vec<Shape> 
     shapes
 }
 
+/// A closed tap ring whose inside edge is `inner`: p+ tap for n-channel groups, n+ tap in the
+/// n-well for p-channel groups. Returns its shapes and the four met1 sides, which carry the rail.
+pub fn guard_ring(kind: MosType, inner: Rect) -> (Vec<Shape>, Vec<Rect>) {
+    let outer = inner.grow(TAP_WIDTH);
+    let sides = |width: i64| -> Vec<Rect> {
+        let inset = (TAP_WIDTH - width) / 2;
+        let frame_outer = outer.grow(-inset);
+        let frame_inner = inner.grow(inset);
+        vec![
+            Rect::new(frame_outer.x0, frame_outer.y0, frame_outer.x1, frame_inner.y0),
+            Rect::new(frame_outer.x0, frame_inner.y1, frame_outer.x1, frame_outer.y1),
+            Rect::new(frame_outer.x0, frame_inner.y0, frame_inner.x0, frame_inner.y1),
+            Rect::new(frame_inner.x1, frame_inner.y0, frame_outer.x1, frame_inner.y1),
+        ]
+    };
+    let mut shapes = Vec::new();
+    for rect in sides(TAP_WIDTH) {
+        shapes.push(Shape { layer: TAP, rect });
+    }
+    let implant_outer = outer.grow(IMPLANT_DIFF_ENCLOSURE);
+    let implant_inner = inner.grow(-IMPLANT_DIFF_ENCLOSURE);
+    for rect in [
+        Rect::new(implant_outer.x0, implant_outer.y0, implant_outer.x1, implant_inner.y0),
+        Rect::new(implant_outer.x0, implant_inner.y1, implant_outer.x1, implant_outer.y1),
+        Rect::new(implant_outer.x0, implant_inner.y0, implant_inner.x0, implant_inner.y1),
+        Rect::new(implant_inner.x1, implant_inner.y0, implant_outer.x1, implant_inner.y1),
+    ] {
+        shapes.push(Shape { layer: kind.tap_implant(), rect });
+    }
+    for rect in sides(LI_WIDTH) {
+        shapes.push(Shape { layer: LI, rect });
+    }
+    let met1 = sides(TAP_MET1_WIDTH);
+    for rect in &met1 {
+        shapes.push(Shape { layer: MET1, rect: *rect });
+    }
+
+    // Contacts: the bottom and top sides run corner to corner, the left and right sides stop
+    // a contact space short of them.
+    let cuts = |size: i64, space: i64, shapes: &mut Vec<Shape>, layer: Layer| {
+        let across_low = outer.y0 + (TAP_WIDTH - size) / 2;
+        let across_high = inner.y1 + (TAP_WIDTH - size) / 2;
+        for x0 in cut_row(outer.x0 + LICON_TAP_ENCLOSURE_ONE, outer.x1 - LICON_TAP_ENCLOSURE_ONE, size, space) {
+            shapes.push(Shape { layer, rect: Rect::new(x0, across_low, x0 + size, across_low + size) });
+            shapes.push(Shape { layer, rect: Rect::new(x0, across_high, x0 + size, across_high + size) });
+        }
+        let side_start = across_low + size + space;
+        let side_end = across_high - space;
+        let left = outer.x0 + (TAP_WIDTH - size) / 2;
+        let right = inner.x1 + (TAP_WIDTH - size) / 2;
+        for y0 in cut_row(side_start, side_end, size, space) {
+            shapes.push(Shape { layer, rect: Rect::new(left, y0, left + size, y0 + size) });
+            shapes.push(Shape { layer, rect: Rect::new(right, y0, right + size, y0 + size) });
+        }
+    };
+    cuts(LICON_SIZE, LICON_SPACE, &mut shapes, LICON);
+    cuts(MCON_SIZE, MCON_SPACE, &mut shapes, MCON);
+
+    if kind.is_pmos() {
+        shapes.push(Shape {
+            layer: NWELL,
+            rect: outer.grow(NWELL_NTAP_ENCLOSURE),
+        });
+    }
+    (shapes, met1)
+}
+
+/// A tap row across the inside of a guard ring whose inside edge is `inner`, centred at `y`:
+/// a contacted strip of the ring's tap type, a diffusion space clear of the ring's sides, with
+/// its implant run out into the ring's and its met1 out onto the ring's met1 sides. Returns
+/// its shapes and its met1, which carries the rail.
+pub fn tap_row(kind: MosType, inner: Rect, y: i64) -> (Vec<Shape>, Rect) {
+    let half = TAP_WIDTH / 2;
+    let strip = Rect::new(inner.x0 + DIFF_SPACE, y - half, inner.x1 - DIFF_SPACE, y - half + TAP_WIDTH);
+    let cuts = (strip.x0 + LICON_TAP_ENCLOSURE_ONE, strip.x1 - LICON_TAP_ENCLOSURE_ONE);
+    let mut shapes = tap_strip(kind, strip, cuts);
+
+    // The strip's own implant ends 20 nm short of the ring's, under psd.2 and nsd.2
+    shapes.push(Shape {
+        layer: kind.tap_implant(),
+        rect: Rect::new(inner.x0, strip.y0 - IMPLANT_DIFF_ENCLOSURE, inner.x1, strip.y1 + IMPLANT_DIFF_ENCLOSURE),
+    });
+    let inset = (TAP_WIDTH - TAP_MET1_WIDTH) / 2;
+    let met1 = Rect::new(
+        inner.x0 - TAP_WIDTH + inset,
+        y - TAP_MET1_WIDTH / 2,
+        inner.x1 + TAP_WIDTH - inset,
+        y - TAP_MET1_WIDTH / 2 + TAP_MET1_WIDTH,
+    );
+    shapes.push(Shape { layer: MET1, rect: met1 });
+    (shapes, met1)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -297,12 +390,32 @@ mod tests {
             .unwrap();
         assert!(bar_li > LI_AREA);
     }
+
+    #[test]
+    fn ring_is_closed() {
+        let inner = Rect::new(0, 0, 10_000, 8_000);
+        let (shapes, met1) = guard_ring(MosType::NfetLvt, inner);
+        let taps: Vec<Rect> = shapes.iter().filter(|shape| shape.layer == TAP).map(|shape| shape.rect).collect();
+        let outer = inner.grow(TAP_WIDTH);
+        for corner in [
+            Rect::new(outer.x0, outer.y0, inner.x0, inner.y0),
+            Rect::new(inner.x1, outer.y0, outer.x1, inner.y0),
+            Rect::new(outer.x0, inner.y1, inner.x0, outer.y1),
+            Rect::new(inner.x1, inner.y1, outer.x1, outer.y1),
+        ] {
+            assert!(taps.iter().any(|tap| tap.contains(&corner)), "tap corner {:?} open", corner);
+            assert!(met1.iter().any(|side| side.contains(&corner)), "met1 corner {:?} open", corner);
+        }
+        // Each side touches the next one.
+        for (side, next) in [(0, 2), (2, 1), (1, 3), (3, 0)] {
+            let (a, b) = (met1[side], met1[next]);
+            assert!(a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1);
+        }
+    }
 }
 
 // PASSIVES
-use crate::compiler::{self, Built};
-use crate::layout::{Cell, PortUse};
-use crate::primitive::guard_ring;
+use crate::layout::{finish, Built, Cell, PortUse};
 
 /// Most unit plates along either side of a MIM array. Sixteen of the largest span about
 /// 500 um, more than the op amp's whole area budget.
@@ -384,16 +497,6 @@ fn cut_grid(area: Rect, size: i64, space: i64) -> Vec<Rect> {
         .collect()
 }
 
-/// Checks a finished passive cell and writes its netlist.
-fn finish(mut cell: Cell, instances: Vec<String>, what: &str, source: &str) -> Result<Built, String> {
-    let netlist = compiler::finish(&mut cell, &instances, what, source)?;
-    Ok(Built {
-        cell,
-        netlist,
-        placed: Vec::new(),
-    })
-}
-
 // MIM CAPACITOR
 /// One unit plate with the lower left corner of its capm at (x, y): the capm, the via3 array
 /// on it and the met4 top plate over them. Returns the shapes and the top plate. The met3
@@ -465,7 +568,7 @@ pub fn mim_cell(params: MimParams, source: &str) -> Result<Built, String> {
     cell.add_pin("BOT", Metal::Met3, bottom);
 
     cell.ports = vec![("TOP".to_string(), PortUse::Signal), ("BOT".to_string(), PortUse::Signal)];
-    finish(cell, instances, "unit plate", source)
+    finish(cell, &instances, "unit plate", source)
 }
 
 // POLY RESISTOR
@@ -568,7 +671,7 @@ pub fn res_cell(params: ResParams, source: &str) -> Result<Built, String> {
         ("B".to_string(), PortUse::Signal),
         ("VSS".to_string(), PortUse::Ground),
     ];
-    finish(cell, instances, "strip, dummies included", source)
+    finish(cell, &instances, "strip, dummies included", source)
 }
 
 #[cfg(test)]

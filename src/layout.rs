@@ -51,6 +51,13 @@ pub struct Cell {
     pub ports: Vec<(String, PortUse)>,
 }
 
+/// A finished cell and its netlist.
+#[derive(Clone, Debug)]
+pub struct Built {
+    pub cell: Cell,
+    pub netlist: String,
+}
+
 /// Fixed stamp for GDS dates, so that two builds of one description give the same bytes.
 fn gds_dates() -> GdsDateTimes {
     let stamp = NaiveDate::from_ymd_opt(2000, 1, 1)
@@ -266,6 +273,31 @@ impl Cell {
             .save(path)
             .map_err(|err| format!("{}: cannot write LEF: {:?}", path.display(), err))
     }
+}
+
+/// Moves a drawn cell to the origin, refuses it if anything lies off the grid, and writes its
+/// netlist from the cell's ports and the given instance lines.
+pub fn finish(mut cell: Cell, instances: &[String], what: &str, source: &str) -> Result<Built, String> {
+    cell.to_origin();
+    let off_grid = cell.off_grid();
+    if !off_grid.is_empty() {
+        return Err(format!("{}: {} shapes off the 5 nm grid, first {}", cell.name, off_grid.len(), off_grid[0]));
+    }
+    let ports: Vec<&str> = cell.ports.iter().map(|(net, _)| net.as_str()).collect();
+    let mut netlist = format!(
+        "* {}: written by lattice from {}, one instance per {}\n.subckt {} {}\n",
+        cell.name,
+        source,
+        what,
+        cell.name,
+        ports.join(" ")
+    );
+    for line in instances {
+        netlist.push_str(line);
+        netlist.push('\n');
+    }
+    netlist.push_str(".ends\n");
+    Ok(Built { cell, netlist })
 }
 
 #[cfg(test)]

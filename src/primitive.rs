@@ -1,11 +1,59 @@
-use crate::compiler::{DeviceNets, Group};
-use crate::device::{MosParams, TAP_MET1_WIDTH, TAP_WIDTH};
-use crate::geom::{cut_row, Rect};
-use crate::layout::Shape;
-use crate::tech::*;
+use crate::device::{MosParams, Terminal};
 
 /// Letter of a dummy segment in a pattern.
 pub const DUMMY: char = 'D';
+
+/// The nets of one device of a matched group, named as in the schematic.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct DeviceNets {
+    pub letter: char,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+}
+
+impl DeviceNets {
+    pub fn new(letter: char, drain: &str, gate: &str, source: &str) -> DeviceNets {
+        DeviceNets {
+            letter,
+            drain: drain.to_string(),
+            gate: gate.to_string(),
+            source: source.to_string(),
+        }
+    }
+}
+
+/// A matched group ready to tile: segment size, letter grid (top row first), the nets of
+/// every letter and the rail that dummies, body and guard ring sit on.
+#[derive(Clone, Debug)]
+pub struct Group {
+    pub name: String,
+    pub params: MosParams,
+    pub pattern: Vec<Vec<char>>,
+    pub devices: Vec<DeviceNets>,
+    /// Ports in netlist order, the rail last.
+    pub ports: Vec<String>,
+    pub rail: String,
+}
+
+impl Group {
+    fn device(&self, letter: char) -> Option<&DeviceNets> {
+        self.devices.iter().find(|device| device.letter == letter)
+    }
+
+    /// Net of a terminal of the segment with this letter, or of its gate; dummies are tied to
+    /// the rail.
+    pub fn net(&self, letter: char, terminal: Option<Terminal>) -> String {
+        match self.device(letter) {
+            None => self.rail.clone(),
+            Some(device) => match terminal {
+                None => device.gate.clone(),
+                Some(Terminal::Drain) => device.drain.clone(),
+                Some(Terminal::Source) => device.source.clone(),
+            },
+        }
+    }
+}
 
 /// A matched group as described: the device, its segment size and the letter pattern with
 /// its dummy ring, top row first.
@@ -202,77 +250,10 @@ fn pair_ports(rail: &str) -> Vec<String> {
     ["DA", "GA", "DB", "GB", "S", rail].iter().map(|net| net.to_string()).collect()
 }
 
-// GUARD RING
-/// A closed tap ring whose inside edge is `inner`: p+ tap for n-channel groups, n+ tap in the
-/// n-well for p-channel groups. Returns its shapes and the four met1 sides, which carry the rail.
-pub fn guard_ring(kind: MosType, inner: Rect) -> (Vec<Shape>, Vec<Rect>) {
-    let outer = inner.grow(TAP_WIDTH);
-    let sides = |width: i64| -> Vec<Rect> {
-        let inset = (TAP_WIDTH - width) / 2;
-        let frame_outer = outer.grow(-inset);
-        let frame_inner = inner.grow(inset);
-        vec![
-            Rect::new(frame_outer.x0, frame_outer.y0, frame_outer.x1, frame_inner.y0),
-            Rect::new(frame_outer.x0, frame_inner.y1, frame_outer.x1, frame_outer.y1),
-            Rect::new(frame_outer.x0, frame_inner.y0, frame_inner.x0, frame_inner.y1),
-            Rect::new(frame_inner.x1, frame_inner.y0, frame_outer.x1, frame_inner.y1),
-        ]
-    };
-    let mut shapes = Vec::new();
-    for rect in sides(TAP_WIDTH) {
-        shapes.push(Shape { layer: TAP, rect });
-    }
-    let implant_outer = outer.grow(IMPLANT_DIFF_ENCLOSURE);
-    let implant_inner = inner.grow(-IMPLANT_DIFF_ENCLOSURE);
-    for rect in [
-        Rect::new(implant_outer.x0, implant_outer.y0, implant_outer.x1, implant_inner.y0),
-        Rect::new(implant_outer.x0, implant_inner.y1, implant_outer.x1, implant_outer.y1),
-        Rect::new(implant_outer.x0, implant_inner.y0, implant_inner.x0, implant_inner.y1),
-        Rect::new(implant_inner.x1, implant_inner.y0, implant_outer.x1, implant_inner.y1),
-    ] {
-        shapes.push(Shape { layer: kind.tap_implant(), rect });
-    }
-    for rect in sides(LI_WIDTH) {
-        shapes.push(Shape { layer: LI, rect });
-    }
-    let met1 = sides(TAP_MET1_WIDTH);
-    for rect in &met1 {
-        shapes.push(Shape { layer: MET1, rect: *rect });
-    }
-
-    // Contacts: the bottom and top sides run corner to corner, the left and right sides stop
-    // a contact space short of them.
-    let cuts = |size: i64, space: i64, shapes: &mut Vec<Shape>, layer: Layer| {
-        let across_low = outer.y0 + (TAP_WIDTH - size) / 2;
-        let across_high = inner.y1 + (TAP_WIDTH - size) / 2;
-        for x0 in cut_row(outer.x0 + LICON_TAP_ENCLOSURE_ONE, outer.x1 - LICON_TAP_ENCLOSURE_ONE, size, space) {
-            shapes.push(Shape { layer, rect: Rect::new(x0, across_low, x0 + size, across_low + size) });
-            shapes.push(Shape { layer, rect: Rect::new(x0, across_high, x0 + size, across_high + size) });
-        }
-        let side_start = across_low + size + space;
-        let side_end = across_high - space;
-        let left = outer.x0 + (TAP_WIDTH - size) / 2;
-        let right = inner.x1 + (TAP_WIDTH - size) / 2;
-        for y0 in cut_row(side_start, side_end, size, space) {
-            shapes.push(Shape { layer, rect: Rect::new(left, y0, left + size, y0 + size) });
-            shapes.push(Shape { layer, rect: Rect::new(right, y0, right + size, y0 + size) });
-        }
-    };
-    cuts(LICON_SIZE, LICON_SPACE, &mut shapes, LICON);
-    cuts(MCON_SIZE, MCON_SPACE, &mut shapes, MCON);
-
-    if kind.is_pmos() {
-        shapes.push(Shape {
-            layer: NWELL,
-            rect: outer.grow(NWELL_NTAP_ENCLOSURE),
-        });
-    }
-    (shapes, met1)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::tech::MosType;
 
     fn spec(rows: &[&str]) -> PatternSpec {
         PatternSpec {
@@ -311,27 +292,5 @@ mod tests {
             ccpair_name(&spec(&["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"])),
             "ccpair_nlvt_w3000_l1000_nf1_2x4"
         );
-    }
-
-    #[test]
-    fn ring_is_closed() {
-        let inner = Rect::new(0, 0, 10_000, 8_000);
-        let (shapes, met1) = guard_ring(MosType::NfetLvt, inner);
-        let taps: Vec<Rect> = shapes.iter().filter(|shape| shape.layer == TAP).map(|shape| shape.rect).collect();
-        let outer = inner.grow(TAP_WIDTH);
-        for corner in [
-            Rect::new(outer.x0, outer.y0, inner.x0, inner.y0),
-            Rect::new(inner.x1, outer.y0, outer.x1, inner.y0),
-            Rect::new(outer.x0, inner.y1, inner.x0, outer.y1),
-            Rect::new(inner.x1, inner.y1, outer.x1, outer.y1),
-        ] {
-            assert!(taps.iter().any(|tap| tap.contains(&corner)), "tap corner {:?} open", corner);
-            assert!(met1.iter().any(|side| side.contains(&corner)), "met1 corner {:?} open", corner);
-        }
-        // Each side touches the next one.
-        for (side, next) in [(0, 2), (2, 1), (1, 3), (3, 0)] {
-            let (a, b) = (met1[side], met1[next]);
-            assert!(a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1);
-        }
     }
 }

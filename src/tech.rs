@@ -114,6 +114,10 @@ pub const GRID: i64 = 5; // x.1b
 pub const NWELL_WIDTH: i64 = 840; // nwell.1
 pub const NWELL_PDIFF_ENCLOSURE: i64 = 180; // difftap.8
 pub const NWELL_NTAP_ENCLOSURE: i64 = 180; // difftap.10
+/// Latch-up: n-diffusion lies under 15 um from a p-tap contact (LU.2), p-diffusion under 15 um
+/// from an n-tap contact (LU.3). Magic grows each contact square by 14.915 um in both axes, so
+/// the reach runs from the contact's centre along x and y alike.
+pub const LATCHUP_TAP_REACH: i64 = 15_000;
 
 pub const DIFF_WIDTH: i64 = 150; // difftap.1
 pub const DIFF_MOS_WIDTH: i64 = 420; // difftap.2

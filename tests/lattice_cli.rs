@@ -156,3 +156,25 @@ fn interdigitated_rows_must_alternate() {
 fn interdigitated_off_centroid_fails() {
     refuses("idpair_off_centroid.toml", "cell[0].pattern", "centroids differ");
 }
+
+// TAP ROWS
+#[test]
+fn tall_group_builds_with_tap_rows() {
+    let (ok, stderr, out) = build("tap_rows_two.toml");
+    assert!(ok, "{}", stderr);
+    let netlist = std::fs::read_to_string(out.join("spice/ccpair_nlvt_w8000_l2000_nf3_4x4.spice")).unwrap();
+    let count = |prefix: &str| netlist.lines().filter(|line| line.starts_with(prefix)).count();
+    assert_eq!((count("XA"), count("XB"), count("XD")), (24, 24, 60));
+}
+
+#[test]
+fn segment_out_of_tap_reach_fails() {
+    let stderr = refuses("tap_rows_out_of_reach.toml", "cell[0].pattern", "no tap rows bring every diffusion within 15 um");
+    assert!(stderr.contains("ccpair_nlvt_w27000_l2000_nf3_2x4") && stderr.contains("(LU.2)"), "{}", stderr);
+}
+
+#[test]
+fn tap_rows_that_move_a_centroid_fail() {
+    let stderr = refuses("tap_rows_uneven_pitch.toml", "cell[0].pattern", "centroids differ");
+    assert!(stderr.contains("ccpair_nlvt_w8000_l2000_nf3_4x4") && stderr.contains("with tap rows over rows [2, 4]"), "{}", stderr);
+}
