@@ -44,6 +44,21 @@ Vma8 g8 da8 0
 Vmb8 g8 db8 0
 Ibias8 0 g8 8u
 
+X9 da9 g9 db9 g9 vdd vdd ccpair_plvt_w5240_l3550_nf3_2x6
+Vma9 da9 g9 0
+Vmb9 db9 g9 0
+Ibias9 g9 0 12u
+
+X10 da10 g10 db10 g10 vdd vdd ccpair_plvt_w6420_l3400_nf1_2x6
+Vma10 da10 g10 0
+Vmb10 db10 g10 0
+Ibias10 g10 0 12u
+
+X11 da11 g11 db11 g11 0 0 ccpair_nlvt_w8000_l2000_nf3_4x4
+Vma11 g11 da11 0
+Vmb11 g11 db11 0
+Ibias11 0 g11 16u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -51,9 +66,9 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* DEVICES: drain current and segment count, grouped as X1 to X8
-let current = vector(17)
-let segments = vector(17)
+* DEVICES: drain current and segment count, grouped as X1 to X11
+let current = vector(23)
+let segments = vector(23)
 let current[0] = i(vma1)
 let current[1] = i(vmb1)
 let current[2] = i(vma2)
@@ -71,6 +86,12 @@ let current[13] = i(vma7)
 let current[14] = i(vmb7)
 let current[15] = i(vma8)
 let current[16] = i(vmb8)
+let current[17] = i(vma9)
+let current[18] = i(vmb9)
+let current[19] = i(vma10)
+let current[20] = i(vmb10)
+let current[21] = i(vma11)
+let current[22] = i(vmb11)
 let segments[0] = 8
 let segments[1] = 8
 let segments[2] = 8
@@ -88,10 +109,16 @@ let segments[13] = 2
 let segments[14] = 4
 let segments[15] = 4
 let segments[16] = 4
+let segments[17] = 6
+let segments[18] = 6
+let segments[19] = 6
+let segments[20] = 6
+let segments[21] = 8
+let segments[22] = 8
 
 * GROUP TOTALS, per device
-let group_current = vector(17)
-let group_segments = vector(17)
+let group_current = vector(23)
+let group_segments = vector(23)
 let group_current[0] = current[0] + current[1]
 let group_current[1] = group_current[0]
 let group_current[2] = current[2] + current[3]
@@ -109,6 +136,12 @@ let group_current[13] = current[13] + current[14]
 let group_current[14] = group_current[13]
 let group_current[15] = current[15] + current[16]
 let group_current[16] = group_current[15]
+let group_current[17] = current[17] + current[18]
+let group_current[18] = group_current[17]
+let group_current[19] = current[19] + current[20]
+let group_current[20] = group_current[19]
+let group_current[21] = current[21] + current[22]
+let group_current[22] = group_current[21]
 let group_segments[0] = 16
 let group_segments[1] = 16
 let group_segments[2] = 16
@@ -126,6 +159,12 @@ let group_segments[13] = 6
 let group_segments[14] = 6
 let group_segments[15] = 8
 let group_segments[16] = 8
+let group_segments[17] = 12
+let group_segments[18] = 12
+let group_segments[19] = 12
+let group_segments[20] = 12
+let group_segments[21] = 16
+let group_segments[22] = 16
 
 * ERROR PER DEVICE
 let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
@@ -140,6 +179,9 @@ let error_mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13_pct = vecmax(error[8,10])
 let error_idpair_plvt_w4000_l2000_nf1_2x8_pct = vecmax(error[11,12])
 let error_mirror_plvt_w2000_l1000_nf1_r2_4_2x3_pct = vecmax(error[13,14])
 let error_idpair_nlvt_w3000_l1000_nf1_2x4_pct = vecmax(error[15,16])
+let error_ccpair_plvt_w5240_l3550_nf3_2x6_pct = vecmax(error[17,18])
+let error_ccpair_plvt_w6420_l3400_nf1_2x6_pct = vecmax(error[19,20])
+let error_ccpair_nlvt_w8000_l2000_nf3_4x4_pct = vecmax(error[21,22])
 let worst_error_pct = vecmax(error)
 let segment_current_min_ua = vecmin(segment_current)
 let segment_current_max_ua = vecmax(segment_current)
@@ -152,6 +194,9 @@ print error_mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13_pct
 print error_idpair_plvt_w4000_l2000_nf1_2x8_pct
 print error_mirror_plvt_w2000_l1000_nf1_r2_4_2x3_pct
 print error_idpair_nlvt_w3000_l1000_nf1_2x4_pct
+print error_ccpair_plvt_w5240_l3550_nf3_2x6_pct
+print error_ccpair_plvt_w6420_l3400_nf1_2x6_pct
+print error_ccpair_nlvt_w8000_l2000_nf3_4x4_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua

@@ -25,6 +25,12 @@ FIRST_PAIR = "ccpair_nlvt_w6000_l2000_nf1_2x8"
 LAST_PAIR = "ccpair_plvt_w2000_l1000_nf1_2x4"
 MIRROR = "mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13"
 MIRROR_SEGMENTS = (2, 4, 20)
+LARGE_PAIRS = {  # m scale of each stand-in
+    "ccpair_plvt_w5240_l3550_nf3_2x6": 1.004,
+    "ccpair_plvt_w6420_l3400_nf1_2x6": 1.008,
+    "ccpair_nlvt_w8000_l2000_nf3_4x4": 1.012,
+}
+LAST_GROUP = "ccpair_nlvt_w8000_l2000_nf3_4x4"
 CURRENT_FIGURES = ["segment_current_min_ua", "segment_current_max_ua"]
 FIGURES = list(GROUP_FIGURES.values()) + ["worst_error_pct"] + CURRENT_FIGURES
 
@@ -152,6 +158,7 @@ SIMULATED = {
     "first_worse": lambda: cell_files("first_worse"),
     "mirror_a_worse": lambda: cell_files("mirror_a_worse"),
     "mirror_b_worse": lambda: cell_files("mirror_b_worse"),
+    "large_pairs": lambda: cell_files("large_pairs"),
     "missing": lambda: cell_files(drop=["ccpair_nlvt_w3000_l1000_nf1_2x4"]),
     "garbled": lambda: cell_files("garbled"),
 }
@@ -244,6 +251,17 @@ class RatioBench(unittest.TestCase):
 
     def test_worst_in_mirror_b(self):
         self.assertMirrorWorst("mirror_b_worse", (1, 1.01, 1))  # 0.8449 % against 0.1536 %
+
+    # The large pairs carry three unequal errors (0.1996, 0.3984 and 0.5964 %), so a figure
+    # read from the wrong slice of the bench's vectors shows here. The last group of the bench
+    # carries the worst.
+    def test_large_pairs(self):
+        figures = self.figures("large_pairs")
+        for cell, scale in LARGE_PAIRS.items():
+            self.assertNear(figures[GROUP_FIGURES[cell]], hand_error_pct(scale))
+        self.assertGreater(figures["worst_error_pct"], LIMIT_PCT)
+        self.assertEqual(figures["worst_error_pct"], figures[GROUP_FIGURES[LAST_GROUP]])
+        self.assertClean(figures, [cell for cell in CELLS if cell not in LARGE_PAIRS])
 
     def test_every_matched_cell_has_a_figure(self):
         self.assertIn(MIRROR, CELLS)
