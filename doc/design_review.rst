@@ -1,32 +1,35 @@
 Design review
 =============
 
-The op amp is the two-stage Miller amplifier of Fig. 1 in Two-stage
-externally compensated op amp, with its own bias generator, and opamp_cd adds
-the n-channel follower M9 of that document's Output Stage (Fig. 6). The mux is four transmission gates driven by a
-static decoder. Both are built from the matched-device primitives of the layout
-library and signed off at the seven corners of the locked table.
+The op amp is the two-stage Miller amplifier of Fig. 1 in "Two-stage
+externally compensated op amp", with its own bias generator, and opamp_cd adds
+the n-channel follower M9 of that document's Output Stage (Fig. 6). The mux is
+four transmission gates driven by a break-before-make decoder. Both are built
+from the matched-device primitives of the layout library and signed off at the
+seven corners of the locked table.
 
-The design review of the plan was made before any design work. We track its ten
-findings, the two points it noted without counting them, and three cases from a
-second review of the plan, which was made by reading the plan without
-simulation. A row is covered where a run of this project already shows the fix.
-Every other row is open and names the part that will cover it.
+"Design review of the plan" records a first review made before any design
+work, a second review with a check of the change it brought, and two probes,
+of opamp_cd and of the bias generator, each simulated alone on the schematic.
+The architecture ("dactyl-lattice architecture") has been changed for every
+finding, and no limit was eased. We track all 22 findings, numbered as there,
+and the two points that the first review noted without counting them. A row is
+covered where a test or run of this repository already shows the fix in full,
+and the row names that test or run. Every other row is not built yet and names
+the part that will cover it. The three cases of the second review that earlier
+versions of this table numbered 1 to 3 are now findings 11, 12 and 13, and the
+rows of signoff/pending still cite them as cases 1 to 3 of the second review.
 
-The layout library is built in parts:
-
-- Part 1 contains the Cargo package with the MOS segment, the common-centroid
-  pair with its dummy ring, the guard ring, the compiler with its centroid
-  guard, four gallery cells (input pair and load pair at two sizes), the ratio
-  bench, and ``signoff run signoff/primitives.toml`` in CI.
-- Part 2 adds the ratioed mirror array (the 2:4:20 bias mirror with its full
-  dummy ring included), interdigitated segments, the MIM capacitor, the poly
-  resistor, the passives bench, and the matching check with its tests, and
-  runs the check on every matched gallery cell in CI.
-- Part 3 adds the excess-bias sizing module and the two designs of the
-  reference spreadsheet.
-- The op amp, opamp_cd and mux blocks, with their benches and faults, come in
-  later parts.
+The layout library now holds the MOS segment, the three matched primitives
+(common-centroid pair, ratioed mirror and interdigitated pair, each inside a
+full dummy ring and a guard ring), the MIM capacitor and the res_high_po
+resistor, and the compiler with its centroid guard. Its twelve gallery cells
+are signed off in CI by ``signoff run signoff/primitives.toml`` with the ratio
+and passives benches. The matching check (centroid, dummies, ring) runs in CI
+on every matched gallery cell, and the excess-bias sizing with its SKY130
+square-law fit covers the reference's two designs and the 1.2 V design table.
+The op amp, its bias generator, opamp_cd and the mux, with their benches and
+faults, are not built yet.
 
 Findings
 --------
@@ -42,26 +45,28 @@ Findings
      - Covered by
      - Status
    * - 1
-     - The start-up bench never closes its loop. With the 1 GH and 1 F loop,
-       INN stays near 0 V for 20 us after a 1 us VDD ramp and OUT rails
-       (450 to 590 mV of error at tt). A generator stuck at zero current gives
-       the same result, so the row cannot catch it.
+     - The start-up bench never closed its loop. With the 1 GH and 1 F loop,
+       INN stays at about 2e-14 V for 20 us after a 1 us VDD ramp, and OUT
+       goes to a rail (450 to 590 mV of error at tt). A generator stuck at
+       zero current reads the same, so the row could not catch it.
      - high
-     - The start-up bench ties OUT straight to INN. The LC loop is used in the
-       ac, dc and offset benches only.
-     - startup bench, and a run with the start-up branch removed that must
-       fail the row
-     - open, a later part (op amp)
+     - The start-up bench ties OUT straight to INN, and the LC loop is used in
+       the ac, dc and offset benches only ("dactyl-lattice architecture",
+       section Specification).
+     - the startup bench of signoff/opamp.toml at every corner, and the
+       startup_removed fault of finding 21, which must fail the row
+     - not built yet, the op amp and its bias generator
    * - 2
      - A plain constant-gm bias is PTAT. From tt to ff_hot its current rises
-       1.47 times (res_high_po) to 1.96 times (res_xhigh_po), so 45 uA at tt
-       becomes 66 to 89 uA against the 60 uA supply_current limit.
+       1.47 times with res_high_po and 1.96 times with res_xhigh_po, so 45 uA
+       at tt becomes 66 to 89 uA against the 60 uA supply_current limit.
      - high
      - The generator sums a PTAT and a CTAT current from one poly resistor
        family and stays within 0.8 and 1.3 times its tt value at every corner.
        The supply budget is 55 uA at the worst corner.
-     - bias bench at the seven corners, and the supply_current row
-     - open, a later part (op amp)
+     - a bias bench at the seven corners, and the supply_current row of
+       signoff/opamp.toml
+     - not built yet, the bias generator
    * - 3
      - UGF goes as 1/(R·Cc), and both are high at ss_cold, so UGF falls to 5.2
        to 5.4 MHz. Raising a constant-gm bias 1.10 times to recover it puts
@@ -69,8 +74,8 @@ Findings
      - high
      - The PTAT plus CTAT generator of finding 2. With a flat 3 uA bias the
        first cut draws 38 to 40 uA and keeps at least 6.5 MHz at every corner.
-     - unity_gain_freq row at ss_cold and sf_cold
-     - open, a later part (op amp)
+     - the unity_gain_freq row of signoff/opamp.toml at ss_cold and sf_cold
+     - not built yet, the bias generator and the op amp
    * - 4
      - With the kit's MIM capacitor and resistor at their low corners and
        Rz = 6 kohm, PM at fs_hot is 55.0 deg before extraction and falls by
@@ -78,21 +83,22 @@ Findings
      - high
      - Rz is sized at fs_hot with the kit's devices. About 8 kohm gives 58 to
        61 deg with 40 fF of routing.
-     - phase_margin row at fs_hot, and the cc_halved fault
-     - open, a later part (op amp). The MIM capacitor and res_high_po
-       resistor exist since part 2 (cells mim_m3_w12100_l12100_2x2 and
-       res_hpo_w350_l3050_s2, signed off with their own cc_capacitance and
-       rz_resistance rows), but Rz has not been sized at fs_hot yet.
+     - the phase_margin row of signoff/opamp.toml at fs_hot, and its
+       cc_halved fault. The Cc and Rz cells already exist
+       (mim_m3_w12100_l12100_2x2 and res_hpo_w350_l3050_s2) with their own
+       cc_capacitance and rz_resistance rows in signoff/primitives.toml, but
+       no run here measures phase margin.
+     - not built yet, the op amp
    * - 5
      - With M9's body on the substrate, holding OUT at 0.6 V at tt needs 1.04
        to 1.19 V on its gate, which leaves M5 0.01 to 0.16 V and in triode.
      - high
-     - M9 sits in its own p-well on deep n-well with its body tied to OUT
-       (gate 1.00 to 1.10 V). opamp_cd is its own configuration, and rows
-       still out of reach at 1.08 V go through three recorded attempts.
-     - opamp_cd configuration at every corner
-     - open, a later part (opamp_cd). Case 2 below finds this fix short at
-       the 1.08 V corners.
+     - M9 in its own p-well on deep n-well with its body tied to OUT (gate
+       1.00 to 1.10 V), opamp_cd as its own configuration, and three recorded
+       attempts for rows still out of reach at 1.08 V. Finding 12 found this
+       short at 1.08 V, and M9 is now the native device of that finding.
+     - the opamp_cd configuration at every corner
+     - not built yet, opamp_cd
    * - 6
      - An off pfet_01v8_lvt at L = 0.35 um leaks 9.6 uA at fs_hot (threshold
        about -0.03 V), which puts OUT 21 mV off the selected input (8.7 mV at
@@ -101,20 +107,27 @@ Findings
      - The switch is sized for channel_select first, with a longer p-channel
        L and then a T-switch whose middle node is held when off. Ron is a
        stretch row and takes what is left.
-     - select bench at the seven corners
-     - open, a later part (mux)
+     - the select bench of signoff/mux.toml at the seven corners
+     - not built yet, the mux
    * - 7
      - The dummy rule of the matching check asks for a dummy at every row and
        column end, and a one-row mirror (``D C B A B C D``) has device
        segments at its column ends.
      - medium
-     - Every matched group, mirrors included, is drawn with a full dummy ring.
-       The rule is kept.
-     - matching check on the 2:4:20 bias mirror with its full dummy ring
-     - covered. ``make check-matching`` in CI passes every rule on
-       mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13 (4 rows and 15 columns, every
-       end a dummy on VSS), and tests/matching holds a case with one end
-       dummy left out, which fails the rule.
+     - Every matched group, mirrors included, is drawn with a full dummy ring
+       ("dactyl-lattice architecture", section Layout library). The rule is
+       kept.
+     - ``make check-matching`` in CI and ``test_every_match_file_passes`` in
+       tests/matching/test_matching.py, which pass the dummies rule on both
+       gallery mirrors (mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13 and
+       mirror_plvt_w2000_l1000_nf1_r2_4_2x3). ``test_missing_end_dummy_fails``
+       in the same file fails the rule with one end dummy left out. The
+       compiler refuses a pattern without a full ring
+       (``open_dummy_ring_fails`` and ``mirror_open_ring_fails`` in
+       tests/lattice_cli.rs, ``refuses_open_ring`` in src/primitive.rs), and
+       ``one_row_mirror_in_its_ring_builds`` builds a one-row mirror inside
+       its ring. That one-row mirror is not run through the check.
+     - covered
    * - 8
      - Moving one segment of the segment_off_centroid fault onto an occupied
        column changes the pattern, so the centroid guard refuses it and the
@@ -122,25 +135,32 @@ Findings
      - medium
      - The patch swaps one M1 segment with the M2 segment beside it and
        disables the guard, and its build reruns ``lattice build``. Its
-       ``says`` is the check's centroid message.
-     - the segment_off_centroid fault entry in signoff/opamp.toml
-     - open, a later part (op amp). The guard is built in part 1 and the
-       matching check in part 2. tests/matching already builds swapped
-       patterns with the guard disabled by a patch, and the check fails their
-       centroid rule (920 nm on the pairs, 1380 nm and 1152 nm on the
-       mirrors), but the fault entry itself needs signoff/opamp.toml.
+       ``says`` is the check's centroid message ("dactyl-lattice architecture",
+       section Verification).
+     - the segment_off_centroid fault of signoff/opamp.toml, a patch in
+       tests/faults. The same mechanism is already tested on the gallery
+       sizes. tests/matching/patches/centroid_guard_off.patch disables the
+       guard in a copy, and ``test_a_swapped_with_b_fails``,
+       ``test_b_swapped_with_a_fails``, ``test_mirror_swaps_fail`` and
+       ``test_bias_mirror_swap_fails`` in tests/matching/test_matching.py fail
+       the centroid rule alone (920 nm on the small pairs, 1380 nm on the 1:2
+       mirror, 1152 nm on the bias mirror).
+     - not built yet, the op amp layout
    * - 9
      - While ``opamp:*`` is in the locked envelope, a later 59 dB at fs_hot
        can be listed as pending, signoff ends OPEN and CI passes.
      - medium
      - opamp and opamp_cd are separate configurations. Once a block has a
        layout its pending rows name the check and item, and the locked
-       envelope is narrowed to those rows at each review.
-     - the lock check of every signoff run, which compares the project's copy
-       of the locked files and pending list with the lock
-     - covered for the primitives by the lock check of
-       ``signoff run signoff/primitives.toml`` in CI. Open for the blocks, a
-       later part (op amp, opamp_cd, mux).
+       envelope is narrowed to those rows at each review
+       ("dactyl-lattice architecture", section Pending list).
+     - the lock check of ``signoff run`` on signoff/opamp.toml,
+       signoff/opamp_cd.toml and signoff/mux.toml once each block has a
+       layout. The limits are already split into signoff/opamp.limits.toml
+       and signoff/opamp_cd.limits.toml. signoff/pending still carries
+       ``opamp:*``, ``opamp_cd:*`` and ``mux:*``, because no block has a
+       layout, and has no row for the primitives.
+     - not built yet, the op amp, opamp_cd and the mux
    * - 10
      - The first-cut switch (n 10/0.15, p 20/0.35) reaches 2.29 kohm at tt and
        2.97 kohm at ss_hot, above the 2000 ohm stretch limit.
@@ -148,13 +168,13 @@ Findings
      - Wider devices where finding 6 allows. At the cold corners both devices
        are near threshold at 1.08 V, and those misses stay listed with that
        reason.
-     - ron bench at the seven corners
-     - open, a later part (mux)
+     - the ron bench of signoff/mux.toml at the seven corners
+     - not built yet, the mux
 
 Noted points
 ------------
 
-The design review of the plan noted two further points without counting them.
+"Design review of the plan" noted two further points without counting them.
 
 .. list-table::
    :header-rows: 1
@@ -173,29 +193,39 @@ The design review of the plan noted two further points without counting them.
      - M3 and M4 were doubled to bring the design near 1.3 mV. A 40-sample
        sigma has about 11 % standard error, so the 2 mV limit sits about 3.5
        standard errors above a 1.4 mV design.
-     - offset_sigma row (40 samples at tt and 1.08 V)
-     - open, a later part (op amp)
+     - the offset_sigma row of signoff/opamp.toml (40 samples at tt and
+       1.08 V). The schematic runs of "Excess-bias sizing", section Square
+       law against ngspice (200 samples, ideal bias), give 1.48 mV for design 2
+       and 1.14 mV with A3 doubled (design 3), but they are not the op amp.
+     - not built yet, the op amp
    * - N2
      - Applied to the reference spreadsheet's own entries, the sizing method
        gives 92.0 dB for design 2 where the sheet prints 80 dB, half the
        equation's W/L for M8 in both designs, and 400 um² gate areas for
        design 2 where 100 um² is printed.
      - not counted
-     - None. The method follows the equations of Two-stage externally
-       compensated op amp, Design Strategy, and the cells that it does not
-       reproduce stay in the sizing tests as listed misses with this
-       analysis.
-     - sizing tests on the two spreadsheet designs
-     - open, part 3
+     - None. The method follows the equations of "Two-stage externally
+       compensated op amp", section Design Strategy, and every cell that it
+       does not reproduce stays in the sizing tests as a listed miss with its
+       reason.
+     - ``sheet_designs_cell_by_cell`` in tests/sizing_sheet.rs compares all
+       64 cells of both designs and fails when a miss has no
+       ``tests:sizing:`` row in signoff/pending or a listed cell starts to
+       match. The 22 rows include design2.av_db, design1.r8, design2.r8 and
+       design2.w1 to design2.l4. It runs in ``make test-sizing`` in CI (the
+       run at commit 5b26a73).
+     - covered
 
-Second review
--------------
+Second review and the change it brought
+---------------------------------------
 
-All three cases held for the plan, case 2 in simulation (Native follower
-study) and cases 1 and 3 on reading. Cases 1 and 3 concern parts that are not
-built yet (the bias generator and the decoder), so their rows give the rule
-that the part must meet, and each case stays on the pending list until its
-bench runs.
+A second review read the architecture and the specification without
+simulation and gave three cases (findings 11 to 13). The architecture was
+changed for all three, and the change was reviewed again with small ngspice
+runs on the kit's models (first-cut sizes, ideal bias, ideal Rz and Cc), which
+gave findings 14 to 16. A random draw of primitive sizes at the same time gave
+finding 17. That review did not run a real bias generator, extraction, Monte
+Carlo, DRC on real geometry or the kit's resistor and capacitor corners.
 
 .. list-table::
    :header-rows: 1
@@ -207,49 +237,202 @@ bench runs.
      - Fix
      - Covered by
      - Status
-   * - 1
+   * - 11
      - The only start-up case ramps VDD from 0 in 1 us. At 1.2 V/us about
        100 fF of mirror gate and well capacitance carries about 120 nA, which
-       can start the generator from its zero-current state even with a dead
-       start-up branch, so the row can pass without the branch. A 10 ms ramp
-       gives about 12 pA and leakage is no help at -40 C, so the generator can
-       stay at zero. A branch that fires once through a capacitor fails the
-       same way, and again after a brown-out.
+       can start the generator with a dead start-up branch, so the row passes
+       without the branch. A 10 ms ramp gives about 12 pA, and a brown-out
+       gives no edge at all. A branch that fires once through a capacitor
+       fails the same way.
      - high
-     - The start-up branch must act at DC, so that the generator leaves the
-       zero-current state at any ramp rate and after a supply dip.
-     - own start-up bench cases at every corner: a 10 ms VDD ramp, and a dip
-       to about 0.2 V with slow recovery, each ending within 10 mV of vcm.
-       With the branch removed, the slow ramp must fail.
-     - open, a later part (op amp), and on the pending list for opamp and
-       opamp_cd
-   * - 2
+     - The start-up branch must act at DC. Two rows of our own are added, a
+       10 ms VDD ramp and a dip to 0.2 V with a slow return, each ending
+       within 10 mV of vcm at every corner ("dactyl-lattice architecture",
+       section Op amp circuit).
+     - the startup_slow_ramp and startup_brownout rows of signoff/opamp.toml
+       and signoff/opamp_cd.toml, and the startup_removed fault of finding
+       21. All four rows are listed in signoff/pending.
+     - not built yet, the bias generator, the op amp and opamp_cd
+   * - 12
      - At ss_cold OUT sits at 0.54 V, and an nfet_01v8_lvt M9 with its body on
        OUT needs 1.134 V on its gate at 8 × (5/0.5) and 1.080 V at
        8 × (20/0.35). M5 is left -54 to 0 mV where it needs 103 mV, ss_hot and
        sf_cold are short too, and the dc_gain row cannot be met at 1.08 V
-       (Native follower study, Conclusions).
+       ("Native follower study", section Conclusions). The fix of finding 5
+       is not enough.
      - high
-     - M9 may be a native nfet_03v3_nvt with its body on the substrate. At
+     - M9 is a native nfet_03v3_nvt with its body on the substrate. At
        L = 0.5 to 0.9 um it leaves M5 at least 0.33 V and M6 at least 0.32 V
        at every corner, where nfet_05v0_nvt leaves M5 only 0.196 V at
-       ss_cold. The device has thick oxide, so the tech module, the MOS
-       segment, DRC and LVS must handle HVI, LVTN and LVID. Its follower gain
-       of 0.82 to 0.89 (1.0 to 1.7 dB) must be made up in the first two
-       stages.
-     - the native follower study at the seven corners (schematic, ideal
-       sink), then the opamp_cd configuration at every corner
-     - open, a later part (opamp_cd)
-   * - 3
-     - The static decoder can connect two inputs at a channel change. A select
-       bit reaches one NAND3 directly and another through an inverter, so the
-       new channel turns on about one gate delay before the old one turns
-       off. When S0 and S1 change together with some skew, channel 0 or 3 is
+       ss_cold. Its follower gain of 0.82 to 0.89 (1.0 to 1.7 dB) is made up
+       in the first two stages.
+     - study/native_follower/run.sh at the seven corners (schematic, ideal
+       30 uA sink), which shows the case and the native device's headroom,
+       then the rows of signoff/opamp_cd.toml at every corner. The dc_gain
+       row of opamp_cd is listed in signoff/pending.
+     - not built yet, opamp_cd
+   * - 13
+     - The static decoder can connect two inputs at a channel change. After a
+       select edge the new channel's switch turns on one gate delay later and
+       the old one turns off only after three, so IN1 drives IN0 through OUT.
+       When S0 and S1 change together with some skew, channel 0 or 3 is
        selected for a moment. No locked row looks at transitions.
+     - high
+     - A channel turns on only after every other is off. A transient row of
+       our own covers every select change and EN edge with S0 and S1 skewed
+       both ways.
+     - the break_before_make row of signoff/mux.toml, listed in
+       signoff/pending
+     - not built yet, the mux
+   * - 14
+     - With I2 at 30 uA and M10 mirroring another 30 uA into M9, opamp_cd
+       draws 68.7 uA at tt and 66.8 to 69.2 uA at the other corners with an
+       ideal 3 uA bias, before the generator is added.
+     - high
+     - M5 and M6 drive only M9's gate, so I2 is cut to about 6 uA and I9 is
+       about 24 uA (37 to 39 uA at every corner, PM at least 85 deg). M5 is
+       sized again, because a quick resize left 58.7 dB at fs_hot with M4
+       near triode. The supply budget counts the follower branch.
+     - the supply_current and dc_gain rows of signoff/opamp_cd.toml at every
+       corner, and the follower study run again at the budgeted currents.
+       study/native_follower still runs M9 at the first cut's 30 uA.
+     - not built yet, opamp_cd
+   * - 15
+     - With NAND3 and inverter decoding and 10/0.15 and 20/2 switches, two
+       channels conduct together for 0.39 ns at tt and 0.76 ns at ss_cold.
+       With S1 0.2 ns ahead of S0, channel 3, which is never selected, turns
+       on and draws 4.1 uA from IN3.
+     - high
+     - Each channel's enable is gated by the NOR of the other channels'
+       switch drives, so it rises only once they have fallen
+       ("dactyl-lattice architecture", section Mux circuit).
+     - the break_before_make row of signoff/mux.toml at every corner, with
+       the skewed cases
+     - not built yet, the mux
+   * - 16
+     - The native M9 lies outside the op amp's device list (nfet_01v8_lvt,
+       pfet_01v8_lvt, cap_mim_m3_1). It needs the thick-oxide and
+       native-implant layers (LVID and LVTN in Magic's tech file) and the MV
+       spacing rules.
+     - high
+     - The device stays, because finding 12 asks for a native follower. The
+       architecture records it as the one exception, for M9 alone
+       ("dactyl-lattice architecture", section Op amp circuit), and its layers
+       and rules come from the kit's files like every other.
+     - drc and lvs of signoff/opamp_cd.toml with the native segment, and
+       ``layers_match_magic_tech_file`` in tests/kit_files.rs once the new
+       layers are in the tech module. That test already holds every drawn
+       layer to Magic's tech file, but the tech module has no HVI or LVID
+       layer yet.
+     - not built yet, opamp_cd (tech module and MOS segment)
+   * - 17
+     - A random draw of eight pair sizes (seed 912251) breaks the kit's
+       latch-up rule LU.3 on pfet_01v8_lvt 5.24/3.55 with three fingers
+       (44 markers) and 6.42/3.4 (4 markers), both two rows of six inside a
+       dummy ring. LVS and extraction passed on all eight.
+     - high
+     - Tap rows inside the guard ring between segment rows, placed
+       symmetrically about the centre, wherever a diffusion would lie more
+       than 15 um from a tap ("dactyl-lattice architecture", section Layout
+       library).
+     - the gallery cells ccpair_plvt_w5240_l3550_nf3_2x6,
+       ccpair_plvt_w6420_l3400_nf1_2x6 and ccpair_nlvt_w8000_l2000_nf3_4x4
+       (two tap rows) under drc and lvs of signoff/primitives.toml, the fault
+       tap_rows_removed of signoff/primitives.toml (a patch in tests/faults
+       that must fail drc), and the tap-row unit tests in src/compiler.rs
+     - covered, issue 8
+
+Probe of the common-drain variant
+---------------------------------
+
+After the change, opamp_cd was simulated alone on the schematic with an ideal
+3 uA bias, ideal Rz and Cc, and the native follower at the budgeted currents,
+at all seven corners and at 1.3 times the bias. That probe is not part of
+this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 27 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 18
+     - The architecture did not say where Cc returns in opamp_cd. With Cc and
+       Rz from the first-stage output to M9's gate, the phase margin is -4.4
+       to 29.9 deg over the corners.
+     - high
+     - Cc and Rz run to OUT, after the follower. The probe then met every row
+       at every corner (worst 67.2 dB, 8.6 MHz, 83.0 deg, and 45.0 uA without
+       the generator).
+     - the phase_margin row of signoff/opamp_cd.toml at every corner
+     - not built yet, opamp_cd
+   * - 19
+     - The kit's model holds nfet_03v3_nvt bins only at L of 0.5 um (W of
+       0.42, 0.7, 1, 4 and 10 um), L of 0.6 um (W up to 1 um) and L of 0.8 um
+       (W of 0.42 um). Any other W or L has no model.
      - medium
-     - The mux is break-before-make. At every select change and EN edge the
-       old channel is off before the new one turns on.
-     - a transient bench over every select change and both EN edges with S0
-       and S1 skewed both ways, in which the current between any two inputs
-       held at different levels never rises above the off leakage
-     - open, a later part (mux), and on the pending list for mux
+     - M9's segments take W and L from those bins (10 × 4/0.5 in the probe),
+       and the generator refuses a native segment outside them.
+     - a device test of the native segment's sizes, with one size just
+       outside a bin
+     - not built yet, opamp_cd (MOS segment)
+
+Probe of the bias generator
+---------------------------
+
+The PTAT plus CTAT generator was simulated alone (.op at the seven corners,
+the kit's resistor corners stacked on ss_cold and ff_hot, and 10 ms ramps with
+and without the start-up branch). It stayed within 0.84 and 1.25 times its tt
+value and drew at most 5.5 uA. That probe is not part of this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 27 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 20
+     - The VGS/R loop oscillates at ss_cold. Without a capacitor on its
+       highest-impedance node (the drains of the Ib source and the VGS
+       sensor), IBIAS swings between 1.3 and 50 uA at ss and -40 C. About
+       0.8 pF in any placement, Miller included, did not help. Two nfet MOS
+       capacitors of 20/20 did, and three were kept.
+     - high
+     - A dominant-pole MOS capacitor on that node, and a loop-gain bench of
+       the generator at every corner, because ramps alone do not show the
+       margin.
+     - the bias generator's loop-gain bench at every corner, and the
+       bias_slow_ramp row
+     - not built yet, the bias generator
+   * - 21
+     - With the start-up branch removed, the loop still starts from leakage
+       in the models, during the ramp at tt and ff_hot and 1.9 ms after the
+       ramp ends at ss_cold and 1.08 V. .op finds the running state even
+       with a zero nodeset. A row read long after the ramp cannot tell the
+       two designs apart.
+     - high
+     - The start-up rows read IBIAS (and the op amp's OUT) 1 ms after VDD
+       settles, the block's power-up time. The design keeps its branch, which
+       settles by the end of the ramp at ss_cold. If the fault still passes
+       at every corner, it stays as a listed miss.
+     - the startup_removed faults against the slow-ramp and brown-out rows
+     - not built yet, the bias generator
+   * - 22
+     - The kit's tt, ss, ff, sf and fs sections all load the typical resistor
+       models. Resistor spread lives only in the hh, ll, hl and lh sections
+       (res_high_po var_mult of +5 and -5), so a corner run never moves R.
+     - medium
+     - The resistor crossings (ss_cold with high R, ff_hot with low R) are
+       built from the kit's own corner and resistor files and run outside CI,
+       as the crossings require. The probe gave 0.84 and 1.25 times tt there.
+     - the crossings of the bias generator and of Rz, listed in
+       signoff/pending under ``crossings:*``
+     - not built yet, the bias generator and the op amp
