@@ -17,13 +17,13 @@ and the two points that the first review noted without counting them. A row is
 covered where a test or run of this repository already shows the fix in full,
 and the row names that test or run. Every other row is not built yet and names
 the part that will cover it. The three cases of the second review that earlier
-versions of this table numbered 1 to 3 are now findings 11, 12 and 13, and the
-rows of signoff/pending still cite them as cases 1 to 3 of the second review.
+versions of this table numbered 1 to 3 are now findings 11, 12 and 13.
 
 The layout library now holds the MOS segment, the three matched primitives
 (common-centroid pair, ratioed mirror and interdigitated pair, each inside a
 full dummy ring and a guard ring), the MIM capacitor and the res_high_po
-resistor, and the compiler with its centroid guard. Its twelve gallery cells
+resistor, and the compiler with its centroid guard and its tap rows inside
+large groups. Its fifteen gallery cells
 are signed off in CI by ``signoff run signoff/primitives.toml`` with the ratio
 and passives benches. The matching check (centroid, dummies, ring) runs in CI
 on every matched gallery cell, and the excess-bias sizing with its SKY130
@@ -339,8 +339,11 @@ Carlo, DRC on real geometry or the kit's resistor and capacitor corners.
        ccpair_plvt_w6420_l3400_nf1_2x6 and ccpair_nlvt_w8000_l2000_nf3_4x4
        (two tap rows) under drc and lvs of signoff/primitives.toml, the fault
        tap_rows_removed of signoff/primitives.toml (a patch in tests/faults
-       that must fail drc), and the tap-row unit tests in src/compiler.rs
-     - covered, issue 8
+       that must fail drc), the tap-row tests of the compiler (the latch-up
+       reach just inside and just past 15 um, centroids with tap rows over an
+       odd and an even row count, the drawn reach of the n-channel group) and
+       the refusals in tests/lattice_cli.rs
+     - covered
 
 Probe of the common-drain variant
 ---------------------------------

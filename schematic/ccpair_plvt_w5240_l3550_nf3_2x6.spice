@@ -1,5 +1,5 @@
 * large p-channel common-centroid pair of three-finger segments, tap rows inside the ring
 .subckt ccpair_plvt_w5240_l3550_nf3_2x6 DA GA DB GB S VDD
-XMA DA GA S VDD sky130_fd_pr__pfet_01v8_lvt W=5.24 L=3.55 nf=1 m=18
-XMB DB GB S VDD sky130_fd_pr__pfet_01v8_lvt W=5.24 L=3.55 nf=1 m=18
+XMA DA GA S VDD sky130_fd_pr__pfet_01v8_lvt W=15.72 L=3.55 nf=3 m=6
+XMB DB GB S VDD sky130_fd_pr__pfet_01v8_lvt W=15.72 L=3.55 nf=3 m=6
 .ends

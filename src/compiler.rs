@@ -416,6 +416,26 @@ fn place(group: &Group, frame: &Frame, bases: &[i64], cell: &mut Cell) -> Placem
     placement
 }
 
+/// The centroid guard on the placed segments. Where it fails with tap rows in place, the
+/// pattern is placed again at an even row pitch, so that the message can say whether the tap
+/// rows are the cause.
+fn guard(group: &Group, frame: &Frame, gaps: &[usize], placed: &[Placed]) -> Result<(), String> {
+    let Err(reason) = check_centroids(&group.name, placed) else {
+        return Ok(());
+    };
+    if gaps.is_empty() {
+        return Err(reason);
+    }
+    let even = place(group, frame, &row_bases(&frame.spans(), &[]), &mut Cell::new(group.name.clone()));
+    match check_centroids(&group.name, &even.placed) {
+        Ok(()) => Err(format!(
+            "{}; the tap rows over rows {:?} from the bottom move them apart, and the pattern balances only at an even row pitch",
+            reason, gaps
+        )),
+        Err(_) => Err(reason),
+    }
+}
+
 // RING AND TAP ROWS
 /// Implants and LVT marker over each band of rows between tap rows, the guard ring around
 /// everything drawn so far, and the tap rows across it. Returns the ring's inside edge.
@@ -530,11 +550,7 @@ pub fn compile(group: &Group, source: &str) -> Result<Built, String> {
 
     let mut cell = Cell::new(group.name.clone());
     let placement = place(group, &frame, &bases, &mut cell);
-    let with_tap_rows = |reason: String| match gaps.is_empty() {
-        true => reason,
-        false => format!("{}, with tap rows over rows {:?} from the bottom", reason, gaps),
-    };
-    check_centroids(&group.name, &placement.placed).map_err(with_tap_rows)?;
+    guard(group, &frame, &gaps, &placement.placed)?;
 
     let inner = ring(group, &gaps, &bases, &placement.row_diffs, &mut cell);
     route(group, &placement, inner, &mut cell)?;
@@ -639,6 +655,23 @@ mod tests {
         assert!(worst_reach(&rows, &[3]).0 >= LATCHUP_TAP_REACH);
     }
 
+    fn five_rows(outer: i64, inner: i64) -> Vec<RowSpan> {
+        let row = |height: i64| RowSpan { height, drawn: (-30, height + 30), diff: (1700, height - 1600) };
+        vec![row(outer), row(inner), row(inner), row(inner), row(outer)]
+    }
+
+    #[test]
+    fn equal_counts_take_the_nearer_pair_in_either_order() {
+        // Tall outer rows favour tap rows next to them, even rows favour the middle pair
+        let outer_tall = five_rows(12_000, 4000);
+        assert_eq!((worst_reach(&outer_tall, &[1, 4]).0, worst_reach(&outer_tall, &[2, 3]).0), (6725, 8625));
+        assert_eq!(plan_tap_rows(&outer_tall, 20_000), Ok(vec![1, 4]));
+        let even = five_rows(8000, 8000);
+        let (outer_pair, middle_pair) = (worst_reach(&even, &[1, 4]).0, worst_reach(&even, &[2, 3]).0);
+        assert!(middle_pair < outer_pair && outer_pair < LATCHUP_TAP_REACH, "{} {}", middle_pair, outer_pair);
+        assert_eq!(plan_tap_rows(&even, 20_000), Ok(vec![2, 3]));
+    }
+
     #[test]
     fn too_tall_a_row_is_refused() {
         let rows = vec![RowSpan { height: 35_000, drawn: (-30, 35_030), diff: (1700, 33_700) }; 4];
@@ -703,7 +736,15 @@ mod tests {
         assert!(compile(&pair(1000, 1, &UNEVEN), "test").is_ok());
         let err = compile(&pair(8000, 3, &UNEVEN), "test").unwrap_err();
         assert!(err.starts_with("ccpair_nlvt_w8000_l2000_nf3_4x4: centroids differ"), "{}", err);
-        assert!(err.contains("with tap rows over rows [2, 4]"), "{}", err);
+        assert!(err.contains("the tap rows over rows [2, 4] from the bottom move them apart"), "{}", err);
+    }
+
+    #[test]
+    fn pattern_unbalanced_anyway_is_refused_without_blaming_tap_rows() {
+        let err = compile(&pair(8000, 3, &["DDDDDD", "DABABD", "DBABAD", "DABABD", "DDDDDD"]), "test").unwrap_err();
+        assert!(err.starts_with("ccpair_nlvt_w8000_l2000_nf3_3x4: centroids differ"), "{}", err);
+        assert!(!err.contains("tap rows"), "{}", err);
+        assert!(compile(&pair(1000, 1, &["DDDDDD", "DABABD", "DBABAD", "DABABD", "DDDDDD"]), "test").is_err());
     }
 
     // DRAWN TAP ROWS

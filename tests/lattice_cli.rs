@@ -176,5 +176,5 @@ fn segment_out_of_tap_reach_fails() {
 #[test]
 fn tap_rows_that_move_a_centroid_fail() {
     let stderr = refuses("tap_rows_uneven_pitch.toml", "cell[0].pattern", "centroids differ");
-    assert!(stderr.contains("ccpair_nlvt_w8000_l2000_nf3_4x4") && stderr.contains("with tap rows over rows [2, 4]"), "{}", stderr);
+    assert!(stderr.contains("ccpair_nlvt_w8000_l2000_nf3_4x4") && stderr.contains("the tap rows over rows [2, 4] from the bottom move them apart"), "{}", stderr);
 }

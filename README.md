@@ -43,7 +43,7 @@ is committed and every build is `--locked`.
 
 | folder | holds |
 |---|---|
-| `src/` | the library (tech, geom, layout, device, primitive, compiler, description) and `lattice` |
+| `src/` | the library (tech, geom, layout, device, primitive, compiler, description, sizing) and `lattice` |
 | `cells/gallery.toml` | the gallery's cell descriptions |
 | `schematic/` | the hand-written netlists that LVS compares against, and the match files |
 | `check/` | `matching.py`, the matching check |
@@ -59,6 +59,12 @@ A cell description names the kit and lists cells. A matched group gives the prim
 um on the 5 nm grid, the fingers per segment and the pattern, one letter per segment with `D`
 for a dummy, top row first. A pattern must be ringed by dummies, and the compiler refuses one
 whose devices' gate-area centroids differ.
+
+A primitive only describes its group: the pattern, the nets of each letter and the ports. The
+compiler takes it in steps, each a function of its own: the row frame (trunks and row height),
+the tap-row plan, placement of the segments with the centroid guard, the implants with the
+guard ring and tap rows, the met2 routing, and the netlist. The guard ring and the tap row are
+drawn by the device module, so the compiler never calls back into a primitive.
 
 | primitive | letters | ports | pattern rule |
 |---|---|---|---|
@@ -90,6 +96,9 @@ names the file, the field and the reason, and nothing is written.
 | `mim_m3_w8000_l6000_1x2` | cap_mim_m3_1, two 8 x 6 um plates | | TOP BOT |
 | `res_hpo_w350_l3050_s2` | res_high_po_0p35, two 3.05 um strips (Rz, 8 kohm) | | A B VSS |
 | `res_hpo_w690_l5000_s4` | res_high_po_0p69, four 5 um strips | | A B VSS |
+| `ccpair_plvt_w5240_l3550_nf3_2x6` | pfet_01v8_lvt 5.24/3.55, three fingers a segment, one tap row | 6, 6 | DA GA DB GB S VDD |
+| `ccpair_plvt_w6420_l3400_nf1_2x6` | pfet_01v8_lvt 6.42/3.4, one tap row | 6, 6 | DA GA DB GB S VDD |
+| `ccpair_nlvt_w8000_l2000_nf3_4x4` | nfet_01v8_lvt 8/2, three fingers a segment, four device rows, two tap rows | 8, 8 | DA GA DB GB S VSS |
 
 Each matched group is drawn inside a full ring of dummies of the same W and L, whose terminals
 all sit on the rail, and a closed p+ tap ring (n-channel) or n+ tap ring in the n-well
@@ -98,7 +107,25 @@ met2 trunks below each row and gates up to trunks above it, one trunk per net an
 nets run on met1 spines left of the ring, which are the cell's pins and carry the net names. The
 pairs are drawn ABBA over BAAB, the interdigitated pairs ABAB over BABA, and the bias mirror
 keeps M8 in the centre column with M7 beside it, so that every device is symmetric about the
-group's centre.
+group's centre. A schematic line for segments of several fingers gives the W of all the
+fingers and nf, as the kit's model takes them (`W=15.72 nf=3 m=6` for six segments of three
+5.24 um fingers).
+
+The kit's latch-up rules ask that every n-diffusion lie under 15 um from a p-tap contact (LU.2)
+and every p-diffusion under 15 um from an n-tap contact (LU.3). Magic measures that along x and
+y alike from the contact. Where the ring's left and right contacts leave part of a group out of
+that reach, the compiler adds tap rows between segment rows. It tries every set of gaps that is
+mirrored about the group's centre and takes the one with the fewest tap rows, then the smallest
+worst distance. A tap row is a contacted strip of the ring's tap type across the inside of the
+ring, a diffusion space clear of its sides, with its implant run into the ring's and its met1
+onto the ring's met1. It widens the gap between two rows from 0.2 to 1.05 um, so the rows stay
+mirrored about the centre and a pattern that is symmetric about its centre keeps its
+centroids. A pattern whose centroids coincide only at an even row pitch is refused, as is a
+segment too tall for the tap rows on both sides of it to reach, and nothing is written. The two
+large p-channel pairs are the two sizes of a random draw that broke LU.3 with the ring alone.
+They get one tap row each, and `ccpair_nlvt_w8000_l2000_nf3_4x4` gets two. Without tap rows,
+Magic finds 44 and 4 LU.3 markers on the p-channel pairs and 40 LU.2 markers on the n-channel
+group, and the fault `tap_rows_removed` of `signoff/primitives.toml` plants exactly that.
 
 The MIM capacitor shares one met3 bottom plate under all units. Each unit has its own capm,
 via3 array and met4 top plate, and met4 straps join the top plates. The plates are 1.2 um
@@ -208,6 +235,7 @@ were not run through DRC or sign-off.
 
 `signoff/pending` lists what is not built or not met, and CI prints it. The primitives and the
 sizing are built, so their rows are gone from it, and the sizing's 23 listed misses stand there
-as `tests:sizing:` rows. Not run: mismatch for ratio_error (the row has
-no samples), the crossings of the passives, and DRC on groups larger than the gallery's, whose
-tap rows for the kit's latch-up rules (LU.2, LU.3) are not built yet.
+as `tests:sizing:` rows. Not run: mismatch for ratio_error (the row has no samples), the
+crossings of the passives, and the ratio bench on a mirror or an interdigitated pair with tap
+rows. The gallery's groups with tap rows are all common-centroid pairs; a mirror and an
+interdigitated pair with tap rows passed DRC and LVS once outside CI (see Runs).
