@@ -376,7 +376,11 @@ this repository.
    * - 19
      - The kit's model holds nfet_03v3_nvt bins only at L of 0.5 um (W of
        0.42, 0.7, 1, 4 and 10 um), L of 0.6 um (W up to 1 um) and L of 0.8 um
-       (W of 0.42 um). Any other W or L has no model.
+       (W of 0.42 um). Any other W or L has no model. The .model lines of the
+       kit's combined model file, read while writing this table, bin it over L
+       of 0.5 to 0.908 um and W of 0.42 to 101 um, and the native follower
+       study ran 8 × (5/0.5) and 8 × (5/0.9) on those models, so the bins are
+       read again when the native segment is built.
      - medium
      - M9's segments take W and L from those bins (10 × 4/0.5 in the probe),
        and the generator refuses a native segment outside them.

@@ -183,6 +183,13 @@ its UGF by 2.2 times, because M1 and M7 must run below 100 mV there. That case i
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit db7f115) | 2026-12-25 14:08 to 14:12 | passed in 3 min 30 s, last sign-off line `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` |
+| drc and lvs of the three large pairs in that run | 2026-12-25 14:08 to 14:12 | `ccpair_plvt_w5240_l3550_nf3_2x6`, `ccpair_plvt_w6420_l3400_nf1_2x6` and `ccpair_nlvt_w8000_l2000_nf3_4x4`: no violation in KLayout's deck or Magic's full rules; 2 devices and 6 ports match the hand-written netlists |
+| ratio errors of the three large pairs in that run (RC-extracted) | 2026-12-25 14:08 to 14:12 | at most 3.7e-6, 3.2e-6 and 8.0e-6 % at tt, 3.9e-6, 3.5e-6 and 9.1e-6 % at ss_cold, 1.2e-5, 7.9e-6 and 7.7e-6 % at ff_hot; ratio_error of the gallery 0.0441 % at ss_cold, from the bias mirror |
+| the fault `tap_rows_removed` in that run | 2026-12-25 14:08 to 14:12 | caught by drc: Magic's LU.2 on `ccpair_nlvt_w8000_l2000_nf3_4x4` (40 markers); the copy's drc log also holds LU.3 on the two p-channel pairs (44 and 4) |
+| `make check-matching` and `make test` in that run | 2026-12-25 14:08 to 14:12 | every rule of the 11 matched cells passed (33 lines); cargo test 111 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, all passed |
+| Magic's full rules by hand on the three large pairs, built with and without tap rows (a patched copy of the compiler) | 2026-12-25 13:57 to 13:59 | with tap rows no error; without, 44 and 4 LU.3 markers on the p-channel pairs and 40 LU.2 markers on the n-channel group |
+| `signoff run --only drc,lvs` outside CI on a mirror (2:2:12, two tap rows), an interdigitated pair (one tap row) and a three-row pair (two tap rows side by side), against their generated netlists | 2026-12-25 14:07 | all items passed; these cells are not in CI |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 5b26a73) | 2026-12-25 13:32 to 13:35 | passed in 3 min 1 s, last sign-off line `SIGNOFF PASS primitives: 6 passed; not applicable: rebuilt, goals, faults` |
 | `make check-matching` in that run | 2026-12-25 13:32 to 13:35 | every rule of the 8 matched cells passed (24 lines) |
 | `cargo test` in that run | 2026-12-25 13:32 to 13:35 | 92 tests passed |
