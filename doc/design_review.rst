@@ -220,10 +220,10 @@ Second review and the change it brought
 ---------------------------------------
 
 A second review read the architecture and the specification without
-simulation and gave three cases (findings 11 to 13). The architecture was
-changed for all three, and the change was reviewed again with small ngspice
-runs on the kit's models (first-cut sizes, ideal bias, ideal Rz and Cc), which
-gave findings 14 to 16. A random draw of primitive sizes at the same time gave
+simulation and gave three cases (findings 11 to 13). As "Design review of the
+plan" records, the architecture was changed for all three, and a reviewer of
+the change ran small ngspice runs on the kit's models (first-cut sizes, ideal
+bias, ideal Rz and Cc), which gave findings 14 to 16. A random draw of primitive sizes at the same time gave
 finding 17. That review did not run a real bias generator, extraction, Monte
 Carlo, DRC on real geometry or the kit's resistor and capacitor corners.
 

@@ -312,7 +312,7 @@ pub fn tap_row(kind: MosType, inner: Rect, y: i64) -> (Vec<Shape>, Rect) {
     let cuts = (strip.x0 + LICON_TAP_ENCLOSURE_ONE, strip.x1 - LICON_TAP_ENCLOSURE_ONE);
     let mut shapes = tap_strip(kind, strip, cuts);
 
-    // The strip's own implant ends 20 nm short of the ring's, under psd.2 and nsd.2
+    // The strip's own implant stops 20 nm short of the ring's, too close for nsd.2 and psd.2
     shapes.push(Shape {
         layer: kind.tap_implant(),
         rect: Rect::new(inner.x0, strip.y0 - IMPLANT_DIFF_ENCLOSURE, inner.x1, strip.y1 + IMPLANT_DIFF_ENCLOSURE),
