@@ -36,8 +36,10 @@ pub const RING_CLEARANCE: i64 = 350;
 const VIA_END: i64 = MET1_VIA1_ENCLOSURE_ONE;
 /// How far a strap or stub ends past the outer edge of its trunk.
 pub const TRUNK_OVERHANG: i64 = VIA1_SIZE / 2 + VIA_END - TRUNK_WIDTH / 2;
+/// From the outermost drawing of a group to the centre line of its guard ring's contacts.
+pub const RING_CONTACT_OFFSET: i64 = RING_CLEARANCE + TAP_WIDTH / 2;
 /// From the outer edge of a row's trunks to the centre line of a tap row.
-pub const TAP_OFFSET: i64 = TRUNK_OVERHANG + RING_CLEARANCE + TAP_WIDTH / 2;
+pub const TAP_OFFSET: i64 = TRUNK_OVERHANG + RING_CONTACT_OFFSET;
 /// Between two rows that hold a tap row, in place of ROW_GAP.
 pub const TAP_ROW_GAP: i64 = 2 * TAP_OFFSET;
 /// Tap rows go in mirrored pairs of gaps, and every choice of pairs is tried, so the number
@@ -186,8 +188,8 @@ impl Frame {
     fn across(&self, columns: usize) -> i64 {
         let width = self.segment.params.diff_width();
         let right_edge = (columns as i64 - 1) * self.column_pitch + width;
-        let left = -RING_CLEARANCE - TAP_WIDTH / 2;
-        let right = right_edge + RING_CLEARANCE + TAP_WIDTH / 2;
+        let left = -RING_CONTACT_OFFSET;
+        let right = right_edge + RING_CONTACT_OFFSET;
         (0..columns as i64)
             .map(|column| farthest((column * self.column_pitch, column * self.column_pitch + width), left, right))
             .max()
@@ -237,12 +239,11 @@ pub fn tap_lines(rows: &[RowSpan], gaps: &[usize]) -> Vec<i64> {
     let (Some(first), Some(last)) = (rows.first(), rows.last()) else {
         return Vec::new();
     };
-    let edge = RING_CLEARANCE + TAP_WIDTH / 2;
-    let mut lines = vec![bases[0] + first.drawn.0 - edge];
+    let mut lines = vec![bases[0] + first.drawn.0 - RING_CONTACT_OFFSET];
     let mut sorted = gaps.to_vec();
     sorted.sort_unstable();
     lines.extend(sorted.iter().map(|gap| bases[*gap] - TAP_OFFSET));
-    lines.push(bases[rows.len() - 1] + last.drawn.1 + edge);
+    lines.push(bases[rows.len() - 1] + last.drawn.1 + RING_CONTACT_OFFSET);
     lines
 }
 
@@ -532,10 +533,6 @@ fn ports(group: &Group) -> Vec<(String, PortUse)> {
 }
 
 /// The gaps of a group that get a tap row, bottom first.
-pub fn tap_rows(group: &Group) -> Result<Vec<usize>, String> {
-    plan(group, &frame(group))
-}
-
 fn plan(group: &Group, frame: &Frame) -> Result<Vec<usize>, String> {
     let columns = group.pattern.first().map_or(0, |line| line.len());
     let rule = if group.params.kind.is_pmos() { "LU.3" } else { "LU.2" };
