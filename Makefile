@@ -3,7 +3,7 @@ PYTHON ?= python3
 LATTICE := target/release/lattice
 CELLS := cells/gallery.toml
 
-.PHONY: all cells test test-rust test-ratio test-matching test-fit test-sizing check-matching signoff clean
+.PHONY: all cells test test-rust test-ratio test-matching test-fit test-sizing test-bias check-matching signoff clean
 
 all: cells
 
@@ -14,7 +14,7 @@ $(LATTICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 cells: $(LATTICE)
 	$(LATTICE) build --cells $(CELLS) --out build
 
-test: test-rust test-ratio test-matching test-fit test-sizing
+test: test-rust test-ratio test-matching test-fit test-sizing test-bias
 
 test-rust:
 	$(CARGO) test --locked --release
@@ -32,6 +32,10 @@ test-fit:
 test-sizing: $(LATTICE)
 	$(CARGO) test --locked --release --test sizing_sheet -- --nocapture
 	$(PYTHON) tests/sizing/test_run.py
+
+test-bias:
+	$(PYTHON) tests/opamp_bias/test_hand_calc.py
+	$(PYTHON) tests/opamp_bias/test_study.py
 
 # The matching check on every cell that has a match file
 check-matching: cells

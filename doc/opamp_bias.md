@@ -1,0 +1,251 @@
+# Bias generator of the op amp
+
+The generator feeds IBIAS into the M8 diode of the op amp's bias mirror (2 x 4/3 in the first
+cut). It sums a PTAT current from a weak-inversion beta multiplier and a CTAT current from a
+VSG/R loop, both set by res_high_po strips of one width and one length, and it has a start-up
+branch that acts at DC. The schematic is `schematic/opamp_bias.spice` (subcircuit `opamp_bias`,
+ports VDD, VSS and NBIAS, the M8 gate). At tt it gives 3.024 uA and draws 4.48 uA in all.
+
+## Circuit
+
+The beta multiplier is the 1:8 pair MB1 and MB2 with RB1 in MB2's source, under the p-channel
+mirror MB3 and MB4. Its current is the pair's VGS difference over RB1, 66.4 mV over 286 kohm at
+tt, which is nUT ln 8 with n = 1.24. MB5 copies it into node H as the bias of the sensor MB6.
+
+The CTAT loop holds MB6's VSG across RB2, which runs from VDD to node R. MB6 drives H, MB7 turns
+H into a current, and the diode MB8 with its 1:2 copy MB9 sinks RB2's current from R. The
+current through RB2 is VSG6/R2, 0.491 uA at tt. H is the loop's high-impedance node and carries
+its dominant pole, the 3 x 400 um2 MOS capacitor MB10 (finding 20 of "Design review of the
+plan").
+
+The output adds ten copies of MB4's current (MB11, 2.32 uA at tt) and three of MB7's (MB12,
+0.70 uA) on NBIAS.
+
+The start-up branch is MB13 to MB16. With the loop off, VN is low, the long p-channel pair
+MB13 and MB14 pulls X up and MB16 pulls VP down, which turns on the p-channel mirror. Once the
+loop runs, MB15 (a copy of MB1) sinks far more than the 27 nA that MB13 and MB14 can source, X
+falls to 4 mV and MB16 is off. Nothing in the branch depends on an edge of VDD.
+
+| device | type | segments x (W/L in um) | role | ID at tt (uA) |
+|---|---|---|---|---|
+| MB1 | nfet_01v8_lvt | 1 x (8 / 4) | beta multiplier, diode | 0.233 |
+| MB2 | nfet_01v8_lvt | 8 x (8 / 4) | beta multiplier, RB1 in its source | 0.232 |
+| MB3, MB4 | pfet_01v8_lvt | 1 x (4 / 8) each | beta multiplier mirror, MB4 diode | 0.233, 0.232 |
+| MB5 | nfet_01v8_lvt | 1 x (8 / 4) | sensor bias | 0.240 |
+| MB6 | pfet_01v8_lvt | 2 x (2 / 4) | VSG sensor | 0.240 |
+| MB7 | pfet_01v8_lvt | 1 x (4 / 8) | CTAT loop | 0.234 |
+| MB8, MB9 | nfet_01v8_lvt | 1 and 2 x (2 / 2) | CTAT loop mirror, MB8 diode | 0.234, 0.491 |
+| MB10 | nfet_01v8_lvt | 3 x (20 / 20) | MOS capacitor on H, 8.4 pF at tt | |
+| MB11 | pfet_01v8_lvt | 10 x (4 / 8) | PTAT output | 2.324 |
+| MB12 | pfet_01v8_lvt | 3 x (4 / 8) | CTAT output | 0.700 |
+| MB13, MB14 | pfet_01v8_lvt | 1 x (0.42 / 20) each, in series | start-up pull-up | 0.027 |
+| MB15 | nfet_01v8_lvt | 1 x (8 / 4) | start-up sink | 0.027 |
+| MB16 | nfet_01v8_lvt | 1 x (0.42 / 1) | start-up switch | 0 |
+| RB1 | res_high_po_0p35 | 6 x 47 um in series | PTAT resistor, 286.4 kohm at tt | 0.232 |
+| RB2 | res_high_po_0p35 | 22 x 47 um in series | CTAT resistor, 1050 kohm at tt | 0.491 |
+
+Every transistor is an LVT device with L of 0.35 um or more. The resistors are subcircuits of
+segments in series (`res_hpo_w350_l47000_s6` and `res_hpo_w350_l47000_s22`), in the form that
+the poly_res primitive draws. The p-channel mirrors are 8 um long because at L = 1 um the drain
+voltage of the diode and of its copies differ by up to 0.7 V at 1.32 V, and DIBL then moved the
+PTAT current by 11 % between ff_hot and fs_hot.
+
+## Why the sensor is a p-channel device
+
+Both parts of IBIAS go as 1/R, and the corner table puts high R with ss and sf and low R with
+ff and fs. R alone moves IBIAS from 0.87 to 1.19 times tt. What is left of the 0.8 to 1.3 band
+must hold process and temperature. In these models the n-channel device is slow at ss and fast
+at sf, and the p-channel device is slow at both ss and sf. A p-channel VSG is therefore high
+wherever R is high and low wherever R is low, so the CTAT part leans against R at all seven
+corners. An n-channel sensor (a first version of this design) leans the wrong way at sf_cold
+and fs_hot and gave 0.833 to 1.259 over the corners and crossings, against 0.878 to 1.242 here.
+
+The weights were then chosen so that the worst corner or crossing sits as far inside the band
+as it can. The CTAT part is about a quarter of IBIAS at tt. A larger share flattens the seven
+corners further (0.93 to 1.12 with about 40 %) but pushes the crossings out of the band, because
+there the process leans with R.
+
+## Corners and crossings
+
+From `python3 study/opamp_bias/run.py` (run given under Runs). The crossings are built from the
+kit's own parameter and resistor files in the same way as signoff's corners.
+
+| corner | process | VDD (V) | temp (C) | R and C | IBIAS (uA) | over tt | supply (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 1.20 | 27 | nominal | 3.024 | 1.000 | 4.481 |
+| ss_cold | ss | 1.08 | -40 | high | 2.742 | 0.907 | 4.214 |
+| ss_hot | ss | 1.08 | 125 | high | 2.957 | 0.978 | 4.246 |
+| ff_cold | ff | 1.32 | -40 | low | 3.265 | 1.080 | 4.948 |
+| ff_hot | ff | 1.32 | 125 | low | 3.620 | 1.197 | 5.170 |
+| sf_cold | sf | 1.08 | -40 | high | 2.716 | 0.898 | 4.205 |
+| fs_hot | fs | 1.32 | 125 | low | 3.709 | 1.227 | 5.228 |
+| crossing: ss, -40 C, low R | ss | 1.08 | -40 | low | 3.756 | 1.242 | 5.772 |
+| crossing: ff, 125 C, 1.08 V | ff | 1.08 | 125 | low | 3.568 | 1.180 | 5.026 |
+| crossing: ff, 125 C, high R | ff | 1.32 | 125 | high | 2.657 | 0.878 | 3.816 |
+
+Every corner and all three crossings lie inside 0.8 to 1.3. The closest is the crossing at ss,
+-40 C and low R, 4.5 % under the upper bound. The supply current, IBIAS included, is at most
+5.23 uA at the corners (fs_hot) and 5.77 uA at the crossings, under the 6 uA budget. The row
+bias_current of `signoff/opamp.toml` holds IBIAS between 2.42 and 3.93 uA, which is 0.8 and 1.3
+times the 3.024 uA of tt rounded inwards.
+
+## Start-up
+
+The slow-ramp bench ramps VDD from 0 over 10 ms with every node at 0 V and reads IBIAS at
+11 ms. The brown-out bench starts in the running state, takes VDD to 0.2 V from 100 to 210 us
+and back over 1 ms, and reads IBIAS at 2.21 ms. Both print how far IBIAS ends from the DC value
+of the same corner. Without the branch, the schematic is the one that
+`tests/faults/startup_removed.patch` gives.
+
+| corner | ramp end error (%), with / without the branch | ramp reaches 99 % at (ms), with / without | brown-out end error (%), with / without | IBIAS at the bottom of the dip (nA) |
+|---|---|---|---|---|
+| tt | 0.0001 / 0.0002 | 8.36 / 8.35 | 0.0001 / 0.0001 | 0.52 |
+| ss_cold | 0.0002 / 84.6 | 8.44 / never | 0.0003 / 0.0001 | -0.43 |
+| ss_hot | 0.0000 / 0.0002 | 8.54 / 8.55 | 0.0000 / 0.0002 | 7.2 |
+| ff_cold | 0.0002 / 91.7 | 8.27 / never | 0.0001 / 0.0000 | -0.03 |
+| ff_hot | 0.0001 / 0.0001 | 8.70 / 8.69 | 0.0001 / 0.0001 | 22.7 |
+| sf_cold | 0.0002 / 82.6 | 8.73 / never | 0.0003 / 0.0001 | 0.015 |
+| fs_hot | 0.0001 / 0.0001 | 8.79 / 8.79 | 0.0001 / 0.0001 | 7.9 |
+| crossing: ss, -40 C, low R | 0.0001 / 84.9 | 8.68 / never | 0.0000 / 0.0002 | 0.013 |
+| crossing: ff, 125 C, 1.08 V | 0.0001 / 0.0000 | 8.71 / 8.70 | 0.0001 / 0.0000 | 22.7 |
+| crossing: ff, 125 C, high R | 0.0002 / 0.0002 | 8.74 / 8.73 | 0.0002 / 0.0001 | 22.6 |
+
+With the branch the generator reaches 99 % of IBIAS before the ramp ends at every corner and
+ends within 0.0003 % of its DC value in both benches. IBIAS settles before VDD does because the
+generator needs only about 0.9 V.
+
+Without the branch the loop still starts during the ramp at 27 C and 125 C. The models' off
+currents of the p-channel mirrors, which grow steeply with temperature, lift VN far enough for
+the positive feedback of the beta multiplier to take over. At -40 C they don't, and the loop
+is still off 1 ms after the ramp at ss_cold, ff_cold and sf_cold (and at the cold crossing), so
+the fault startup_removed_ramp fails bias_slow_ramp there.
+
+The brown-out does not catch the same fault at any corner. At ss_cold, 95 us into the dip, VDD
+is 0.2 V but VN still holds 0.28 V and NBIAS 0.21 V: the gate charge of MB1, MB2, MB5 and MB15
+has no path to discharge at that supply but subthreshold current. The loop never reaches its
+zero state, and it follows VDD back up without help. The fault startup_removed_brownout stays
+in `signoff/opamp.toml` and is listed in `signoff/pending` as not caught. We have not
+weakened the generator or changed the bench to catch it.
+
+The branch moves the running IBIAS by at most 0.049 % (ff, 125 C, high R), against the 2 %
+budget. At tt MB16 passes 0.18 pA while X sits at 4 mV.
+
+## Saturation at ss_cold and 1.08 V
+
+| device | VDS (V) | VDSAT (V) | margin (V) | smallest margin over corners and crossings |
+|---|---|---|---|---|
+| MB1 | 0.460 | 0.036 | 0.424 | 0.245 (ff, 125 C, high R) |
+| MB2 | 0.261 | 0.030 | 0.232 | 0.182 (sf_cold) |
+| MB3 | 0.620 | 0.095 | 0.525 | 0.501 (ss, -40 C, low R) |
+| MB4 | 0.764 | 0.095 | 0.669 | 0.132 (fs_hot) |
+| MB5 | 0.272 | 0.036 | 0.237 | 0.183 (sf_cold) |
+| MB6 | 0.808 | 0.074 | 0.734 | 0.060 (fs_hot) |
+| MB7 | 0.542 | 0.121 | 0.420 | 0.390 (ss, -40 C, low R) |
+| MB8 | 0.538 | 0.049 | 0.489 | 0.258 (ff, 125 C, high R) |
+| MB9 | 0.383 | 0.049 | 0.334 | 0.283 (sf_cold) |
+| MB11 | 0.507 | 0.095 | 0.412 | 0.382 (ss, -40 C, low R) |
+| MB12 | 0.507 | 0.121 | 0.385 | 0.351 (ss, -40 C, low R) |
+| MB14 | 1.058 | 0.038 | 1.020 | 0.548 (ff, 125 C, 1.08 V) |
+
+VDSAT is BSIM4's. Every device that carries signal is in saturation at ss_cold with 0.23 V or
+more to spare. Four devices are not meant to be: MB10 is a capacitor with no drain-source
+voltage, MB13 is the upper half of the series pull-up (22 mV across it), MB15 is held in triode
+by the branch's design, and MB16 is off. MB6 has the least room elsewhere, 60 mV at fs_hot,
+where H sits high because MB7 needs little VSG. That costs loop gain (30.1 dB at fs_hot
+against 50.8 dB at tt) but not IBIAS.
+
+## Loop gain of the CTAT loop
+
+`study/opamp_bias/loop_gain.sp` breaks the loop where RB2 meets MB6's gate in a copy of the
+schematic and combines a voltage and a current injection there (Middlebrook's method), so the
+loading of both sides is kept.
+
+| corner | DC loop gain (dB) | unity-gain frequency (kHz) | phase margin (deg) |
+|---|---|---|---|
+| tt | 50.8 | 282 | 80.8 |
+| ss_cold | 53.4 | 738 | 69.7 |
+| ss_hot | 49.2 | 222 | 80.4 |
+| ff_cold | 51.5 | 355 | 80.8 |
+| ff_hot | 39.4 | 169 | 83.6 |
+| sf_cold | 53.7 | 806 | 68.5 |
+| fs_hot | 30.1 | 139 | 85.7 |
+| crossing: ss, -40 C, low R | 52.5 | 947 | 70.0 |
+| crossing: ff, 125 C, 1.08 V | 39.6 | 166 | 83.7 |
+| crossing: ff, 125 C, high R | 38.3 | 138 | 83.1 |
+
+The margin is least at the cold corners, where H sits low and MB10 is only weakly inverted.
+The second pole is at the VNC diode, so MB8 and MB9 are kept at 2/2: at 8/4 the margin at
+sf_cold fell to 40 deg with two capacitor units. By hand at tt from the operating point,
+T0 = gm6 / (gds5 + gds6) x gm7 x (gm9/gm8) x (R2 || 1/gds9) gives 50.9 dB, and T0 over
+2 pi R_H C_H, with C_H the gate capacitance of MB10, MB7 and MB12, gives 288 kHz, against
+50.8 dB and 282 kHz simulated.
+
+The ramps in CI show an oscillating loop only through its end value. The loop gain is run in
+the study, not in CI.
+
+## Second simulation at tt
+
+`tests/opamp_bias/hand_calc.py` (run by `make test`) computes R1 and R2 from the kit's
+res_high_po model by hand, takes the pair's VGS difference and MB6's VSG from the operating
+point, and compares with ngspice:
+
+| quantity | hand | simulated | error (%) |
+|---|---|---|---|
+| R1 (kohm) | 286.354 | 286.354 | 0.000 |
+| R2 (kohm) | 1049.963 | 1049.963 | 0.000 |
+| PTAT current, dVGS/R1 (uA) | 0.2319 | 0.2319 | 0.000 |
+| RB2 current, VSG6/R2 (uA) | 0.4910 | 0.4910 | 0.000 |
+| PTAT part of IBIAS, 10 x dVGS/R1 (uA) | 2.3188 | 2.3236 | -0.21 |
+| CTAT part of IBIAS, 3/2 x VSG6/R2 (uA) | 0.7365 | 0.7005 | 5.14 |
+| IBIAS (uA) | 3.0553 | 3.0241 | 1.03 |
+
+The test fails beyond 20 %, four times the largest error, which comes from MB8 and MB9 at
+different drain voltages (0.45 and 0.68 V at L = 2 um, a ratio of 2.10 for 2). A factor of 2 in
+any part is caught, and each part is compared on its own because the CTAT part is only a
+quarter of IBIAS.
+
+## Mismatch at tt
+
+100 generators, each into its own M8 diode, with the kit's mismatch models (seed 1): IBIAS mean
+3.026 uA and sigma 0.114 uA (3.8 %), from 2.741 to 3.392 uA. With the p-channel mirrors at
+2/4 the sigma was 5.6 %. The 1:8 pair (finding 27) and the 1:10 output mirror carry most of
+what is left. No row holds IBIAS under mismatch, and the op amp's offset row runs mismatch at tt
+only.
+
+## Sign-off
+
+`signoff/opamp.toml` includes the locked op amp limits, runs the three benches of
+`benches/opamp_bias/` on the generator (cell `opamp_bias`, no layout yet) and adds three rows
+of our own:
+
+| row | figure | limit |
+|---|---|---|
+| bias_current | bias_dc.ibias_ua | 2.42 to 3.93 uA |
+| bias_slow_ramp | bias_slow_ramp.ibias_error_pct | at most 1 % |
+| bias_brownout | bias_brownout.ibias_error_pct | at most 1 % |
+
+Until the generator is laid out, each row is met on the schematic (item ROW/schematic) and the
+layout items stay in `signoff/pending`. The faults startup_removed_ramp and
+startup_removed_brownout both plant `tests/faults/startup_removed.patch`. The first is caught
+by bias_slow_ramp, the second is listed as not caught. The op amp's own rows are pending until
+its schematic exists.
+
+## Runs
+
+| run | when (UTC) | what it gave |
+|---|---|---|
+| `python3 study/opamp_bias/run.py --run /tmp/bias/study2` (ngspice 45, 10 conditions, 100 mismatch samples, 45 s) | 2026-12-25 15:05 | every table above but the second simulation |
+| `python3 tests/opamp_bias/hand_calc.py` | 2026-12-25 15:08 | the table of the second simulation |
+| `signoff run signoff/opamp.toml -v` | 2026-12-25 15:07 | SIGNOFF OPEN; bias_current 2.716 to 3.709 uA, bias_slow_ramp at most 0.00018 %, bias_brownout at most 0.00029 % on the schematic; startup_removed_ramp caught at ss_cold, ff_cold and sf_cold (91.7 % at ff_cold) |
+
+The brown-out probe of VN and NBIAS at ss_cold was a one-off deck run beside the study (15:06)
+and is not committed.
+
+## Not covered
+
+- The generator has no layout, so nothing here is extracted. Its matched groups (the 1:8 pair,
+  the two p-channel mirrors, MB8 and MB9) need the pair with a source per device and the
+  one-device array of the primitives issue before they can be drawn.
+- Loop gain and mismatch run in the study only. CI sees the loop only through the ramp rows.
+- The start-up has not been run with VDD ramps faster than 1 ms, nor with a dip below 0.2 V or
+  longer than 100 us, which would discharge VN.
