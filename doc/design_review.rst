@@ -28,8 +28,11 @@ are signed off in CI by ``signoff run signoff/primitives.toml`` with the ratio
 and passives benches. The matching check (centroid, dummies, ring) runs in CI
 on every matched gallery cell, and the excess-bias sizing with its SKY130
 square-law fit covers the reference's two designs and the 1.2 V design table.
-The op amp, its bias generator, opamp_cd and the mux, with their benches and
-faults, are not built yet.
+The op amp's bias generator is built as a schematic with its dc, slow-ramp
+and brown-out benches, three rows of our own and its start-up faults in
+``signoff/opamp.toml``, which CI runs whole (doc/opamp_bias.md). The op amp
+itself, opamp_cd and the mux, with their benches and faults, are not built
+yet.
 
 Findings
 --------
@@ -66,7 +69,11 @@ Findings
        The supply budget is 55 uA at the worst corner.
      - a bias bench at the seven corners, and the supply_current row of
        signoff/opamp.toml
-     - not built yet, the bias generator
+     - generator built on the schematic: bias_current of signoff/opamp.toml
+       holds IBIAS within 0.8 and 1.3 times tt at the seven corners (0.898
+       to 1.227), and the study of doc/opamp_bias.md gives 0.878 to 1.242
+       with the crossings and at most 5.23 uA of its own at the corners;
+       supply_current not built yet, the op amp
    * - 3
      - UGF goes as 1/(R·Cc), and both are high at ss_cold, so UGF falls to 5.2
        to 5.4 MHz. Raising a constant-gm bias 1.10 times to recover it puts
@@ -75,7 +82,7 @@ Findings
      - The PTAT plus CTAT generator of finding 2. With a flat 3 uA bias the
        first cut draws 38 to 40 uA and keeps at least 6.5 MHz at every corner.
      - the unity_gain_freq row of signoff/opamp.toml at ss_cold and sf_cold
-     - not built yet, the bias generator and the op amp
+     - not built yet, the op amp (its generator is built, see finding 2)
    * - 4
      - With the kit's MIM capacitor and resistor at their low corners and
        Rz = 6 kohm, PM at fs_hot is 55.0 deg before extraction and falls by
@@ -252,7 +259,9 @@ Carlo, DRC on real geometry or the kit's resistor and capacitor corners.
      - the startup_slow_ramp and startup_brownout rows of signoff/opamp.toml
        and signoff/opamp_cd.toml, and the startup_removed fault of finding
        21. All four rows are listed in signoff/pending.
-     - not built yet, the bias generator, the op amp and opamp_cd
+     - not built yet, the op amp and opamp_cd. Their generator starts at DC:
+       bias_slow_ramp and bias_brownout of signoff/opamp.toml end within
+       0.0003 % of the DC value at every corner on the schematic
    * - 12
      - At ss_cold OUT sits at 0.54 V, and an nfet_01v8_lvt M9 with its body on
        OUT needs 1.134 V on its gate at 8 × (5/0.5) and 1.080 V at
@@ -418,7 +427,12 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        margin.
      - the bias generator's loop-gain bench at every corner, and the
        bias_slow_ramp row
-     - not built yet, the bias generator
+     - built on the schematic with three 20/20 MOS capacitors (MB10) on H:
+       the loop gain of study/opamp_bias at the seven corners and three
+       crossings gives 68.5 deg or more (sf_cold), and a hand calculation
+       at tt lands within 0.1 dB and 3 % of its DC gain and unity-gain
+       frequency. The loop gain runs in the study, not in CI, where only
+       the ramp rows would show an oscillation
    * - 21
      - With the start-up branch removed, the loop still starts from leakage
        in the models, during the ramp at tt and ff_hot and 1.9 ms after the
@@ -431,7 +445,12 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        settles by the end of the ramp at ss_cold. If the fault still passes
        at every corner, it stays as a listed miss.
      - the startup_removed faults against the slow-ramp and brown-out rows
-     - not built yet, the bias generator
+     - built for the generator: startup_removed_ramp fails bias_slow_ramp at
+       ss_cold, ff_cold and sf_cold, where the loop is still off 1 ms after
+       the ramp; it starts from leakage at 27 C and 125 C.
+       startup_removed_brownout is not caught at any corner, because VN keeps
+       its charge through the 100 us dip, and it is listed in signoff/pending.
+       The op amp's startup_removed is not built yet
    * - 22
      - The kit's tt, ss, ff, sf and fs sections all load the typical resistor
        models. Resistor spread lives only in the hh, ll, hl and lh sections
@@ -442,4 +461,8 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        as the crossings require. The probe gave 0.84 and 1.25 times tt there.
      - the crossings of the bias generator and of Rz, listed in
        signoff/pending under ``crossings:*``
-     - not built yet, the bias generator and the op amp
+     - for the generator: signoff's corners load the kit's
+       parameters_res_high or parameters_res_low with the process (read in
+       the deck of a signoff run), so the seven corners do move R, and the
+       three crossings are built from the same files in study/opamp_bias
+       (0.878 to 1.242 times tt). Rz's crossings are not built yet

@@ -7,7 +7,9 @@ netgen LVS, RC extraction, the LEF abstract, and the project's ngspice benches o
 netlists at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. The
 project's own layout check, `check/matching.py`, reads each matched group back from its GDS and
 holds it to the matching rules below. `lattice size` sizes the two-stage op amp by the
-excess-bias method of the reference, with square-law parameters fitted to the kit's models.
+excess-bias method of the reference, with square-law parameters fitted to the kit's models. The
+op amp's bias generator exists as a schematic with its benches, signed off on the schematic by
+`signoff/opamp.toml` until the op amp is laid out.
 
 ## Setting up and running
 
@@ -21,7 +23,8 @@ make test            # Rust tests, the generator's bad-input cases, the bench an
 ```
 
 `.ci/run` installs what it uses, runs these three, then `signoff run signoff/primitives.toml` on
-the cells just built, prints `signoff/pending` and fails when any step fails.
+the cells just built and `signoff run signoff/opamp.toml` on the op amp as far as it exists,
+prints `signoff/pending` and fails when any step fails.
 
 ## Tools
 
@@ -29,11 +32,11 @@ the cells just built, prints `signoff/pending` and fails when any step fails.
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Rust (cargo, with `RUSTUP_HOME=/root/.rustup`) | the `dactyl-lattice` package and `lattice` |
-| ngspice 45 | the ratio and passives benches, the sizing comparison, the fit decks, and their tests |
+| ngspice 45 | the ratio, passives and bias generator benches, the sizing comparison, the fit decks, the bias generator's study and hand calculation, and their tests |
 | Magic, netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
 | KLayout's Python module (`klayout.db` in `python3`) | the matching check |
 | sky130A under `$PDK_ROOT` | layers, rules, models and decks |
-| make, python3, rsync, patch (Debian) | the build, the Python tests, and the patched copies of the generator in the check's tests |
+| make, python3, rsync, patch (Debian) | the build, the Python tests, the patched copies of the generator in the check's tests, and the bias generator's study without its start-up branch |
 
 The crates come from the Rust package registry as served: gds21 0.2.0 and lef21 0.2.0, which
 are the versions that the architecture document names, plus toml 1 and chrono 0.4. `Cargo.lock`
@@ -45,14 +48,14 @@ is committed and every build is `--locked`.
 |---|---|
 | `src/` | the library (tech, geom, layout, device, primitive, compiler, description, sizing) and `lattice` |
 | `cells/gallery.toml` | the gallery's cell descriptions |
-| `schematic/` | the hand-written netlists that LVS compares against, and the match files |
+| `schematic/` | the netlists that LVS compares against, the match files, and the op amp's bias generator (`opamp_bias.spice`) |
 | `check/` | `matching.py`, the matching check |
-| `benches/` | ngspice benches (ratio, passives) |
-| `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, `tests/sizing/`, the cases they read in `tests/cases/`, and the spreadsheet cut from the reference in `tests/fixtures/` |
+| `benches/` | ngspice benches (ratio, passives, and `opamp_bias/` with dc, slow_ramp and brownout) |
+| `signoff/` | sign-off configurations (`primitives.toml`, `opamp.toml`), the locked limits and the pending list |
+| `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, `tests/sizing/`, `tests/opamp_bias/`, the cases they read in `tests/cases/`, the spreadsheet cut from the reference in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `fit/` | the SKY130 square-law fit: its ngspice decks, `fit.py` and the table it writes |
-| `doc/` | the review table and notes (`doc/sizing.md` for the sizing) |
-| `study/` | studies and the benchmark, run outside CI (`study/sizing/` simulates sized op amps) |
+| `doc/` | the review table and notes (`doc/sizing.md` for the sizing, `doc/opamp_bias.md` for the bias generator) |
+| `study/` | studies and the benchmark, run outside CI (`study/sizing/` simulates sized op amps, `study/opamp_bias/` runs the bias generator at the corners and crossings) |
 
 A cell description names the kit and lists cells. A matched group gives the primitive
 (`ccpair`, `mirror` or `idpair`), the device (`nfet_01v8_lvt` or `pfet_01v8_lvt`), W and L in
@@ -179,6 +182,34 @@ reason in `signoff/pending`. The square law predicts the gain within 0.3 dB wher
 has at least 0.1 V of excess bias, but it overstates the gain of the 1.2 V design by 10 dB and
 its UGF by 2.2 times, because M1 and M7 must run below 100 mV there. That case is listed too.
 
+## Bias generator
+
+`schematic/opamp_bias.spice` feeds IBIAS into the op amp's M8 diode (port NBIAS). It sums ten
+copies of a PTAT current from a weak-inversion 1:8 beta multiplier and three halves of a CTAT
+current from a loop that holds a p-channel VSG across a res_high_po chain, and its start-up
+branch acts at DC. Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of 0.35 um or more,
+each device is written as segments of the size that the layout will draw, and the resistors are
+chains of 47 um res_high_po_0p35 strips. At tt IBIAS is 3.024 uA and the generator draws
+4.48 uA in all; over the seven corners IBIAS stays within 0.898 and 1.227 times that and the
+generator draws at most 5.23 uA. The circuit, its sizes and every figure are in
+`doc/opamp_bias.md`.
+
+`signoff/opamp.toml` includes the locked op amp limits and adds three rows of our own on the
+generator: bias_current (2.42 to 3.93 uA, 0.8 and 1.3 times the designed tt value), and
+bias_slow_ramp and bias_brownout (IBIAS within 1 % of its DC value 1 ms after a 10 ms ramp from
+0 V and after a 100 us dip to 0.2 V). The generator has no layout yet, so each row is met on the
+schematic and its layout item stays pending. Both faults remove the start-up branch
+(`tests/faults/startup_removed.patch`): startup_removed_ramp is caught by bias_slow_ramp at the
+three -40 C corners, and startup_removed_brownout is not caught at any corner, because the dip
+leaves VN charged and the loop never reaches its zero state. It is listed in `signoff/pending`.
+
+`make test` runs `tests/opamp_bias/hand_calc.py`, which sets IBIAS and its PTAT and CTAT parts
+at tt beside a hand calculation from the kit's resistor model and the operating point, and fails
+past 20 %, together with the tests of that script and of the study's runner.
+`python3 study/opamp_bias/run.py` runs the corners, the three crossings, the start-up with and
+without the branch, the saturation margins, the loop gain of the CTAT loop and 100 mismatch
+samples in about 45 s, outside CI.
+
 ## Runs
 
 | run | when (UTC) | verdict or figure |
@@ -246,3 +277,11 @@ as `tests:sizing:` rows. Not run: mismatch for ratio_error (the row has no sampl
 crossings of the passives, and the ratio bench on a mirror or an interdigitated pair with tap
 rows. The gallery's groups with tap rows are all common-centroid pairs; a mirror and an
 interdigitated pair with tap rows passed DRC and LVS once outside CI (see Runs).
+
+For the op amp, `signoff/pending` names each row of `signoff/opamp.toml` that is not met yet:
+the locked rows and the two start-up rows, which wait for the op amp's schematic and benches,
+the three bias rows, which are met on the schematic and wait for the layout, and the fault
+startup_removed_brownout, which the brown-out bench does not catch. The row `opamp:*` stands
+for what signoff cannot name yet: the op amp's cell and layout and the faults cc_halved,
+input_pair_lmin and segment_off_centroid. The bias generator's crossings are done
+(`doc/opamp_bias.md`); `crossings:*` stays for the op amp, Rz and the mux.

@@ -110,15 +110,16 @@ of the same corner. Without the branch, the schematic is the one that
 | crossing: ff, 125 C, 1.08 V | 0.0001 / 0.0000 | 8.71 / 8.70 | 0.0001 / 0.0000 | 22.7 |
 | crossing: ff, 125 C, high R | 0.0002 / 0.0002 | 8.74 / 8.73 | 0.0002 / 0.0001 | 22.6 |
 
-With the branch the generator reaches 99 % of IBIAS before the ramp ends at every corner and
-ends within 0.0003 % of its DC value in both benches. IBIAS settles before VDD does because the
-generator needs only about 0.9 V.
+With the branch the generator reaches 99 % of IBIAS before the ramp ends at every corner, with
+VDD between 0.91 V (ss_cold) and 1.16 V (fs_hot), and ends within 0.0003 % of its DC value in
+both benches.
 
-Without the branch the loop still starts during the ramp at 27 C and 125 C. The models' off
-currents of the p-channel mirrors, which grow steeply with temperature, lift VN far enough for
-the positive feedback of the beta multiplier to take over. At -40 C they don't, and the loop
-is still off 1 ms after the ramp at ss_cold, ff_cold and sf_cold (and at the cold crossing), so
-the fault startup_removed_ramp fails bias_slow_ramp there.
+Without the branch the loop still starts during the ramp at 27 C and 125 C. The mirror's
+subthreshold current lifts VN as VDD rises, and once it is large enough the positive feedback of
+the beta multiplier takes over. At tt, 5 ms into the ramp, VN is at 54 mV and IBIAS at 0.24 uA;
+at ss_cold it is 17 mV and 1.6 nA, and the loop is still off 1 ms after the ramp. The same
+happens at ff_cold, sf_cold and the cold crossing, so the fault startup_removed_ramp fails
+bias_slow_ramp at every -40 C corner.
 
 The brown-out does not catch the same fault at any corner. At ss_cold, 95 us into the dip, VDD
 is 0.2 V but VN still holds 0.28 V and NBIAS 0.21 V: the gate charge of MB1, MB2, MB5 and MB15
@@ -238,8 +239,9 @@ its schematic exists.
 | `python3 tests/opamp_bias/hand_calc.py` | 2026-12-25 15:08 | the table of the second simulation |
 | `signoff run signoff/opamp.toml -v` | 2026-12-25 15:07 | SIGNOFF OPEN; bias_current 2.716 to 3.709 uA, bias_slow_ramp at most 0.00018 %, bias_brownout at most 0.00029 % on the schematic; startup_removed_ramp caught at ss_cold, ff_cold and sf_cold (91.7 % at ff_cold) |
 
-The brown-out probe of VN and NBIAS at ss_cold was a one-off deck run beside the study (15:06)
-and is not committed.
+Two one-off probes were run beside the study and are not committed: VN and NBIAS at the bottom
+of the brown-out at ss_cold, and VN and IBIAS during the first 5 ms of the ramp at tt and
+ss_cold, both on the schematic without the branch.
 
 ## Not covered
 
