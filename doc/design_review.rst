@@ -11,8 +11,11 @@ seven corners of the locked table.
 "Design review of the plan" records a first review made before any design
 work, a second review with a check of the change it brought, and two probes,
 of opamp_cd and of the bias generator, each simulated alone on the schematic.
-The architecture ("dactyl-lattice architecture") has been changed for every
-finding, and no limit was eased. We track all 22 findings, numbered as there,
+It also records a second random draw of primitive sizes with a rerun of the
+compiler's benchmark, and a review of the architecture's block layout. The
+architecture ("dactyl-lattice architecture") has been changed for every
+finding but 24, whose faster tap-row planner it does not describe, and no
+limit was eased. We track all 27 findings, numbered as there,
 and the two points that the first review noted without counting them. A row is
 covered where a test or run of this repository already shows the fix in full,
 and the row names that test or run. Every other row is not built yet and names
@@ -466,3 +469,132 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        the deck of a signoff run), so the seven corners do move R, and the
        three crossings are built from the same files in study/opamp_bias
        (0.878 to 1.242 times tt). Rz's crossings are not built yet
+
+Primitives at their limits
+--------------------------
+
+Once the tap rows were in the compiler, a second random draw of primitive
+sizes was made and the compiler's benchmark was run again, and each gave one
+finding. The draw is not part of this repository, and the benchmark of
+study/benchmark is not run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 27 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 23
+     - Ten groups were drawn (seed 251225, all three primitives, both
+       devices). All ten passed LVS and the latch-up rules, but four broke
+       li.5 at the four corners of the guard ring in KLayout and in Magic.
+       They are the common-centroid pairs nfet 6.05/3.66, pfet 2.45/1.96 and
+       pfet 3.04/1.91 with two fingers (2 × 8) and the interdigitated pair
+       pfet 7.13/1.5 (4 × 4). In the pfet 2.45/1.96 pair the first licon of
+       the ring's bottom run starts 0.06 um from the end of its li, and that
+       li is no taller than the licon.
+     - high
+     - The ring's contact runs are placed so that li encloses every licon by
+       0.08 um on two adjacent sides at any ring length ("dactyl-lattice
+       architecture", section Layout library). The four sizes are added to
+       the gallery's sign-off, and a sweep of the ring length over one
+       contact pitch is run outside CI.
+     - the four sizes as gallery cells under drc and lvs of
+       signoff/primitives.toml, and the ring-length sweep outside CI
+     - not built yet, the primitives (repair of the ring corners)
+   * - 24
+     - The tap-row planner tries every mirrored set of gaps, so its time is
+       exponential in the number of rows. On the benchmark's checkerboard
+       array ``lattice build`` takes 0.007 s at 14 rows and 0.151 s at 30
+       rows, about three times longer for every four rows added. A group of
+       34 rows is refused ("at most 33 rows"), and the benchmark can no
+       longer run its 4096 segments.
+     - medium
+     - The planner is replaced by one whose time grows no faster than the
+       square of the number of rows, and the cap on rows is removed.
+     - the benchmark of study/benchmark up to 4096 segments, and a planner
+       test at 64 rows
+     - not built yet, the primitives (tap-row planning)
+
+Review of the block layout
+--------------------------
+
+A fresh reviewer read the architecture's Block layout section against the
+rest of the architecture and the project as built. A small KLayout probe
+placed a gallery pair as an instance in a block, and a small ngspice probe
+looked at the drain junctions. Those probes are not part of this repository.
+The architecture was changed for all three findings. The run time of the
+10 ms ramps on the extracted block and of the fault copies, whether cc_halved
+is caught, the native device's layers, Monte Carlo on the extracted netlist
+and block DRC were not checked in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 27 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 25
+     - The matching check cannot read a hierarchical block. With the input
+       pair placed as an instance in a top cell and the block's labels on
+       its spines, the check exits 2 ("XM1 has no segment in the layout"),
+       because it extracts the top circuit alone. Flattened, the block makes
+       it exit 2 again ("labels DA,n1 are on one net"), because the cell's
+       port labels join the block's nets. Only a flattened copy with the
+       cell's labels removed passes, so the segment_off_centroid fault could
+       never be shown.
+     - high
+     - The check flattens the block and takes net names from the top cell's
+       labels only, as LVS does ("dactyl-lattice architecture", section
+       Block layout).
+     - a block of two levels in the matching check's tests, once clean and
+       once with one segment swapped, and the check on build/gds/opamp.gds
+     - not built yet, the op amp's layout and the matching check's reading
+       of a block
+   * - 26
+     - The first-stage output carries about three times the 40 fF that the
+       margins assumed. The extracted gallery cells give 27.2 fF of wiring on
+       the input pair's DB and 24.1 fF on that of the 8-segment load pair
+       (about 48 fF at 16 segments). The schematic studies set no AD, AS, PD
+       or PS, while the drawn segments have ad 1.71 and pd 12.57 (n-channel)
+       and ad 1.14 and pd 8.57 (p-channel), which is 14.6 fF on M2's drains
+       and 16.9 fF on M4's at 0.6 V. The gate trunks of M5 add about 15 fF.
+       The node then holds 120 to 130 fF, and at 2.3 deg per 100 fF that
+       leaves about 56 deg at fs_hot, inside the 3 deg budget.
+     - high
+     - The schematic benches carry the drawn junctions of every segment, and
+       the load on the node is taken from the extracted cells
+       ("dactyl-lattice architecture", section Budgets). Rz or the segments
+       of M3 and M4 are sized again at fs_hot with the kit's low MIM and
+       resistor models before the block is drawn.
+     - the phase_margin row of signoff/opamp.toml at fs_hot on the extracted
+       block, and the margins of the op amp's design note, which is not
+       written yet
+     - not built yet, the op amp's schematic margins and its layout
+   * - 27
+     - No primitive can draw the bias generator's 1:8 pair. The beta
+       multiplier has its resistor in one source, but the mirror primitive
+       puts every source on the rail and the pairs join both sources on S.
+       The pair would then become two arrays in separate rings, unmatched and
+       missing from the match file. Its dVGS is about 80 mV, so each mV of
+       threshold mismatch moves IBIAS by about 1.2 % in a band that has 4 to
+       5 % to spare.
+     - medium
+     - A pair primitive with a source port per device and unequal segment
+       counts, inside the same dummy ring and guard ring, and listed in the
+       block's match file ("dactyl-lattice architecture", section Block
+       layout).
+     - the matching check on the block, and the generator's rows of
+       signoff/opamp.toml at every corner
+     - not built yet, the pair with a source port per device, which the
+       generator's 1:8 pair needs before it can be drawn. The generator's
+       schematic (schematic/opamp_bias.spice) already holds that pair, MB1
+       and MB2 with RB1 in MB2's source, so it waits for its primitive

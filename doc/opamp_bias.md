@@ -147,13 +147,18 @@ budget. At tt MB16 passes 0.18 pA while X sits at 4 mV.
 | MB11 | 0.507 | 0.095 | 0.412 | 0.382 (ss, -40 C, low R) |
 | MB12 | 0.507 | 0.121 | 0.385 | 0.351 (ss, -40 C, low R) |
 | MB14 | 1.058 | 0.038 | 1.020 | 0.548 (ff, 125 C, 1.08 V) |
+| MB10 | 0 | 0.028 | -0.028 | capacitor |
+| MB13 | 0.022 | 0.044 | -0.022 | -0.500 (ff, 125 C, high R) |
+| MB15 | 0.000 | 0.036 | -0.036 | -0.060 (ss_hot) |
+| MB16 | 0.316 | 0.030 | 0.287 | off |
 
 VDSAT is BSIM4's. Every device that carries signal is in saturation at ss_cold with 0.23 V or
-more to spare. Four devices are not meant to be: MB10 is a capacitor with no drain-source
-voltage, MB13 is the upper half of the series pull-up (22 mV across it), MB15 is held in triode
-by the branch's design, and MB16 is off. MB6 has the least room elsewhere, 60 mV at fs_hot,
-where H sits high because MB7 needs little VSG. That costs loop gain (30.1 dB at fs_hot
-against 50.8 dB at tt) but not IBIAS.
+more to spare. Four devices are not meant to be. MB10 is a capacitor with no drain-source
+voltage. MB13 is the upper half of the series pull-up and sits 22 mV short of its VDSAT. MB15
+sinks the pull-up's current (0.27 nA at ss_cold, 27 nA at tt) with 38 uV across it, 36 mV
+short, because the branch is designed to hold X at the rail. MB16 is off. MB6 has the least room elsewhere, 60 mV at fs_hot, where H sits
+high because MB7 needs little VSG. That costs loop gain (30.1 dB at fs_hot against 50.8 dB at
+tt) but not IBIAS.
 
 ## Loop gain of the CTAT loop
 
