@@ -30,8 +30,6 @@ meas ac t0_db find t_db at=1
 meas ac ugf_hz when t_db=0 fall=1
 meas ac phase_deg find t_deg when t_db=0 fall=1
 let pm_deg = 180 + phase_deg
-print t0_db
-print ugf_hz
 print pm_deg
 .endc
 

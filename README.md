@@ -214,6 +214,10 @@ samples in about 45 s, outside CI.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 462e0a0) | 2026-12-25 15:10 to 15:14 | passed in 3 min 30 s; `SIGNOFF PASS primitives` and `SIGNOFF OPEN opamp`, whose open items are all in `signoff/pending`; test-bias 19 + 49 tests passed |
+| `signoff run signoff/opamp.toml -v` | 2026-12-25 15:15 | bias_current 2.716 to 3.709 uA, bias_slow_ramp and bias_brownout at most 0.0003 %, all on the schematic at the seven corners; startup_removed_ramp caught (91.7 % at ff_cold), startup_removed_brownout not caught |
+| `python3 study/opamp_bias/run.py --run /tmp/bias/study3` | 2026-12-25 15:14 | the tables of `doc/opamp_bias.md`: IBIAS 0.878 to 1.242 times tt over the corners and crossings, phase margin of the CTAT loop 68.5 deg or more, mismatch sigma 3.8 % at tt |
+| `python3 tests/opamp_bias/hand_calc.py` | 2026-12-25 15:15 | IBIAS 3.055 uA by hand against 3.024 uA simulated at tt; worst part 5.1 % (CTAT) |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit db7f115) | 2026-12-25 14:08 to 14:12 | passed in 3 min 30 s, last sign-off line `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` |
 | drc and lvs of the three large pairs in that run | 2026-12-25 14:08 to 14:12 | `ccpair_plvt_w5240_l3550_nf3_2x6`, `ccpair_plvt_w6420_l3400_nf1_2x6` and `ccpair_nlvt_w8000_l2000_nf3_4x4`: no violation in KLayout's deck or Magic's full rules; 2 devices and 6 ports match the hand-written netlists |
 | ratio errors of the three large pairs in that run (RC-extracted) | 2026-12-25 14:08 to 14:12 | at most 3.7e-6, 3.2e-6 and 8.0e-6 % at tt, 3.9e-6, 3.5e-6 and 9.1e-6 % at ss_cold, 1.2e-5, 7.9e-6 and 7.7e-6 % at ff_hot; ratio_error of the gallery 0.0441 % at ss_cold, from the bias mirror |

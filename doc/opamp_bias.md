@@ -240,9 +240,9 @@ its schematic exists.
 
 | run | when (UTC) | what it gave |
 |---|---|---|
-| `python3 study/opamp_bias/run.py --run /tmp/bias/study2` (ngspice 45, 10 conditions, 100 mismatch samples, 45 s) | 2026-12-25 15:05 | every table above but the second simulation |
-| `python3 tests/opamp_bias/hand_calc.py` | 2026-12-25 15:08 | the table of the second simulation |
-| `signoff run signoff/opamp.toml -v` | 2026-12-25 15:07 | SIGNOFF OPEN; bias_current 2.716 to 3.709 uA, bias_slow_ramp at most 0.00018 %, bias_brownout at most 0.00029 % on the schematic; startup_removed_ramp caught at ss_cold, ff_cold and sf_cold (91.7 % at ff_cold) |
+| `python3 study/opamp_bias/run.py --run /tmp/bias/study3` (ngspice 45, 10 conditions, 100 mismatch samples, 39 s) | 2026-12-25 15:14 | every table above but the second simulation; the same figures as a first run at 15:07 |
+| `python3 tests/opamp_bias/hand_calc.py` | 2026-12-25 15:15 | the table of the second simulation |
+| `signoff run signoff/opamp.toml -v` | 2026-12-25 15:15 | SIGNOFF OPEN; bias_current 2.716 to 3.709 uA, bias_slow_ramp at most 0.00018 %, bias_brownout at most 0.00029 % on the schematic; startup_removed_ramp caught at ss_cold, ff_cold and sf_cold (91.7 % at ff_cold), startup_removed_brownout not caught |
 
 Two one-off probes were run beside the study and are not committed: VN and NBIAS at the bottom
 of the brown-out at ss_cold, and VN and IBIAS during the first 5 ms of the ramp at tt and
