@@ -473,9 +473,9 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
 Primitives at their limits
 --------------------------
 
-Once the tap rows were in the compiler, a second random draw of primitive
-sizes was made and the compiler's benchmark was run again, and each gave one
-finding. The draw is not part of this repository, and the benchmark of
+"Design review of the plan", section Primitives at their limits, records a
+second random draw of primitive sizes and a rerun of the compiler's benchmark,
+made once the tap rows were in the compiler, and each gave one finding. The draw is not part of this repository, and the benchmark of
 study/benchmark is not run in CI.
 
 .. list-table::
@@ -523,8 +523,9 @@ study/benchmark is not run in CI.
 Review of the block layout
 --------------------------
 
-A fresh reviewer read the architecture's Block layout section against the
-rest of the architecture and the project as built. A small KLayout probe
+In "Design review of the plan", section Review of the block layout, one
+fresh reader set the architecture's Block layout section against the rest of
+the architecture and the project as built. A small KLayout probe
 placed a gallery pair as an instance in a block, and a small ngspice probe
 looked at the drain junctions. Those probes are not part of this repository.
 The architecture was changed for all three findings. The run time of the

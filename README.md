@@ -214,7 +214,7 @@ samples in about 45 s, outside CI.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 462e0a0) | 2026-12-25 15:10 to 15:14 | passed in 3 min 30 s; `SIGNOFF PASS primitives` and `SIGNOFF OPEN opamp`, whose open items are all in `signoff/pending`; test-bias 19 + 49 tests passed |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit e4ce73e) | 2026-12-25 15:15 to 15:19 | passed in 3 min 30 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 111 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, all passed |
 | `signoff run signoff/opamp.toml -v` | 2026-12-25 15:15 | bias_current 2.716 to 3.709 uA, bias_slow_ramp and bias_brownout at most 0.0003 %, all on the schematic at the seven corners; startup_removed_ramp caught (91.7 % at ff_cold), startup_removed_brownout not caught |
 | `python3 study/opamp_bias/run.py --run /tmp/bias/study3` | 2026-12-25 15:14 | the tables of `doc/opamp_bias.md`: IBIAS 0.878 to 1.242 times tt over the corners and crossings, phase margin of the CTAT loop 68.5 deg or more, mismatch sigma 3.8 % at tt |
 | `python3 tests/opamp_bias/hand_calc.py` | 2026-12-25 15:15 | IBIAS 3.055 uA by hand against 3.024 uA simulated at tt; worst part 5.1 % (CTAT) |
