@@ -123,7 +123,7 @@ def figures(text, names):
     return found
 
 
-def simulate(folder, deck, corner_text, generator_text):
+def simulate(folder, deck, corner_text, generator_text, timeout=SIMULATION_TIMEOUT_S):
     """Runs one deck in its own folder beside corner.spice and generator.spice, and returns its output."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -132,11 +132,11 @@ def simulate(folder, deck, corner_text, generator_text):
     (folder / "deck.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=SIMULATION_TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise Failure("ngspice is not on PATH")
     except subprocess.TimeoutExpired:
-        raise Failure(f"{folder}: ngspice ran past {SIMULATION_TIMEOUT_S} s")
+        raise Failure(f"{folder}: ngspice ran past {timeout:g} s")
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     errors = [line for line in output.splitlines() if line.startswith("Error")]

@@ -2,7 +2,6 @@
 """IBIAS of the op amp's bias generator and its PTAT and CTAT parts at tt, by hand and by ngspice."""
 
 import math
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -33,8 +32,6 @@ R2_SEGMENTS = 22
 # MIRRORS
 PTAT_COPIES = 10       # MB11 over MB4
 CTAT_COPIES = 3 / 2    # MB12 over MB7, times MB8 over MB9
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 FIGURES = ["ibias", "id_mb2", "id_mb7", "id_mb11", "id_mb12", "i_rb1", "i_rb2", "vgs_mb1", "vgs_mb2", "vsg_mb6"]
 
@@ -119,21 +116,9 @@ def outcome(text):
 
 def simulate(timeout=TIMEOUT_S):
     """ngspice's output for the deck, run in a folder of its own."""
-    header = run.header(run.corners()[0])
     with tempfile.TemporaryDirectory(prefix="hand_calc_") as folder:
-        (Path(folder) / "corner.spice").write_text(header)
-        (Path(folder) / ".spiceinit").write_text(SPICEINIT)
-        try:
-            result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True,
-                                    text=True, timeout=timeout)
-        except FileNotFoundError:
-            raise Failure("ngspice is not installed")
-        except subprocess.TimeoutExpired:
-            raise Failure(f"ngspice ran past {timeout:g} s")
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-10:])
-        raise Failure(f"ngspice exited {result.returncode}:\n{tail}")
-    return result.stdout
+        return run.simulate(Path(folder), DECK.read_text(), run.header(run.corners()[0]),
+                            run.SCHEMATIC.read_text(), timeout)
 
 
 def main():

@@ -1,8 +1,7 @@
 * bias generator at tt: operating point for the hand calculation of IBIAS
 
-* ngspice finds corner.spice in the folder it runs in, and the schematic from this deck's own folder
 .include corner.spice
-.include ../../schematic/opamp_bias.spice
+.include generator.spice
 
 * GENERATOR AND LOAD
 X1 vdd 0 nbias opamp_bias

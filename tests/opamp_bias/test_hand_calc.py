@@ -134,13 +134,13 @@ class Ngspice(unittest.TestCase):
         with tempfile.TemporaryDirectory() as empty:
             result = run_script(os.environ | {"PATH": empty})
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertIn("ngspice is not installed", result.stderr)
+        self.assertIn("ngspice is not on PATH", result.stderr)
 
     def test_nonzero_exit(self):
         with tempfile.TemporaryDirectory() as folder:
             result = run_script(os.environ | {"PATH": fake_ngspice(folder, "exit 1")})
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertIn("ngspice exited 1", result.stderr)
+        self.assertIn("ngspice failed: exit 1", result.stderr)
 
     def test_time_out(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -146,7 +146,7 @@ class Waveform(Folder):
         with self.assertRaises(run.Failure):
             run.waveform(self.write("ramp.txt", "0 1.5e-06\n1e-03 2.5e-06x\n"))
 
-    # A cut-off last row gives a one-value tuple, which first_settled() cannot unpack
+    # A cut-off last row
     def test_missing_cell_fails(self):
         with self.assertRaises(run.Failure):
             run.waveform(self.write("ramp.txt", "0 1.5e-06\n1e-03\n"))
@@ -241,7 +241,7 @@ class WithBreak(unittest.TestCase):
         with self.assertRaisesRegex(run.Failure, "no 'XMB6 H R VDD VDD' line"):
             run.with_break(text)
 
-    # with_break() takes the first .ends of the file, which is only opamp_bias's while it comes first
+    # The resistor subcircuits first, so the first .ends of the file is not opamp_bias's
     def test_opamp_bias_not_first(self):
         start = self.schematic.index(".subckt opamp_bias")
         end = self.schematic.index(".ends\n", start) + len(".ends\n")
