@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Writes schematic/opamp.spice, one instance line per drawn segment.
+
+python3 schematic/opamp.py [OUTPUT]
+"""
+
+import sys
+from pathlib import Path
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY = "sky130_fd_pr__res_high_po_0p35"
+
+# DEVICES
+# name, model, drain, gate, source, body, W and L of a segment (um), segments
+DEVICES = {
+    "INPUT PAIR": [
+        ("M1", NFET, "N1", "INN", "TAIL", "VSS", 6, 2, 16),
+        ("M2", NFET, "N2", "INP", "TAIL", "VSS", 6, 2, 16),
+    ],
+    "LOAD MIRROR": [
+        ("M3", PFET, "N1", "N1", "VDD", "VDD", 4, 2, 16),
+        ("M4", PFET, "N2", "N1", "VDD", "VDD", 4, 2, 16),
+    ],
+    "SECOND STAGE": [
+        ("M5", PFET, "OUT", "N2", "VDD", "VDD", 8, 1, 8),
+        ("M6", NFET, "OUT", "NBIAS", "VSS", "VSS", 4, 3, 40),
+    ],
+    "TAIL AND BIAS MIRROR": [
+        ("M7", NFET, "TAIL", "NBIAS", "VSS", "VSS", 4, 3, 8),
+        ("M8", NFET, "NBIAS", "NBIAS", "VSS", "VSS", 4, 3, 4),
+    ],
+}
+
+# COMPENSATION
+# Rz runs from the first-stage output to Z and Cc from Z to OUT, so Cc's bottom plate sits on OUT.
+CC_PLATE_UM = 12.1
+CC_PLATES = 4
+RZ_STRIP_UM = 7
+RZ_STRIPS = 2
+
+
+def segments(name, model, drain, gate, source, body, width, length, count):
+    return [f"X{name}_{index} {drain} {gate} {source} {body} {model} W={width:g} L={length:g} nf=1"
+            for index in range(1, count + 1)]
+
+
+def netlist(devices=DEVICES, cc_plates=CC_PLATES, rz_strips=RZ_STRIPS):
+    lines = [
+        "* two-stage Miller op amp with its bias generator, written by schematic/opamp.py",
+        ".subckt opamp VDD VSS INP INN OUT",
+    ]
+    for group, rows in devices.items():
+        lines += ["", f"* {group}"]
+        for row in rows:
+            lines += segments(*row)
+
+    lines += ["", "* COMPENSATION"]
+    lines += [f"XRz_{index} {'N2' if index == 1 else f'RZ{index - 1}'} {'Z' if index == rz_strips else f'RZ{index}'}"
+              f" VSS {POLY} L={RZ_STRIP_UM:g}" for index in range(1, rz_strips + 1)]
+    lines += [f"XCc_{index} Z OUT {MIM} W={CC_PLATE_UM:g} L={CC_PLATE_UM:g}" for index in range(1, cc_plates + 1)]
+
+    lines += ["", "* BIAS GENERATOR", "XB VDD VSS NBIAS opamp_bias", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("opamp.spice")
+    output.write_text(netlist())
