@@ -1,0 +1,5 @@
+* the standard-threshold device in place of the LVT one
+.subckt top D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1
+XM2 D G S B sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+.ends

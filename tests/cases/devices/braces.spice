@@ -1,0 +1,4 @@
+* a length given as an expression
+.subckt top D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L={lmin} nf=1
+.ends

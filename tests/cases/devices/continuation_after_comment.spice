@@ -1,0 +1,6 @@
+* a continuation after a comment line
+.subckt top D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1
+* the length
++ L=1 nf=1
+.ends

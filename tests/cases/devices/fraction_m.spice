@@ -1,0 +1,4 @@
+* half a segment
+.subckt top D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 m=1.5
+.ends

@@ -1,0 +1,8 @@
+* a parameter passed to a subckt
+.subckt top D G S B
+XA D G S B half m=2
+.ends
+
+.subckt half D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1
+.ends

@@ -1,0 +1,5 @@
+* a call of a subckt that no file defines
+.subckt top D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1
+XA D G S B helper
+.ends

@@ -1,0 +1,4 @@
+* a width with a unit suffix
+.subckt top D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=2u L=1 nf=1
+.ends

@@ -1,0 +1,4 @@
+* a parameter that the check does not know
+.subckt top D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 mult=2
+.ends
