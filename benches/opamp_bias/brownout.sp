@@ -3,7 +3,7 @@
 * GENERATOR AND LOAD
 X1 vdd 0 nbias opamp_bias
 Vibias nbias d8 0
-XM8 d8 nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=2
+XM8 d8 nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=4
 
 * SUPPLY
 * Running at t = 0, down from 100 us to 110 us, held at 0.2 V to 210 us, back at 1.21 ms

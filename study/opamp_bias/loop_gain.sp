@@ -3,7 +3,7 @@
 .include generator.spice
 
 X1 vdd 0 nbias opamp_bias
-XM8 nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=2
+XM8 nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=4
 Vdd vdd 0 {vdd}
 
 .control

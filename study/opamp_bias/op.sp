@@ -4,7 +4,7 @@
 
 X1 vdd 0 nbias opamp_bias
 Vibias nbias d8 0
-XM8 d8 nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=2
+XM8 d8 nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=4
 Vdd vdd 0 {vdd}
 
 .control

@@ -4,12 +4,12 @@
 
 X1 vdd 0 nbias opamp_bias
 Vibias nbias d8 0
-XM8 d8 nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=2
+XM8 d8 nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=4
 Vramp vdd 0 dc {vdd} pwl(0 0 10m {vdd})
 
 X2 vdd2 0 nbias2 opamp_bias
 Vibias2 nbias2 d82 0
-XM82 d82 nbias2 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=2
+XM82 d82 nbias2 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=4
 Vdip vdd2 0 dc {vdd} pwl(0 {vdd} 100u {vdd} 110u 0.2 210u 0.2 1.21m {vdd})
 
 .control

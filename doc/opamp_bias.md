@@ -1,10 +1,10 @@
 # Bias generator of the op amp
 
-The generator feeds IBIAS into the M8 diode of the op amp's bias mirror (2 x 4/3 in the first
-cut). It sums a PTAT current from a weak-inversion beta multiplier and a CTAT current from a
+The generator feeds IBIAS into the M8 diode of the op amp's bias mirror (4 x 4/3). It sums a PTAT current from a weak-inversion beta multiplier and a CTAT current from a
 VSG/R loop, both set by res_high_po strips of one width and one length, and it has a start-up
 branch that acts at DC. The schematic is `schematic/opamp_bias.spice` (subcircuit `opamp_bias`,
-ports VDD, VSS and NBIAS, the M8 gate). At tt it gives 3.024 uA and draws 4.48 uA in all.
+ports VDD, VSS and NBIAS, the M8 gate). At tt it gives 3.027 uA and draws 4.48 uA in all. The
+first cut's M8 of 2 x 4/3 took 3.024 uA, the value on which the bias_current band was set.
 
 ## Circuit
 
@@ -18,7 +18,7 @@ current through RB2 is VSG6/R2, 0.491 uA at tt. H is the loop's high-impedance n
 its dominant pole, the 3 x 400 um2 MOS capacitor MB10 (finding 20 of "Design review of the
 plan").
 
-The output adds ten copies of MB4's current (MB11, 2.32 uA at tt) and three of MB7's (MB12,
+The output adds ten copies of MB4's current (MB11, 2.33 uA at tt) and three of MB7's (MB12,
 0.70 uA) on NBIAS.
 
 The start-up branch is MB13 to MB16. With the loop off, VN is low, the long p-channel pair
@@ -36,8 +36,8 @@ falls to 4 mV and MB16 is off. Nothing in the branch depends on an edge of VDD.
 | MB7 | pfet_01v8_lvt | 1 x (4 / 8) | CTAT loop | 0.234 |
 | MB8, MB9 | nfet_01v8_lvt | 1 and 2 x (2 / 2) | CTAT loop mirror, MB8 diode | 0.234, 0.491 |
 | MB10 | nfet_01v8_lvt | 3 x (20 / 20) | MOS capacitor on H, 8.4 pF at tt | |
-| MB11 | pfet_01v8_lvt | 10 x (4 / 8) | PTAT output | 2.324 |
-| MB12 | pfet_01v8_lvt | 3 x (4 / 8) | CTAT output | 0.700 |
+| MB11 | pfet_01v8_lvt | 10 x (4 / 8) | PTAT output | 2.326 |
+| MB12 | pfet_01v8_lvt | 3 x (4 / 8) | CTAT output | 0.701 |
 | MB13, MB14 | pfet_01v8_lvt | 1 x (0.42 / 20) each, in series | start-up pull-up | 0.027 |
 | MB15 | nfet_01v8_lvt | 1 x (8 / 4) | start-up sink | 0.027 |
 | MB16 | nfet_01v8_lvt | 1 x (0.42 / 1) | start-up switch | 0 |
@@ -72,20 +72,20 @@ kit's own parameter and resistor files in the same way as signoff's corners.
 
 | corner | process | VDD (V) | temp (C) | R and C | IBIAS (uA) | over tt | supply (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 1.20 | 27 | nominal | 3.024 | 1.000 | 4.481 |
-| ss_cold | ss | 1.08 | -40 | high | 2.742 | 0.907 | 4.214 |
-| ss_hot | ss | 1.08 | 125 | high | 2.957 | 0.978 | 4.246 |
-| ff_cold | ff | 1.32 | -40 | low | 3.265 | 1.080 | 4.948 |
-| ff_hot | ff | 1.32 | 125 | low | 3.620 | 1.197 | 5.170 |
-| sf_cold | sf | 1.08 | -40 | high | 2.716 | 0.898 | 4.205 |
-| fs_hot | fs | 1.32 | 125 | low | 3.709 | 1.227 | 5.228 |
-| crossing: ss, -40 C, low R | ss | 1.08 | -40 | low | 3.756 | 1.242 | 5.772 |
-| crossing: ff, 125 C, 1.08 V | ff | 1.08 | 125 | low | 3.568 | 1.180 | 5.026 |
-| crossing: ff, 125 C, high R | ff | 1.32 | 125 | high | 2.657 | 0.878 | 3.816 |
+| tt | tt | 1.20 | 27 | nominal | 3.027 | 1.000 | 4.483 |
+| ss_cold | ss | 1.08 | -40 | high | 2.745 | 0.907 | 4.217 |
+| ss_hot | ss | 1.08 | 125 | high | 2.960 | 0.978 | 4.249 |
+| ff_cold | ff | 1.32 | -40 | low | 3.267 | 1.079 | 4.951 |
+| ff_hot | ff | 1.32 | 125 | low | 3.623 | 1.197 | 5.173 |
+| sf_cold | sf | 1.08 | -40 | high | 2.719 | 0.898 | 4.208 |
+| fs_hot | fs | 1.32 | 125 | low | 3.712 | 1.227 | 5.231 |
+| crossing: ss, -40 C, low R | ss | 1.08 | -40 | low | 3.761 | 1.242 | 5.776 |
+| crossing: ff, 125 C, 1.08 V | ff | 1.08 | 125 | low | 3.572 | 1.180 | 5.029 |
+| crossing: ff, 125 C, high R | ff | 1.32 | 125 | high | 2.659 | 0.878 | 3.818 |
 
 Every corner and all three crossings lie inside 0.8 to 1.3. The closest is the crossing at ss,
 -40 C and low R, 4.5 % under the upper bound. The supply current, IBIAS included, is at most
-5.23 uA at the corners (fs_hot) and 5.77 uA at the crossings, under the 6 uA budget. The row
+5.23 uA at the corners (fs_hot) and 5.78 uA at the crossings, under the 6 uA budget. The row
 bias_current of `signoff/opamp.toml` holds IBIAS between 2.42 and 3.93 uA, which is 0.8 and 1.3
 times the 3.024 uA of tt rounded inwards.
 
@@ -99,16 +99,16 @@ of the same corner. Without the branch, the schematic is the one that
 
 | corner | ramp end error (%), with / without the branch | ramp reaches 99 % at (ms), with / without | brown-out end error (%), with / without | IBIAS at the bottom of the dip (nA) |
 |---|---|---|---|---|
-| tt | 0.0001 / 0.0002 | 8.36 / 8.35 | 0.0001 / 0.0001 | 0.52 |
-| ss_cold | 0.0002 / 84.6 | 8.44 / never | 0.0003 / 0.0001 | -0.43 |
-| ss_hot | 0.0000 / 0.0002 | 8.54 / 8.55 | 0.0000 / 0.0002 | 7.2 |
-| ff_cold | 0.0002 / 91.7 | 8.27 / never | 0.0001 / 0.0000 | -0.03 |
-| ff_hot | 0.0001 / 0.0001 | 8.70 / 8.69 | 0.0001 / 0.0001 | 22.7 |
-| sf_cold | 0.0002 / 82.6 | 8.73 / never | 0.0003 / 0.0001 | 0.015 |
-| fs_hot | 0.0001 / 0.0001 | 8.79 / 8.79 | 0.0001 / 0.0001 | 7.9 |
-| crossing: ss, -40 C, low R | 0.0001 / 84.9 | 8.68 / never | 0.0000 / 0.0002 | 0.013 |
-| crossing: ff, 125 C, 1.08 V | 0.0001 / 0.0000 | 8.71 / 8.70 | 0.0001 / 0.0000 | 22.7 |
-| crossing: ff, 125 C, high R | 0.0002 / 0.0002 | 8.74 / 8.73 | 0.0002 / 0.0001 | 22.6 |
+| tt | 0.0001 / 0.0001 | 8.30 / 8.31 | 0.0001 / 0.0000 | 0.85 |
+| ss_cold | 0.0000 / 84.6 | 8.40 / never | 0.0002 / 0.0000 | 0.005 |
+| ss_hot | 0.0001 / 0.0001 | 8.46 / 8.46 | 0.0001 / 0.0001 | 11.7 |
+| ff_cold | 0.0002 / 91.7 | 8.23 / never | 0.0002 / 0.0000 | 0.063 |
+| ff_hot | 0.0001 / 0.0000 | 8.68 / 8.68 | 0.0001 / 0.0000 | 41.8 |
+| sf_cold | 0.0001 / 82.6 | 8.72 / never | 0.0000 / 0.0002 | 0.028 |
+| fs_hot | 0.0001 / 0.0001 | 8.77 / 8.77 | 0.0001 / 0.0001 | 15.4 |
+| crossing: ss, -40 C, low R | 0.0001 / 84.9 | 8.62 / never | 0.0002 / 0.0001 | 0.026 |
+| crossing: ff, 125 C, 1.08 V | 0.0001 / 0.0001 | 8.63 / 8.63 | 0.0001 / 0.0000 | 41.9 |
+| crossing: ff, 125 C, high R | 0.0000 / 0.0001 | 8.73 / 8.72 | 0.0000 / 0.0001 | 41.6 |
 
 With the branch the generator reaches 99 % of IBIAS before the ramp ends at every corner, with
 VDD between 0.91 V (ss_cold) and 1.16 V (fs_hot), and ends within 0.0003 % of its DC value in
@@ -144,8 +144,8 @@ budget. At tt MB16 passes 0.18 pA while X sits at 4 mV.
 | MB7 | 0.542 | 0.121 | 0.420 | 0.390 (ss, -40 C, low R) |
 | MB8 | 0.538 | 0.049 | 0.489 | 0.258 (ff, 125 C, high R) |
 | MB9 | 0.383 | 0.049 | 0.334 | 0.283 (sf_cold) |
-| MB11 | 0.507 | 0.095 | 0.412 | 0.382 (ss, -40 C, low R) |
-| MB12 | 0.507 | 0.121 | 0.385 | 0.351 (ss, -40 C, low R) |
+| MB11 | 0.539 | 0.095 | 0.444 | 0.417 (ss, -40 C, low R) |
+| MB12 | 0.539 | 0.121 | 0.418 | 0.386 (ss, -40 C, low R) |
 | MB14 | 1.058 | 0.038 | 1.020 | 0.548 (ff, 125 C, 1.08 V) |
 | MB10 | 0 | 0.028 | -0.028 | capacitor |
 | MB13 | 0.022 | 0.044 | -0.022 | -0.500 (ff, 125 C, high R) |
@@ -201,9 +201,9 @@ point, and compares with ngspice:
 | R2 (kohm) | 1049.963 | 1049.963 | 0.000 |
 | PTAT current, dVGS/R1 (uA) | 0.2319 | 0.2319 | 0.000 |
 | RB2 current, VSG6/R2 (uA) | 0.4910 | 0.4910 | 0.000 |
-| PTAT part of IBIAS, 10 x dVGS/R1 (uA) | 2.3188 | 2.3236 | -0.21 |
-| CTAT part of IBIAS, 3/2 x VSG6/R2 (uA) | 0.7365 | 0.7005 | 5.14 |
-| IBIAS (uA) | 3.0553 | 3.0241 | 1.03 |
+| PTAT part of IBIAS, 10 x dVGS/R1 (uA) | 2.3188 | 2.3255 | -0.29 |
+| CTAT part of IBIAS, 3/2 x VSG6/R2 (uA) | 0.7365 | 0.7011 | 5.05 |
+| IBIAS (uA) | 3.0553 | 3.0266 | 0.95 |
 
 The test fails beyond 20 %, four times the largest error, which comes from MB8 and MB9 at
 different drain voltages (0.45 and 0.68 V at L = 2 um, a ratio of 2.10 for 2). A factor of 2 in
@@ -213,7 +213,7 @@ quarter of IBIAS.
 ## Mismatch at tt
 
 100 generators, each into its own M8 diode, with the kit's mismatch models (seed 1): IBIAS mean
-3.026 uA and sigma 0.114 uA (3.8 %), from 2.741 to 3.392 uA. With the p-channel mirrors at
+3.029 uA and sigma 0.114 uA (3.8 %), from 2.744 to 3.395 uA. With the p-channel mirrors at
 2/4 the sigma was 5.6 %. The 1:8 pair (finding 27) and the 1:10 output mirror carry most of
 what is left. No row holds IBIAS under mismatch, and the op amp's offset row runs mismatch at tt
 only.
@@ -233,20 +233,22 @@ of our own:
 Until the generator is laid out, each row is met on the schematic (item ROW/schematic) and the
 layout items stay in `signoff/pending`. The faults startup_removed_ramp and
 startup_removed_brownout both plant `tests/faults/startup_removed.patch`. The first is caught
-by bias_slow_ramp, the second is listed as not caught. The op amp's own rows are pending until
-its schematic exists.
+by bias_slow_ramp, the second is listed as not caught. The op amp's own rows and faults are in
+`doc/opamp.md`.
 
 ## Runs
 
 | run | when (UTC) | what it gave |
 |---|---|---|
-| `python3 study/opamp_bias/run.py --run /tmp/bias/study3` (ngspice 45, 10 conditions, 100 mismatch samples, 39 s) | 2026-12-25 15:14 | every table above but the second simulation; the same figures as a first run at 15:07 |
-| `python3 tests/opamp_bias/hand_calc.py` | 2026-12-25 15:15 | the table of the second simulation |
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study` (ngspice 45, 10 conditions, 100 mismatch samples, 41 s), M8 at 4 x 4/3 | 2026-12-25 16:02 | every table above but the second simulation |
+| `python3 tests/opamp_bias/hand_calc.py`, M8 at 4 x 4/3 | 2026-12-25 16:05 | the table of the second simulation |
+| `python3 study/opamp_bias/run.py --run /tmp/bias/study3`, M8 at 2 x 4/3 | 2026-12-25 15:14 | the earlier tables, within 0.1 % of IBIAS of these but for the dip floor, which a larger M8 raises |
+| `python3 tests/opamp_bias/hand_calc.py`, M8 at 2 x 4/3 | 2026-12-25 15:15 | IBIAS 3.0241 uA simulated against 3.0553 uA by hand |
 | `signoff run signoff/opamp.toml -v` | 2026-12-25 15:15 | SIGNOFF OPEN; bias_current 2.716 to 3.709 uA, bias_slow_ramp at most 0.00018 %, bias_brownout at most 0.00029 % on the schematic; startup_removed_ramp caught at ss_cold, ff_cold and sf_cold (91.7 % at ff_cold), startup_removed_brownout not caught |
 
 Two one-off probes were run beside the study and are not committed: VN and NBIAS at the bottom
 of the brown-out at ss_cold, and VN and IBIAS during the first 5 ms of the ramp at tt and
-ss_cold, both on the schematic without the branch.
+ss_cold, both on the schematic without the branch and with the first cut's M8 of 2 x 4/3.
 
 ## Not covered
 
