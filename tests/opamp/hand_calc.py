@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+import importlib.util
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+BENCH = ROOT / "benches/opamp/ac.sp"
+SCHEMATICS = [ROOT / "schematic/opamp.spice", ROOT / "schematic/opamp_bias.spice"]
+sys.path.insert(0, str(ROOT / "study/opamp_bias"))
+sys.path.insert(0, str(ROOT / "schematic"))
+
+import opamp  # noqa: E402
+import run  # noqa: E402
+from run import Failure  # noqa: E402
+
+
+def load(name, path):
+    # The bias generator's script is also called hand_calc, so it is loaded under a name of its own
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bias_hand_calc = load("opamp_bias_hand_calc", ROOT / "tests/opamp_bias/hand_calc.py")
+
+GAIN_TOLERANCE_DB = 2.0
+UGF_TOLERANCE_PCT = 25.0
+PM_TOLERANCE_DEG = 10.0
+TIMEOUT_S = 120
+
+CLOAD_F = 2e-12
+PARAMETERS = f".param cload={CLOAD_F:g} vcm={{vdd/2}}\n"
+
+# MIM CAPACITOR MODEL
+# libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice draws a plate as
+# carea = camimc * wc * lc and cperim = cpmimc * 2 * (wc + lc), with wc = w + m3_dw + tol_m3.
+# The combined set that run.header() loads (continuous/models_capacitors.spice) has no perimeter
+# term, sw_cap_mim_ca * (w + sw_cap_mim_dw)^2, which is 0.2 % less at 12.1 um.
+CAMIMC = 2.00e-15      # F/um2, libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice
+CPMIMC = 0.19e-15      # F/um, same file
+M3_DW_UM = -0.025      # libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice
+TOL_M3_UM = 0.0        # libs.tech/ngspice/r+c/res_typical__cap_typical.spice
+
+# The short at OUT is read this far above Rz Cc's corner (8 MHz), where Cc passes as a short too
+SHORT_TEST_HZ = 1e9
+
+QUANTITIES = ["gm", "gds", "cgg", "cgso", "cgdo", "cdd", "capbd"]
+AC_FIGURES = ["gain_db", "ugf_mhz", "pm_deg"]
+
+
+# DEVICES
+
+def transistors(devices=opamp.DEVICES):
+    """Model and segment count per device name."""
+    return {row[0]: (row[1], row[-1]) for rows in devices.values() for row in rows}
+
+
+TRANSISTORS = transistors()
+OP_FIGURES = [f"{quantity}_{name.lower()}" for name in TRANSISTORS for quantity in QUANTITIES] + ["out_short_gm"]
+
+
+# HAND CALCULATION
+
+def plate_farad(side_um=opamp.CC_PLATE_UM):
+    side = side_um + M3_DW_UM + TOL_M3_UM
+    return CAMIMC * side * side + CPMIMC * 2 * (side + side)
+
+
+def compensation_farad():
+    return opamp.CC_PLATES * plate_farad()
+
+
+def compensation_ohm(temp_c):
+    return opamp.RZ_STRIPS * bias_hand_calc.segment_ohm(length_um=opamp.RZ_STRIP_UM, temp_c=temp_c)
+
+
+def zero_hz(gm5, rz, cc):
+    """The compensation zero as a signed root, negative in the left half plane."""
+    return 1 / (2 * math.pi * cc * (1 / gm5 - rz))
+
+
+def half_plane(zero):
+    return "left" if zero < 0 else "right"
+
+
+def phase_margin(ugf, p2, zero, p3=math.inf, mirror=math.inf):
+    """Degrees, all frequencies in the same unit. The mirror pole brings its zero at twice it."""
+    def lag(pole):
+        return math.degrees(math.atan(ugf / pole))
+
+    lead = lag(abs(zero)) if zero < 0 else -lag(abs(zero))
+    return 90 - lag(p2) - lag(p3) - lag(mirror) + lag(2 * mirror) + lead
+
+
+def by_hand(values, temp_c):
+    """The figures and what they are built from, out of one segment's small-signal values.
+
+    Every device capacitance on a node is taken to ground, the gate-drain overlaps of M4 and M5
+    included. The estimate leaves out the tail node, M5's gate-drain overlap as a path beside Rz,
+    the transcapacitances and Rz's spread capacitance to the substrate. It treats p2 and p3 as
+    separate poles although they lie within a factor of 2 at tt, and it takes the UGF as
+    gm1 / (2 pi Cc) alone, without the poles and the zero near it.
+    """
+    def total(device, *quantities):
+        return TRANSISTORS[device][1] * sum(values[f"{quantity}_{device.lower()}"] for quantity in quantities)
+
+    gm1, gm2, gm3, gm5 = (total(device, "gm") for device in ("M1", "M2", "M3", "M5"))
+    first = gm2 / (total("M2", "gds") + total("M4", "gds"))
+    second = gm5 / (total("M5", "gds") + total("M6", "gds"))
+    cc = compensation_farad()
+    rz = compensation_ohm(temp_c)
+
+    # NODE CAPACITANCES
+    gate = ("cgg", "cgso", "cgdo")
+    drain = ("cdd", "cgdo", "capbd")
+    c_n1 = total("M3", "cgg", "cgso", "capbd") + total("M4", *gate) + total("M1", *drain)
+    c_n2 = total("M2", *drain) + total("M4", *drain) + total("M5", *gate)
+    c_out = CLOAD_F + total("M5", *drain) + total("M6", *drain)
+
+    # POLES AND ZERO
+    ugf = gm1 / (2 * math.pi * cc)
+    p2 = gm5 * cc / (c_n2 * c_out + cc * (c_n2 + c_out)) / (2 * math.pi)
+    p3 = 1 / (2 * math.pi * rz * c_n2)
+    mirror = gm3 / (2 * math.pi * c_n1)
+    zero = zero_hz(gm5, rz, cc)
+
+    return {
+        "gain_db": 20 * math.log10(first * second), "ugf_hz": ugf, "p2_hz": p2, "p3_hz": p3, "mirror_hz": mirror,
+        "zero_hz": zero, "pm_deg": phase_margin(ugf, p2, zero, p3, mirror), "cc_f": cc, "rz_ohm": rz,
+        "c_n1_f": c_n1, "c_n2_f": c_n2, "c_out_f": c_out, "gm5_s": gm5,
+    }
+
+
+# COMPARISON
+
+def gain_error(hand, simulated):
+    return hand - simulated
+
+
+def ugf_error(hand, simulated):
+    # A bench that never crosses 0 dB never agrees
+    if simulated <= 0:
+        return math.inf
+    return 100 * (hand - simulated) / simulated
+
+
+def pm_error(hand, simulated):
+    return hand - simulated
+
+
+def rows(hand, simulated):
+    """Per figure: name, hand value, simulated value and error as text, and whether it is inside."""
+    gain = gain_error(hand["gain_db"], simulated["gain_db"])
+    ugf = ugf_error(hand["ugf_hz"] / 1e6, simulated["ugf_mhz"])
+    pm = pm_error(hand["pm_deg"], simulated["pm_deg"])
+    plane = half_plane(hand["zero_hz"])
+    return [
+        ("gain_db", f"{hand['gain_db']:.2f}", f"{simulated['gain_db']:.2f}", f"{gain:+.2f} dB",
+         abs(gain) <= GAIN_TOLERANCE_DB),
+        ("ugf_mhz", f"{hand['ugf_hz'] / 1e6:.3f}", f"{simulated['ugf_mhz']:.3f}", f"{ugf:+.1f} %",
+         abs(ugf) <= UGF_TOLERANCE_PCT),
+        ("pm_deg", f"{hand['pm_deg']:.1f}", f"{simulated['pm_deg']:.1f}", f"{pm:+.1f} deg",
+         abs(pm) <= PM_TOLERANCE_DEG),
+        ("zero", plane, simulated["zero"], "", plane == simulated["zero"]),
+    ]
+
+
+# NGSPICE OUTPUT
+
+def simulated_figures(op_text, ac_text):
+    """The bench's figures, and the zero's half plane from the short at OUT."""
+    found = run.figures(ac_text, AC_FIGURES)
+    # With OUT shorted the current is (gm5 - 1/Rz) v(N2) well above Rz Cc's corner, and that
+    # difference is positive exactly when the zero lies in the left half plane.
+    short = run.figures(op_text, ["out_short_gm"])["out_short_gm"]
+    if short == 0:
+        raise Failure("out_short_gm = 0 puts the zero at infinity")
+    found["zero"] = "left" if short > 0 else "right"
+    found["out_short_gm"] = short
+    return found
+
+
+def outcome(op_text, ac_text, temp_c):
+    """Prints the table of one run's output and gives the exit status."""
+    try:
+        values = run.figures(op_text, OP_FIGURES)
+        try:
+            hand = by_hand(values, temp_c)
+        except (ArithmeticError, ValueError) as error:
+            raise Failure(f"the operating point gives no hand figures: {error}")
+        simulated = simulated_figures(op_text, ac_text)
+    except Failure as failure:
+        print(f"hand_calc: {failure}", file=sys.stderr)
+        return 2
+
+    print(f"Cc {hand['cc_f'] * 1e12:.4f} pF, Rz {hand['rz_ohm'] / 1e3:.3f} kohm, "
+          f"1/gm5 {1e-3 / hand['gm5_s']:.3f} kohm, C(N1) {hand['c_n1_f'] * 1e12:.3f} pF, "
+          f"C(N2) {hand['c_n2_f'] * 1e12:.3f} pF, C(OUT) {hand['c_out_f'] * 1e12:.3f} pF")
+    print(f"p2 {hand['p2_hz'] / 1e6:.2f} MHz, p3 {hand['p3_hz'] / 1e6:.2f} MHz, "
+          f"mirror {hand['mirror_hz'] / 1e6:.2f} MHz, zero {hand['zero_hz'] / 1e6:+.2f} MHz, "
+          f"short at OUT {simulated['out_short_gm'] * 1e6:+.1f} uS")
+    table = rows(hand, simulated)
+    print(f"{'figure':10}{'hand':>10}{'simulated':>12}{'error':>12}")
+    for name, hand_value, simulated_value, error, inside in table:
+        print(f"{name:10}{hand_value:>10}{simulated_value:>12}{error:>12}{'' if inside else '  outside'}")
+    print(f"limits {GAIN_TOLERANCE_DB:g} dB, {UGF_TOLERANCE_PCT:g} %, {PM_TOLERANCE_DEG:g} deg, "
+          "zero in the same half plane")
+    return 0 if all(row[-1] for row in table) else 1
+
+
+# DECKS
+
+def bench():
+    """The ac bench's title, its circuit and its control block."""
+    try:
+        lines = BENCH.read_text().splitlines(keepends=True)
+    except OSError as error:
+        raise Failure(f"{BENCH}: {error}")
+    starts = [index for index, line in enumerate(lines) if line.lower().startswith(".control")]
+    if not lines or not starts:
+        raise Failure(f"{BENCH} has no .control block")
+    return lines[0], "".join(lines[1:starts[0]]), "".join(lines[starts[0]:])
+
+
+def probes():
+    lines = []
+    for name, (model, _) in TRANSISTORS.items():
+        for quantity in QUANTITIES:
+            vector = f"{quantity}_{name.lower()}"
+            lines += [f"let {vector} = @m.x1.x{name.lower()}_1.m{model}[{quantity}]", f"print {vector}"]
+    return "\n".join(lines) + "\n"
+
+
+def op_deck():
+    # Cshort is open at DC, so the operating point is the bench's own
+    _, circuit, _ = bench()
+    return (
+        "* op amp at tt: operating point of the ac bench for the hand calculation\n"
+        ".include corner.spice\n.include generator.spice\n"
+        + circuit
+        + "* OUTPUT SHORTED FOR THE ZERO\nVshort out short 0\nCshort short 0 1\n\n"
+        + ".control\nset num_threads=1\nop\nset numdgt=10\n"
+        + probes()
+        + f"ac lin 1 {SHORT_TEST_HZ:g} {SHORT_TEST_HZ:g}\n"
+        + "let out_short_gm = -real(i(vshort) / v(x1.n2))\nprint out_short_gm\n"
+        + ".endc\n\n.end\n"
+    )
+
+
+def ac_deck():
+    title, circuit, control = bench()
+    return title + ".include corner.spice\n.include generator.spice\n" + circuit + control
+
+
+# RUN
+
+def simulate(timeout=TIMEOUT_S):
+    """The tt corner and ngspice's output for the operating point and for the bench.
+
+    The bench is run from a copy here rather than through signoff sim, so that both runs share
+    one header and one schematic text and signoff's output folder is left alone. signoff sim
+    loads the same kit sections and printed the same three figures at tt.
+    """
+    corner = run.corners()[0]
+    try:
+        generator = "".join(path.read_text() for path in SCHEMATICS)
+    except OSError as error:
+        raise Failure(str(error))
+    header = run.header(corner) + PARAMETERS
+    with tempfile.TemporaryDirectory(prefix="opamp_hand_calc_") as folder:
+        op_text = run.simulate(Path(folder) / "op", op_deck(), header, generator, timeout)
+        ac_text = run.simulate(Path(folder) / "ac", ac_deck(), header, generator, timeout)
+    return corner, op_text, ac_text
+
+
+def main():
+    try:
+        corner, op_text, ac_text = simulate()
+    except Failure as failure:
+        print(f"hand_calc: {failure}", file=sys.stderr)
+        return 2
+    return outcome(op_text, ac_text, corner["temp"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
