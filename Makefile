@@ -3,7 +3,7 @@ PYTHON ?= python3
 LATTICE := target/release/lattice
 CELLS := cells/gallery.toml
 
-.PHONY: all cells test test-rust test-ratio test-matching test-fit test-sizing test-bias check-matching signoff clean
+.PHONY: all cells test test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices check-devices check-matching signoff clean
 
 all: cells
 
@@ -14,7 +14,7 @@ $(LATTICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 cells: $(LATTICE)
 	$(LATTICE) build --cells $(CELLS) --out build
 
-test: test-rust test-ratio test-matching test-fit test-sizing test-bias
+test: test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices check-devices
 
 test-rust:
 	$(CARGO) test --locked --release
@@ -37,9 +37,24 @@ test-bias:
 	$(PYTHON) tests/opamp_bias/test_hand_calc.py
 	$(PYTHON) tests/opamp_bias/test_study.py
 
-# The matching check on every cell that has a match file
+test-opamp:
+	$(PYTHON) tests/opamp/test_hand_calc.py
+
+test-devices:
+	$(PYTHON) tests/devices/test_devices.py
+
+# The op amp's netlist as its generator writes it, and every transistor an lvt device with L of at least 0.35 um
+check-devices:
+	mkdir -p build
+	$(PYTHON) schematic/opamp.py build/opamp.spice
+	cmp build/opamp.spice schematic/opamp.spice
+	$(PYTHON) check/devices.py opamp schematic/opamp.spice schematic/opamp_bias.spice
+
+# The matching check on every gallery cell that has a match file; the op amp has no layout yet
+GALLERY_MATCHES := $(filter-out schematic/opamp.match,$(wildcard schematic/*.match))
+
 check-matching: cells
-	@status=0; for match in schematic/*.match; do \
+	@status=0; for match in $(GALLERY_MATCHES); do \
 	  $(PYTHON) check/matching.py build/gds/$$(basename $$match .match).gds $$match || status=1; \
 	done; exit $$status
 
