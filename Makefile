@@ -39,6 +39,7 @@ test-bias:
 
 test-opamp:
 	$(PYTHON) tests/opamp/test_hand_calc.py
+	$(PYTHON) tests/opamp/test_study.py
 
 test-devices:
 	$(PYTHON) tests/devices/test_devices.py
