@@ -34,8 +34,10 @@ square-law fit covers the reference's two designs and the 1.2 V design table.
 The op amp's bias generator is built as a schematic with its dc, slow-ramp
 and brown-out benches, three rows of our own and its start-up faults in
 ``signoff/opamp.toml``, which CI runs whole (doc/opamp_bias.md). The op amp
-itself, opamp_cd and the mux, with their benches and faults, are not built
-yet.
+is built as a schematic sized from ``lattice size`` and simulation, with its
+ac, dc, offset, startup, slow_ramp and brownout benches at the seven corners
+and its faults cc_halved, input_pair_lmin and startup_removed in the same
+file (doc/opamp.md). Its layout, opamp_cd and the mux are not built yet.
 
 Findings
 --------
@@ -61,7 +63,10 @@ Findings
        section Specification).
      - the startup bench of signoff/opamp.toml at every corner, and the
        startup_removed fault of finding 21, which must fail the row
-     - not built yet, the op amp and its bias generator
+     - built on the op amp's schematic: benches/opamp/startup.sp ties OUT to
+       INN and the row reads at most 5.88 mV at the seven corners (fs_hot),
+       all of it systematic offset. No bench of the op amp catches the
+       startup_removed fault (finding 21); the layout is not built yet
    * - 2
      - A plain constant-gm bias is PTAT. From tt to ff_hot its current rises
        1.47 times with res_high_po and 1.96 times with res_xhigh_po, so 45 uA
@@ -76,7 +81,9 @@ Findings
        holds IBIAS within 0.8 and 1.3 times tt at the seven corners (0.898
        to 1.227), and the study of doc/opamp_bias.md gives 0.878 to 1.242
        with the crossings and at most 5.23 uA of its own at the corners;
-       supply_current not built yet, the op amp
+       supply_current on the op amp's schematic reads at most 50.31 uA
+       (fs_hot), and 53.54 uA with the bias at 1.3 times its tt value in the
+       study of doc/opamp.md; the layout is not built yet
    * - 3
      - UGF goes as 1/(R·Cc), and both are high at ss_cold, so UGF falls to 5.2
        to 5.4 MHz. Raising a constant-gm bias 1.10 times to recover it puts
@@ -85,7 +92,9 @@ Findings
      - The PTAT plus CTAT generator of finding 2. With a flat 3 uA bias the
        first cut draws 38 to 40 uA and keeps at least 6.5 MHz at every corner.
      - the unity_gain_freq row of signoff/opamp.toml at ss_cold and sf_cold
-     - not built yet, the op amp (its generator is built, see finding 2)
+     - built on the op amp's schematic with its generator: at least 10.95 MHz
+       at ss_cold and 13.73 MHz at sf_cold, and 7.40 MHz at ss_hot, the
+       least corner; the layout is not built yet
    * - 4
      - With the kit's MIM capacitor and resistor at their low corners and
        Rz = 6 kohm, PM at fs_hot is 55.0 deg before extraction and falls by
@@ -96,9 +105,12 @@ Findings
      - the phase_margin row of signoff/opamp.toml at fs_hot, and its
        cc_halved fault. The Cc and Rz cells already exist
        (mim_m3_w12100_l12100_2x2 and res_hpo_w350_l3050_s2) with their own
-       cc_capacitance and rz_resistance rows in signoff/primitives.toml, but
-       no run here measures phase margin.
-     - not built yet, the op amp
+       cc_capacitance and rz_resistance rows in signoff/primitives.toml.
+     - built on the op amp's schematic: Rz is two 7 um res_high_po_0p35
+       strips (15.9 kohm at tt), chosen at fs_hot with the corners' low R and
+       C, and the phase margin is at least 63.19 deg (fs_hot), 61.89 deg with
+       40 fF on N2; cc_halved is caught at all seven corners (31.98 deg at
+       fs_hot). The layout is not built yet
    * - 5
      - With M9's body on the substrate, holding OUT at 0.6 V at tt needs 1.04
        to 1.19 V on its gate, which leaves M5 0.01 to 0.16 V and in triode.
@@ -167,9 +179,10 @@ Findings
      - the lock check of ``signoff run`` on signoff/opamp.toml,
        signoff/opamp_cd.toml and signoff/mux.toml once each block has a
        layout. The limits are already split into signoff/opamp.limits.toml
-       and signoff/opamp_cd.limits.toml. signoff/pending still carries
-       ``opamp:*``, ``opamp_cd:*`` and ``mux:*``, because no block has a
-       layout, and has no row for the primitives.
+       and signoff/opamp_cd.limits.toml. signoff/pending names each row of
+       the op amp as ``opamp:spec:ROW`` with its schematic figure, and still
+       carries ``opamp:*`` for its layout, ``opamp_cd:*`` and ``mux:*``,
+       because no block has a layout. It has no row for the primitives.
      - not built yet, the op amp, opamp_cd and the mux
    * - 10
      - The first-cut switch (n 10/0.15, p 20/0.35) reaches 2.29 kohm at tt and
@@ -262,9 +275,11 @@ Carlo, DRC on real geometry or the kit's resistor and capacitor corners.
      - the startup_slow_ramp and startup_brownout rows of signoff/opamp.toml
        and signoff/opamp_cd.toml, and the startup_removed fault of finding
        21. All four rows are listed in signoff/pending.
-     - not built yet, the op amp and opamp_cd. Their generator starts at DC:
-       bias_slow_ramp and bias_brownout of signoff/opamp.toml end within
-       0.0003 % of the DC value at every corner on the schematic
+     - built on the op amp's schematic: startup_slow_ramp and
+       startup_brownout read at most 5.88 mV (fs_hot), and the generator's
+       bias_slow_ramp and bias_brownout end within 0.0003 % of the DC value
+       at every corner. The startup_removed fault against the op amp's row is
+       not caught (finding 21). opamp_cd is not built yet
    * - 12
      - At ss_cold OUT sits at 0.54 V, and an nfet_01v8_lvt M9 with its body on
        OUT needs 1.134 V on its gate at 8 × (5/0.5) and 1.080 V at
@@ -453,7 +468,10 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        the ramp; it starts from leakage at 27 C and 125 C.
        startup_removed_brownout is not caught at any corner, because VN keeps
        its charge through the 100 us dip, and it is listed in signoff/pending.
-       The op amp's startup_removed is not built yet
+       The op amp's startup_removed (against startup_slow_ramp) is not caught
+       either: without the branch the generator ends the ramp at about a
+       tenth of its current at the -40 C corners, and the follower still
+       settles within 1.9 mV of vcm on it. It is listed in signoff/pending
    * - 22
      - The kit's tt, ss, ff, sf and fs sections all load the typical resistor
        models. Resistor spread lives only in the hh, ll, hl and lh sections
@@ -577,9 +595,11 @@ and block DRC were not checked in that review.
        of M3 and M4 are sized again at fs_hot with the kit's low MIM and
        resistor models before the block is drawn.
      - the phase_margin row of signoff/opamp.toml at fs_hot on the extracted
-       block, and the margins of the op amp's design note, which is not
-       written yet
-     - not built yet, the op amp's schematic margins and its layout
+       block, and the margins of doc/opamp.md
+     - not built yet. doc/opamp.md holds the schematic with 40 fF on N2
+       (61.89 deg at fs_hot, and 59.05 deg with 130 fF in a one-off sweep);
+       the drawn junctions and the extracted load are not on the schematic
+       yet, and the layout is not built
    * - 27
      - No primitive can draw the bias generator's 1:8 pair. The beta
        multiplier has its resistor in one source, but the mirror primitive

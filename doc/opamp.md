@@ -1,0 +1,281 @@
+# Two-stage Miller op amp
+
+The op amp is the circuit of Fig. 1 of "Two-stage externally compensated op amp", with its own
+bias generator. The n-channel pair M1 and M2 works into the p-channel mirror M3 and M4 and the
+tail M7. The p-channel common source M5 drives OUT against the current source M6. M8 is the
+diode of the bias mirror, fed by the generator of `doc/opamp_bias.md`. Rz and Cc run in series
+from the first-stage output (N2) to OUT, with Rz on the N2 side so that Cc's bottom plate sits
+on OUT.
+
+The schematic is `schematic/opamp.spice` (subcircuit `opamp`, ports VDD, VSS, INP, INN and OUT),
+written by `schematic/opamp.py` from its device table, one instance line per drawn segment. The
+generator is the instance XB of `opamp_bias`. There is no m= on any transistor of the op amp,
+because the kit's mismatch terms scale with the subcircuit's `mult` parameter and not with m, so
+m copies would draw one mismatch for all of them. `schematic/opamp.match` lists the input pair,
+the load mirror and the M8:M7:M6 mirror.
+
+| net | meaning |
+|---|---|
+| N1 | drains of M1 and M3, gate of the mirror |
+| N2 | drains of M2 and M4, the first-stage output and M5's gate |
+| TAIL | sources of M1 and M2, drain of M7 |
+| NBIAS | the generator's output and the M8 diode |
+| Z | between Rz and Cc |
+
+## Device table
+
+The design file `schematic/opamp.size.toml` holds the specification's case for `lattice size`:
+1.2 V, IT and I2 at 2 and 10 times the generator's 3.024 uA, the excess-bias choices of design 2
+of `doc/sizing.md` (VEB1 and VEB6 under 100 mV so that the input range reaches 0.54 V) and the
+gate areas that its offset equation needs for a 3 sigma offset of 3.2 mV. Its table is the
+output of `lattice size schematic/opamp.size.toml` at commit 5114165. The drawn column is the
+schematic.
+
+| device | `lattice size`: W/L, W x L (um) | drawn: segments x (W/L in um) | drawn W/L | drawn over table | current at tt (uA) |
+|---|---|---|---|---|---|
+| M1, M2 | 11.29, 32.92 x 2.92 | 16 x (6 / 2) each | 48.0 | 4.25 | 2.85, 2.90 |
+| M3, M4 | 5.02, 14.17 x 2.82 | 16 x (4 / 2) each | 32.0 | 6.38 | 2.85, 2.90 |
+| M5 | 81.76, 114.46 x 1.4 | 8 x (8 / 1) | 64.0 | 0.78 | 30.8 |
+| M6 | 77.85, 108.99 x 1.4 | 40 x (4 / 3) | 53.3 | 0.69 | 30.8 |
+| M7 | 15.57, 21.80 x 1.4 | 8 x (4 / 3) | 10.7 | 0.69 | 5.76 |
+| M8 | 7.78, 10.90 x 1.4 | 4 x (4 / 3) | 5.33 | 0.69 | 3.03 |
+| Cc | | 4 cap_mim_m3_1 plates of 12.1 x 12.1 um | | | 1.203 pF at tt |
+| Rz | | 2 res_high_po_0p35 strips of 7 um | | | 15.86 kohm at tt |
+
+The table sets where to start, and simulation moved every size:
+- M1 and M2 are 4.25 times the table's W/L and twice its gate area (192 um2 against 96 um2). At
+  50 mV of excess bias the pair reaches gm/ID of 22 /V in ngspice, not the square law's 40 /V
+  (`doc/sizing.md`), and its VGS sets the tail's headroom at ss_cold (below). The larger pair
+  lowers VGS1 by about 15 mV there and halves the pair's share of the offset.
+- M3 and M4 have 128 um2 of gate each, 3.2 times the table's 40 um2. ngspice gives gm3/gm1 of
+  about 0.47 where the square law gives VEB1/VEB3 = 0.25, so the load carries far more of the
+  offset than the table expects. The segment is the gallery's 4/2.
+- M6, M7 and M8 are 3 um long, not the 1.4 um of LSF times Lmin. The three drains sit at 0.6 V,
+  about 0.15 V and 0.5 V, and the longer devices keep the mirror's ratio over that spread and give
+  M6 the output resistance that the second stage's gain needs. Their W/L is 0.69 times the
+  table's, and their segment counts keep the 1:2:10 ratio of IBIAS, IT and I2.
+- M5 is the first cut's 8 x (8 / 1), 0.78 times the table's W/L. Its gate loads N2, and at this
+  size the phase margin and the gain meet their budgets together (below).
+
+## Sizing runs
+
+We started from the first cut of the plan (M1 and M2 at 8 segments, M7 at 4, M8 at 2, M6 at 20,
+Rz two 3.05 um strips, about 7.9 kohm) with the real generator, and changed one thing at a time.
+These were one-off sweeps outside the repository (2026-12-25, 15:38 to 15:51, the seven corners,
+ngspice 45), all with 40 fF from N2 to VSS but the first row, which has none.
+
+| step | gain, worst (dB) | UGF, worst (MHz) | PM, worst (deg) | M7 at ss_cold, VDS / VDSAT (mV) |
+|---|---|---|---|---|
+| first cut, no load | 65.67 (fs_hot) | 5.52 (ss_hot) | 54.30 (fs_hot) | 51 / 73 |
+| Rz two 5 um strips | 65.67 | 5.97 | 61.47 | 51 / 73 |
+| and M1, M2 at 16 segments | 65.42 | 6.35 | 55.47 | 67 / 73 |
+| M1, M2 at 8, and the mirror doubled (4, 8, 40 segments) | 64.92 | 5.96 | 61.61 | 49 / 57 |
+| both | 64.66 | 6.31 | 55.69 | 66 / 57 |
+| both, Rz two 6 um strips | 64.66 | 6.77 | 59.09 | 66 / 57 |
+| both, Rz two 7 um strips (the design) | 64.66 | 7.42 | 61.89 | 66 / 57 |
+| both, Rz two 7.5 um strips | 64.66 | 7.83 | 63.03, but 68.07 at sf_cold | 66 / 57 |
+| both, Rz two 9 um strips | 64.66 | 9.76 | 34.31 (sf_cold) | 66 / 57 |
+
+The first cut missed the phase margin at fs_hot and left M7 in triode at ss_cold, as the plan's
+risk list expected. Rz is the phase margin's lever. Its zero moves below the UGF as Rz grows, and
+past about 16 kohm it lands so low at the cold corners, where R is high, that the gain crosses
+unity far out and sf_cold loses its margin. Two 7 um strips sit between the two.
+
+M7 could not be brought into saturation by one change alone. At ss_cold the inputs sit at
+0.54 V and M7 gets what VGS1 leaves. A wider pair lowers VGS1, and a wider mirror at the same
+current lowers M7's VDSAT, by 16 mV. Together they give 66 mV across M7 against a VDSAT of
+57 mV. A pair of 12 segments left only 2 mV, so we took 16. The costs:
+- 384 um2 more gate in the pair and 288 um2 more in the mirror, which the layout will have to
+  place (M6 is now 40 segments).
+- 1.0 dB of gain at the worst corner (64.66 dB at sf_cold, where the first cut had 65.67 dB
+  at fs_hot). The wider mirror alone cost 0.7 dB at sf_cold in the sweep.
+- The wider pair raises gm1 and the UGF, which Rz then had to pay for in phase margin.
+- IT at ss_cold is still 4.62 uA where twice IBIAS is 5.49 uA, because M7's drain sits 0.47 V
+  below M8's. In triode it was 3.98 uA.
+
+## Corners
+
+From `python3 study/opamp/run.py` (run given under Runs), which runs the same benches as
+`signoff/opamp.toml` on the schematic, once as it is and once with 40 fF from N2 to VSS, the
+first-stage load that the budget assumed before layout. The signed-off figures are the first
+line of each corner, and they equal those of the sign-off run to the digits shown.
+
+| corner | gain (dB) | UGF (MHz) | PM (deg) | supply (uA) | OUT - vcm (mV) | start-up (mV) | slow ramp (mV) | brown-out (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 67.44 | 10.50 | 73.52 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
+| tt, 40 fF | 67.44 | 10.53 | 72.07 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
+| ss_cold | 66.16 | 10.95 | 83.44 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
+| ss_cold, 40 fF | 66.16 | 11.05 | 81.86 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
+| ss_hot | 66.96 | 7.40 | 79.45 | 39.83 | -2.56 | 2.56 | 2.56 | 2.56 |
+| ss_hot, 40 fF | 66.96 | 7.42 | 78.36 | 39.83 | -2.56 | 2.56 | 2.56 | 2.56 |
+| ff_cold | 67.42 | 14.89 | 66.75 | 44.61 | -1.75 | 1.75 | 1.75 | 1.75 |
+| ff_cold, 40 fF | 67.42 | 14.91 | 64.91 | 44.61 | -1.75 | 1.76 | 1.75 | 1.75 |
+| ff_hot | 66.48 | 10.02 | 64.38 | 49.47 | -3.68 | 3.68 | 3.68 | 3.68 |
+| ff_hot, 40 fF | 66.48 | 10.01 | 63.02 | 49.47 | -3.68 | 3.68 | 3.68 | 3.68 |
+| sf_cold | 64.66 | 13.73 | 77.06 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
+| sf_cold, 40 fF | 64.66 | 13.94 | 74.61 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
+| fs_hot | 64.96 | 9.71 | 63.19 | 50.31 | -5.88 | 5.88 | 5.88 | 5.88 |
+| fs_hot, 40 fF | 64.96 | 9.70 | 61.89 | 50.31 | -5.88 | 5.88 | 5.88 | 5.88 |
+
+## Margins
+
+| row | limit | worst on the schematic | margin | worst with 40 fF | margin | budget after extraction |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 64.66 (sf_cold) | 4.66 dB | 64.66 (sf_cold) | 4.66 dB | 2 dB |
+| unity_gain_freq | at least 5 MHz | 7.40 (ss_hot) | 2.40 MHz | 7.42 (ss_hot) | 2.42 MHz | 1 MHz |
+| phase_margin | at least 55 deg | 63.19 (fs_hot) | 8.19 deg | 61.89 (fs_hot) | 6.89 deg | 3 deg |
+| supply_current | at most 60 uA | 50.31 (fs_hot) | 9.69 uA | 50.31 (fs_hot) | 9.69 uA | 55 uA at 1.3 times the bias |
+| startup | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | 5.88 (fs_hot) | 4.12 mV | |
+| startup_slow_ramp | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | 5.88 (fs_hot) | 4.12 mV | |
+| startup_brownout | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | 5.88 (fs_hot) | 4.12 mV | |
+| offset_sigma | at most 2 mV | 0.896 (40 samples) | 1.10 mV | | | 1.3 mV designed |
+
+With 40 fF on N2 every row keeps its budget. The 40 fF costs 1.3 deg at fs_hot and 2.5 deg at
+sf_cold, 3.3 and 6.1 deg per 100 fF, more than the 2.3 deg that the plan measured on the first
+cut. The extracted cells put about 130 fF there
+(finding 26 of "Design review of the plan"), which the next issue brings into the benches. A
+one-off sweep with 130 fF gave 59.05 deg at fs_hot, still 4 deg over the limit.
+
+The supply row with the bias at 1.3 times its tt value: the study replaces the generator by a
+source of 1.3 x 3.027 uA into NBIAS and adds the generator's own current beside IBIAS at the
+same corner (1.29 to 1.68 uA). The largest sum is 53.54 uA at ff_hot, against the budget's
+55 uA. The real generator stays within 1.227 times at the corners, so the signed-off worst is
+50.31 uA.
+
+The three start-up rows end at the same figure at every corner, so each is the op amp's
+systematic offset, not a start-up residue. At fs_hot N2 must sit at VDD less VSG5 for 30 uA
+while N1 sits at VDD less VSG3 for 3 uA. M5 runs at five times M4's current density, and the
+first stage's gain is least there. Matching the densities would need M5 at about 160 segments
+of 4/2. Halving M3 and M4 to 8 segments gave -3.06 mV at fs_hot in a sweep, but cost 0.7 dB
+there and would raise the load's share of the offset sigma, and with M5 at 12 segments as well
+(-1.91 mV) the phase margin at sf_cold fell to 51.8 deg. We kept the offset.
+
+## Saturation
+
+VDS less VDSAT (BSIM4's) of each device, in mV, from the same study run.
+
+| corner | M1 | M2 | M3 | M4 | M5 | M6 | M7 | M8 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 528 | 399 | 377 | 506 | 467 | 523 | 101 | 407 |
+| ss_cold | 329 | 213 | 599 | 714 | 440 | 481 | 9 | 484 |
+| ss_hot | 492 | 344 | 269 | 417 | 384 | 441 | 74 | 349 |
+| ff_cold | 588 | 478 | 435 | 545 | 540 | 598 | 136 | 448 |
+| ff_hot | 749 | 599 | 104 | 254 | 478 | 554 | 197 | 314 |
+| sf_cold | 233 | 120 | 657 | 770 | 445 | 481 | 48 | 435 |
+| fs_hot | 847 | 696 | 43 | 194 | 470 | 550 | 153 | 363 |
+
+M7 has 9 mV to spare at ss_cold and is the tightest device anywhere. M3 is a diode, so its small
+figure at fs_hot only says that VSG3 is low there.
+
+## Crossings
+
+The shortest benches (ac and dc) at the crossings that the corner ranges allow, on the schematic,
+with the generator's crossings of `doc/opamp_bias.md`:
+
+| crossing | gain (dB) | UGF (MHz) | PM (deg) | supply (uA) |
+|---|---|---|---|---|
+| ss, -40 C, 1.08 V, low R and C | 66.32 | 15.57 | 70.20 | 49.30 |
+| ff, 125 C, 1.08 V, low R and C | 65.53 | 9.57 | 64.13 | 48.14 |
+| ff, 125 C, 1.32 V, high R and C | 65.82 | 6.75 | 78.38 | 36.47 |
+
+Every row holds at the three crossings. The least margins are 1.75 MHz of UGF at ff with high R
+and C, where Cc is high and IBIAS is 0.878 times tt, and 9.1 deg of phase margin at ff and 1.08 V.
+
+## Offset over mismatch
+
+signoff's offset_sigma row runs 40 samples at tt and 1.08 V, one op amp each. The study runs 200
+more, 20 op amps to an ngspice run (each holds about 55 MB) with seeds 1 to 10.
+
+| offset (mV) | signoff, 40 samples | study, 200 samples |
+|---|---|---|
+| -4.0 | 0 | 1 |
+| -3.5 | 3 | 17 |
+| -3.0 | 3 | 23 |
+| -2.5 | 13 | 45 |
+| -2.0 | 5 | 43 |
+| -1.5 | 8 | 31 |
+| -1.0 | 5 | 27 |
+| -0.5 | 2 | 8 |
+| 0.0 | 0 | 3 |
+| +0.5 | 0 | 2 |
+| +1.0 | 1 | 0 |
+
+Each bin is 0.5 mV wide and centred on its value. The 40 samples give a mean of -1.951 mV and a
+sigma of 0.896 mV, the 200 give -2.032 mV and 0.866 mV. The mean is the systematic offset of
+tt at 1.08 V (-2.03 mV in the dc bench). The sigma is 45 % of the limit and well under the
+1.3 mV that the plan designed for, because the pair and the load both grew for other reasons.
+
+## Faults
+
+`signoff/opamp.toml` plants each fault in a copy of the project and runs the one row it must
+fail, at the seven corners.
+
+| fault | patch | row | result in the sign-off run |
+|---|---|---|---|
+| cc_halved | `tests/faults/cc_halved.patch`, Cc keeps two of its four plates | phase_margin | caught: 31.98 deg at fs_hot, all seven corners under 55 deg |
+| input_pair_lmin | `tests/faults/input_pair_lmin.patch`, M1 and M2 at L = 0.15 um | dc_gain | caught: 51.52 dB at ff_hot, all seven corners under 60 dB |
+| startup_removed | `tests/faults/startup_removed.patch`, the generator without MB13 to MB16 | startup_slow_ramp | not caught, listed |
+| startup_removed_ramp | the same patch | bias_slow_ramp | caught: 91.68 % at ff_cold |
+| startup_removed_brownout | the same patch | bias_brownout | not caught, listed (`doc/opamp_bias.md`) |
+
+startup_removed is not caught, and no bench of the op amp's can catch it as written. Without its
+branch the generator ends the 10 ms ramp at 0.42, 0.27 and 0.47 uA at ss_cold, ff_cold and
+sf_cold (one-off runs of the slow-ramp bench on a patched copy, 2026-12-25 15:43), about a tenth
+of its running current. The op amp in unity gain still settles on that, within 1.8, 1.5 and
+1.9 mV of vcm, because a follower reaches its input at DC with any tail current that leaves
+gain. The same patch fails the generator's own row, so the dead branch is still seen in CI. The
+fault stays listed in `signoff/pending`. We did not change the bench or weaken the op amp to
+catch it.
+
+## Second simulation at tt
+
+`tests/opamp/hand_calc.py` (run by `make test`) takes gm, gds and the node capacitances from the
+operating point, Cc and Rz from the kit's MIM and res_high_po models by hand, and compares with
+the ac bench:
+
+| figure | hand | simulated | tolerance |
+|---|---|---|---|
+| gain (dB), gm2/(gds2 + gds4) x gm5/(gds5 + gds6) | 67.49 | 67.44 | 2 dB |
+| UGF (MHz), gm1/(2 pi Cc) | 9.63 | 10.50 | 25 % |
+| PM (deg) | 76.0 | 73.5 | 10 deg |
+| zero, from 1/gm5 against Rz | left half plane | left half plane | the same |
+
+The phase margin by hand takes the second pole gm5 Cc / (C1 CL + Cc (C1 + CL)) at 20.7 MHz, the
+pole of Rz with N2's capacitance at 37.2 MHz, the mirror pole at N1 (10.0 MHz) with its zero at
+twice that, and the compensation zero at -10.1 MHz (Rz 15.86 kohm against 1/gm5 of 2.75 kohm).
+The two-pole and zero estimate alone gives about 108 deg, because the mirror pole sits at the
+UGF with M3 and M4 at 128 um2 each. The simulated zero's half plane is read from the current
+into a short at OUT at 1 GHz (gm5 less 1/Rz). A factor of 2 in the gain (6 dB) or the UGF, or
+a zero in the wrong half plane (about 90 deg at this Rz), fails the test.
+
+## Device list
+
+`check/devices.py` walks `schematic/opamp.spice` from `opamp` through `opamp_bias` and refuses
+any transistor that is not nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, any other
+kit device but cap_mim_m3_1 and res_high_po_0p35, any ideal element, and any line that it can't
+read. `make test` runs it on the schematic (102 n-channel and 60 p-channel segments, least
+L 1 um) and its 45 tests, among them a transistor at L = 0.34 um, one at exactly 0.35 um, an
+nfet_01v8, a missing file and a garbled line. `make test` also writes the netlist again from
+`schematic/opamp.py` and fails if it differs from the committed one.
+
+## Runs
+
+| run | when (UTC) | what it gave |
+|---|---|---|
+| `signoff run signoff/opamp.toml` on the tree of commit f9cbcd5 | 2026-12-25 16:01 | SIGNOFF OPEN; every ROW/schematic item met; cc_halved, input_pair_lmin and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed; the 40 offset samples above |
+| `python3 study/opamp/run.py --run /tmp/oa/study2 --signoff build/signoff/opamp` (ngspice 45, 4 workers, 68 s) | 2026-12-25 16:02 | the corner, margin, supply, saturation, crossing and offset tables |
+| `python3 study/opamp/run.py --run /tmp/oa/study1` | 2026-12-25 15:57 | the same tables, to the digit, but for the signoff samples |
+| `python3 tests/opamp/hand_calc.py` | 2026-12-25 16:01 | the table of the second simulation |
+| `lattice size schematic/opamp.size.toml` (commit 5114165) | 2026-12-25 16:04 | the table column of the device table |
+| one-off sizing sweeps and fault probes outside the repository | 2026-12-25 15:38 to 16:00 | the sizing-run table, the 130 fF figure and the start-up fault's currents |
+
+## Not covered
+
+- Nothing here is extracted. The op amp has no layout, so every row is met on the schematic only
+  and its layout items stay in `signoff/pending`.
+- The drawn junctions (AD, AS, PD and PS) are not on the schematic, and N2 carries 40 fF in the
+  study only, not the 130 fF that the extracted cells give.
+- The crossings ran the ac and dc benches only, not the transient benches or mismatch.
+- Mismatch ran at tt and 1.08 V only, as the row asks.
+- The systematic offset (up to 5.88 mV at fs_hot) sets the start-up rows' figures and was not
+  designed out.
