@@ -8,8 +8,8 @@ netlists at every corner. Only a run whose last line is `SIGNOFF PASS` is signed
 project's own layout check, `check/matching.py`, reads each matched group back from its GDS and
 holds it to the matching rules below. `lattice size` sizes the two-stage op amp by the
 excess-bias method of the reference, with square-law parameters fitted to the kit's models. The
-op amp's bias generator exists as a schematic with its benches, signed off on the schematic by
-`signoff/opamp.toml` until the op amp is laid out.
+op amp and its bias generator exist as schematics with their benches, signed off on the
+schematic by `signoff/opamp.toml` until the op amp is laid out.
 
 ## Setting up and running
 
@@ -19,7 +19,9 @@ On a fresh machine with the tools listed below, from the top of a clone:
 make                 # builds lattice and every cell of the gallery into build/
 make check-matching  # the matching check on every gallery cell that has a match file
 make test            # Rust tests, the generator's bad-input cases, the bench and check tests,
-                     # the fit's and the sizing tests, and two ngspice runs of sized op amps
+                     # the fit's and the sizing tests, two ngspice runs of sized op amps, the
+                     # hand calculations of the bias generator and the op amp, and the op amp's
+                     # device-list check
 ```
 
 `.ci/run` installs what it uses, runs these three, then `signoff run signoff/primitives.toml` on
@@ -32,7 +34,7 @@ prints `signoff/pending` and fails when any step fails.
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Rust (cargo, with `RUSTUP_HOME=/root/.rustup`) | the `dactyl-lattice` package and `lattice` |
-| ngspice 45 | the ratio, passives and bias generator benches, the sizing comparison, the fit decks, the bias generator's study and hand calculation, and their tests |
+| ngspice 45 | the ratio, passives, bias generator and op amp benches, the sizing comparison, the fit decks, the studies and hand calculations of the bias generator and the op amp, and their tests |
 | Magic, netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
 | KLayout's Python module (`klayout.db` in `python3`) | the matching check |
 | sky130A under `$PDK_ROOT` | layers, rules, models and decks |
@@ -48,14 +50,14 @@ is committed and every build is `--locked`.
 |---|---|
 | `src/` | the library (tech, geom, layout, device, primitive, compiler, description, sizing) and `lattice` |
 | `cells/gallery.toml` | the gallery's cell descriptions |
-| `schematic/` | the netlists that LVS compares against, the match files, and the op amp's bias generator (`opamp_bias.spice`) |
-| `check/` | `matching.py`, the matching check |
-| `benches/` | ngspice benches (ratio, passives, and `opamp_bias/` with dc, slow_ramp and brownout) |
+| `schematic/` | the netlists that LVS compares against, the match files, the op amp (`opamp.spice`, written by `opamp.py`, with `opamp.match` and the sizing design `opamp.size.toml`) and its bias generator (`opamp_bias.spice`) |
+| `check/` | `matching.py`, the matching check, and `devices.py`, the op amp's device-list check |
+| `benches/` | ngspice benches (ratio, passives, `opamp/` with ac, dc, offset, startup, slow_ramp and brownout, and `opamp_bias/` with dc, slow_ramp and brownout) |
 | `signoff/` | sign-off configurations (`primitives.toml`, `opamp.toml`), the locked limits and the pending list |
-| `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, `tests/sizing/`, `tests/opamp_bias/`, the cases they read in `tests/cases/`, the spreadsheet cut from the reference in `tests/fixtures/`, and the planted faults in `tests/faults/` |
+| `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, `tests/sizing/`, `tests/opamp_bias/`, `tests/opamp/`, `tests/devices/`, the cases they read in `tests/cases/`, the spreadsheet cut from the reference in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `fit/` | the SKY130 square-law fit: its ngspice decks, `fit.py` and the table it writes |
-| `doc/` | the review table and notes (`doc/sizing.md` for the sizing, `doc/opamp_bias.md` for the bias generator) |
-| `study/` | studies and the benchmark, run outside CI (`study/sizing/` simulates sized op amps, `study/opamp_bias/` runs the bias generator at the corners and crossings) |
+| `doc/` | the review table and notes (`doc/sizing.md` for the sizing, `doc/opamp.md` for the op amp, `doc/opamp_bias.md` for the bias generator) |
+| `study/` | studies and the benchmark, run outside CI (`study/sizing/` simulates sized op amps, `study/opamp/` and `study/opamp_bias/` run the op amp and its generator at the corners and crossings) |
 
 A cell description names the kit and lists cells. A matched group gives the primitive
 (`ccpair`, `mirror` or `idpair`), the device (`nfet_01v8_lvt` or `pfet_01v8_lvt`), W and L in
@@ -189,7 +191,7 @@ copies of a PTAT current from a weak-inversion 1:8 beta multiplier and three hal
 current from a loop that holds a p-channel VSG across a res_high_po chain, and its start-up
 branch acts at DC. Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of 0.35 um or more,
 each device is written as segments of the size that the layout will draw, and the resistors are
-chains of 47 um res_high_po_0p35 strips. At tt IBIAS is 3.024 uA and the generator draws
+chains of 47 um res_high_po_0p35 strips. At tt IBIAS is 3.027 uA and the generator draws
 4.48 uA in all; over the seven corners IBIAS stays within 0.898 and 1.227 times that and the
 generator draws at most 5.23 uA. The circuit, its sizes and every figure are in
 `doc/opamp_bias.md`.
@@ -209,6 +211,36 @@ past 20 %, together with the tests of that script and of the study's runner.
 `python3 study/opamp_bias/run.py` runs the corners, the three crossings, the start-up with and
 without the branch, the saturation margins, the loop gain of the CTAT loop and 100 mismatch
 samples in about 45 s, outside CI.
+
+## Op amp
+
+`schematic/opamp.spice` is the two-stage Miller op amp (ports VDD, VSS, INP, INN and OUT): the
+n-channel pair M1 and M2 (16 x 6/2 each) on the p-channel mirror M3 and M4 (16 x 4/2 each) and
+the tail M7, the p-channel second stage M5 (8 x 8/1) on M6, the mirror M8:M7:M6 at 4:8:40
+segments of 4/3, Cc of four 12.1 um cap_mim_m3_1 plates (1.20 pF) and Rz of two 7 um
+res_high_po_0p35 strips (15.9 kohm) from the first-stage output to OUT, and the bias generator as
+an instance. `schematic/opamp.py` writes it, one instance line per drawn segment, because the
+kit's mismatch does not scale with m. `lattice size schematic/opamp.size.toml` gives the
+starting table, and `doc/opamp.md` sets the drawn sizes beside it with the reason for each change.
+Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, which
+`make check-devices` holds (`check/devices.py`, with its tests in `tests/devices/`).
+
+`signoff/opamp.toml` runs the six benches of `benches/opamp/` at the seven corners: ac, dc and
+offset in the 1 GH and 1 F unity-gain loop, startup with OUT tied to INN after a 1 us ramp, and
+slow_ramp and brownout with the same tie. offset runs 40 mismatch samples at tt and 1.08 V. On
+the schematic every row is met at every corner, at least 64.66 dB, 7.40 MHz and 63.19 deg, at
+most 50.31 uA, 5.88 mV of start-up error and 0.896 mV of offset sigma. The layout items stay in
+`signoff/pending`. The faults cc_halved and input_pair_lmin are caught at all seven corners.
+startup_removed is not caught by startup_slow_ramp, because the op amp follows its input on the
+tenth of its bias that the generator reaches without its branch, and it is listed.
+
+`make test` runs `tests/opamp/hand_calc.py`, which sets the ac bench's gain, UGF and phase margin
+at tt beside a hand calculation from the operating point and the kit's MIM and resistor models,
+and fails past 2 dB, 25 % or 10 deg or on a zero in the wrong half plane.
+`python3 study/opamp/run.py` runs every bench at the corners with and without 40 fF on the
+first-stage output, the supply with the bias at 1.3 times its tt value, the saturation margins,
+the ac and dc benches at the three crossings and 200 mismatch samples, in about 70 s on four
+workers, outside CI.
 
 ## Runs
 
@@ -282,10 +314,11 @@ crossings of the passives, and the ratio bench on a mirror or an interdigitated 
 rows. The gallery's groups with tap rows are all common-centroid pairs; a mirror and an
 interdigitated pair with tap rows passed DRC and LVS once outside CI (see Runs).
 
-For the op amp, `signoff/pending` names each row of `signoff/opamp.toml` that is not met yet:
-the locked rows and the two start-up rows, which wait for the op amp's schematic and benches,
-the three bias rows, which are met on the schematic and wait for the layout, and the fault
-startup_removed_brownout, which the brown-out bench does not catch. The row `opamp:*` stands
-for what signoff cannot name yet: the op amp's cell and layout and the faults cc_halved,
-input_pair_lmin and segment_off_centroid. The bias generator's crossings are done
-(`doc/opamp_bias.md`); `crossings:*` stays for the op amp, Rz and the mux.
+For the op amp, `signoff/pending` names each row of `signoff/opamp.toml` with its figure on the
+schematic: the locked rows, the two start-up rows and the three bias rows are all met on the
+schematic and wait for the layout. The faults startup_removed and startup_removed_brownout are
+listed as not caught. The row `opamp:*` stands for what signoff cannot name yet: the op amp's
+layout with its drc, lvs, pex and lef, the area rows and the fault segment_off_centroid. The
+crossings of the bias generator and of the op amp (ac and dc, Rz included) are done on the
+schematic (`doc/opamp_bias.md`, `doc/opamp.md`); `crossings:*` stays for the extracted op amp
+and the mux.

@@ -240,8 +240,8 @@ by bias_slow_ramp, the second is listed as not caught. The op amp's own rows and
 
 | run | when (UTC) | what it gave |
 |---|---|---|
-| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study` (ngspice 45, 10 conditions, 100 mismatch samples, 41 s), M8 at 4 x 4/3 | 2026-12-25 16:02 | every table above but the second simulation |
-| `python3 tests/opamp_bias/hand_calc.py`, M8 at 4 x 4/3 | 2026-12-25 16:05 | the table of the second simulation |
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study` (ngspice 45, 10 conditions, 100 mismatch samples, 41 s), M8 at 4 x 4/3 | 2026-12-25 16:00 | every table above but the second simulation |
+| `python3 tests/opamp_bias/hand_calc.py`, M8 at 4 x 4/3 | 2026-12-25 16:00 | the table of the second simulation |
 | `python3 study/opamp_bias/run.py --run /tmp/bias/study3`, M8 at 2 x 4/3 | 2026-12-25 15:14 | the earlier tables, within 0.1 % of IBIAS of these but for the dip floor, which a larger M8 raises |
 | `python3 tests/opamp_bias/hand_calc.py`, M8 at 2 x 4/3 | 2026-12-25 15:15 | IBIAS 3.0241 uA simulated against 3.0553 uA by hand |
 | `signoff run signoff/opamp.toml -v` | 2026-12-25 15:15 | SIGNOFF OPEN; bias_current 2.716 to 3.709 uA, bias_slow_ramp at most 0.00018 %, bias_brownout at most 0.00029 % on the schematic; startup_removed_ramp caught at ss_cold, ff_cold and sf_cold (91.7 % at ff_cold), startup_removed_brownout not caught |
@@ -256,5 +256,12 @@ ss_cold, both on the schematic without the branch and with the first cut's M8 of
   the two p-channel mirrors, MB8 and MB9) need the pair with a source per device and the
   one-device array of the primitives issue before they can be drawn.
 - Loop gain and mismatch run in the study only. CI sees the loop only through the ramp rows.
+- The mismatch figure is too large. The schematic writes each device as one kit instance with m,
+  and the kit's mismatch terms scale with the subcircuit's `mult` parameter, not with m, so m
+  segments draw one mismatch between them. In a one-off run (60 diodes of nfet_01v8_lvt 8/4 at
+  1 uA, tt, seed 3, 2026-12-25 16:15) m=8 gave a VGS sigma of 0.88 mV, the same as one segment,
+  and eight repeated instances gave 0.37 mV. The op amp's schematic repeats its segments for this
+  reason. The generator keeps m until its layout issue draws it segment by segment, and its
+  3.8 % stands as an upper bound.
 - The start-up has not been run with VDD ramps faster than 1 ms, nor with a dip below 0.2 V or
   longer than 100 us, which would discharge VN.
