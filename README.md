@@ -246,8 +246,8 @@ workers, outside CI.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 78c9f21) | 2026-12-25 16:29 to 16:34 | passed in 4 min 27 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 111 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 31 + 60, test-devices 45, all passed, and the device-list check passed |
-| `signoff run signoff/opamp.toml` in that run | 2026-12-25 16:33 | every op amp row met on the schematic at the seven corners (12 of 23 spec items, the other 11 the layout items in `signoff/pending`); cc_halved, input_pair_lmin and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 78c9f21) | 2026-12-25 16:11 to 16:16 | passed in 4 min 27 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 111 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 31 + 60, test-devices 45, all passed, and the device-list check passed |
+| `signoff run signoff/opamp.toml` in that run | 2026-12-25 16:15 | every op amp row met on the schematic at the seven corners (12 of 23 spec items, the other 11 the layout items in `signoff/pending`); cc_halved, input_pair_lmin and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed |
 | `python3 study/opamp/run.py --run /tmp/oa/study2 --signoff build/signoff/opamp` | 2026-12-25 16:02 | the tables of `doc/opamp.md`: worst 64.66 dB, 7.40 MHz and 63.19 deg on the schematic, 61.89 deg with 40 fF on N2, 53.54 uA with the bias at 1.3 times, offset sigma 0.866 mV over 200 samples |
 | `python3 tests/opamp/hand_calc.py` | 2026-12-25 16:01 | 67.49 dB, 9.63 MHz and 76.0 deg by hand against 67.44 dB, 10.50 MHz and 73.5 deg simulated at tt; the zero in the left half plane in both |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit e4ce73e) | 2026-12-25 15:15 to 15:19 | passed in 3 min 30 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 111 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, all passed |

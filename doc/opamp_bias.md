@@ -259,7 +259,7 @@ ss_cold, both on the schematic without the branch and with the first cut's M8 of
 - The mismatch figure is too large. The schematic writes each device as one kit instance with m,
   and the kit's mismatch terms scale with the subcircuit's `mult` parameter, not with m, so m
   segments draw one mismatch between them. In a one-off run (60 diodes of nfet_01v8_lvt 8/4 at
-  1 uA, tt, seed 3, 2026-12-25 16:15) m=8 gave a VGS sigma of 0.88 mV, the same as one segment,
+  1 uA, tt, seed 3, 2026-12-25 16:06) m=8 gave a VGS sigma of 0.88 mV, the same as one segment,
   and eight repeated instances gave 0.37 mV. The op amp's schematic repeats its segments for this
   reason. The generator keeps m until its layout issue draws it segment by segment, and its
   3.8 % stands as an upper bound.
