@@ -61,7 +61,7 @@ The table sets where to start, and simulation moved every size:
 
 We started from the first cut of the plan (M1 and M2 at 8 segments, M7 at 4, M8 at 2, M6 at 20,
 Rz two 3.05 um strips, about 7.9 kohm) with the real generator, and changed one thing at a time.
-These were one-off sweeps outside the repository (2026-12-25, 15:38 to 15:51, the seven corners,
+These were one-off sweeps outside the repository (2026-12-25, 15:36 to 15:41, the seven corners,
 ngspice 45), all with 40 fF from N2 to VSS but the first row, which has none.
 
 | step | gain, worst (dB) | UGF, worst (MHz) | PM, worst (deg) | M7 at ss_cold, VDS / VDSAT (mV) |
@@ -267,7 +267,7 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
 | `python3 study/opamp/run.py --run /tmp/oa/study1` | 2026-12-25 15:57 | the same tables, to the digit, but for the signoff samples |
 | `python3 tests/opamp/hand_calc.py` | 2026-12-25 16:01 | the table of the second simulation |
 | `lattice size schematic/opamp.size.toml` (commit 5114165) | 2026-12-25 16:04 | the table column of the device table |
-| one-off sizing sweeps and fault probes outside the repository | 2026-12-25 15:38 to 16:00 | the sizing-run table, the 130 fF figure and the start-up fault's currents |
+| one-off sizing sweeps and fault probes outside the repository | 2026-12-25 15:36 to 15:59 | the sizing-run table, the 130 fF figure and the start-up fault's currents |
 
 ## Not covered
 
