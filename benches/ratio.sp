@@ -59,6 +59,26 @@ Vma11 g11 da11 0
 Vmb11 g11 db11 0
 Ibias11 0 g11 16u
 
+X12 da12 g12 db12 g12 0 0 ccpair_nlvt_w6050_l3660_nf2_2x8
+Vma12 g12 da12 0
+Vmb12 g12 db12 0
+Ibias12 0 g12 16u
+
+X13 da13 g13 db13 g13 vdd vdd ccpair_plvt_w2450_l1960_nf2_2x8
+Vma13 da13 g13 0
+Vmb13 db13 g13 0
+Ibias13 g13 0 16u
+
+X14 da14 g14 db14 g14 vdd vdd ccpair_plvt_w3040_l1910_nf2_2x8
+Vma14 da14 g14 0
+Vmb14 db14 g14 0
+Ibias14 g14 0 16u
+
+X15 da15 g15 db15 g15 vdd vdd idpair_plvt_w7130_l1500_nf1_4x4
+Vma15 da15 g15 0
+Vmb15 db15 g15 0
+Ibias15 g15 0 16u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -66,9 +86,9 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* DEVICES: drain current and segment count, grouped as X1 to X11
-let current = vector(23)
-let segments = vector(23)
+* DEVICES: drain current and segment count, grouped as X1 to X15
+let current = vector(31)
+let segments = vector(31)
 let current[0] = i(vma1)
 let current[1] = i(vmb1)
 let current[2] = i(vma2)
@@ -92,6 +112,14 @@ let current[19] = i(vma10)
 let current[20] = i(vmb10)
 let current[21] = i(vma11)
 let current[22] = i(vmb11)
+let current[23] = i(vma12)
+let current[24] = i(vmb12)
+let current[25] = i(vma13)
+let current[26] = i(vmb13)
+let current[27] = i(vma14)
+let current[28] = i(vmb14)
+let current[29] = i(vma15)
+let current[30] = i(vmb15)
 let segments[0] = 8
 let segments[1] = 8
 let segments[2] = 8
@@ -115,10 +143,18 @@ let segments[19] = 6
 let segments[20] = 6
 let segments[21] = 8
 let segments[22] = 8
+let segments[23] = 8
+let segments[24] = 8
+let segments[25] = 8
+let segments[26] = 8
+let segments[27] = 8
+let segments[28] = 8
+let segments[29] = 8
+let segments[30] = 8
 
 * GROUP TOTALS, per device
-let group_current = vector(23)
-let group_segments = vector(23)
+let group_current = vector(31)
+let group_segments = vector(31)
 let group_current[0] = current[0] + current[1]
 let group_current[1] = group_current[0]
 let group_current[2] = current[2] + current[3]
@@ -142,6 +178,14 @@ let group_current[19] = current[19] + current[20]
 let group_current[20] = group_current[19]
 let group_current[21] = current[21] + current[22]
 let group_current[22] = group_current[21]
+let group_current[23] = current[23] + current[24]
+let group_current[24] = group_current[23]
+let group_current[25] = current[25] + current[26]
+let group_current[26] = group_current[25]
+let group_current[27] = current[27] + current[28]
+let group_current[28] = group_current[27]
+let group_current[29] = current[29] + current[30]
+let group_current[30] = group_current[29]
 let group_segments[0] = 16
 let group_segments[1] = 16
 let group_segments[2] = 16
@@ -165,6 +209,14 @@ let group_segments[19] = 12
 let group_segments[20] = 12
 let group_segments[21] = 16
 let group_segments[22] = 16
+let group_segments[23] = 16
+let group_segments[24] = 16
+let group_segments[25] = 16
+let group_segments[26] = 16
+let group_segments[27] = 16
+let group_segments[28] = 16
+let group_segments[29] = 16
+let group_segments[30] = 16
 
 * ERROR PER DEVICE
 let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
@@ -182,6 +234,10 @@ let error_idpair_nlvt_w3000_l1000_nf1_2x4_pct = vecmax(error[15,16])
 let error_ccpair_plvt_w5240_l3550_nf3_2x6_pct = vecmax(error[17,18])
 let error_ccpair_plvt_w6420_l3400_nf1_2x6_pct = vecmax(error[19,20])
 let error_ccpair_nlvt_w8000_l2000_nf3_4x4_pct = vecmax(error[21,22])
+let error_ccpair_nlvt_w6050_l3660_nf2_2x8_pct = vecmax(error[23,24])
+let error_ccpair_plvt_w2450_l1960_nf2_2x8_pct = vecmax(error[25,26])
+let error_ccpair_plvt_w3040_l1910_nf2_2x8_pct = vecmax(error[27,28])
+let error_idpair_plvt_w7130_l1500_nf1_4x4_pct = vecmax(error[29,30])
 let worst_error_pct = vecmax(error)
 let segment_current_min_ua = vecmin(segment_current)
 let segment_current_max_ua = vecmax(segment_current)
@@ -197,6 +253,10 @@ print error_idpair_nlvt_w3000_l1000_nf1_2x4_pct
 print error_ccpair_plvt_w5240_l3550_nf3_2x6_pct
 print error_ccpair_plvt_w6420_l3400_nf1_2x6_pct
 print error_ccpair_nlvt_w8000_l2000_nf3_4x4_pct
+print error_ccpair_nlvt_w6050_l3660_nf2_2x8_pct
+print error_ccpair_plvt_w2450_l1960_nf2_2x8_pct
+print error_ccpair_plvt_w3040_l1910_nf2_2x8_pct
+print error_idpair_plvt_w7130_l1500_nf1_4x4_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua

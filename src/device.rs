@@ -273,11 +273,13 @@ pub fn guard_ring(kind: MosType, inner: Rect) -> (Vec<Shape>, Vec<Rect>) {
     }
 
     // Contacts: the bottom and top sides run corner to corner, the left and right sides stop
-    // a contact space short of them.
-    let cuts = |size: i64, space: i64, shapes: &mut Vec<Shape>, layer: Layer| {
+    // a contact space short of them. The li of a run is no wider than its licons, so li.5 needs
+    // the li to reach past the run's end contacts, whatever the ring's length.
+    let licon_end = LICON_TAP_ENCLOSURE_ONE.max((TAP_WIDTH - LI_WIDTH) / 2 + LI_LICON_ENCLOSURE_ONE);
+    let cuts = |size: i64, space: i64, end: i64, shapes: &mut Vec<Shape>, layer: Layer| {
         let across_low = outer.y0 + (TAP_WIDTH - size) / 2;
         let across_high = inner.y1 + (TAP_WIDTH - size) / 2;
-        for x0 in cut_row(outer.x0 + LICON_TAP_ENCLOSURE_ONE, outer.x1 - LICON_TAP_ENCLOSURE_ONE, size, space) {
+        for x0 in cut_row(outer.x0 + end, outer.x1 - end, size, space) {
             shapes.push(Shape { layer, rect: Rect::new(x0, across_low, x0 + size, across_low + size) });
             shapes.push(Shape { layer, rect: Rect::new(x0, across_high, x0 + size, across_high + size) });
         }
@@ -290,8 +292,8 @@ pub fn guard_ring(kind: MosType, inner: Rect) -> (Vec<Shape>, Vec<Rect>) {
             shapes.push(Shape { layer, rect: Rect::new(right, y0, right + size, y0 + size) });
         }
     };
-    cuts(LICON_SIZE, LICON_SPACE, &mut shapes, LICON);
-    cuts(MCON_SIZE, MCON_SPACE, &mut shapes, MCON);
+    cuts(LICON_SIZE, LICON_SPACE, licon_end, &mut shapes, LICON);
+    cuts(MCON_SIZE, MCON_SPACE, LICON_TAP_ENCLOSURE_ONE, &mut shapes, MCON);
 
     if kind.is_pmos() {
         shapes.push(Shape {
