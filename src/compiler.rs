@@ -42,9 +42,6 @@ pub const RING_CONTACT_OFFSET: i64 = RING_CLEARANCE + TAP_WIDTH / 2;
 pub const TAP_OFFSET: i64 = TRUNK_OVERHANG + RING_CONTACT_OFFSET;
 /// Between two rows that hold a tap row, in place of ROW_GAP.
 pub const TAP_ROW_GAP: i64 = 2 * TAP_OFFSET;
-/// Tap rows go in mirrored pairs of gaps, and every choice of pairs is tried, so the number
-/// of pairs is bounded. 16 pairs allow 33 rows.
-pub const MOST_TAP_PAIRS: usize = 16;
 
 fn via_at(x: i64, y: i64) -> Rect {
     Rect::new(x - VIA1_SIZE / 2, y - VIA1_SIZE / 2, x - VIA1_SIZE / 2 + VIA1_SIZE, y - VIA1_SIZE / 2 + VIA1_SIZE)
@@ -265,54 +262,97 @@ pub fn worst_reach(rows: &[RowSpan], gaps: &[usize]) -> (i64, usize) {
     worst
 }
 
+/// Farthest that any diffusion of rows `low` to `high` - 1 lies from the two taps that bound
+/// them, with tap rows in gaps `low` and `high` and none between. Gap 0 and gap rows.len()
+/// stand for the ring's bottom and top contacts.
+pub fn span_reach(rows: &[RowSpan], low: usize, high: usize) -> i64 {
+    let (below, mut base) = if low == 0 { (rows[0].drawn.0 - RING_CONTACT_OFFSET, 0) } else { (0, TAP_OFFSET) };
+    let mut bases = Vec::with_capacity(high - low);
+    for row in &rows[low..high] {
+        bases.push(base);
+        base += row.height + ROW_GAP;
+    }
+    let last = &rows[high - 1];
+    let last_base = bases[bases.len() - 1];
+    let above = if high == rows.len() {
+        last_base + last.drawn.1 + RING_CONTACT_OFFSET
+    } else {
+        last_base + last.height + TAP_ROW_GAP - TAP_OFFSET
+    };
+    rows[low..high]
+        .iter()
+        .zip(&bases)
+        .map(|(row, base)| farthest((base + row.diff.0, base + row.diff.1), below, above))
+        .max()
+        .unwrap_or(i64::MIN)
+}
+
 /// The gaps that get a tap row: none when the ring's sides reach across the group; else the
 /// fewest, in mirrored pairs about the group's centre, that bring every diffusion under the
 /// latch-up reach of a tap, and of those the set with the smallest worst distance.
+///
+/// The lower half's gaps are walked from the ring upwards. A pair at gap `high` and its mirror
+/// follows a pair at `low` (or the ring) and costs the worst reach of the rows between them on
+/// both sides, so the best plan ending at each gap is known once every gap below it is. Reach
+/// only grows as `high` moves up, so each gap looks up only as far as the reach allows.
 pub fn plan_tap_rows(rows: &[RowSpan], across: i64) -> Result<Vec<usize>, String> {
     if across < LATCHUP_TAP_REACH || rows.is_empty() {
         return Ok(Vec::new());
     }
     let count = rows.len();
-    let pairs: Vec<Vec<usize>> =
-        (1..=count / 2).map(|gap| if 2 * gap == count { vec![gap] } else { vec![gap, count - gap] }).collect();
-    if pairs.len() > MOST_TAP_PAIRS {
-        return Err(format!(
-            "tap rows are planned for at most {} rows, the pattern has {}",
-            2 * MOST_TAP_PAIRS + 1,
-            count
-        ));
-    }
-    let mut best: Option<(usize, i64, Vec<usize>)> = None;
-    for mask in 0..1usize << pairs.len() {
-        let mut gaps: Vec<usize> =
-            pairs.iter().enumerate().filter(|(bit, _)| mask >> bit & 1 == 1).flat_map(|(_, pair)| pair.clone()).collect();
-        gaps.sort_unstable();
-        let (distance, _) = worst_reach(rows, &gaps);
-        if distance >= LATCHUP_TAP_REACH {
+    let half = count / 2;
+    let better = |candidate: (usize, i64), current: Option<(usize, i64, usize)>| match current {
+        None => true,
+        Some((tap_rows, least, _)) => candidate < (tap_rows, least),
+    };
+
+    // (tap rows, worst distance, the gap below) of the best plan with a pair at each gap
+    let mut best: Vec<Option<(usize, i64, usize)>> = vec![None; half + 1];
+    best[0] = Some((0, i64::MIN, 0));
+    let mut finish: Option<(usize, i64, usize)> = None;
+    for low in 0..=half {
+        let Some((tap_rows, worst, _)) = best[low] else {
             continue;
-        }
-        let better = match &best {
-            None => true,
-            Some((tap_rows, least, _)) => (gaps.len(), distance) < (*tap_rows, *least),
         };
-        if better {
-            best = Some((gaps.len(), distance, gaps));
+        let middle = if 2 * low == count { i64::MIN } else { span_reach(rows, low, count - low) };
+        if middle < LATCHUP_TAP_REACH && better((tap_rows, worst.max(middle)), finish) {
+            finish = Some((tap_rows, worst.max(middle), low));
+        }
+        for high in low + 1..=half {
+            let lower = span_reach(rows, low, high);
+            let upper = span_reach(rows, count - high, count - low);
+            if lower >= LATCHUP_TAP_REACH || upper >= LATCHUP_TAP_REACH {
+                break;
+            }
+            let added = if 2 * high == count { 1 } else { 2 };
+            let candidate = (tap_rows + added, worst.max(lower).max(upper));
+            if better(candidate, best[high]) {
+                best[high] = Some((candidate.0, candidate.1, low));
+            }
         }
     }
-    match best {
-        Some((_, _, gaps)) => Ok(gaps),
-        None => {
-            let every: Vec<usize> = (1..count).collect();
-            let (distance, row) = worst_reach(rows, &every);
-            Err(format!(
-                "no tap rows bring every diffusion within {} um of a tap: row {} from the bottom lies {} um \
-                 from the nearest even with a tap row in every gap",
-                microns(LATCHUP_TAP_REACH),
-                row,
-                microns(distance)
-            ))
+
+    let Some((_, _, mut gap)) = finish else {
+        let every: Vec<usize> = (1..count).collect();
+        let (distance, row) = worst_reach(rows, &every);
+        return Err(format!(
+            "no tap rows bring every diffusion within {} um of a tap: row {} from the bottom lies {} um \
+             from the nearest even with a tap row in every gap",
+            microns(LATCHUP_TAP_REACH),
+            row,
+            microns(distance)
+        ));
+    };
+    let mut gaps = Vec::new();
+    while gap > 0 {
+        gaps.push(gap);
+        if 2 * gap != count {
+            gaps.push(count - gap);
         }
+        gap = best[gap].map_or(0, |(_, _, below)| below);
     }
+    gaps.sort_unstable();
+    Ok(gaps)
 }
 
 // PLACE
@@ -574,6 +614,7 @@ pub fn write_all(built: &[Built], out: &Path) -> Result<(), String> {
 mod tests {
     use super::*;
     use crate::device::MosParams;
+    use crate::layout::Shape;
     use crate::primitive::{ccpair, PatternSpec};
 
     fn pair(w: i64, fingers: i64, rows: &[&str]) -> Group {
@@ -676,12 +717,93 @@ mod tests {
         assert!(err.contains("no tap rows bring every diffusion within 15 um"), "{}", err);
     }
 
+    /// Every mirrored set of gaps, fewest tap rows first and then the smallest worst distance,
+    /// the first found on a tie: the planner as it was before it walked the gaps.
+    fn every_plan(rows: &[RowSpan]) -> Option<(usize, i64, Vec<usize>)> {
+        let count = rows.len();
+        let pairs: Vec<Vec<usize>> =
+            (1..=count / 2).map(|gap| if 2 * gap == count { vec![gap] } else { vec![gap, count - gap] }).collect();
+        let mut best: Option<(usize, i64, Vec<usize>)> = None;
+        for mask in 0..1usize << pairs.len() {
+            let mut gaps: Vec<usize> =
+                pairs.iter().enumerate().filter(|(bit, _)| mask >> bit & 1 == 1).flat_map(|(_, pair)| pair.clone()).collect();
+            gaps.sort_unstable();
+            let (distance, _) = worst_reach(rows, &gaps);
+            if distance < LATCHUP_TAP_REACH && best.as_ref().map_or(true, |(taps, least, _)| (gaps.len(), distance) < (*taps, *least)) {
+                best = Some((gaps.len(), distance, gaps));
+            }
+        }
+        best
+    }
+
+    /// Rows of the given heights in um, each drawn 30 nm past its frame, with the diffusion
+    /// 1.7 um above its base and 1.6 um below its top.
+    fn rows_of(heights: &[i64]) -> Vec<RowSpan> {
+        heights
+            .iter()
+            .map(|height| RowSpan { height: height * 1000, drawn: (-30, height * 1000 + 30), diff: (1700, height * 1000 - 1600) })
+            .collect()
+    }
+
     #[test]
-    fn too_many_rows_are_refused() {
-        let rows = vec![RowSpan { height: 10_000, drawn: (-30, 10_030), diff: (1700, 8000) }; 35];
-        let err = plan_tap_rows(&rows, 20_000).unwrap_err();
-        assert!(err.contains("at most 33 rows, the pattern has 35"), "{}", err);
-        assert!(plan_tap_rows(&rows[..33], 20_000).is_ok());
+    fn walked_plan_matches_every_plan_up_to_twenty_rows() {
+        let shapes: [&[i64]; 5] = [&[4], &[8], &[12], &[5, 9], &[14, 4, 7]];
+        for shape in shapes {
+            for count in 1..=20 {
+                let heights: Vec<i64> = (0..count).map(|row| shape[row % shape.len()]).collect();
+                let rows = rows_of(&heights);
+                let walked = plan_tap_rows(&rows, 20_000);
+                match every_plan(&rows) {
+                    Some((taps, least, _)) => {
+                        let gaps = walked.unwrap_or_else(|err| panic!("{:?}: {}", heights, err));
+                        assert_eq!((gaps.len(), worst_reach(&rows, &gaps).0), (taps, least), "{:?}", heights);
+                    }
+                    None => assert!(walked.is_err(), "{:?}", heights),
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn gallery_groups_keep_their_tap_rows() {
+        let groups = [
+            (MosType::PfetLvt, 5240, 3550, 3, vec!["DDDDDDDD", "DABBAABD", "DBAABBAD", "DDDDDDDD"]),
+            (MosType::PfetLvt, 6420, 3400, 1, vec!["DDDDDDDD", "DABBAABD", "DBAABBAD", "DDDDDDDD"]),
+            (MosType::NfetLvt, 8000, 2000, 3, FOUR_ROWS.to_vec()),
+            (MosType::NfetLvt, 6050, 3660, 2, vec!["DDDDDDDDDD", "DABBAABBAD", "DBAABBAABD", "DDDDDDDDDD"]),
+            (MosType::PfetLvt, 7130, 1500, 1, vec!["DDDDDD", "DABABD", "DBABAD", "DABABD", "DBABAD", "DDDDDD"]),
+        ];
+        for (kind, w, l, fingers, rows) in groups {
+            let spec = PatternSpec { params: MosParams { kind, w, l, fingers }, rows: rows.iter().map(|row| row.to_string()).collect() };
+            let group = if rows[1].starts_with("DABA") { crate::primitive::interdigitated(&spec) } else { ccpair(&spec) }.unwrap();
+            let frame = frame(&group);
+            let walked = plan_tap_rows(&frame.spans(), frame.across(rows[0].len())).unwrap();
+            let every = every_plan(&frame.spans()).map(|(_, _, gaps)| gaps).unwrap();
+            let expected = if frame.across(rows[0].len()) < LATCHUP_TAP_REACH { Vec::new() } else { every };
+            assert_eq!(walked, expected, "{}", group.name);
+        }
+    }
+
+    #[test]
+    fn sixty_four_rows_get_mirrored_tap_rows_within_reach() {
+        let rows = rows_of(&[10; 64]);
+        let gaps = plan_tap_rows(&rows, 20_000).unwrap();
+        assert!(!gaps.is_empty());
+        for gap in &gaps {
+            assert!(gaps.contains(&(64 - gap)), "{:?} is not mirrored about row 32", gaps);
+        }
+        assert!(worst_reach(&rows, &gaps).0 < LATCHUP_TAP_REACH);
+        // One pair fewer leaves a stretch of rows out of reach wherever it goes
+        let (distance, _) = worst_reach(&rows, &gaps[1..gaps.len() - 1]);
+        assert!(distance >= LATCHUP_TAP_REACH, "{} nm", distance);
+    }
+
+    #[test]
+    fn unreachable_row_is_named_for_a_tall_group() {
+        let mut heights = vec![10; 64];
+        heights[40] = 35;
+        let err = plan_tap_rows(&rows_of(&heights), 20_000).unwrap_err();
+        assert!(err.contains("row 40 from the bottom"), "{}", err);
     }
 
     // CENTROIDS WITH TAP ROWS
@@ -777,5 +899,63 @@ mod tests {
         assert!(reach < LATCHUP_TAP_REACH, "{} nm", reach);
         let frame = frame(&group);
         assert!(reach <= worst_reach(&frame.spans(), &[2, 4]).0, "drawn {} nm", reach);
+    }
+
+    // LI.5 AT THE RING'S CONTACTS
+    /// Licons that break li.5: on two adjacent sides, no li shape reaches 80 nm past the cut.
+    fn li5_breaks(shapes: &[Shape]) -> Vec<Rect> {
+        let li: Vec<Rect> = shapes.iter().filter(|shape| shape.layer == LI).map(|shape| shape.rect).collect();
+        let reaches = |cut: &Rect, side: usize| {
+            let e = LI_LICON_ENCLOSURE_ONE;
+            let grown = match side {
+                0 => Rect::new(cut.x0 - e, cut.y0, cut.x1, cut.y1),
+                1 => Rect::new(cut.x0, cut.y0 - e, cut.x1, cut.y1),
+                2 => Rect::new(cut.x0, cut.y0, cut.x1 + e, cut.y1),
+                _ => Rect::new(cut.x0, cut.y0, cut.x1, cut.y1 + e),
+            };
+            li.iter().any(|rect| rect.contains(&grown))
+        };
+        shapes
+            .iter()
+            .filter(|shape| shape.layer == LICON)
+            .map(|shape| shape.rect)
+            .filter(|cut| (0..4).any(|side| !reaches(cut, side) && !reaches(cut, (side + 1) % 4)))
+            .collect()
+    }
+
+    fn w2450_l1960_pair() -> Group {
+        ccpair(&PatternSpec {
+            params: MosParams { kind: MosType::PfetLvt, w: 2450, l: 1960, fingers: 2 },
+            rows: ["DDDDDDDDDD", "DABBAABBAD", "DBAABBAABD", "DDDDDDDDDD"].iter().map(|row| row.to_string()).collect(),
+        })
+        .unwrap()
+    }
+
+    #[test]
+    fn li5_check_sees_a_contact_at_the_end_of_its_li() {
+        let cut = Rect::new(0, 0, LICON_SIZE, LICON_SIZE);
+        let flush = vec![
+            Shape { layer: LICON, rect: cut },
+            Shape { layer: LI, rect: Rect::new(-60, 0, 2_000, LICON_SIZE) },
+        ];
+        assert_eq!(li5_breaks(&flush), vec![cut]);
+        let reaching = vec![flush[0].clone(), Shape { layer: LI, rect: Rect::new(-80, 0, 2_000, LICON_SIZE) }];
+        assert!(li5_breaks(&reaching).is_empty());
+    }
+
+    #[test]
+    fn ring_contacts_keep_li5_at_the_drawn_ring_length_and_a_grid_step_either_side() {
+        let group = w2450_l1960_pair();
+        let built = compile(&group, "test").unwrap();
+        assert_eq!(built.cell.name, "ccpair_plvt_w2450_l1960_nf2_2x8");
+        assert!(li5_breaks(&built.cell.shapes).is_empty(), "{:?}", li5_breaks(&built.cell.shapes));
+
+        let outer = Rect::bounding(built.cell.shapes_on(TAP)).unwrap();
+        let inner = outer.grow(-TAP_WIDTH);
+        for step in [-GRID, 0, GRID] {
+            let ring = Rect::new(inner.x0, inner.y0, inner.x1 + step, inner.y1);
+            let (shapes, _) = guard_ring(MosType::PfetLvt, ring);
+            assert!(li5_breaks(&shapes).is_empty(), "ring {} nm wide: {:?}", ring.width(), li5_breaks(&shapes));
+        }
     }
 }
