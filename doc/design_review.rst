@@ -14,8 +14,8 @@ of opamp_cd and of the bias generator, each simulated alone on the schematic.
 It also records a second random draw of primitive sizes with a rerun of the
 compiler's benchmark, and a review of the architecture's block layout. The
 architecture ("dactyl-lattice architecture") has been changed for every
-finding but 24, whose faster tap-row planner it does not describe, and no
-limit was eased. We track all 27 findings, numbered as there,
+finding but 24, whose faster tap-row planner it does not describe (the
+README does), and no limit was eased. We track all 27 findings, numbered as there,
 and the two points that the first review noted without counting them. A row is
 covered where a test or run of this repository already shows the fix in full,
 and the row names that test or run. Every other row is not built yet and names
@@ -26,7 +26,7 @@ The layout library now holds the MOS segment, the three matched primitives
 (common-centroid pair, ratioed mirror and interdigitated pair, each inside a
 full dummy ring and a guard ring), the MIM capacitor and the res_high_po
 resistor, and the compiler with its centroid guard and its tap rows inside
-large groups. Its fifteen gallery cells
+large groups. Its nineteen gallery cells
 are signed off in CI by ``signoff run signoff/primitives.toml`` with the ratio
 and passives benches. The matching check (centroid, dummies, ring) runs in CI
 on every matched gallery cell, and the excess-bias sizing with its SKY130
@@ -523,7 +523,12 @@ study/benchmark is not run in CI.
        contact pitch is run outside CI.
      - the four sizes as gallery cells under drc and lvs of
        signoff/primitives.toml, and the ring-length sweep outside CI
-     - not built yet, the primitives (repair of the ring corners)
+     - built: the horizontal runs start their licons 0.14 um inside the
+       ring (li inset plus li.5), the four sizes pass drc and lvs in
+       signoff/primitives.toml with the ratio bench, a unit test holds li.5
+       at the ring length of the pfet 2.45/1.96 pair and a grid step either
+       side, and the ring-length study went from 19 of 21 clean lengths to
+       21 of 21 (README, Ring lengths)
    * - 24
      - The tap-row planner tries every mirrored set of gaps, so its time is
        exponential in the number of rows. On the benchmark's checkerboard
@@ -536,7 +541,11 @@ study/benchmark is not run in CI.
        square of the number of rows, and the cap on rows is removed.
      - the benchmark of study/benchmark up to 4096 segments, and a planner
        test at 64 rows
-     - not built yet, the primitives (tap-row planning)
+     - built: the planner walks the lower half's gaps and keeps the best
+       plan ending at each, with no cap on rows. It agrees with every
+       mirrored plan on groups of up to 20 rows in its tests, gives the
+       gallery the same tap rows (GDS unchanged), and plans a 64-row test
+       group. The benchmark runs to 4096 segments (0.118 s, 10 tap rows)
 
 Review of the block layout
 --------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LATTICE = ROOT / "target" / "release" / "lattice"
 CHECK = ROOT / "check" / "matching.py"
-SIDES = [4, 16, 32, 64]  # 16, 256, 1024 and 4096 segments, dummy ring included
+SIDES = [4, 8, 16, 24, 32, 48, 64]  # 16 to 4096 segments, dummy ring included
 REPEATS = 3
 
 
@@ -57,8 +57,9 @@ def timed(command, cwd):
 def main():
     runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/benchmark").resolve()
     print(f"cores: {len(os.sched_getaffinity(0))} of {os.cpu_count()}, best of {REPEATS} runs each")
-    print("| segments | lattice build (s) | matching check (s) |")
-    print("|---|---|---|")
+    print("| segments | lattice build (s) | ratio | matching check (s) | ratio |")
+    print("|---|---|---|---|---|")
+    previous = None
     for side in SIDES:
         folder = runs / f"array_{side * side}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -67,7 +68,9 @@ def main():
         gds = folder / "out" / "gds" / f"{name}.gds"
         match = folder / "schematic" / f"{name}.match"
         check = min(timed([sys.executable, CHECK, gds, match], folder) for _ in range(REPEATS))
-        print(f"| {side * side} | {build:.3f} | {check:.2f} |")
+        ratios = ("", "") if previous is None else (f"{build / previous[0]:.2f}", f"{check / previous[1]:.2f}")
+        print(f"| {side * side} | {build:.3f} | {ratios[0]} | {check:.2f} | {ratios[1]} |")
+        previous = (build, check)
 
 
 if __name__ == "__main__":

@@ -104,6 +104,10 @@ names the file, the field and the reason, and nothing is written.
 | `ccpair_plvt_w5240_l3550_nf3_2x6` | pfet_01v8_lvt 5.24/3.55, three fingers a segment, one tap row | 6, 6 | DA GA DB GB S VDD |
 | `ccpair_plvt_w6420_l3400_nf1_2x6` | pfet_01v8_lvt 6.42/3.4, one tap row | 6, 6 | DA GA DB GB S VDD |
 | `ccpair_nlvt_w8000_l2000_nf3_4x4` | nfet_01v8_lvt 8/2, three fingers a segment, four device rows, two tap rows | 8, 8 | DA GA DB GB S VSS |
+| `ccpair_nlvt_w6050_l3660_nf2_2x8` | nfet_01v8_lvt 6.05/3.66, two fingers a segment, one tap row | 8, 8 | DA GA DB GB S VSS |
+| `ccpair_plvt_w2450_l1960_nf2_2x8` | pfet_01v8_lvt 2.45/1.96, two fingers a segment | 8, 8 | DA GA DB GB S VDD |
+| `ccpair_plvt_w3040_l1910_nf2_2x8` | pfet_01v8_lvt 3.04/1.91, two fingers a segment | 8, 8 | DA GA DB GB S VDD |
+| `idpair_plvt_w7130_l1500_nf1_4x4` | pfet_01v8_lvt 7.13/1.5, four device rows | 8, 8 | DA GA DB GB S VDD |
 
 Each matched group is drawn inside a full ring of dummies of the same W and L, whose terminals
 all sit on the rail, and a closed p+ tap ring (n-channel) or n+ tap ring in the n-well
@@ -119,9 +123,15 @@ fingers and nf, as the kit's model takes them (`W=15.72 nf=3 m=6` for six segmen
 The kit's latch-up rules ask that every n-diffusion lie under 15 um from a p-tap contact (LU.2)
 and every p-diffusion under 15 um from an n-tap contact (LU.3). Magic measures that along x and
 y alike from the contact. Where the ring's left and right contacts leave part of a group out of
-that reach, the compiler adds tap rows between segment rows. It tries every set of gaps that is
-mirrored about the group's centre and takes the one with the fewest tap rows, then the smallest
-worst distance. A tap row is a contacted strip of the ring's tap type across the inside of the
+that reach, the compiler adds tap rows between segment rows, in pairs of gaps mirrored about the
+group's centre. Of those plans it takes the one with the fewest tap rows, then the smallest
+worst distance. It walks the lower half's gaps from the ring upwards and keeps the best plan
+that ends in a tap row at each gap. A pair's cost is the worst reach of the rows between it and
+the pair below it, on both halves, and the reach only grows as the next pair moves up. Each gap
+therefore looks only as far up as the latch-up reach allows, so the time grows linearly with
+the rows for a given segment height, and there is no cap on the rows. Its tests compare it with
+every mirrored plan on groups of up to 20 rows, and the gallery's GDS did not change when it
+replaced the planner that tried every plan (at most 33 rows). A tap row is a contacted strip of the ring's tap type across the inside of the
 ring, a diffusion space clear of its sides, with its implant run into the ring's and its met1
 onto the ring's met1. It widens the gap between two rows from 0.2 to 1.05 um, so the rows stay
 mirrored about the centre and a pattern that is symmetric about its centre keeps its
@@ -131,6 +141,14 @@ large p-channel pairs are the two sizes of a random draw that broke LU.3 with th
 They get one tap row each, and `ccpair_nlvt_w8000_l2000_nf3_4x4` gets two. Without tap rows,
 Magic finds 44 and 4 LU.3 markers on the p-channel pairs and 40 LU.2 markers on the n-channel
 group, and the fault `tap_rows_removed` of `signoff/primitives.toml` plants exactly that.
+
+The ring's li and met1 are as wide as its contacts. li.5 asks for 0.08 um of li past a licon on
+one of any two adjacent sides, so along a run the li must reach 0.08 um past the run's first
+and last licons. The horizontal runs therefore start their licons at 0.14 um from the ring's
+outer edge, the li's 0.06 um inset plus li.5, where licon.7's 0.12 um alone had left 0.06 um at
+some ring lengths. The cuts are centred in their span, so a ring that already had the room keeps
+its contacts where they were. Four sizes of a random draw that broke li.5 at the corners are
+gallery cells. Of the earlier cells none changed in GDS.
 
 The MIM capacitor shares one met3 bottom plate under all units. Each unit has its own capm,
 via3 array and met4 top plate, and met4 straps join the top plates. The plates are 1.2 um
@@ -246,6 +264,10 @@ workers, outside CI.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `python3 study/ring_lengths/run.py --lattice /tmp/oa/lattice_before --name ring_lengths_before`, with `lattice` built at commit 9cfdde9 and copied aside | 2026-12-25 16:21 | 19 of 21 ring lengths clean (table under Ring lengths) |
+| `python3 study/ring_lengths/run.py --name ring_lengths_after`, with the mended compiler | 2026-12-25 16:27 | 21 of 21 ring lengths clean |
+| `signoff run signoff/primitives.toml` with the four new cells | 2026-12-25 16:28 | SIGNOFF PASS, 19 cells; ratio errors of the four new cells at most 3.5e-5 % (tt, ss_cold, ff_hot), ratio_error of the gallery 0.0441 % at ss_cold as before |
+| `study/benchmark/run.py`, pinned to 2 cores | 2026-12-25 16:36 | the table under Benchmark, to 4096 segments with 10 tap rows |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 78c9f21) | 2026-12-25 16:11 to 16:16 | passed in 4 min 27 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 111 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 31 + 60, test-devices 45, all passed, and the device-list check passed |
 | `signoff run signoff/opamp.toml` in that run | 2026-12-25 16:15 | every op amp row met on the schematic at the seven corners (12 of 23 spec items, the other 11 the layout items in `signoff/pending`); cc_halved, input_pair_lmin and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed |
 | `python3 study/opamp/run.py --run /tmp/oa/study2 --signoff build/signoff/opamp` | 2026-12-25 16:02 | the tables of `doc/opamp.md`: worst 64.66 dB, 7.40 MHz and 63.19 deg on the schematic, 61.89 deg with 40 fF on N2, 53.54 uA with the bias at 1.3 times, offset sigma 0.866 mV over 200 samples |
@@ -289,25 +311,42 @@ The resistor is extracted with `parasitics = "c"`. With "rc", Magic adds about 1
 contact and mcon at each head that the kit's model already counts (8.062 kohm against 7.996 kohm
 at tt).
 
+### Ring lengths
+
+`study/ring_lengths/run.py` builds 21 sizes of one pair (pfet_01v8_lvt, W 2.45 um, a 2 x 2 core in
+its dummy ring) with L from 1.960 to 2.060 um in 5 nm steps and runs `signoff run --only drc`
+on them. The pair is four gates across, so each step lengthens the ring's horizontal runs by
+20 nm, and the 21 lengths span 400 nm, more than the 340 nm pitch of the licons. It is not part of
+CI.
+
+| lattice | clean ring lengths | failing |
+|---|---|---|
+| before the mend (the compiler of commit 9cfdde9) | 19 of 21 | L = 1.985 and 1.990 um, li.5 at the ring's corners in KLayout (4 markers each) and Magic (12 and 8) |
+| after the mend | 21 of 21 | |
+
 ### Benchmark
 
 `study/benchmark/run.py` builds and checks square checkerboard arrays of nfet_01v8_lvt 1/0.5
 segments (an `idpair` core inside its dummy ring), best of three runs each. It is not part of CI.
 
-| segments | `lattice build` (s) | matching check (s) |
-|---|---|---|
-| 16 | 0.003 | 0.18 |
-| 256 | 0.008 | 0.28 |
-| 1024 | 0.021 | 0.61 |
-| 4096 | 0.071 | 2.10 |
+| segments | `lattice build` (s) | ratio to the size before | matching check (s) | ratio to the size before |
+|---|---|---|---|---|
+| 16 | 0.004 | | 0.24 | |
+| 64 | 0.004 | 1.19 | 0.20 | 0.83 |
+| 256 | 0.008 | 1.93 | 0.28 | 1.39 |
+| 576 | 0.019 | 2.42 | 0.46 | 1.64 |
+| 1024 | 0.033 | 1.68 | 0.69 | 1.49 |
+| 2304 | 0.070 | 2.15 | 1.85 | 2.68 |
+| 4096 | 0.118 | 1.69 | 2.66 | 1.44 |
 
-That run was made on 2026-12-25 at 12:55, pinned to 2 of the machine's 8 cores, and each
-command is single-threaded. From 1024 to 4096 segments the build grows 3.4 times and the
-check 4.4 times once its start of about 0.17 s is taken off, so both grow about linearly. Below
-1024 segments the fixed start of each command dominates. The first version of the check grew
-with the square of the segment count (6.4 s at 4096 in a run at 12:36), because it looked up
-each gate's diffusion among all of them. It now looks them up in a grid of bins. The arrays
-were not run through DRC or sign-off.
+That run was made on 2026-12-25 at 16:36 (`taskset -c 2,3 python3 study/benchmark/run.py
+/tmp/oa/bench`), pinned to 2 of the machine's 8 cores, and each command is single-threaded.
+From 576 segments up the groups need tap rows (3 at 576, 10 at 4096), which the earlier planner
+refused past 33 rows. The segment count grows 2.25, 1.78, 2.25 and 1.78 times between the sizes,
+and the build 2.42, 1.68, 2.15 and 1.69 times, so it grows about linearly with the segments.
+The check grows between 1.4 and 2.7 times, about linearly once its start of about 0.2 s is
+taken off. Below 256 segments the fixed start of each command dominates. The arrays were not
+run through DRC or sign-off.
 
 ## Open items
 
