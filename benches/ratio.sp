@@ -79,6 +79,22 @@ Vma15 da15 g15 0
 Vmb15 db15 g15 0
 Ibias15 g15 0 16u
 
+X16 da16 g16 db16 g16 0 0 ccpair_nlvt_w6000_l2000_nf1_4x8
+Vma16 g16 da16 0
+Vmb16 g16 db16 0
+Ibias16 0 g16 32u
+
+X17 da17 g17 db17 g17 vdd vdd ccpair_plvt_w4000_l2000_nf1_4x8
+Vma17 da17 g17 0
+Vmb17 db17 g17 0
+Ibias17 g17 0 32u
+
+X18 da18 db18 dc18 g18 0 mirror_nlvt_w4000_l3000_nf1_r4_8_40_4x13
+Vma18 g18 da18 0
+Vmb18 g18 db18 0
+Vmc18 g18 dc18 0
+Ibias18 0 g18 52u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -86,9 +102,9 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* DEVICES: drain current and segment count, grouped as X1 to X15
-let current = vector(31)
-let segments = vector(31)
+* DEVICES: drain current and segment count, grouped as X1 to X18
+let current = vector(38)
+let segments = vector(38)
 let current[0] = i(vma1)
 let current[1] = i(vmb1)
 let current[2] = i(vma2)
@@ -120,6 +136,13 @@ let current[27] = i(vma14)
 let current[28] = i(vmb14)
 let current[29] = i(vma15)
 let current[30] = i(vmb15)
+let current[31] = i(vma16)
+let current[32] = i(vmb16)
+let current[33] = i(vma17)
+let current[34] = i(vmb17)
+let current[35] = i(vma18)
+let current[36] = i(vmb18)
+let current[37] = i(vmc18)
 let segments[0] = 8
 let segments[1] = 8
 let segments[2] = 8
@@ -151,10 +174,17 @@ let segments[27] = 8
 let segments[28] = 8
 let segments[29] = 8
 let segments[30] = 8
+let segments[31] = 16
+let segments[32] = 16
+let segments[33] = 16
+let segments[34] = 16
+let segments[35] = 4
+let segments[36] = 8
+let segments[37] = 40
 
 * GROUP TOTALS, per device
-let group_current = vector(31)
-let group_segments = vector(31)
+let group_current = vector(38)
+let group_segments = vector(38)
 let group_current[0] = current[0] + current[1]
 let group_current[1] = group_current[0]
 let group_current[2] = current[2] + current[3]
@@ -186,6 +216,13 @@ let group_current[27] = current[27] + current[28]
 let group_current[28] = group_current[27]
 let group_current[29] = current[29] + current[30]
 let group_current[30] = group_current[29]
+let group_current[31] = current[31] + current[32]
+let group_current[32] = group_current[31]
+let group_current[33] = current[33] + current[34]
+let group_current[34] = group_current[33]
+let group_current[35] = current[35] + current[36] + current[37]
+let group_current[36] = group_current[35]
+let group_current[37] = group_current[35]
 let group_segments[0] = 16
 let group_segments[1] = 16
 let group_segments[2] = 16
@@ -217,6 +254,13 @@ let group_segments[27] = 16
 let group_segments[28] = 16
 let group_segments[29] = 16
 let group_segments[30] = 16
+let group_segments[31] = 32
+let group_segments[32] = 32
+let group_segments[33] = 32
+let group_segments[34] = 32
+let group_segments[35] = 52
+let group_segments[36] = 52
+let group_segments[37] = 52
 
 * ERROR PER DEVICE
 let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
@@ -238,6 +282,9 @@ let error_ccpair_nlvt_w6050_l3660_nf2_2x8_pct = vecmax(error[23,24])
 let error_ccpair_plvt_w2450_l1960_nf2_2x8_pct = vecmax(error[25,26])
 let error_ccpair_plvt_w3040_l1910_nf2_2x8_pct = vecmax(error[27,28])
 let error_idpair_plvt_w7130_l1500_nf1_4x4_pct = vecmax(error[29,30])
+let error_ccpair_nlvt_w6000_l2000_nf1_4x8_pct = vecmax(error[31,32])
+let error_ccpair_plvt_w4000_l2000_nf1_4x8_pct = vecmax(error[33,34])
+let error_mirror_nlvt_w4000_l3000_nf1_r4_8_40_4x13_pct = vecmax(error[35,37])
 let worst_error_pct = vecmax(error)
 let segment_current_min_ua = vecmin(segment_current)
 let segment_current_max_ua = vecmax(segment_current)
@@ -257,6 +304,9 @@ print error_ccpair_nlvt_w6050_l3660_nf2_2x8_pct
 print error_ccpair_plvt_w2450_l1960_nf2_2x8_pct
 print error_ccpair_plvt_w3040_l1910_nf2_2x8_pct
 print error_idpair_plvt_w7130_l1500_nf1_4x4_pct
+print error_ccpair_nlvt_w6000_l2000_nf1_4x8_pct
+print error_ccpair_plvt_w4000_l2000_nf1_4x8_pct
+print error_mirror_nlvt_w4000_l3000_nf1_r4_8_40_4x13_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua
