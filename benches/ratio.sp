@@ -95,6 +95,29 @@ Vmb18 g18 db18 0
 Vmc18 g18 dc18 0
 Ibias18 0 g18 52u
 
+* An array is a group of one device, so its drawn share is the whole group and its error
+* reads zero by construction. It only shows that the extracted array conducts its 1 uA per
+* segment from DA to S at a solvable operating point, so an open drain, gate or source
+* voids the run. A short to the rail or a lost segment does not show here.
+X19 da19 g19 vdd vdd array_plvt_w8000_l1000_nf1_2x4
+Vma19 da19 g19 0
+Ibias19 g19 0 8u
+
+X20 da20 g20 0 0 array_nlvt_w20000_l20000_nf1_1x3
+Vma20 g20 da20 0
+Ibias20 0 g20 3u
+
+* The source pairs' sources are tied to the rail here, outside the cells
+X21 da21 g21 0 db21 g21 0 0 sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3
+Vma21 g21 da21 0
+Vmb21 g21 db21 0
+Ibias21 0 g21 9u
+
+X22 da22 g22 vdd db22 g22 vdd vdd sourcepair_plvt_w2000_l1000_nf1_r4_4_2x4
+Vma22 da22 g22 0
+Vmb22 db22 g22 0
+Ibias22 g22 0 8u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -102,9 +125,9 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* DEVICES: drain current and segment count, grouped as X1 to X18
-let current = vector(38)
-let segments = vector(38)
+* DEVICES: drain current and segment count, grouped as X1 to X22
+let current = vector(44)
+let segments = vector(44)
 let current[0] = i(vma1)
 let current[1] = i(vmb1)
 let current[2] = i(vma2)
@@ -143,6 +166,12 @@ let current[34] = i(vmb17)
 let current[35] = i(vma18)
 let current[36] = i(vmb18)
 let current[37] = i(vmc18)
+let current[38] = i(vma19)
+let current[39] = i(vma20)
+let current[40] = i(vma21)
+let current[41] = i(vmb21)
+let current[42] = i(vma22)
+let current[43] = i(vmb22)
 let segments[0] = 8
 let segments[1] = 8
 let segments[2] = 8
@@ -181,10 +210,16 @@ let segments[34] = 16
 let segments[35] = 4
 let segments[36] = 8
 let segments[37] = 40
+let segments[38] = 8
+let segments[39] = 3
+let segments[40] = 1
+let segments[41] = 8
+let segments[42] = 4
+let segments[43] = 4
 
 * GROUP TOTALS, per device
-let group_current = vector(38)
-let group_segments = vector(38)
+let group_current = vector(44)
+let group_segments = vector(44)
 let group_current[0] = current[0] + current[1]
 let group_current[1] = group_current[0]
 let group_current[2] = current[2] + current[3]
@@ -223,6 +258,12 @@ let group_current[34] = group_current[33]
 let group_current[35] = current[35] + current[36] + current[37]
 let group_current[36] = group_current[35]
 let group_current[37] = group_current[35]
+let group_current[38] = current[38]
+let group_current[39] = current[39]
+let group_current[40] = current[40] + current[41]
+let group_current[41] = group_current[40]
+let group_current[42] = current[42] + current[43]
+let group_current[43] = group_current[42]
 let group_segments[0] = 16
 let group_segments[1] = 16
 let group_segments[2] = 16
@@ -261,6 +302,12 @@ let group_segments[34] = 32
 let group_segments[35] = 52
 let group_segments[36] = 52
 let group_segments[37] = 52
+let group_segments[38] = 8
+let group_segments[39] = 3
+let group_segments[40] = 9
+let group_segments[41] = 9
+let group_segments[42] = 8
+let group_segments[43] = 8
 
 * ERROR PER DEVICE
 let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
@@ -285,6 +332,10 @@ let error_idpair_plvt_w7130_l1500_nf1_4x4_pct = vecmax(error[29,30])
 let error_ccpair_nlvt_w6000_l2000_nf1_4x8_pct = vecmax(error[31,32])
 let error_ccpair_plvt_w4000_l2000_nf1_4x8_pct = vecmax(error[33,34])
 let error_mirror_nlvt_w4000_l3000_nf1_r4_8_40_4x13_pct = vecmax(error[35,37])
+let error_array_plvt_w8000_l1000_nf1_2x4_pct = vecmax(error[38,38])
+let error_array_nlvt_w20000_l20000_nf1_1x3_pct = vecmax(error[39,39])
+let error_sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3_pct = vecmax(error[40,41])
+let error_sourcepair_plvt_w2000_l1000_nf1_r4_4_2x4_pct = vecmax(error[42,43])
 let worst_error_pct = vecmax(error)
 let segment_current_min_ua = vecmin(segment_current)
 let segment_current_max_ua = vecmax(segment_current)
@@ -307,6 +358,10 @@ print error_idpair_plvt_w7130_l1500_nf1_4x4_pct
 print error_ccpair_nlvt_w6000_l2000_nf1_4x8_pct
 print error_ccpair_plvt_w4000_l2000_nf1_4x8_pct
 print error_mirror_nlvt_w4000_l3000_nf1_r4_8_40_4x13_pct
+print error_array_plvt_w8000_l1000_nf1_2x4_pct
+print error_array_nlvt_w20000_l20000_nf1_1x3_pct
+print error_sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3_pct
+print error_sourcepair_plvt_w2000_l1000_nf1_r4_4_2x4_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua

@@ -7,12 +7,12 @@ use toml::{Table, Value};
 use crate::compiler::compile;
 use crate::layout::Built;
 use crate::device::{MimParams, MosParams, Passive, ResParams, MIM_MAX_UNITS, RES_MAX_SEGMENTS};
-use crate::primitive::{ccpair, interdigitated, mirror, PatternSpec};
+use crate::primitive::{array, ccpair, interdigitated, mirror, source_pair, PatternSpec};
 use crate::tech::{
     res_high_po_model, MosType, GRID, KIT, MIM_MAX_SIDE, MIM_MIN_SIDE, RES_HIGH_PO_WIDTHS, RES_MIN_LENGTH,
 };
 
-const PRIMITIVES: [&str; 3] = ["ccpair", "mirror", "idpair"];
+const PRIMITIVES: [&str; 5] = ["ccpair", "mirror", "idpair", "array", "sourcepair"];
 const CELL_KEYS: [&str; 6] = ["primitive", "device", "w", "l", "fingers", "pattern"];
 
 /// One cell of a description, checked and ready to compile.
@@ -256,6 +256,8 @@ pub fn build(path: &Path) -> Result<Vec<Built>, String> {
                     "ccpair" => ccpair(&spec.pattern),
                     "mirror" => mirror(&spec.pattern),
                     "idpair" => interdigitated(&spec.pattern),
+                    "array" => array(&spec.pattern),
+                    "sourcepair" => source_pair(&spec.pattern),
                     other => Err(format!("unknown primitive '{}'", other)),
                 }
                 .map_err(|reason| field_error(&file, &field, reason))?;

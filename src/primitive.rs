@@ -139,14 +139,26 @@ pub fn ccpair_name(spec: &PatternSpec) -> String {
     group_name("ccpair", spec, "")
 }
 
-/// A mirror's name carries its ratio, the segment count of each device in letter order.
-pub fn mirror_name(spec: &PatternSpec, letters: &[char]) -> String {
+/// A ratio as the names carry it, the segment count of each device in letter order.
+fn ratio_tag(spec: &PatternSpec, letters: &[char]) -> String {
     let counts: Vec<String> = letters.iter().map(|letter| spec.count(*letter).to_string()).collect();
-    group_name("mirror", spec, &format!("r{}_", counts.join("_")))
+    format!("r{}_", counts.join("_"))
+}
+
+pub fn mirror_name(spec: &PatternSpec, letters: &[char]) -> String {
+    group_name("mirror", spec, &ratio_tag(spec, letters))
 }
 
 pub fn interdigitated_name(spec: &PatternSpec) -> String {
     group_name("idpair", spec, "")
+}
+
+pub fn array_name(spec: &PatternSpec) -> String {
+    group_name("array", spec, "")
+}
+
+pub fn source_pair_name(spec: &PatternSpec) -> String {
+    group_name("sourcepair", spec, &ratio_tag(spec, &['A', 'B']))
 }
 
 /// The common-centroid pair with its dummy ring: devices A and B, with ports
@@ -246,6 +258,40 @@ pub fn interdigitated(spec: &PatternSpec) -> Result<Group, String> {
     })
 }
 
+/// One device's segments inside the dummy ring: every segment inside it is A. Ports DA GA S
+/// and the rail.
+pub fn array(spec: &PatternSpec) -> Result<Group, String> {
+    check_pattern(spec, &['A'], 1)?;
+    let rail = spec.params.kind.rail().to_string();
+    Ok(Group {
+        name: array_name(spec),
+        params: spec.params,
+        pattern: spec.grid(),
+        devices: vec![DeviceNets::new('A', "DA", "GA", "S")],
+        ports: ["DA", "GA", "S", rail.as_str()].iter().map(|net| net.to_string()).collect(),
+        rail,
+    })
+}
+
+/// Devices A and B with a source each, at any ratio of segment counts, inside the dummy ring.
+/// The centroid guard holds their centroids together as for any pair. Ports DA GA SA DB GB SB
+/// and the rail.
+pub fn source_pair(spec: &PatternSpec) -> Result<Group, String> {
+    check_pattern(spec, &['A', 'B'], 1)?;
+    let rail = spec.params.kind.rail().to_string();
+    Ok(Group {
+        name: source_pair_name(spec),
+        params: spec.params,
+        pattern: spec.grid(),
+        devices: vec![
+            DeviceNets::new('A', "DA", "GA", "SA"),
+            DeviceNets::new('B', "DB", "GB", "SB"),
+        ],
+        ports: ["DA", "GA", "SA", "DB", "GB", "SB", rail.as_str()].iter().map(|net| net.to_string()).collect(),
+        rail,
+    })
+}
+
 fn pair_ports(rail: &str) -> Vec<String> {
     ["DA", "GA", "DB", "GB", "S", rail].iter().map(|net| net.to_string()).collect()
 }
@@ -292,5 +338,43 @@ mod tests {
             ccpair_name(&spec(&["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"])),
             "ccpair_nlvt_w3000_l1000_nf1_2x4"
         );
+    }
+
+    // ARRAY AND SOURCE PAIR
+    const PTAT_PAIR: [&str; 5] = ["DDDDD", "DBBBD", "DBABD", "DBBBD", "DDDDD"];
+
+    #[test]
+    fn array_holds_one_device() {
+        let group = array(&spec(&["DDDDDD", "DAAAAD", "DAAAAD", "DDDDDD"])).unwrap();
+        assert_eq!(group.name, "array_nlvt_w3000_l1000_nf1_2x4");
+        assert_eq!(group.ports, vec!["DA", "GA", "S", "VSS"]);
+        assert_eq!(group.net('A', Some(Terminal::Source)), "S");
+        assert_eq!(group.net(DUMMY, None), "VSS");
+        assert!(array(&spec(&["DDDDD", "DAAAD", "DDDDD"])).is_ok());
+    }
+
+    #[test]
+    fn array_refuses_a_second_device() {
+        let err = array(&spec(&["DDDDDD", "DAABAD", "DAAAAD", "DDDDDD"])).unwrap_err();
+        assert_eq!(err, "row 1 column 3 is 'B', inside the ring only 'A' may stand");
+        let err = array(&spec(&["DDDDDD", "DAADAD", "DDDDDD"])).unwrap_err();
+        assert!(err.contains("row 1 column 3 is 'D'"), "{}", err);
+    }
+
+    #[test]
+    fn source_pair_gives_each_device_its_source() {
+        let group = source_pair(&spec(&PTAT_PAIR)).unwrap();
+        assert_eq!(group.name, "sourcepair_nlvt_w3000_l1000_nf1_r1_8_3x3");
+        assert_eq!(group.ports, vec!["DA", "GA", "SA", "DB", "GB", "SB", "VSS"]);
+        assert_eq!(
+            (group.net('A', Some(Terminal::Source)), group.net('B', Some(Terminal::Source))),
+            ("SA".to_string(), "SB".to_string())
+        );
+    }
+
+    #[test]
+    fn source_pair_needs_both_devices() {
+        let err = source_pair(&spec(&["DDDDD", "DBBBD", "DDDDD"])).unwrap_err();
+        assert_eq!(err, "device 'A' has no segment");
     }
 }

@@ -178,3 +178,44 @@ fn tap_rows_that_move_a_centroid_fail() {
     let stderr = refuses("tap_rows_uneven_pitch.toml", "cell[0].pattern", "centroids differ");
     assert!(stderr.contains("ccpair_nlvt_w8000_l2000_nf3_4x4") && stderr.contains("the tap rows over rows [2, 4] from the bottom move them apart"), "{}", stderr);
 }
+
+// ARRAY
+#[test]
+fn one_row_array_builds() {
+    let (ok, stderr, out) = build("array_one_row.toml");
+    assert!(ok, "{}", stderr);
+    let name = "array_nlvt_w1000_l500_nf1_1x3";
+    let netlist = std::fs::read_to_string(out.join(format!("spice/{}.spice", name))).unwrap();
+    assert!(netlist.contains(&format!(".subckt {} DA GA S VSS\n", name)), "{}", netlist);
+    let count = |prefix: &str| netlist.lines().filter(|line| line.starts_with(prefix)).count();
+    assert_eq!((count("XA"), count("XB"), count("XD")), (3, 0, 12));
+    assert!(netlist.contains("XA1 DA GA S VSS "), "{}", netlist);
+}
+
+#[test]
+fn array_refuses_a_second_device() {
+    refuses("array_second_device.toml", "cell[1].pattern", "row 2 column 3 is 'B', inside the ring only 'A' may stand");
+}
+
+// SOURCE PAIR
+#[test]
+fn source_pair_at_one_to_eight_builds() {
+    let (ok, stderr, out) = build("sourcepair_balanced.toml");
+    assert!(ok, "{}", stderr);
+    let name = "sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3";
+    let netlist = std::fs::read_to_string(out.join(format!("spice/{}.spice", name))).unwrap();
+    assert!(netlist.contains(&format!(".subckt {} DA GA SA DB GB SB VSS\n", name)), "{}", netlist);
+    let count = |prefix: &str| netlist.lines().filter(|line| line.starts_with(prefix)).count();
+    assert_eq!((count("XA"), count("XB"), count("XD")), (1, 8, 16));
+    assert!(netlist.contains("XA1 DA GA SA VSS ") && netlist.contains("XB8 DB GB SB VSS "), "{}", netlist);
+}
+
+#[test]
+fn source_pair_off_centroid_fails() {
+    let stderr = refuses("sourcepair_off_centroid.toml", "cell[0].pattern", "centroids differ");
+    assert!(
+        stderr.contains("sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3") && stderr.contains("device A") && stderr.contains("device B"),
+        "{}",
+        stderr
+    );
+}

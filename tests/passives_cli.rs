@@ -181,7 +181,7 @@ fn unknown_fields_of_passives_fail() {
 
 #[test]
 fn unknown_primitive_lists_the_passives() {
-    refuses("unknown_primitive.toml", "cell[0].primitive", "unknown primitive 'varactor' (known: ccpair, mirror, idpair, mim, poly_res)");
+    refuses("unknown_primitive.toml", "cell[0].primitive", "unknown primitive 'varactor' (known: ccpair, mirror, idpair, array, sourcepair, mim, poly_res)");
 }
 
 // KIT FILES

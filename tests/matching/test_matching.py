@@ -35,6 +35,7 @@ PFET = "ccpair_plvt_w2000_l1000_nf1_2x4"
 INPUT_PAIR = "ccpair_nlvt_w6000_l2000_nf1_2x8"
 MIRROR = "mirror_plvt_w2000_l1000_nf1_r2_4_2x3"
 BIAS_MIRROR = "mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13"
+PTAT_PAIR = "sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3"
 
 spec = importlib.util.spec_from_file_location("matching", CHECK)
 matching = importlib.util.module_from_spec(spec)
@@ -277,6 +278,17 @@ class Matching(unittest.TestCase):
         line = self.assertFailsOnly("centroid_guard_off/centroid_swap_ab", "centroid_guard_off", BIAS_MIRROR,
                                     "centroid", group="bias_mirror")
         self.assertIn("largest distance 1152.000 nm (XM7 to XM6", line)
+
+    # In the 1:8 pair MB1 leaves the centre for the column right or left of it, 4840 nm at the
+    # 8/4 pitch, and MB2's eight segments move back by an eighth of that: 5445 nm between them.
+    def test_ptat_pair_swaps_fail(self):
+        for case, a_right in [("centroid_swap_ab", True), ("centroid_swap_ba", False)]:
+            line = self.assertFailsOnly(f"centroid_guard_off/{case}", "centroid_guard_off", PTAT_PAIR, "centroid",
+                                        group="ptat_pair")
+            self.assertIn("largest distance 5445.000 nm (XMB1 to XMB2", line)
+            xs = {device: float(x) for device, x in re.findall(r"(XMB[12]) \d/\d segments at \(([-\d.]+),", line)}
+            self.assertEqual(len(xs), 2, line)
+            self.assertEqual(xs["XMB1"] > xs["XMB2"], a_right, line)
 
     def test_centroid_limit(self):
         self.assertEqual(matching.centroids_coincide([(100.0, 200.0), (103.0, 204.0)]), (True, 5.0))

@@ -35,3 +35,11 @@ pattern = [
   "DCCCCCBABCCCCCD",
   "DDDDDDDDDDDDDDD",
 ]
+
+# The bias generator's 1:8 pair, its A swapped with the B to its right
+[[cell]]
+primitive = "sourcepair"
+device = "nfet_01v8_lvt"
+w = 8.0
+l = 4.0
+pattern = ["DDDDD", "DBBBD", "DBBAD", "DBBBD", "DDDDD"]

@@ -22,3 +22,11 @@ device = "pfet_01v8_lvt"
 w = 2.0
 l = 1.0
 pattern = ["DDDDD", "DABBD", "DBABD", "DDDDD"]
+
+# The bias generator's 1:8 pair, its A swapped with the B to its left
+[[cell]]
+primitive = "sourcepair"
+device = "nfet_01v8_lvt"
+w = 8.0
+l = 4.0
+pattern = ["DDDDD", "DBBBD", "DABBD", "DBBBD", "DDDDD"]

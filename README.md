@@ -60,9 +60,9 @@ is committed and every build is `--locked`.
 | `study/` | studies and the benchmark, run outside CI (`study/sizing/` simulates sized op amps, `study/opamp/` and `study/opamp_bias/` run the op amp and its generator at the corners and crossings) |
 
 A cell description names the kit and lists cells. A matched group gives the primitive
-(`ccpair`, `mirror` or `idpair`), the device (`nfet_01v8_lvt` or `pfet_01v8_lvt`), W and L in
-um on the 5 nm grid, the fingers per segment and the pattern, one letter per segment with `D`
-for a dummy, top row first. A pattern must be ringed by dummies, and the compiler refuses one
+(`ccpair`, `mirror`, `idpair`, `array` or `sourcepair`), the device (`nfet_01v8_lvt` or
+`pfet_01v8_lvt`), W and L in um on the 5 nm grid, the fingers per segment and the pattern, one
+letter per segment with `D` for a dummy, top row first. A pattern must be ringed by dummies, and the compiler refuses one
 whose devices' gate-area centroids differ.
 
 A primitive only describes its group: the pattern, the nets of each letter and the ports. The
@@ -76,13 +76,16 @@ drawn by the device module, so the compiler never calls back into a primitive.
 | `ccpair` | A, B | DA GA DB GB S, rail | at least two device rows |
 | `mirror` | A, B, C, E and on (D is the dummy) | DA DB ..., G, rail | gates joined on G, sources on the rail; the ratio is the ratio of segment counts |
 | `idpair` | A, B | DA GA DB GB S, rail | every device row alternates A and B |
+| `array` | A | DA GA S, rail | one device, every segment inside the ring is A |
+| `sourcepair` | A, B | DA GA SA DB GB SB, rail | a source for each device, and the segment counts may differ |
 
 The passives give `primitive = "mim"` with the unit plate's `w` and `l` (2 to 30 um) and `rows`
 and `columns` of plates, or `primitive = "poly_res"` with a strip width `w` of the kit's
 res_high_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), the body length `l` (at least 0.51 um)
 and the `segments` in series. The cell's name follows from its parameters, so
 `mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13` is an n-channel mirror of 4/3 segments at 2:4:20 in
-two rows of thirteen inside its dummy ring. A bad description stops `lattice` with an error that
+two rows of thirteen inside its dummy ring. A source pair's name carries its ratio in the same way
+(`sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3`). A bad description stops `lattice` with an error that
 names the file, the field and the reason, and nothing is written.
 
 ## Gallery
@@ -108,6 +111,13 @@ names the file, the field and the reason, and nothing is written.
 | `ccpair_plvt_w2450_l1960_nf2_2x8` | pfet_01v8_lvt 2.45/1.96, two fingers a segment | 8, 8 | DA GA DB GB S VDD |
 | `ccpair_plvt_w3040_l1910_nf2_2x8` | pfet_01v8_lvt 3.04/1.91, two fingers a segment | 8, 8 | DA GA DB GB S VDD |
 | `idpair_plvt_w7130_l1500_nf1_4x4` | pfet_01v8_lvt 7.13/1.5, four device rows | 8, 8 | DA GA DB GB S VDD |
+| `ccpair_nlvt_w6000_l2000_nf1_4x8` | nfet_01v8_lvt 6/2 (input pair M1, M2 at the drawn size), four device rows | 16, 16 | DA GA DB GB S VSS |
+| `ccpair_plvt_w4000_l2000_nf1_4x8` | pfet_01v8_lvt 4/2 (load pair M3, M4 at the drawn size), four device rows | 16, 16 | DA GA DB GB S VDD |
+| `mirror_nlvt_w4000_l3000_nf1_r4_8_40_4x13` | nfet_01v8_lvt 4/3 (bias mirror M8, M7, M6 at the drawn size), four device rows | 4, 8, 40 | DA DB DC G VSS |
+| `array_plvt_w8000_l1000_nf1_2x4` | pfet_01v8_lvt 8/1 (second stage M5) | 8 | DA GA S VDD |
+| `array_nlvt_w20000_l20000_nf1_1x3` | nfet_01v8_lvt 20/20 (MOS capacitor MB10 of the bias generator), two tap rows | 3 | DA GA S VSS |
+| `sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3` | nfet_01v8_lvt 8/4 (1:8 pair MB1, MB2 of the bias generator) | 1, 8 | DA GA SA DB GB SB VSS |
+| `sourcepair_plvt_w2000_l1000_nf1_r4_4_2x4` | pfet_01v8_lvt 2/1 | 4, 4 | DA GA SA DB GB SB VDD |
 
 Each matched group is drawn inside a full ring of dummies of the same W and L, whose terminals
 all sit on the rail, and a closed p+ tap ring (n-channel) or n+ tap ring in the n-well
@@ -116,7 +126,9 @@ met2 trunks below each row and gates up to trunks above it, one trunk per net an
 nets run on met1 spines left of the ring, which are the cell's pins and carry the net names. The
 pairs are drawn ABBA over BAAB, the interdigitated pairs ABAB over BABA, and the bias mirror
 keeps M8 in the centre column with M7 beside it, so that every device is symmetric about the
-group's centre. A schematic line for segments of several fingers gives the W of all the
+group's centre. The 1:8 pair has MB1 in the centre of MB2's eight segments. An array holds one
+device, so it has no centroid to match, and its ring of dummies gives every segment the same
+surroundings. A schematic line for segments of several fingers gives the W of all the
 fingers and nf, as the kit's model takes them (`W=15.72 nf=3 m=6` for six segments of three
 5.24 um fingers).
 
@@ -179,8 +191,8 @@ their diffusion's position, so the check assumes that each group has a ring of i
 
 `tests/matching/` builds the gallery and, from patched copies of the generator
 (`tests/matching/patches/`, each a deliberate test bug), cells with a swapped segment (both
-orders, on the pairs and both mirrors), a missing end dummy, a gap in the guard ring and a ring
-of the wrong tap type. Each must fail its rule and pass the others, but for the ring of the
+orders, on the pairs, both mirrors and the 1:8 source pair), a missing end dummy, a gap in the
+guard ring and a ring of the wrong tap type. Each must fail its rule and pass the others, but for the ring of the
 wrong tap type, which fails the dummy rule too because the bodies lose their tap. The input
 pair's printed centroid, (16.7350, 18.6950) um, equals the one computed by hand from the pattern
 and the pitch.
