@@ -48,7 +48,7 @@ test-devices:
 	$(PYTHON) tests/devices/test_devices.py
 
 # The op amp's netlist as its generator writes it, and every transistor an lvt device with L of at least 0.35 um
-check-devices:
+check-devices: $(LATTICE)
 	mkdir -p build
 	$(PYTHON) schematic/opamp.py build/opamp.spice
 	cmp build/opamp.spice schematic/opamp.spice

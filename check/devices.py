@@ -23,10 +23,11 @@ class Kit:
 
 
 # ALLOWED KIT DEVICES
-# Ports as the kit's own .subckt lines give them. W and L are in um, as the kit's models take them.
+# Ports as the kit's own .subckt lines give them. W and L are in um, AD and AS in um2 and PD and PS in um, as
+# the kit's models take them.
 KIT = {
-    NFET: Kit(4, ("w", "l"), ("nf", "m"), True),
-    PFET: Kit(4, ("w", "l"), ("nf", "m"), True),
+    NFET: Kit(4, ("w", "l"), ("nf", "m", "ad", "as", "pd", "ps"), True),
+    PFET: Kit(4, ("w", "l"), ("nf", "m", "ad", "as", "pd", "ps"), True),
     "sky130_fd_pr__cap_mim_m3_1": Kit(2, ("w", "l"), ("m",), False),
     "sky130_fd_pr__res_high_po_0p35": Kit(3, ("l",), ("m",), False),
 }

@@ -4,8 +4,12 @@
 python3 schematic/opamp.py [OUTPUT]
 """
 
+import functools
+import subprocess
 import sys
 from pathlib import Path
+
+LATTICE = Path(__file__).resolve().parent.parent / "target/release/lattice"
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -41,8 +45,23 @@ RZ_STRIP_UM = 7
 RZ_STRIPS = 2
 
 
+@functools.cache
+def junctions(model, width, length):
+    """AD, AS, PD and PS of one drawn segment, as `lattice junctions` prints them."""
+    device = model.removeprefix("sky130_fd_pr__")
+    try:
+        result = subprocess.run([str(LATTICE), "junctions", device, f"{width:g}", f"{length:g}"],
+                                capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        sys.exit(f"schematic/opamp.py: {LATTICE} is not built (make)")
+    if result.returncode != 0 or not result.stdout.startswith("AD="):
+        sys.exit(f"schematic/opamp.py: lattice junctions {device} {width:g} {length:g}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
 def segments(name, model, drain, gate, source, body, width, length, count):
-    return [f"X{name}_{index} {drain} {gate} {source} {body} {model} W={width:g} L={length:g} nf=1"
+    drawn = junctions(model, width, length)
+    return [f"X{name}_{index} {drain} {gate} {source} {body} {model} W={width:g} L={length:g} nf=1 {drawn}"
             for index in range(1, count + 1)]
 
 

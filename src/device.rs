@@ -80,6 +80,34 @@ impl MosParams {
     pub fn bottom_extent(&self) -> i64 {
         -POLY_GATE_EXTENSION
     }
+
+    /// Drawn drain and source junctions of the segment, as the model takes them: area in nm2
+    /// and perimeter in nm of every diffusion column on each terminal, the gate edges included.
+    /// Columns alternate source and drain from the left, as the straps do.
+    pub fn junctions(&self) -> Junctions {
+        let mut junctions = Junctions::default();
+        for index in 0..=self.fingers {
+            let width = if index == 0 || index == self.fingers { END_DIFF } else { MID_DIFF };
+            let (area, perimeter) = (width * self.w, 2 * (width + self.w));
+            if index % 2 == 0 {
+                junctions.source_area += area;
+                junctions.source_perimeter += perimeter;
+            } else {
+                junctions.drain_area += area;
+                junctions.drain_perimeter += perimeter;
+            }
+        }
+        junctions
+    }
+}
+
+/// AD, AS, PD and PS of one segment, in nm2 and nm.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Junctions {
+    pub drain_area: i64,
+    pub source_area: i64,
+    pub drain_perimeter: i64,
+    pub source_perimeter: i64,
 }
 
 /// Draws diffusion, poly, contacts, li1 and met1 of one segment. Implants, the LVT marker
@@ -391,6 +419,35 @@ mod tests {
             .next()
             .unwrap();
         assert!(bar_li > LI_AREA);
+    }
+
+    // By hand for a 6/2 segment: each end column is licon.5c 60 + licon.1 170 + licon.11 55 =
+    // 285 nm wide, so 0.285 x 6 = 1.71 um2 and 2 x (0.285 + 6) = 12.57 um on each terminal.
+    #[test]
+    fn one_finger_junctions_by_hand() {
+        let junctions = params(6000, 2000, 1).junctions();
+        assert_eq!(junctions, Junctions { drain_area: 1_710_000, source_area: 1_710_000, drain_perimeter: 12_570, source_perimeter: 12_570 });
+    }
+
+    // Three fingers of 8 um: the columns are source (end, 285 nm), drain (280 nm), source
+    // (280 nm) and drain (end, 285 nm) from the left.
+    #[test]
+    fn three_finger_junctions_split_ends_and_middles() {
+        let junctions = params(8000, 2000, 3).junctions();
+        assert_eq!(junctions.source_area, (285 + 280) * 8000);
+        assert_eq!(junctions.drain_area, (280 + 285) * 8000);
+        assert_eq!(junctions.source_perimeter, 2 * (285 + 8000) + 2 * (280 + 8000));
+        assert_eq!(junctions.drain_perimeter, junctions.source_perimeter);
+        let two = params(8000, 2000, 2).junctions();
+        assert_eq!((two.source_area, two.drain_area), (2 * 285 * 8000, 280 * 8000));
+    }
+
+    #[test]
+    fn junctions_follow_the_drawn_diffusion() {
+        let segment = mos_segment(params(4000, 2000, 1));
+        let junctions = segment.params.junctions();
+        let gate_area: i64 = segment.gates.iter().map(|gate| gate.width() * gate.height()).sum();
+        assert_eq!(junctions.drain_area + junctions.source_area + gate_area, segment.diff.width() * segment.diff.height());
     }
 
     #[test]

@@ -143,6 +143,12 @@ class Parameters(Checked):
     def test_fraction_of_segment(self):
         self.assertFails(self.case("fraction_m"), 3, "whole number")
 
+    def test_drawn_junctions_pass(self):
+        self.assertPasses("top", self.case("junctions"))
+
+    def test_zero_junction_area_fails(self):
+        self.assertFails(self.case("junction_zero"), 3, "AD=0 must be positive")
+
 
 # LINES
 class Lines(Checked):
