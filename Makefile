@@ -3,7 +3,7 @@ PYTHON ?= python3
 LATTICE := target/release/lattice
 CELLS := cells/gallery.toml
 
-.PHONY: all cells test test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings check-devices check-matching signoff clean
+.PHONY: all cells test test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices check-matching signoff clean
 
 all: cells
 
@@ -14,7 +14,7 @@ $(LATTICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 cells: $(LATTICE)
 	$(LATTICE) build --cells $(CELLS) --out build
 
-test: test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings check-devices
+test: test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices
 
 test-rust:
 	$(CARGO) test --locked --release
@@ -40,6 +40,11 @@ test-bias:
 test-opamp:
 	$(PYTHON) tests/opamp/test_hand_calc.py
 	$(PYTHON) tests/opamp/test_study.py
+	$(PYTHON) tests/opamp/test_wiring.py
+
+# lattice junctions against Magic's extraction of the gallery cells
+test-junctions: cells
+	$(PYTHON) tests/junctions/test_magic.py
 
 test-rings:
 	$(PYTHON) tests/ring_lengths/test_run.py

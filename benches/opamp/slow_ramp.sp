@@ -4,6 +4,10 @@
 X1 vdd 0 inp out out opamp
 Cload out 0 {cload}
 
+* WIRING
+* The extracted cells' and the block route's, until the op amp is laid out
+.include $ROOT/benches/opamp/wiring.sp
+
 * SOURCES
 Vdd vdd 0 pwl(0 0 10m {vdd})
 Einp inp 0 vdd 0 {vcm / vdd}

@@ -32,7 +32,7 @@ GENERATOR = ROOT / "schematic/opamp_bias.spice"
 BENCHES = ROOT / "benches/opamp"
 CONFIG = ROOT / "signoff/opamp.toml"
 
-FIRST_STAGE_LOAD_FF = 40     # on N2 until the extracted cells give its wiring
+WIRING = ".include $ROOT/benches/opamp/wiring.sp"
 BIAS_SCALE = 1.3
 MARGINS = {"dc_gain": 2.0, "unity_gain_freq": 1.0, "phase_margin": 3.0}
 SUPPLY_BUDGET_UA = 55.0
@@ -52,13 +52,6 @@ BENCH_FIGURES = {
 
 # NETLISTS
 
-def with_load(text, farad):
-    """The op amp with a capacitor from N2 to VSS, for the study only."""
-    if "\n* BIAS GENERATOR\n" not in text:
-        raise Failure("schematic/opamp.spice has no '* BIAS GENERATOR' line to put the load before")
-    return text.replace("\n* BIAS GENERATOR\n", f"\nCstudy N2 VSS {farad:g}\n\n* BIAS GENERATOR\n", 1)
-
-
 def with_ideal_bias(text, amps):
     """The op amp with its generator replaced by a current source into NBIAS."""
     line = "XB VDD VSS NBIAS opamp_bias"
@@ -67,9 +60,14 @@ def with_ideal_bias(text, amps):
     return text.replace(line, f"Istudy VDD NBIAS {amps:g}", 1)
 
 
-def bench(name):
-    """A deck of benches/opamp with the corner and both subcircuits included after its title."""
-    lines = (BENCHES / f"{name}.sp").read_text().splitlines(keepends=True)
+def bench(name, wiring=True):
+    """A deck of benches/opamp with the corner and both subcircuits included after its title, and
+    its wiring as signoff reads it, or left out."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    if text.count(WIRING) != 1:
+        raise Failure(f"benches/opamp/{name}.sp has no single '{WIRING}' line")
+    text = text.replace(WIRING, WIRING.replace("$ROOT", str(ROOT)) if wiring else "* wiring left out by the study")
+    lines = text.splitlines(keepends=True)
     return lines[0] + ".include corner.spice\n.include generator.spice\n" + "".join(lines[1:])
 
 
@@ -174,16 +172,16 @@ def histogram(samples, width):
 # RUNS
 
 def corner_run(task):
-    """Every bench at one corner, on the schematic as it is and with the first-stage load."""
-    corner, folder, netlists = task
+    """Every bench at one corner, as signoff runs it and without the wiring."""
+    corner, folder, variants = task
     text = corner_text(corner)
     result = {}
-    for label, netlist in netlists.items():
+    for label, (netlist, wiring) in variants.items():
         values = {}
         for name, names in BENCH_FIGURES.items():
             if label == "ideal_bias" and name != "dc":
                 continue
-            output = simulate(folder / label / name, bench(name), text, netlist)
+            output = simulate(folder / label / name, bench(name, wiring), text, netlist)
             values |= {f"{name}.{figure}": value for figure, value in figures(output, names).items()}
         if label == "plain":
             values["devices"] = devices(simulate(folder / label / "op", op_deck(), text, netlist))
@@ -260,17 +258,16 @@ def mismatch_run(task):
 def study(folder, seed, workers, signoff=None):
     table = corners()
     plain = OPAMP.read_text() + GENERATOR.read_text()
-    loaded = with_load(OPAMP.read_text(), FIRST_STAGE_LOAD_FF * 1e-15) + GENERATOR.read_text()
 
     # IBIAS AT TT, FOR THE IDEAL BIAS
     output = simulate(folder / "bias_dc", bias.bench("dc"), corner_text(table[0]), GENERATOR.read_text())
     generator = figures(output, ["ibias_ua", "idd_ua"])
     ideal = with_ideal_bias(OPAMP.read_text(), BIAS_SCALE * generator["ibias_ua"] * 1e-6)
-    netlists = {"plain": plain, "loaded": loaded, "ideal_bias": ideal}
+    variants = {"plain": (plain, True), "no_wiring": (plain, False), "ideal_bias": (ideal, True)}
 
     # CORNERS AND CROSSINGS
     with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-        results = dict(pool.map(corner_run, [(corner, folder / corner["name"], netlists) for corner in table]))
+        results = dict(pool.map(corner_run, [(corner, folder / corner["name"], variants) for corner in table]))
         crossings = dict(pool.map(crossing_run, [(corner, folder / "crossings" / corner["name"], plain)
                                                  for corner in bias.CROSSINGS]))
 
@@ -300,12 +297,12 @@ def study(folder, seed, workers, signoff=None):
 def report(table, results, crossings, own, generator, samples, seed):
     limits = rows()
     lines = ["## Rows at the corners\n",
-             f"Each row's worst corner on the schematic, and with {FIRST_STAGE_LOAD_FF} fF from N2 to VSS.\n",
-             "| row | limit | schematic: worst (corner) | margin | with the load: worst (corner) | margin | budget |",
+             "Each row's worst corner on the schematic with the benches' wiring, as signoff runs it, and without it.\n",
+             "| row | limit | with wiring: worst (corner) | margin | without: worst (corner) | margin | budget |",
              "|---|---|---|---|---|---|---|"]
     for name, (figure, low, high) in limits.items():
         cells = []
-        for label in ("plain", "loaded"):
+        for label in ("plain", "no_wiring"):
             values = {corner: result[label][figure] for corner, result in results.items()}
             place = worst(values, low, high)
             cells += [f"{values[place]:.2f} ({place})", f"{margin(values[place], low, high):.2f}"]
@@ -317,11 +314,11 @@ def report(table, results, crossings, own, generator, samples, seed):
     lines += ["", "| corner | gain (dB) | UGF (MHz) | PM (deg) | supply (uA) | OUT - vcm (mV) | start-up (mV) "
               "| slow ramp (mV) | brown-out (mV) |", "|---|---|---|---|---|---|---|---|---|"]
     for corner in table:
-        for label in ("plain", "loaded"):
+        for label in ("plain", "no_wiring"):
             values = results[corner["name"]][label]
             offset = 1e3 * (values["dc.out_v"] - corner["vdd"] / 2)
             lines.append(
-                f"| {corner['name']}{'' if label == 'plain' else ', loaded'} | {values['ac.gain_db']:.2f} "
+                f"| {corner['name']}{'' if label == 'plain' else ', no wiring'} | {values['ac.gain_db']:.2f} "
                 f"| {values['ac.ugf_mhz']:.2f} | {values['ac.pm_deg']:.2f} | {values['dc.idd_ua']:.2f} "
                 f"| {offset:.2f} | {values['startup.settle_error_mv']:.2f} | {values['slow_ramp.out_error_mv']:.2f} "
                 f"| {values['brownout.out_error_mv']:.2f} |")

@@ -8,6 +8,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BENCH = ROOT / "benches/opamp/ac.sp"
+WIRING = ROOT / "benches/opamp/wiring.sp"
 SCHEMATICS = [ROOT / "schematic/opamp.spice", ROOT / "schematic/opamp_bias.spice"]
 sys.path.insert(0, str(ROOT / "study/opamp_bias"))
 sys.path.insert(0, str(ROOT / "schematic"))
@@ -63,6 +64,29 @@ TRANSISTORS = transistors()
 OP_FIGURES = [f"{quantity}_{name.lower()}" for name in TRANSISTORS for quantity in QUANTITIES] + ["out_short_gm"]
 
 
+# WIRING
+def wiring(text):
+    """Farads of the benches' wiring on N1 and N2, whatever the other end, and from Z to OUT."""
+    found = {"n1": 0.0, "n2": 0.0, "z_out": 0.0}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        cells = line.split()
+        if len(cells) != 4 or not cells[0].upper().startswith("C") or not cells[3].endswith("f"):
+            raise Failure(f"{WIRING.name}: unparsed line: {line}")
+        try:
+            farad = float(cells[3][:-1]) * 1e-15
+        except ValueError:
+            raise Failure(f"{WIRING.name}: unparsed line: {line}")
+        ends = {cells[1].lower(), cells[2].lower()}
+        for node in ("n1", "n2"):
+            if f"x1.{node}" in ends:
+                found[node] += farad
+        if ends == {"x1.z", "out"}:
+            found["z_out"] += farad
+    return found
+
+
 # HAND CALCULATION
 
 def plate_farad(side_um=opamp.CC_PLATE_UM):
@@ -96,12 +120,14 @@ def phase_margin(ugf, p2, zero, p3=math.inf, mirror=math.inf):
     return 90 - lag(p2) - lag(p3) - lag(mirror) + lag(2 * mirror) + lead
 
 
-def by_hand(values, temp_c):
+def by_hand(values, temp_c, wired=None):
     """The figures and what they are built from, out of one segment's small-signal values.
 
     Every device capacitance on a node is taken to ground, the gate-drain overlaps of M4 and M5
     included. The estimate leaves out the tail node, M5's gate-drain overlap as a path beside Rz,
-    the transcapacitances and Rz's spread capacitance to the substrate. It treats p2 and p3 as
+    the transcapacitances and Rz's spread capacitance to the substrate. The benches' wiring is
+    taken to ground on N1 and N2 and in parallel with Cc from Z to OUT; Z's wiring to ground is
+    left out. It treats p2 and p3 as
     separate poles although they lie within a factor of 2 at tt, and it takes the UGF as
     gm1 / (2 pi Cc) alone, without the poles and the zero near it.
     """
@@ -111,14 +137,15 @@ def by_hand(values, temp_c):
     gm1, gm2, gm3, gm5 = (total(device, "gm") for device in ("M1", "M2", "M3", "M5"))
     first = gm2 / (total("M2", "gds") + total("M4", "gds"))
     second = gm5 / (total("M5", "gds") + total("M6", "gds"))
-    cc = compensation_farad()
+    wired = wired or {"n1": 0.0, "n2": 0.0, "z_out": 0.0}
+    cc = compensation_farad() + wired["z_out"]
     rz = compensation_ohm(temp_c)
 
     # NODE CAPACITANCES
     gate = ("cgg", "cgso", "cgdo")
     drain = ("cdd", "cgdo", "capbd")
-    c_n1 = total("M3", "cgg", "cgso", "capbd") + total("M4", *gate) + total("M1", *drain)
-    c_n2 = total("M2", *drain) + total("M4", *drain) + total("M5", *gate)
+    c_n1 = total("M3", "cgg", "cgso", "capbd") + total("M4", *gate) + total("M1", *drain) + wired["n1"]
+    c_n2 = total("M2", *drain) + total("M4", *drain) + total("M5", *gate) + wired["n2"]
     c_out = CLOAD_F + total("M5", *drain) + total("M6", *drain)
 
     # POLES AND ZERO
@@ -184,12 +211,13 @@ def simulated_figures(op_text, ac_text):
     return found
 
 
-def outcome(op_text, ac_text, temp_c):
+def outcome(op_text, ac_text, temp_c, wiring_text=None):
     """Prints the table of one run's output and gives the exit status."""
     try:
         values = run.figures(op_text, OP_FIGURES)
+        wired = wiring(wiring_text) if wiring_text is not None else None
         try:
-            hand = by_hand(values, temp_c)
+            hand = by_hand(values, temp_c, wired)
         except (ArithmeticError, ValueError) as error:
             raise Failure(f"the operating point gives no hand figures: {error}")
         simulated = simulated_figures(op_text, ac_text)
@@ -215,9 +243,9 @@ def outcome(op_text, ac_text, temp_c):
 # DECKS
 
 def bench():
-    """The ac bench's title, its circuit and its control block."""
+    """The ac bench's title, its circuit and its control block, with $ROOT as signoff reads it."""
     try:
-        lines = BENCH.read_text().splitlines(keepends=True)
+        lines = BENCH.read_text().replace("$ROOT", str(ROOT)).splitlines(keepends=True)
     except OSError as error:
         raise Failure(f"{BENCH}: {error}")
     starts = [index for index, line in enumerate(lines) if line.lower().startswith(".control")]
@@ -268,22 +296,23 @@ def simulate(timeout=TIMEOUT_S):
     corner = run.corners()[0]
     try:
         generator = "".join(path.read_text() for path in SCHEMATICS)
+        wiring_text = WIRING.read_text()
     except OSError as error:
         raise Failure(str(error))
     header = run.header(corner) + PARAMETERS
     with tempfile.TemporaryDirectory(prefix="opamp_hand_calc_") as folder:
         op_text = run.simulate(Path(folder) / "op", op_deck(), header, generator, timeout)
         ac_text = run.simulate(Path(folder) / "ac", ac_deck(), header, generator, timeout)
-    return corner, op_text, ac_text
+    return corner, op_text, ac_text, wiring_text
 
 
 def main():
     try:
-        corner, op_text, ac_text = simulate()
+        corner, op_text, ac_text, wiring_text = simulate()
     except Failure as failure:
         print(f"hand_calc: {failure}", file=sys.stderr)
         return 2
-    return outcome(op_text, ac_text, corner["temp"])
+    return outcome(op_text, ac_text, corner["temp"], wiring_text)
 
 
 if __name__ == "__main__":

@@ -197,6 +197,42 @@ class Parse(unittest.TestCase):
         self.assertEqual(quiet_outcome(ac_text=AC_OUTPUT.replace("pm_deg = 7.351650e+01", "pm_deg = 6.5e+01")), 1)
 
 
+class Wiring(unittest.TestCase):
+    TEXT = """* wiring
+* ROUTE
+Croute_n1 x1.n1 0 12.01f
+Croute_n2 x1.n2 0 20.02f
+Cwire_n1_n2 x1.n1 x1.n2 33.09f
+Cwire_n2_out x1.n2 out 4.06f
+Cwire_z_out x1.z out 55.20f
+Cwire_z_0 x1.z 0 3.61f
+"""
+
+    # A coupling capacitor counts on both of its inner nodes; Z's own ground is left out
+    def test_sums_by_node(self):
+        found = hand_calc.wiring(self.TEXT)
+        self.assertAlmostEqual(found["n1"], (12.01 + 33.09) * 1e-15, delta=1e-20)
+        self.assertAlmostEqual(found["n2"], (20.02 + 33.09 + 4.06) * 1e-15, delta=1e-20)
+        self.assertAlmostEqual(found["z_out"], 55.20e-15, delta=1e-20)
+
+    def test_committed_wiring_reads(self):
+        found = hand_calc.wiring(hand_calc.WIRING.read_text())
+        self.assertGreater(found["n2"], 50e-15)
+        self.assertGreater(found["z_out"], 0)
+
+    def test_garbled_lines_fail(self):
+        for line in ("Cwire x1.n1 0", "Cwire x1.n1 0 12.01", "Cwire x1.n1 0 twelvef", "Rwire x1.n1 0 12f"):
+            with self.assertRaisesRegex(hand_calc.Failure, "unparsed line"):
+                hand_calc.wiring(line + "\n")
+
+    def test_wiring_lowers_the_hand_margin(self):
+        values = hand_calc.run.figures(OP_OUTPUT, hand_calc.OP_FIGURES)
+        bare = hand_calc.by_hand(values, TEMP_C)
+        wired = hand_calc.by_hand(values, TEMP_C, hand_calc.wiring(self.TEXT))
+        self.assertLess(wired["pm_deg"], bare["pm_deg"])
+        self.assertAlmostEqual(wired["cc_f"] - bare["cc_f"], 55.20e-15, delta=1e-20)
+
+
 class Decks(unittest.TestCase):
     def test_every_device_probed(self):
         self.assertEqual(set(hand_calc.TRANSISTORS), {f"M{number}" for number in range(1, 9)})
@@ -204,8 +240,9 @@ class Decks(unittest.TestCase):
         self.assertIn("let gm_m5 = @m.x1.xm5_1.msky130_fd_pr__pfet_01v8_lvt[gm]", deck)
         self.assertIn("let capbd_m6 = @m.x1.xm6_1.msky130_fd_pr__nfet_01v8_lvt[capbd]", deck)
 
+    # The deck reads $ROOT as signoff does, and keeps the rest of the bench
     def test_bench_kept_whole(self):
-        bench = hand_calc.BENCH.read_text()
+        bench = hand_calc.BENCH.read_text().replace("$ROOT", str(hand_calc.ROOT))
         deck = hand_calc.ac_deck()
         self.assertTrue(deck.startswith(bench.splitlines(keepends=True)[0] + ".include corner.spice\n"))
         self.assertEqual(deck.replace(".include corner.spice\n.include generator.spice\n", "", 1), bench)

@@ -308,27 +308,34 @@ def added_lines(before, after):
     return [line for line in new if line not in old], [line for line in old if line not in new]
 
 
-class WithLoad(unittest.TestCase):
-    def setUp(self):
-        self.schematic = study.OPAMP.read_text()
+class Bench(unittest.TestCase):
+    def test_wiring_as_signoff_reads_it(self):
+        text = study.bench("ac")
+        self.assertIn(f".include {study.ROOT}/benches/opamp/wiring.sp\n", text)
+        self.assertNotIn("$ROOT", text)
+        self.assertTrue(text.startswith("* op amp ac bench"))
+        self.assertIn(".include corner.spice\n.include generator.spice\n", text)
 
-    def test_real_schematic(self):
-        loaded = study.with_load(self.schematic, 40e-15)
-        self.assertEqual(added_lines(self.schematic, loaded), (["Cstudy N2 VSS 4e-14"], []))
-        lines = [line for line in loaded.splitlines() if line.strip()]
-        place = lines.index("Cstudy N2 VSS 4e-14")
-        self.assertEqual(lines[place + 1], "* BIAS GENERATOR")
-        self.assertEqual(lines[:place] + lines[place + 1:], [line for line in self.schematic.splitlines()
-                                                            if line.strip()])
+    def test_wiring_left_out(self):
+        text = study.bench("ac", wiring=False)
+        self.assertNotIn("wiring.sp", text)
+        self.assertEqual(added_lines(study.bench("ac"), text),
+                         (["* wiring left out by the study"], [f".include {study.ROOT}/benches/opamp/wiring.sp"]))
 
-    def test_inside_the_subcircuit(self):
-        loaded = study.with_load(self.schematic, 40e-15)
-        self.assertLess(loaded.index(".subckt opamp "), loaded.index("Cstudy "))
-        self.assertLess(loaded.index("Cstudy "), loaded.index(".ends"))
+    def test_every_bench_has_its_wiring(self):
+        for name in study.BENCH_FIGURES:
+            self.assertIn("wiring.sp", study.bench(name))
 
-    def test_no_anchor_fails(self):
-        with self.assertRaisesRegex(study.Failure, "no '\\* BIAS GENERATOR' line"):
-            study.with_load(self.schematic.replace("* BIAS GENERATOR\n", "* BIAS\n"), 40e-15)
+    def test_bench_without_the_line_fails(self):
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        (folder / "ac.sp").write_text("* ac\nX1 vdd 0 inp inn out opamp\n.end\n")
+        original = study.BENCHES
+        study.BENCHES = folder
+        try:
+            with self.assertRaisesRegex(study.Failure, "no single '.include \\$ROOT/benches/opamp/wiring.sp' line"):
+                study.bench("ac")
+        finally:
+            study.BENCHES = original
 
 
 class WithIdealBias(unittest.TestCase):
