@@ -26,7 +26,7 @@ The layout library now holds the MOS segment, the three matched primitives
 (common-centroid pair, ratioed mirror and interdigitated pair, each inside a
 full dummy ring and a guard ring), the MIM capacitor and the res_high_po
 resistor, and the compiler with its centroid guard and its tap rows inside
-large groups. Its nineteen gallery cells
+large groups, and the one-device array and the pair with a source per device. Its 26 gallery cells
 are signed off in CI by ``signoff run signoff/primitives.toml`` with the ratio
 and passives benches. The matching check (centroid, dummies, ring) runs in CI
 on every matched gallery cell, and the excess-bias sizing with its SKY130
@@ -605,10 +605,14 @@ and block DRC were not checked in that review.
        resistor models before the block is drawn.
      - the phase_margin row of signoff/opamp.toml at fs_hot on the extracted
        block, and the margins of doc/opamp.md
-     - not built yet. doc/opamp.md holds the schematic with 40 fF on N2
-       (61.89 deg at fs_hot, and 59.05 deg with 130 fF in a one-off sweep);
-       the drawn junctions and the extracted load are not on the schematic
-       yet, and the layout is not built
+     - built on the schematic: every segment carries the AD, AS, PD and PS
+       that ``lattice junctions`` prints (tests/junctions against Magic), and
+       every bench loads the inner nodes with the wiring of the extracted
+       gallery cells at the op amp's sizes plus a route estimate (142.6 fF on
+       N2, benches/opamp/wiring.sp). Phase margin 59.32 deg at fs_hot, UGF
+       6.38 MHz at ss_hot and gain 64.66 dB at sf_cold, each inside the
+       budget's margins, so Rz, Cc and M3/M4 kept their sizes
+       (doc/opamp.md). The extracted block is not built yet
    * - 27
      - No primitive can draw the bias generator's 1:8 pair. The beta
        multiplier has its resistor in one source, but the mirror primitive
@@ -624,7 +628,10 @@ and block DRC were not checked in that review.
        layout).
      - the matching check on the block, and the generator's rows of
        signoff/opamp.toml at every corner
-     - not built yet, the pair with a source port per device, which the
-       generator's 1:8 pair needs before it can be drawn. The generator's
-       schematic (schematic/opamp_bias.spice) already holds that pair, MB1
-       and MB2 with RB1 in MB2's source, so it waits for its primitive
+     - primitive built: ``sourcepair`` has a source port per device and
+       unequal counts in the same dummy and guard rings, and the compiler's
+       guard refuses an off-centroid pattern. Its 1:8 gallery cell
+       (sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3, MB1 and MB2's size)
+       passes sign-off, the ratio bench (at most 0.075 %) and the matching
+       check, which fails it with one segment swapped either way. Not built
+       yet: the generator's layout and its rows on the block

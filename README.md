@@ -250,7 +250,11 @@ the tail M7, the p-channel second stage M5 (8 x 8/1) on M6, the mirror M8:M7:M6 
 segments of 4/3, Cc of four 12.1 um cap_mim_m3_1 plates (1.20 pF) and Rz of two 7 um
 res_high_po_0p35 strips (15.9 kohm) from the first-stage output to OUT, and the bias generator as
 an instance. `schematic/opamp.py` writes it, one instance line per drawn segment, because the
-kit's mismatch does not scale with m. `lattice size schematic/opamp.size.toml` gives the
+kit's mismatch does not scale with m, and gives each segment the drawn AD, AS, PD and PS that
+`lattice junctions DEVICE W L [FINGERS]` prints from the segment's geometry. Every bench loads
+the op amp's inner nodes with `benches/opamp/wiring.sp`, which `study/opamp/wiring.py` writes
+from Magic's extraction of the gallery cells at the op amp's sizes and an estimate of the block
+route (142.6 fF on the first-stage output). `lattice size schematic/opamp.size.toml` gives the
 starting table, and `doc/opamp.md` sets the drawn sizes beside it with the reason for each change.
 Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, which
 `make check-devices` holds (`check/devices.py`, with its tests in `tests/devices/`).
@@ -258,8 +262,9 @@ Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, w
 `signoff/opamp.toml` runs the six benches of `benches/opamp/` at the seven corners: ac, dc and
 offset in the 1 GH and 1 F unity-gain loop, startup with OUT tied to INN after a 1 us ramp, and
 slow_ramp and brownout with the same tie. offset runs 40 mismatch samples at tt and 1.08 V. On
-the schematic every row is met at every corner, at least 64.66 dB, 7.40 MHz and 63.19 deg, at
-most 50.31 uA, 5.88 mV of start-up error and 0.896 mV of offset sigma. The layout items stay in
+the schematic every row is met at every corner, at least 64.66 dB, 6.38 MHz and 59.32 deg, at
+most 50.32 uA, 5.88 mV of start-up error and 0.896 mV of offset sigma, each within the
+budget's margins. The layout items stay in
 `signoff/pending`. The faults cc_halved and input_pair_lmin are caught at all seven corners.
 startup_removed is not caught by startup_slow_ramp, because the op amp follows its input on the
 tenth of its bias that the generator reaches without its branch, and it is listed.
@@ -267,8 +272,7 @@ tenth of its bias that the generator reaches without its branch, and it is liste
 `make test` runs `tests/opamp/hand_calc.py`, which sets the ac bench's gain, UGF and phase margin
 at tt beside a hand calculation from the operating point and the kit's MIM and resistor models,
 and fails past 2 dB, 25 % or 10 deg or on a zero in the wrong half plane.
-`python3 study/opamp/run.py` runs every bench at the corners with and without 40 fF on the
-first-stage output, the supply with the bias at 1.3 times its tt value, the saturation margins,
+`python3 study/opamp/run.py` runs every bench at the corners with and without the wiring, the supply with the bias at 1.3 times its tt value, the saturation margins,
 the ac and dc benches at the three crossings and 200 mismatch samples, in about 70 s on four
 workers, outside CI.
 

@@ -8,8 +8,10 @@ from the first-stage output (N2) to OUT, with Rz on the N2 side so that Cc's bot
 on OUT.
 
 The schematic is `schematic/opamp.spice` (subcircuit `opamp`, ports VDD, VSS, INP, INN and OUT),
-written by `schematic/opamp.py` from its device table, one instance line per drawn segment. The
-generator is the instance XB of `opamp_bias`. There is no m= on any transistor of the op amp,
+written by `schematic/opamp.py` from its device table, one instance line per drawn segment, each
+with the drawn AD, AS, PD and PS that `lattice junctions` prints for its segment. The generator
+is the instance XB of `opamp_bias`. Every bench of `benches/opamp/` loads the inner nodes with
+the wiring of `benches/opamp/wiring.sp` (section Drawn junctions and wiring). There is no m= on any transistor of the op amp,
 because the kit's mismatch terms scale with the subcircuit's `mult` parameter and not with m, so
 m copies would draw one mismatch for all of them. `schematic/opamp.match` lists the input pair,
 the load mirror and the M8:M7:M6 mirror.
@@ -96,51 +98,50 @@ current lowers M7's VDSAT, by 16 mV. Together they give 66 mV across M7 against 
 ## Corners
 
 From `python3 study/opamp/run.py` (run given under Runs), which runs the same benches as
-`signoff/opamp.toml` on the schematic, once as it is and once with 40 fF from N2 to VSS, the
-first-stage load that the budget assumed before layout. The signed-off figures are the first
-line of each corner, and they equal those of the sign-off run to the digits shown.
+`signoff/opamp.toml` on the schematic, once as signoff runs them and once without the benches'
+wiring (the drawn junctions stay). The signed-off figures are the first line of each corner,
+and they equal those of the sign-off run to the digits shown.
 
 | corner | gain (dB) | UGF (MHz) | PM (deg) | supply (uA) | OUT - vcm (mV) | start-up (mV) | slow ramp (mV) | brown-out (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 67.44 | 10.50 | 73.52 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
-| tt, 40 fF | 67.44 | 10.53 | 72.07 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
-| ss_cold | 66.16 | 10.95 | 83.44 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
-| ss_cold, 40 fF | 66.16 | 11.05 | 81.86 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
-| ss_hot | 66.96 | 7.40 | 79.45 | 39.83 | -2.56 | 2.56 | 2.56 | 2.56 |
-| ss_hot, 40 fF | 66.96 | 7.42 | 78.36 | 39.83 | -2.56 | 2.56 | 2.56 | 2.56 |
-| ff_cold | 67.42 | 14.89 | 66.75 | 44.61 | -1.75 | 1.75 | 1.75 | 1.75 |
-| ff_cold, 40 fF | 67.42 | 14.91 | 64.91 | 44.61 | -1.75 | 1.76 | 1.75 | 1.75 |
-| ff_hot | 66.48 | 10.02 | 64.38 | 49.47 | -3.68 | 3.68 | 3.68 | 3.68 |
-| ff_hot, 40 fF | 66.48 | 10.01 | 63.02 | 49.47 | -3.68 | 3.68 | 3.68 | 3.68 |
-| sf_cold | 64.66 | 13.73 | 77.06 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
-| sf_cold, 40 fF | 64.66 | 13.94 | 74.61 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
-| fs_hot | 64.96 | 9.71 | 63.19 | 50.31 | -5.88 | 5.88 | 5.88 | 5.88 |
-| fs_hot, 40 fF | 64.96 | 9.70 | 61.89 | 50.31 | -5.88 | 5.88 | 5.88 | 5.88 |
+| tt | 67.44 | 8.85 | 68.87 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
+| tt, no wiring | 67.44 | 10.10 | 72.18 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
+| ss_cold | 66.16 | 9.15 | 78.63 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
+| ss_cold, no wiring | 66.16 | 10.50 | 81.95 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
+| ss_hot | 66.96 | 6.38 | 74.23 | 39.84 | -2.56 | 2.56 | 2.56 | 2.56 |
+| ss_hot, no wiring | 66.96 | 7.13 | 77.85 | 39.84 | -2.56 | 2.56 | 2.56 | 2.56 |
+| ff_cold | 67.42 | 12.34 | 63.16 | 44.61 | -1.75 | 1.76 | 1.75 | 1.75 |
+| ff_cold, no wiring | 67.42 | 14.34 | 65.74 | 44.61 | -1.75 | 1.75 | 1.75 | 1.75 |
+| ff_hot | 66.48 | 8.60 | 60.44 | 49.48 | -3.68 | 3.68 | 3.68 | 3.68 |
+| ff_hot, no wiring | 66.48 | 9.74 | 63.16 | 49.48 | -3.68 | 3.68 | 3.68 | 3.68 |
+| sf_cold | 64.66 | 10.95 | 74.66 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
+| sf_cold, no wiring | 64.66 | 13.10 | 76.41 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
+| fs_hot | 64.96 | 8.31 | 59.32 | 50.32 | -5.88 | 5.88 | 5.88 | 5.88 |
+| fs_hot, no wiring | 64.96 | 9.37 | 61.87 | 50.32 | -5.88 | 5.88 | 5.88 | 5.88 |
 
 ## Margins
 
-| row | limit | worst on the schematic | margin | worst with 40 fF | margin | budget after extraction |
-|---|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | 64.66 (sf_cold) | 4.66 dB | 64.66 (sf_cold) | 4.66 dB | 2 dB |
-| unity_gain_freq | at least 5 MHz | 7.40 (ss_hot) | 2.40 MHz | 7.42 (ss_hot) | 2.42 MHz | 1 MHz |
-| phase_margin | at least 55 deg | 63.19 (fs_hot) | 8.19 deg | 61.89 (fs_hot) | 6.89 deg | 3 deg |
-| supply_current | at most 60 uA | 50.31 (fs_hot) | 9.69 uA | 50.31 (fs_hot) | 9.69 uA | 55 uA at 1.3 times the bias |
-| startup | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | 5.88 (fs_hot) | 4.12 mV | |
-| startup_slow_ramp | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | 5.88 (fs_hot) | 4.12 mV | |
-| startup_brownout | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | 5.88 (fs_hot) | 4.12 mV | |
-| offset_sigma | at most 2 mV | 0.896 (40 samples) | 1.10 mV | | | 1.3 mV designed |
+| row | limit | worst, as signed off | margin | budget after extraction |
+|---|---|---|---|---|
+| dc_gain | at least 60 dB | 64.66 (sf_cold) | 4.66 dB | 2 dB |
+| unity_gain_freq | at least 5 MHz | 6.38 (ss_hot) | 1.38 MHz | 1 MHz |
+| phase_margin | at least 55 deg | 59.32 (fs_hot) | 4.32 deg | 3 deg |
+| supply_current | at most 60 uA | 50.32 (fs_hot) | 9.68 uA | 55 uA at 1.3 times the bias |
+| startup | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | |
+| startup_slow_ramp | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | |
+| startup_brownout | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | |
+| offset_sigma | at most 2 mV | 0.896 (40 samples) | 1.10 mV | 1.3 mV designed |
 
-With 40 fF on N2 every row keeps its budget. The 40 fF costs 1.3 deg at fs_hot and 2.5 deg at
-sf_cold, 3.3 and 6.1 deg per 100 fF, more than the 2.3 deg that the plan measured on the first
-cut. The extracted cells put about 130 fF there
-(finding 26 of "Design review of the plan"), which the next issue brings into the benches. A
-one-off sweep with 130 fF gave 59.05 deg at fs_hot, still 4 deg over the limit.
+Every row keeps its budget with the drawn junctions and the wiring. The UGF at ss_hot has the
+least room, 0.38 MHz over its budget, so the block's own extraction must not cost it more than
+that. fs_hot is the phase margin's corner with the kit's low MIM and resistor models, which its
+corner selects.
 
 The supply row with the bias at 1.3 times its tt value: the study replaces the generator by a
 source of 1.3 x 3.027 uA into NBIAS and adds the generator's own current beside IBIAS at the
-same corner (1.29 to 1.68 uA). The largest sum is 53.54 uA at ff_hot, against the budget's
+same corner (1.29 to 1.68 uA). The largest sum is 53.55 uA at ff_hot, against the budget's
 55 uA. The real generator stays within 1.227 times at the corners, so the signed-off worst is
-50.31 uA.
+50.32 uA.
 
 The three start-up rows end at the same figure at every corner, so each is the op amp's
 systematic offset, not a start-up residue. At fs_hot N2 must sit at VDD less VSG5 for 30 uA
@@ -149,6 +150,50 @@ first stage's gain is least there. Matching the densities would need M5 at about
 of 4/2. Halving M3 and M4 to 8 segments gave -3.06 mV at fs_hot in a sweep, but cost 0.7 dB
 there and would raise the load's share of the offset sigma, and with M5 at 12 segments as well
 (-1.91 mV) the phase margin at sf_cold fell to 51.8 deg. We kept the offset.
+
+## Drawn junctions and wiring
+
+The schematic was first held with no junctions and 40 fF on N2, the load that the budget assumed
+before layout. The extracted gallery cells put far more there (finding 26 of "Design review of
+the plan"), so the schematic and the benches now carry what the layout will draw.
+
+- **Junctions.** `lattice junctions DEVICE W L [FINGERS]` prints AD, AS, PD and PS from the same
+  segment geometry that `lattice build` draws: each diffusion column's width (0.285 um at an end,
+  0.28 um between two fingers) times W, and the column's full perimeter. `schematic/opamp.py`
+  calls it for each segment size, so no figure is typed. A 6/2 segment reads AD 1.71 um2 and PD
+  12.57 um, which is 0.285 x 6 and 2 x (0.285 + 6). `tests/junctions/test_magic.py` (in
+  `make test`) sets the printed figures beside Magic's extraction of the gallery cells that draw
+  the same segments (the input and load pairs at 16 + 16, the M5 array and a three-finger pair).
+- **Wiring.** `study/opamp/wiring.py` reads Magic's extraction (`signoff extract`) of the gallery
+  cells at the op amp's sizes (the pairs at 16 + 16, the M8:M7:M6 mirror at 4:8:40, the M5 array
+  and Cc's MIM cell) and writes `benches/opamp/wiring.sp`, which every bench includes. A wiring
+  capacitor between two inner nodes stays between them (N1 to N2 is 33.1 fF), one to a port
+  goes to the bench's net for it (Z to OUT is 55.2 fF across Cc's plates), and one to a rail or
+  the substrate goes to ground or VDD. Wire resistance is left out.
+- **Route.** The block route is an estimate: met2 of the trunk width (0.26 um) at Magic's 17.5
+  aF/um2 of area and 37.76 aF/um of each edge to the substrate, 80 aF/um, over lengths read off
+  the 200 x 150 um floorplan (N1 150 um, N2 250 um, TAIL 100 um, NBIAS 150 um, Z 50 um).
+
+| node | wiring with the route (fF) |
+|---|---|
+| N1 | 148.1 |
+| N2 | 142.6 |
+| TAIL | 139.8 |
+| NBIAS | 144.8 |
+| Z | 62.8 |
+
+N2 carries 142.6 fF of wiring beside the drawn junctions of M2 and M4, in line with the 120 to
+130 fF of the finding. The first-stage margins before and after:
+
+| row | no junctions, 40 fF on N2 (issue 10's schematic) | junctions, no wiring | junctions and wiring (signed off) |
+|---|---|---|---|
+| dc_gain, least | 64.66 dB (sf_cold) | 64.66 dB (sf_cold) | 64.66 dB (sf_cold) |
+| unity_gain_freq, least | 7.42 MHz (ss_hot) | 7.13 MHz (ss_hot) | 6.38 MHz (ss_hot) |
+| phase_margin, least | 61.89 deg (fs_hot) | 61.87 deg (fs_hot) | 59.32 deg (fs_hot) |
+
+The wiring costs 2.6 deg at fs_hot and 0.75 MHz at ss_hot. Most of the UGF goes to N1, whose
+148 fF lower the mirror pole next to the crossover, and to the 55 fF across Cc. The budget's
+margins (2 dB, 1 MHz and 3 deg) all hold, so Rz, Cc and M3/M4 keep their sizes.
 
 ## Saturation
 
@@ -169,17 +214,19 @@ figure at fs_hot only says that VSG3 is low there.
 
 ## Crossings
 
-The shortest benches (ac and dc) at the crossings that the corner ranges allow, on the schematic,
-with the generator's crossings of `doc/opamp_bias.md`:
+The shortest benches (ac and dc) at the crossings that the corner ranges allow, on the schematic
+with the benches' wiring, with the generator's crossings of `doc/opamp_bias.md`:
 
 | crossing | gain (dB) | UGF (MHz) | PM (deg) | supply (uA) |
 |---|---|---|---|---|
-| ss, -40 C, 1.08 V, low R and C | 66.32 | 15.57 | 70.20 | 49.30 |
-| ff, 125 C, 1.08 V, low R and C | 65.53 | 9.57 | 64.13 | 48.14 |
-| ff, 125 C, 1.32 V, high R and C | 65.82 | 6.75 | 78.38 | 36.47 |
+| ss, -40 C, 1.08 V, low R and C | 66.32 | 12.95 | 66.23 | 49.30 |
+| ff, 125 C, 1.08 V, low R and C | 65.53 | 8.22 | 60.17 | 48.15 |
+| ff, 125 C, 1.32 V, high R and C | 65.82 | 5.87 | 73.47 | 36.47 |
 
-Every row holds at the three crossings. The least margins are 1.75 MHz of UGF at ff with high R
-and C, where Cc is high and IBIAS is 0.878 times tt, and 9.1 deg of phase margin at ff and 1.08 V.
+Every row holds at the three crossings. The UGF at ff with high R and C, where Cc is high and
+IBIAS is 0.878 times tt, is 5.87 MHz, 0.87 MHz over its limit and under the 1 MHz that the
+budget keeps at the corners. A crossing is not a corner of the specification, so no row fails,
+but the block's extraction will be run there too.
 
 ## Offset over mismatch
 
@@ -212,7 +259,7 @@ fail, at the seven corners.
 
 | fault | patch | row | result in the sign-off run |
 |---|---|---|---|
-| cc_halved | `tests/faults/cc_halved.patch`, Cc keeps two of its four plates | phase_margin | caught: 31.98 deg at fs_hot, all seven corners under 55 deg |
+| cc_halved | `tests/faults/cc_halved.patch`, Cc keeps two of its four plates | phase_margin | caught: 32.55 deg at fs_hot, all seven corners under 55 deg |
 | input_pair_lmin | `tests/faults/input_pair_lmin.patch`, M1 and M2 at L = 0.15 um | dc_gain | caught: 51.52 dB at ff_hot, all seven corners under 60 dB |
 | startup_removed | `tests/faults/startup_removed.patch`, the generator without MB13 to MB16 | startup_slow_ramp | not caught, listed |
 | startup_removed_ramp | the same patch | bias_slow_ramp | caught: 91.68 % at ff_cold |
@@ -230,21 +277,23 @@ catch it.
 ## Second simulation at tt
 
 `tests/opamp/hand_calc.py` (run by `make test`) takes gm, gds and the node capacitances from the
-operating point, Cc and Rz from the kit's MIM and res_high_po models by hand, and compares with
-the ac bench:
+operating point, Cc and Rz from the kit's MIM and res_high_po models by hand, adds the benches'
+wiring on N1 and N2 (to ground) and across Cc, and compares with the ac bench:
 
 | figure | hand | simulated | tolerance |
 |---|---|---|---|
 | gain (dB), gm2/(gds2 + gds4) x gm5/(gds5 + gds6) | 67.49 | 67.44 | 2 dB |
-| UGF (MHz), gm1/(2 pi Cc) | 9.63 | 10.50 | 25 % |
-| PM (deg) | 76.0 | 73.5 | 10 deg |
+| UGF (MHz), gm1/(2 pi Cc) | 9.21 | 8.85 | 25 % |
+| PM (deg) | 63.5 | 68.9 | 10 deg |
 | zero, from 1/gm5 against Rz | left half plane | left half plane | the same |
 
-The phase margin by hand takes the second pole gm5 Cc / (C1 CL + Cc (C1 + CL)) at 20.7 MHz, the
-pole of Rz with N2's capacitance at 37.2 MHz, the mirror pole at N1 (10.0 MHz) with its zero at
-twice that, and the compensation zero at -10.1 MHz (Rz 15.86 kohm against 1/gm5 of 2.75 kohm).
-The two-pole and zero estimate alone gives about 108 deg, because the mirror pole sits at the
-UGF with M3 and M4 at 128 um2 each. The simulated zero's half plane is read from the current
+The phase margin by hand takes the second pole gm5 Cc / (C1 CL + Cc (C1 + CL)) at 17.2 MHz, the
+pole of Rz with N2's capacitance at 21.9 MHz, the mirror pole at N1 (7.9 MHz) with its zero at
+twice that, and the compensation zero at -9.65 MHz (Rz 15.86 kohm against 1/gm5 of 2.75 kohm,
+Cc 1.258 pF with the 55 fF across its plates). The hand figure lands 5.4 deg low, because it
+takes the 33 fF between N1 and N2 to ground on both. Before the wiring it landed 2.4 deg high
+(76.0 against 73.5 deg). The two-pole and zero estimate alone gives about 108 deg, because the
+mirror pole sits at the UGF with M3 and M4 at 128 um2 each. The simulated zero's half plane is read from the current
 into a short at OUT at 1 GHz (gm5 less 1/Rz). A factor of 2 in the gain (6 dB) or the UGF, or
 a zero in the wrong half plane (about 90 deg at this Rz), fails the test.
 
@@ -262,19 +311,23 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
 
 | run | when (UTC) | what it gave |
 |---|---|---|
-| `signoff run signoff/opamp.toml` on the tree of commit f9cbcd5 | 2026-12-25 16:01 | SIGNOFF OPEN; every ROW/schematic item met; cc_halved, input_pair_lmin and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed; the 40 offset samples above |
-| `python3 study/opamp/run.py --run /tmp/oa/study2 --signoff build/signoff/opamp` (ngspice 45, 4 workers, 68 s) | 2026-12-25 16:02 | the corner, margin, supply, saturation, crossing and offset tables |
-| `python3 study/opamp/run.py --run /tmp/oa/study1` | 2026-12-25 15:57 | the same tables, to the digit, but for the signoff samples |
-| `python3 tests/opamp/hand_calc.py` | 2026-12-25 16:01 | the table of the second simulation |
+| `signoff extract signoff/primitives.toml` on the five cells, then `python3 study/opamp/wiring.py` | 2026-12-25 17:05 to 17:10 | `benches/opamp/wiring.sp` and the table of wiring per node |
+| `signoff run signoff/opamp.toml` with the junctions and the wiring | 2026-12-25 17:12 | SIGNOFF OPEN; every ROW/schematic item met; cc_halved (32.55 deg at fs_hot), input_pair_lmin (51.52 dB at ff_hot) and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed; the 40 offset samples above |
+| `python3 study/opamp/run.py --run /tmp/oa/study3 --signoff build/signoff/opamp` (ngspice 45, 4 workers, 72 s) | 2026-12-25 17:12 | the corner, margin, supply, saturation, crossing and offset tables, and the two right-hand columns of the table before and after the wiring |
+| `python3 tests/opamp/hand_calc.py` with the wiring | 2026-12-25 17:12 | the table of the second simulation |
+| `python3 tests/junctions/test_magic.py` | 2026-12-25 17:12 | 7 tests passed; the printed junctions of the four cells' segments agree with Magic's to its two printed decimals |
+| `signoff run signoff/opamp.toml` on the tree of commit f9cbcd5, before the junctions and the wiring | 2026-12-25 16:01 | SIGNOFF OPEN; cc_halved caught at 31.98 deg at fs_hot |
+| `python3 study/opamp/run.py --run /tmp/oa/study2 --signoff build/signoff/opamp`, before the junctions and the wiring, with 40 fF on N2 | 2026-12-25 16:02 | the left-hand column of the table before and after the wiring |
+| `python3 tests/opamp/hand_calc.py`, before the wiring | 2026-12-25 16:01 | 76.0 deg by hand against 73.5 deg |
 | `lattice size schematic/opamp.size.toml` (commit 5114165) | 2026-12-25 16:04 | the table column of the device table |
-| one-off sizing sweeps and fault probes outside the repository | 2026-12-25 15:36 to 15:59 | the sizing-run table, the 130 fF figure and the start-up fault's currents |
+| one-off sizing sweeps and fault probes outside the repository | 2026-12-25 15:36 to 15:59 | the sizing-run table and the start-up fault's currents |
 
 ## Not covered
 
 - Nothing here is extracted. The op amp has no layout, so every row is met on the schematic only
   and its layout items stay in `signoff/pending`.
-- The drawn junctions (AD, AS, PD and PS) are not on the schematic, and N2 carries 40 fF in the
-  study only, not the 130 fF that the extracted cells give.
+- The wiring comes from the cells drawn alone and a route estimate, not from the block. Wire
+  resistance is left out, and the generator's inner nodes carry no wiring.
 - The crossings ran the ac and dc benches only, not the transient benches or mismatch.
 - Mismatch ran at tt and 1.08 V only, as the row asks.
 - The systematic offset (up to 5.88 mV at fs_hot) sets the start-up rows' figures and was not
