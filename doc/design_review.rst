@@ -545,7 +545,8 @@ study/benchmark is not run in CI.
        plan ending at each, with no cap on rows. It agrees with every
        mirrored plan on groups of up to 20 rows in its tests, gives the
        gallery the same tap rows (GDS unchanged), and plans a 64-row test
-       group. The benchmark runs to 4096 segments (0.118 s, 10 tap rows)
+       group. The benchmark runs to 4096 segments (0.071 to 0.118 s to build
+       in two runs, 10 tap rows)
 
 Review of the block layout
 --------------------------

@@ -284,7 +284,8 @@ workers, outside CI.
 | `python3 study/ring_lengths/run.py --lattice /tmp/oa/lattice_before --name ring_lengths_before`, with `lattice` built at commit 9cfdde9 and copied aside | 2026-12-25 16:21 | 19 of 21 ring lengths clean (table under Ring lengths) |
 | `python3 study/ring_lengths/run.py --name ring_lengths_after`, with the mended compiler | 2026-12-25 16:27 | 21 of 21 ring lengths clean |
 | `signoff run signoff/primitives.toml` with the four new cells | 2026-12-25 16:28 | SIGNOFF PASS, 19 cells; ratio errors of the four new cells at most 3.5e-5 % (tt, ss_cold, ff_hot), ratio_error of the gallery 0.0441 % at ss_cold as before |
-| `study/benchmark/run.py`, pinned to 2 cores | 2026-12-25 16:36 | the table under Benchmark, to 4096 segments with 10 tap rows |
+| `study/benchmark/run.py`, pinned to 2 cores | 2026-12-25 17:19 | the table under Benchmark, to 4096 segments with 10 tap rows (0.071 s to build); a run at 16:36 gave 0.118 s |
+| `python3 study/ring_lengths/run.py --name ring_lengths_after2`, after the two new primitives | 2026-12-25 17:19 | 21 of 21 ring lengths clean |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 78c9f21) | 2026-12-25 16:11 to 16:16 | passed in 4 min 27 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 111 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 31 + 60, test-devices 45, all passed, and the device-list check passed |
 | `signoff run signoff/opamp.toml` in that run | 2026-12-25 16:15 | every op amp row met on the schematic at the seven corners (12 of 23 spec items, the other 11 the layout items in `signoff/pending`); cc_halved, input_pair_lmin and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed |
 | `python3 study/opamp/run.py --run /tmp/oa/study2 --signoff build/signoff/opamp` | 2026-12-25 16:02 | the tables of `doc/opamp.md`: worst 64.66 dB, 7.40 MHz and 63.19 deg on the schematic, 61.89 deg with 40 fF on N2, 53.54 uA with the bias at 1.3 times, offset sigma 0.866 mV over 200 samples |
@@ -348,22 +349,24 @@ segments (an `idpair` core inside its dummy ring), best of three runs each. It i
 
 | segments | `lattice build` (s) | ratio to the size before | matching check (s) | ratio to the size before |
 |---|---|---|---|---|
-| 16 | 0.004 | | 0.24 | |
-| 64 | 0.004 | 1.19 | 0.20 | 0.83 |
-| 256 | 0.008 | 1.93 | 0.28 | 1.39 |
-| 576 | 0.019 | 2.42 | 0.46 | 1.64 |
-| 1024 | 0.033 | 1.68 | 0.69 | 1.49 |
-| 2304 | 0.070 | 2.15 | 1.85 | 2.68 |
-| 4096 | 0.118 | 1.69 | 2.66 | 1.44 |
+| 16 | 0.004 | | 0.23 | |
+| 64 | 0.006 | 1.47 | 0.22 | 0.97 |
+| 256 | 0.008 | 1.40 | 0.30 | 1.36 |
+| 576 | 0.015 | 1.95 | 0.45 | 1.50 |
+| 1024 | 0.022 | 1.45 | 0.74 | 1.66 |
+| 2304 | 0.048 | 2.15 | 1.27 | 1.70 |
+| 4096 | 0.071 | 1.48 | 2.05 | 1.62 |
 
-That run was made on 2026-12-25 at 16:36 (`taskset -c 2,3 python3 study/benchmark/run.py
-/tmp/oa/bench`), pinned to 2 of the machine's 8 cores, and each command is single-threaded.
-From 576 segments up the groups need tap rows (3 at 576, 10 at 4096), which the earlier planner
-refused past 33 rows. The segment count grows 2.25, 1.78, 2.25 and 1.78 times between the sizes,
-and the build 2.42, 1.68, 2.15 and 1.69 times, so it grows about linearly with the segments.
-The check grows between 1.4 and 2.7 times, about linearly once its start of about 0.2 s is
-taken off. Below 256 segments the fixed start of each command dominates. The arrays were not
-run through DRC or sign-off.
+That run was made on 2026-12-25 at 17:19 (`taskset -c 2,3 python3 study/benchmark/run.py
+/tmp/oa/bench2`), pinned to 2 of the machine's 8 cores while CI ran on two others, and each
+command is single-threaded. From 576 segments up the groups need tap rows (3 at 576, 10 at
+4096), which the earlier planner refused past 33 rows. The segment count grows 2.25, 1.78, 2.25
+and 1.78 times between the sizes, and the build 1.95, 1.45, 2.15 and 1.48 times, so it grows
+about linearly with the segments. The check grows between 1.5 and 1.7 times, about linearly once
+its start of about 0.2 s is taken off. Below 256 segments the fixed start of each command
+dominates. A run at 16:36, before the two new primitives, gave 0.118 s and 2.66 s at 4096
+segments with the same growth, so the absolute times vary by about 1.6 times between runs on
+this machine. The arrays were not run through DRC or sign-off.
 
 ## Open items
 
