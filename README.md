@@ -280,6 +280,7 @@ workers, outside CI.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit f91cf5e) | 2026-12-25 17:19 to 17:24 | passed in 4 min 42 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (26 cells) and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 135 tests, test_ratio 15, test_matching 22, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 35 + 61 + 10, test-devices 47, test-rings 10, test-junctions 7, all passed, and the device-list check passed |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 89722d2) | 2026-12-25 16:44 to 16:49 | passed in 4 min 38 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (19 cells) and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 116 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 31 + 60, test-devices 45, test-rings 10, all passed |
 | `python3 study/ring_lengths/run.py --lattice /tmp/oa/lattice_before --name ring_lengths_before`, with `lattice` built at commit 9cfdde9 and copied aside | 2026-12-25 16:21 | 19 of 21 ring lengths clean (table under Ring lengths) |
 | `python3 study/ring_lengths/run.py --name ring_lengths_after`, with the mended compiler | 2026-12-25 16:27 | 21 of 21 ring lengths clean |
