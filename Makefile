@@ -52,11 +52,13 @@ test-rings:
 test-devices:
 	$(PYTHON) tests/devices/test_devices.py
 
-# The op amp's netlist as its generator writes it, and every transistor an lvt device with L of at least 0.35 um
+# The op amp's and its generator's netlists as their scripts write them, and every transistor an lvt device with L of at least 0.35 um
 check-devices: $(LATTICE)
 	mkdir -p build
 	$(PYTHON) schematic/opamp.py build/opamp.spice
 	cmp build/opamp.spice schematic/opamp.spice
+	$(PYTHON) schematic/opamp_bias.py build/opamp_bias.spice
+	cmp build/opamp_bias.spice schematic/opamp_bias.spice
 	$(PYTHON) check/devices.py opamp schematic/opamp.spice schematic/opamp_bias.spice
 
 # The matching check on every gallery cell that has a match file; the op amp has no layout yet

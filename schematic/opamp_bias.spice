@@ -1,35 +1,57 @@
-* bias generator of the op amp: PTAT beta multiplier plus CTAT VSG/R loop, with a start-up that works at DC
+* bias generator of the op amp: PTAT beta multiplier plus CTAT VSG/R loop, with a start-up that works at DC, written by schematic/opamp_bias.py
 .subckt opamp_bias VDD VSS NBIAS
 
 * PTAT BETA MULTIPLIER
 * MB1 and MB2 are the 1:8 pair, with RB1 in MB2's source
-XMB1 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 m=1
-XMB2 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 m=8
+XMB1 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB2_1 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB2_2 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB2_3 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB2_4 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB2_5 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB2_6 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB2_7 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB2_8 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
 XRB1 SR VSS VSS res_hpo_w350_l47000_s6
-XMB3 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 m=1
-XMB4 VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 m=1
+XMB3 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB4 VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 
 * CTAT LOOP
 * MB6 holds its VSG across RB2. H is the loop's dominant pole, set by the MOS capacitor MB10.
-XMB5 H VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 m=1
-XMB6 H R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 m=2
-XMB7 VNC H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 m=1
-XMB8 VNC VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=1
-XMB9 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 m=2
+XMB5 H VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB6_1 H R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB6_2 H R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB7 VNC H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB8 VNC VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB9_1 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB9_2 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
 XRB2 VDD R VSS res_hpo_w350_l47000_s22
-XMB10 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 m=3
+XMB10_1 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
+XMB10_2 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
+XMB10_3 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
 
 * OUTPUT INTO THE M8 DIODE
-XMB11 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 m=10
-XMB12 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 m=3
+XMB11_1 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_2 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_3 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_4 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_5 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_6 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_7 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_8 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_9 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_10 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB12_1 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB12_2 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB12_3 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 
 * START-UP
 * With the loop off VN is low, X rises and MB16 pulls VP down. Once the loop runs, MB15
 * sinks more than the long MB13 and MB14 can source, and X falls to a few mV.
-XMB13 XS VN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 m=1
-XMB14 X VN XS VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 m=1
-XMB15 X VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 m=1
-XMB16 VP X VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 m=1
+XMB13 XS VN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
+XMB14 X VN XS VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
+XMB15 X VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
+XMB16 VP X VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
 .ends
 
 * 47 um res_high_po_0p35 strips in series, as the poly_res primitive draws them

@@ -16,6 +16,11 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT / "schematic"))
+
+import opamp_bias  # noqa: E402
+
+SEGMENTS = opamp_bias.segments()
 SCHEMATIC = ROOT / "schematic/opamp_bias.spice"
 STARTUP_REMOVED = ROOT / "tests/faults/startup_removed.patch"
 BENCHES = ROOT / "benches/opamp_bias"
@@ -171,11 +176,9 @@ def with_break(text):
     body = re.search(r"^\.subckt opamp_bias\b.*?^\.ends\b", text, re.M | re.S)
     if not body:
         raise Failure("the schematic has no subcircuit opamp_bias closed by .ends")
-    line = re.search(r"^XMB6 H R VDD VDD .*$", body.group(0), re.M)
-    if not line:
-        raise Failure("opamp_bias has no 'XMB6 H R VDD VDD' line to break the loop at")
-    inside = body.group(0)
-    inside = (inside[:line.start()] + line.group(0).replace("XMB6 H R ", "XMB6 H G ", 1) + inside[line.end():])
+    inside, count = re.subn(r"^(XMB6(?:_\d+)?) H R VDD VDD ", r"\1 H G VDD VDD ", body.group(0), flags=re.M)
+    if not count:
+        raise Failure("opamp_bias has no 'XMB6 H R VDD VDD' segment line to break the loop at")
     end = inside.rindex(".ends")
     inside = inside[:end] + "Vinject G R dc 0 ac 0\nIinject 0 G dc 0 ac 0\n" + inside[end:]
     return text[:body.start()] + inside + text[body.end():]
@@ -212,19 +215,29 @@ def waveform(path):
     return rows
 
 
-def devices(text):
-    """Per device: vds, vdsat, id, gm, gds, cgg, from op.sp's 'device' lines."""
+def devices(text, counts=None):
+    """Per device: vds, vdsat, id, gm, gds, cgg, from op.sp's 'device' lines, which give the first
+    segment of a device of several (xmb2_1); its current, gm, gds and cgg are scaled to the device."""
+    counts = SEGMENTS if counts is None else counts
     found = {}
     for line in text.splitlines():
         if line.startswith("device "):
             cells = line.split()
             if len(cells) != 8:
                 raise Failure(f"unparsed line: {line}")
+            instance = cells[1].split(".")[0][1:].upper()
+            name = instance.removesuffix("_1")
+            if name not in counts or (instance != name) != (counts[name] > 1):
+                raise Failure(f"op.sp printed {instance}, which is no device or no first segment of one")
             try:
-                found[cells[1].split(".")[0][1:].upper()] = dict(zip(
-                    ("vds", "vdsat", "id", "gm", "gds", "cgg"), (float(cell) for cell in cells[2:])))
+                values = dict(zip(("vds", "vdsat", "id", "gm", "gds", "cgg"), (float(cell) for cell in cells[2:])))
             except ValueError:
                 raise Failure(f"unparsed line: {line}")
+            for quantity in ("id", "gm", "gds", "cgg"):
+                values[quantity] *= counts[name]
+            if name in found:
+                raise Failure(f"{name} printed twice")
+            found[name] = values
     expected = {f"MB{number}" for number in range(1, 17)}
     if set(found) != expected:
         raise Failure(f"op.sp printed devices {', '.join(sorted(found))}, not MB1 to MB16")

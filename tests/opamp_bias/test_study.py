@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -153,7 +154,10 @@ class Waveform(Folder):
 
 
 def device_lines(count):
-    return "".join(f"device xmb{number}.msky130_fd_pr__nfet_01v8_lvt 0.5 0.1 1e-06 2e-05 3e-07 4e-14\n"
+    """One line per device as op.sp prints it, the first segment of a device of several."""
+    def instance(number):
+        return f"xmb{number}" if run.SEGMENTS.get(f"MB{number}", 1) == 1 else f"xmb{number}_1"
+    return "".join(f"device {instance(number)}.msky130_fd_pr__nfet_01v8_lvt 0.5 0.1 1e-06 2e-05 3e-07 4e-14\n"
                    for number in range(1, count + 1))
 
 
@@ -162,6 +166,22 @@ class Devices(unittest.TestCase):
         found = run.devices("Doing analysis\n" + device_lines(16) + "ibias_ua = 3.0\n")
         self.assertEqual(sorted(found), sorted(f"MB{number}" for number in range(1, 17)))
         self.assertEqual(found["MB16"], {"vds": 0.5, "vdsat": 0.1, "id": 1e-6, "gm": 2e-5, "gds": 3e-7, "cgg": 4e-14})
+
+    # MB11 is ten segments: its current, gm, gds and cgg are ten times its first segment's
+    def test_device_of_several_segments(self):
+        found = run.devices(device_lines(16))
+        self.assertEqual(run.SEGMENTS["MB11"], 10)
+        self.assertEqual((found["MB11"]["vds"], found["MB11"]["vdsat"]), (0.5, 0.1))
+        for quantity, value in (("id", 1e-5), ("gm", 2e-4), ("gds", 3e-6), ("cgg", 4e-13)):
+            self.assertAlmostEqual(found["MB11"][quantity], value, delta=value * 1e-12)
+
+    def test_segment_other_than_the_first_fails(self):
+        with self.assertRaisesRegex(run.Failure, "MB2_2, which is no device or no first segment"):
+            run.devices(device_lines(16).replace("device xmb2_1.", "device xmb2_2."))
+
+    def test_single_device_written_as_a_segment_fails(self):
+        with self.assertRaisesRegex(run.Failure, "MB1_1, which is no device"):
+            run.devices(device_lines(16).replace("device xmb1.", "device xmb1_1."))
 
     def test_missing_cell_fails(self):
         with self.assertRaisesRegex(run.Failure, "unparsed line"):
@@ -176,13 +196,17 @@ class Devices(unittest.TestCase):
             run.devices(device_lines(15))
 
     def test_seventeen_fails(self):
-        with self.assertRaisesRegex(run.Failure, "not MB1 to MB16"):
+        with self.assertRaisesRegex(run.Failure, "MB17, which is no device"):
             run.devices(device_lines(17))
 
     def test_misnamed_fails(self):
         lines = device_lines(16).replace("device xmb16.", "device xmb17.")
-        with self.assertRaisesRegex(run.Failure, "MB17, MB2, .*not MB1 to MB16"):
+        with self.assertRaisesRegex(run.Failure, "MB17, which is no device"):
             run.devices(lines)
+
+    def test_device_printed_twice_fails(self):
+        with self.assertRaisesRegex(run.Failure, "MB5 printed twice"):
+            run.devices(device_lines(16) + "device xmb5.msky130_fd_pr__nfet_01v8_lvt 0.5 0.1 1e-06 2e-05 3e-07 4e-14\n")
 
 
 def fake_ngspice(folder, body):
@@ -222,7 +246,7 @@ def expected_break(text):
     lines = text.splitlines(keepends=True)
     start = lines.index(".subckt opamp_bias VDD VSS NBIAS\n")
     end = lines.index(".ends\n", start)
-    body = [line.replace("XMB6 H R ", "XMB6 H G ") for line in lines[start:end]]
+    body = [re.sub(r"^(XMB6(_\d+)?) H R ", r"\1 H G ", line) for line in lines[start:end]]
     return "".join(lines[:start] + body + ["Vinject G R dc 0 ac 0\n", "Iinject 0 G dc 0 ac 0\n"] + lines[end:])
 
 
@@ -230,15 +254,17 @@ class WithBreak(unittest.TestCase):
     def setUp(self):
         self.schematic = run.SCHEMATIC.read_text()
 
+    # Both of MB6's segments move to G
     def test_real_schematic(self):
         broken = run.with_break(self.schematic)
-        self.assertIn("\nXMB6 H G VDD VDD ", broken)
-        self.assertNotIn("XMB6 H R ", broken)
+        self.assertIn("\nXMB6_1 H G VDD VDD ", broken)
+        self.assertIn("\nXMB6_2 H G VDD VDD ", broken)
+        self.assertNotIn(" H R VDD VDD ", broken)
         self.assertEqual(broken, expected_break(self.schematic))
 
     def test_no_break_line_fails(self):
-        text = self.schematic.replace("XMB6 H R VDD VDD", "XMB6 H R2 VDD VDD")
-        with self.assertRaisesRegex(run.Failure, "no 'XMB6 H R VDD VDD' line"):
+        text = self.schematic.replace(" H R VDD VDD", " H R2 VDD VDD")
+        with self.assertRaisesRegex(run.Failure, "no 'XMB6 H R VDD VDD' segment line"):
             run.with_break(text)
 
     # The resistor subcircuits first, so the first .ends of the file is not opamp_bias's
@@ -270,7 +296,7 @@ class WithoutStartup(Folder):
         bare = run.without_startup(self.folder)
         self.assertEqual(bare, "".join(lines[:start] + lines[end + 1:]))
         for number in range(1, 13):
-            self.assertIn(f"\nXMB{number} ", bare)
+            self.assertRegex(bare, f"\nXMB{number}(_1)? ")
         for number in range(13, 17):
             self.assertNotIn(f"XMB{number} ", bare)
 
