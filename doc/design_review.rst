@@ -64,7 +64,7 @@ Findings
      - the startup bench of signoff/opamp.toml at every corner, and the
        startup_removed fault of finding 21, which must fail the row
      - built on the op amp's schematic: benches/opamp/startup.sp ties OUT to
-       INN and the row reads at most 5.88 mV at the seven corners (fs_hot),
+       INN and the row reads at most 5.87 mV at the seven corners (fs_hot),
        all of it systematic offset. No bench of the op amp catches the
        startup_removed fault (finding 21); the layout is not built yet
    * - 2
@@ -79,10 +79,10 @@ Findings
        signoff/opamp.toml
      - generator built on the schematic: bias_current of signoff/opamp.toml
        holds IBIAS within 0.8 and 1.3 times tt at the seven corners (0.898
-       to 1.227), and the study of doc/opamp_bias.md gives 0.878 to 1.242
-       with the crossings and at most 5.23 uA of its own at the corners;
-       supply_current on the op amp's schematic reads at most 50.31 uA
-       (fs_hot), and 53.54 uA with the bias at 1.3 times its tt value in the
+       to 1.232), and the study of doc/opamp_bias.md gives 0.884 to 1.242
+       with the crossings and at most 5.25 uA of its own at the corners;
+       supply_current on the op amp's schematic reads at most 50.55 uA
+       (fs_hot), and 53.55 uA with the bias at 1.3 times its tt value in the
        study of doc/opamp.md; the layout is not built yet
    * - 3
      - UGF goes as 1/(R·Cc), and both are high at ss_cold, so UGF falls to 5.2
@@ -93,8 +93,8 @@ Findings
        first cut draws 38 to 40 uA and keeps at least 6.5 MHz at every corner.
      - the unity_gain_freq row of signoff/opamp.toml at ss_cold and sf_cold
      - built on the op amp's schematic with its generator: at least 10.95 MHz
-       at ss_cold and 13.73 MHz at sf_cold, and 7.40 MHz at ss_hot, the
-       least corner; the layout is not built yet
+       at ss_cold and 10.95 MHz at sf_cold, and 6.43 MHz at ss_hot, the
+       least corner, with the drawn junctions and the wiring; the layout is not built yet
    * - 4
      - With the kit's MIM capacitor and resistor at their low corners and
        Rz = 6 kohm, PM at fs_hot is 55.0 deg before extraction and falls by
@@ -108,9 +108,9 @@ Findings
        cc_capacitance and rz_resistance rows in signoff/primitives.toml.
      - built on the op amp's schematic: Rz is two 7 um res_high_po_0p35
        strips (15.9 kohm at tt), chosen at fs_hot with the corners' low R and
-       C, and the phase margin is at least 63.19 deg (fs_hot), 61.89 deg with
-       40 fF on N2; cc_halved is caught at all seven corners (31.98 deg at
-       fs_hot). The layout is not built yet
+       C, and the phase margin is at least 59.36 deg (fs_hot) with the drawn
+       junctions and the wiring; cc_halved is caught at all seven corners
+       (32.57 deg at fs_hot). The layout is not built yet
    * - 5
      - With M9's body on the substrate, holding OUT at 0.6 V at tt needs 1.04
        to 1.19 V on its gate, which leaves M5 0.01 to 0.16 V and in triode.
@@ -276,7 +276,7 @@ Carlo, DRC on real geometry or the kit's resistor and capacitor corners.
        and signoff/opamp_cd.toml, and the startup_removed fault of finding
        21. All four rows are listed in signoff/pending.
      - built on the op amp's schematic: startup_slow_ramp and
-       startup_brownout read at most 5.88 mV (fs_hot), and the generator's
+       startup_brownout read at most 5.87 mV (fs_hot), and the generator's
        bias_slow_ramp and bias_brownout end within 0.0003 % of the DC value
        at every corner. The startup_removed fault against the op amp's row is
        not caught (finding 21). opamp_cd is not built yet
@@ -486,7 +486,7 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        parameters_res_high or parameters_res_low with the process (read in
        the deck of a signoff run), so the seven corners do move R, and the
        three crossings are built from the same files in study/opamp_bias
-       (0.878 to 1.242 times tt). Rz's crossings are not built yet
+       (0.884 to 1.242 times tt). Rz's crossings are not built yet
 
 Primitives at their limits
 --------------------------
@@ -610,8 +610,8 @@ and block DRC were not checked in that review.
        that ``lattice junctions`` prints (tests/junctions against Magic), and
        every bench loads the inner nodes with the wiring of the extracted
        gallery cells at the op amp's sizes plus a route estimate (142.6 fF on
-       N2, benches/opamp/wiring.sp). Phase margin 59.32 deg at fs_hot, UGF
-       6.38 MHz at ss_hot and gain 64.66 dB at sf_cold, each inside the
+       N2, benches/opamp/wiring.sp). Phase margin 59.36 deg at fs_hot, UGF
+       6.43 MHz at ss_hot and gain 64.66 dB at sf_cold, each inside the
        budget's margins, so Rz, Cc and M3/M4 kept their sizes
        (doc/opamp.md). The extracted block is not built yet
    * - 27

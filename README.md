@@ -220,10 +220,11 @@ its UGF by 2.2 times, because M1 and M7 must run below 100 mV there. That case i
 copies of a PTAT current from a weak-inversion 1:8 beta multiplier and three halves of a CTAT
 current from a loop that holds a p-channel VSG across a res_high_po chain, and its start-up
 branch acts at DC. Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of 0.35 um or more,
-each device is written as segments of the size that the layout will draw, and the resistors are
+each device is written as repeated segment instances of the size that the layout will draw with
+their drawn junctions (by `schematic/opamp_bias.py`), and the resistors are
 chains of 47 um res_high_po_0p35 strips. At tt IBIAS is 3.027 uA and the generator draws
-4.48 uA in all; over the seven corners IBIAS stays within 0.898 and 1.227 times that and the
-generator draws at most 5.23 uA. The circuit, its sizes and every figure are in
+4.48 uA in all; over the seven corners IBIAS stays within 0.898 and 1.232 times that and the
+generator draws at most 5.25 uA. The circuit, its sizes and every figure are in
 `doc/opamp_bias.md`.
 
 `signoff/opamp.toml` includes the locked op amp limits and adds three rows of our own on the
@@ -262,8 +263,8 @@ Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, w
 `signoff/opamp.toml` runs the six benches of `benches/opamp/` at the seven corners: ac, dc and
 offset in the 1 GH and 1 F unity-gain loop, startup with OUT tied to INN after a 1 us ramp, and
 slow_ramp and brownout with the same tie. offset runs 40 mismatch samples at tt and 1.08 V. On
-the schematic every row is met at every corner, at least 64.66 dB, 6.38 MHz and 59.32 deg, at
-most 50.32 uA, 5.88 mV of start-up error and 0.896 mV of offset sigma, each within the
+the schematic every row is met at every corner, at least 64.66 dB, 6.43 MHz and 59.36 deg, at
+most 50.55 uA, 5.87 mV of start-up error and 0.894 mV of offset sigma, each within the
 budget's margins. The layout items stay in
 `signoff/pending`. The faults cc_halved and input_pair_lmin are caught at all seven corners.
 startup_removed is not caught by startup_slow_ramp, because the op amp follows its input on the
@@ -280,6 +281,8 @@ workers, outside CI.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, the generator's segments written one by one with their drawn junctions | 2026-12-25 17:27 | the tables of `doc/opamp_bias.md`: IBIAS 0.884 to 1.242 times tt over the corners and crossings, phase margin of the CTAT loop 68.3 deg or more, mismatch sigma 3.6 % at tt |
+| `signoff run signoff/opamp.toml` and `python3 study/opamp/run.py --run /tmp/oa/study4` after that change | 2026-12-25 17:28 to 17:29 | the tables of `doc/opamp.md`: least 64.66 dB, 6.43 MHz and 59.36 deg, at most 50.55 uA, offset sigma 0.894 mV over signoff's 40 samples |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit f91cf5e) | 2026-12-25 17:19 to 17:24 | passed in 4 min 42 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (26 cells) and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 135 tests, test_ratio 15, test_matching 22, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 35 + 61 + 10, test-devices 47, test-rings 10, test-junctions 7, all passed, and the device-list check passed |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 89722d2) | 2026-12-25 16:44 to 16:49 | passed in 4 min 38 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (19 cells) and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 116 tests, test_ratio 15, test_matching 21, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 31 + 60, test-devices 45, test-rings 10, all passed |
 | `python3 study/ring_lengths/run.py --lattice /tmp/oa/lattice_before --name ring_lengths_before`, with `lattice` built at commit 9cfdde9 and copied aside | 2026-12-25 16:21 | 19 of 21 ring lengths clean (table under Ring lengths) |

@@ -104,44 +104,51 @@ and they equal those of the sign-off run to the digits shown.
 
 | corner | gain (dB) | UGF (MHz) | PM (deg) | supply (uA) | OUT - vcm (mV) | start-up (mV) | slow ramp (mV) | brown-out (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 67.44 | 8.85 | 68.87 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
+| tt | 67.44 | 8.85 | 68.88 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
 | tt, no wiring | 67.44 | 10.10 | 72.18 | 40.99 | -2.03 | 2.03 | 2.03 | 2.03 |
-| ss_cold | 66.16 | 9.15 | 78.63 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
-| ss_cold, no wiring | 66.16 | 10.50 | 81.95 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
-| ss_hot | 66.96 | 6.38 | 74.23 | 39.84 | -2.56 | 2.56 | 2.56 | 2.56 |
-| ss_hot, no wiring | 66.96 | 7.13 | 77.85 | 39.84 | -2.56 | 2.56 | 2.56 | 2.56 |
-| ff_cold | 67.42 | 12.34 | 63.16 | 44.61 | -1.75 | 1.76 | 1.75 | 1.75 |
-| ff_cold, no wiring | 67.42 | 14.34 | 65.74 | 44.61 | -1.75 | 1.75 | 1.75 | 1.75 |
-| ff_hot | 66.48 | 8.60 | 60.44 | 49.48 | -3.68 | 3.68 | 3.68 | 3.68 |
-| ff_hot, no wiring | 66.48 | 9.74 | 63.16 | 49.48 | -3.68 | 3.68 | 3.68 | 3.68 |
-| sf_cold | 64.66 | 10.95 | 74.66 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
+| ss_cold | 66.16 | 9.15 | 78.64 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
+| ss_cold, no wiring | 66.16 | 10.50 | 81.96 | 36.27 | -2.03 | 2.03 | 2.03 | 2.03 |
+| ss_hot | 66.96 | 6.43 | 74.29 | 40.06 | -2.56 | 2.56 | 2.56 | 2.56 |
+| ss_hot, no wiring | 66.96 | 7.20 | 77.90 | 40.06 | -2.56 | 2.56 | 2.56 | 2.56 |
+| ff_cold | 67.42 | 12.34 | 63.16 | 44.61 | -1.75 | 1.75 | 1.75 | 1.75 |
+| ff_cold, no wiring | 67.42 | 14.34 | 65.74 | 44.61 | -1.75 | 1.76 | 1.75 | 1.75 |
+| ff_hot | 66.49 | 8.65 | 60.48 | 49.71 | -3.68 | 3.68 | 3.68 | 3.68 |
+| ff_hot, no wiring | 66.49 | 9.80 | 63.19 | 49.71 | -3.68 | 3.68 | 3.68 | 3.68 |
+| sf_cold | 64.66 | 10.95 | 74.67 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
 | sf_cold, no wiring | 64.66 | 13.10 | 76.41 | 36.56 | -2.16 | 2.16 | 2.16 | 2.16 |
-| fs_hot | 64.96 | 8.31 | 59.32 | 50.32 | -5.88 | 5.88 | 5.88 | 5.88 |
-| fs_hot, no wiring | 64.96 | 9.37 | 61.87 | 50.32 | -5.88 | 5.88 | 5.88 | 5.88 |
+| fs_hot | 64.97 | 8.35 | 59.36 | 50.55 | -5.87 | 5.87 | 5.87 | 5.87 |
+| fs_hot, no wiring | 64.97 | 9.42 | 61.91 | 50.55 | -5.87 | 5.87 | 5.87 | 5.87 |
+| tt | 528 | 399 | 377 | 506 | 467 | 523 | 101 | 407 |
+| ss_cold | 329 | 213 | 599 | 714 | 440 | 481 | 9 | 484 |
+| ss_hot | 492 | 343 | 269 | 417 | 383 | 440 | 74 | 349 |
+| ff_cold | 588 | 478 | 435 | 545 | 540 | 598 | 136 | 448 |
+| ff_hot | 748 | 598 | 105 | 254 | 478 | 554 | 197 | 314 |
+| sf_cold | 233 | 120 | 657 | 770 | 445 | 481 | 48 | 435 |
+| fs_hot | 847 | 696 | 44 | 194 | 470 | 550 | 153 | 363 |
 
 ## Margins
 
 | row | limit | worst, as signed off | margin | budget after extraction |
 |---|---|---|---|---|
 | dc_gain | at least 60 dB | 64.66 (sf_cold) | 4.66 dB | 2 dB |
-| unity_gain_freq | at least 5 MHz | 6.38 (ss_hot) | 1.38 MHz | 1 MHz |
-| phase_margin | at least 55 deg | 59.32 (fs_hot) | 4.32 deg | 3 deg |
-| supply_current | at most 60 uA | 50.32 (fs_hot) | 9.68 uA | 55 uA at 1.3 times the bias |
-| startup | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | |
-| startup_slow_ramp | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | |
-| startup_brownout | at most 10 mV | 5.88 (fs_hot) | 4.12 mV | |
-| offset_sigma | at most 2 mV | 0.896 (40 samples) | 1.10 mV | 1.3 mV designed |
+| unity_gain_freq | at least 5 MHz | 6.43 (ss_hot) | 1.43 MHz | 1 MHz |
+| phase_margin | at least 55 deg | 59.36 (fs_hot) | 4.36 deg | 3 deg |
+| supply_current | at most 60 uA | 50.55 (fs_hot) | 9.45 uA | 55 uA at 1.3 times the bias |
+| startup | at most 10 mV | 5.87 (fs_hot) | 4.13 mV | |
+| startup_slow_ramp | at most 10 mV | 5.87 (fs_hot) | 4.13 mV | |
+| startup_brownout | at most 10 mV | 5.87 (fs_hot) | 4.13 mV | |
+| offset_sigma | at most 2 mV | 0.894 (40 samples) | 1.11 mV | 1.3 mV designed |
 
 Every row keeps its budget with the drawn junctions and the wiring. The UGF at ss_hot has the
-least room, 0.38 MHz over its budget, so the block's own extraction must not cost it more than
+least room, 0.43 MHz over its budget, so the block's own extraction must not cost it more than
 that. fs_hot is the phase margin's corner with the kit's low MIM and resistor models, which its
 corner selects.
 
 The supply row with the bias at 1.3 times its tt value: the study replaces the generator by a
 source of 1.3 x 3.027 uA into NBIAS and adds the generator's own current beside IBIAS at the
 same corner (1.29 to 1.68 uA). The largest sum is 53.55 uA at ff_hot, against the budget's
-55 uA. The real generator stays within 1.227 times at the corners, so the signed-off worst is
-50.32 uA.
+55 uA. The real generator stays within 1.232 times at the corners, so the signed-off worst is
+50.55 uA.
 
 The three start-up rows end at the same figure at every corner, so each is the op amp's
 systematic offset, not a start-up residue. At fs_hot N2 must sit at VDD less VSG5 for 30 uA
@@ -157,7 +164,8 @@ The schematic was first held with no junctions and 40 fF on N2, the load that th
 before layout. The extracted gallery cells put far more there (finding 26 of "Design review of
 the plan"), so the schematic and the benches now carry what the layout will draw.
 
-- **Junctions.** `lattice junctions DEVICE W L [FINGERS]` prints AD, AS, PD and PS from the same
+- **Junctions.** The op amp's and the generator's segments carry them alike.
+  `lattice junctions DEVICE W L [FINGERS]` prints AD, AS, PD and PS from the same
   segment geometry that `lattice build` draws: each diffusion column's width (0.285 um at an end,
   0.28 um between two fingers) times W, and the column's full perimeter. `schematic/opamp.py`
   calls it for each segment size, so no figure is typed. A 6/2 segment reads AD 1.71 um2 and PD
@@ -188,10 +196,10 @@ N2 carries 142.6 fF of wiring beside the drawn junctions of M2 and M4, in line w
 | row | no junctions, 40 fF on N2 (issue 10's schematic) | junctions, no wiring | junctions and wiring (signed off) |
 |---|---|---|---|
 | dc_gain, least | 64.66 dB (sf_cold) | 64.66 dB (sf_cold) | 64.66 dB (sf_cold) |
-| unity_gain_freq, least | 7.42 MHz (ss_hot) | 7.13 MHz (ss_hot) | 6.38 MHz (ss_hot) |
-| phase_margin, least | 61.89 deg (fs_hot) | 61.87 deg (fs_hot) | 59.32 deg (fs_hot) |
+| unity_gain_freq, least | 7.42 MHz (ss_hot) | 7.20 MHz (ss_hot) | 6.43 MHz (ss_hot) |
+| phase_margin, least | 61.89 deg (fs_hot) | 61.91 deg (fs_hot) | 59.36 deg (fs_hot) |
 
-The wiring costs 2.6 deg at fs_hot and 0.75 MHz at ss_hot. Most of the UGF goes to N1, whose
+The wiring costs 2.6 deg at fs_hot and 0.77 MHz at ss_hot. Most of the UGF goes to N1, whose
 148 fF lower the mirror pole next to the crossover, and to the 55 fF across Cc. The budget's
 margins (2 dB, 1 MHz and 3 deg) all hold, so Rz, Cc and M3/M4 keep their sizes.
 
@@ -219,12 +227,12 @@ with the benches' wiring, with the generator's crossings of `doc/opamp_bias.md`:
 
 | crossing | gain (dB) | UGF (MHz) | PM (deg) | supply (uA) |
 |---|---|---|---|---|
-| ss, -40 C, 1.08 V, low R and C | 66.32 | 12.95 | 66.23 | 49.30 |
-| ff, 125 C, 1.08 V, low R and C | 65.53 | 8.22 | 60.17 | 48.15 |
-| ff, 125 C, 1.32 V, high R and C | 65.82 | 5.87 | 73.47 | 36.47 |
+| ss, -40 C, 1.08 V, low R and C | 66.32 | 12.95 | 66.24 | 49.30 |
+| ff, 125 C, 1.08 V, low R and C | 65.54 | 8.27 | 60.21 | 48.37 |
+| ff, 125 C, 1.32 V, high R and C | 65.83 | 5.92 | 73.54 | 36.70 |
 
 Every row holds at the three crossings. The UGF at ff with high R and C, where Cc is high and
-IBIAS is 0.878 times tt, is 5.87 MHz, 0.87 MHz over its limit and under the 1 MHz that the
+IBIAS is 0.884 times tt, is 5.92 MHz, 0.92 MHz over its limit and under the 1 MHz that the
 budget keeps at the corners. A crossing is not a corner of the specification, so no row fails,
 but the block's extraction will be run there too.
 
@@ -235,22 +243,28 @@ more, 20 op amps to an ngspice run (each holds about 55 MB) with seeds 1 to 10.
 
 | offset (mV) | signoff, 40 samples | study, 200 samples |
 |---|---|---|
-| -4.0 | 0 | 1 |
-| -3.5 | 3 | 17 |
-| -3.0 | 3 | 23 |
-| -2.5 | 13 | 45 |
-| -2.0 | 5 | 43 |
-| -1.5 | 8 | 31 |
-| -1.0 | 5 | 27 |
-| -0.5 | 2 | 8 |
-| 0.0 | 0 | 3 |
-| +0.5 | 0 | 2 |
+| -5.5 | 0 | 1 |
+| -5.0 | 0 | 1 |
+| -4.5 | 0 | 2 |
+| -4.0 | 0 | 5 |
+| -3.5 | 3 | 14 |
+| -3.0 | 3 | 41 |
+| -2.5 | 13 | 39 |
+| -2.0 | 5 | 40 |
+| -1.5 | 8 | 30 |
+| -1.0 | 5 | 16 |
+| -0.5 | 2 | 9 |
+| 0.0 | 0 | 1 |
+| +0.5 | 0 | 1 |
 | +1.0 | 1 | 0 |
 
-Each bin is 0.5 mV wide and centred on its value. The 40 samples give a mean of -1.951 mV and a
-sigma of 0.896 mV, the 200 give -2.032 mV and 0.866 mV. The mean is the systematic offset of
-tt at 1.08 V (-2.03 mV in the dc bench). The sigma is 45 % of the limit and well under the
+Each bin is 0.5 mV wide and centred on its value. The 40 samples give a mean of -1.952 mV and a
+sigma of 0.894 mV, the 200 give -2.278 mV and 0.929 mV. The mean is the systematic offset of
+tt at 1.08 V (-2.03 mV in the dc bench). The sigma is under half the limit and well under the
 1.3 mV that the plan designed for, because the pair and the load both grew for other reasons.
+The 200 samples gave 0.866 mV before the generator's segments were written one by one, which
+changes the draws every op amp takes; the two lie within the sampling error of each other (about
+5 %).
 
 ## Faults
 
@@ -259,7 +273,7 @@ fail, at the seven corners.
 
 | fault | patch | row | result in the sign-off run |
 |---|---|---|---|
-| cc_halved | `tests/faults/cc_halved.patch`, Cc keeps two of its four plates | phase_margin | caught: 32.55 deg at fs_hot, all seven corners under 55 deg |
+| cc_halved | `tests/faults/cc_halved.patch`, Cc keeps two of its four plates | phase_margin | caught: 32.57 deg at fs_hot, all seven corners under 55 deg |
 | input_pair_lmin | `tests/faults/input_pair_lmin.patch`, M1 and M2 at L = 0.15 um | dc_gain | caught: 51.52 dB at ff_hot, all seven corners under 60 dB |
 | startup_removed | `tests/faults/startup_removed.patch`, the generator without MB13 to MB16 | startup_slow_ramp | not caught, listed |
 | startup_removed_ramp | the same patch | bias_slow_ramp | caught: 91.68 % at ff_cold |
@@ -267,7 +281,8 @@ fail, at the seven corners.
 
 startup_removed is not caught, and no bench of the op amp's can catch it as written. Without its
 branch the generator ends the 10 ms ramp at 0.42, 0.27 and 0.47 uA at ss_cold, ff_cold and
-sf_cold (one-off runs of the slow-ramp bench on a patched copy, 2026-12-25 15:43), about a tenth
+sf_cold (one-off runs of the slow-ramp bench on a patched copy, 2026-12-25 15:43, and again at 17:30
+with the drawn junctions and the wiring, to the same figures), about a tenth
 of its running current. The op amp in unity gain still settles on that, within 1.8, 1.5 and
 1.9 mV of vcm, because a follower reaches its input at DC with any tail current that leaves
 gain. The same patch fails the generator's own row, so the dead branch is still seen in CI. The
@@ -312,8 +327,9 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
 | run | when (UTC) | what it gave |
 |---|---|---|
 | `signoff extract signoff/primitives.toml` on the five cells, then `python3 study/opamp/wiring.py` | 2026-12-25 17:05 to 17:10 | `benches/opamp/wiring.sp` and the table of wiring per node |
-| `signoff run signoff/opamp.toml` with the junctions and the wiring | 2026-12-25 17:12 | SIGNOFF OPEN; every ROW/schematic item met; cc_halved (32.55 deg at fs_hot), input_pair_lmin (51.52 dB at ff_hot) and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed; the 40 offset samples above |
-| `python3 study/opamp/run.py --run /tmp/oa/study3 --signoff build/signoff/opamp` (ngspice 45, 4 workers, 72 s) | 2026-12-25 17:12 | the corner, margin, supply, saturation, crossing and offset tables, and the two right-hand columns of the table before and after the wiring |
+| `signoff run signoff/opamp.toml` with the junctions and the wiring, the generator's segments written one by one | 2026-12-25 17:28 | SIGNOFF OPEN; every ROW/schematic item met; cc_halved (32.57 deg at fs_hot), input_pair_lmin (51.52 dB at ff_hot) and startup_removed_ramp caught, startup_removed and startup_removed_brownout not caught and listed; the 40 offset samples above |
+| `python3 study/opamp/run.py --run /tmp/oa/study4 --signoff build/signoff/opamp` (ngspice 45, 4 workers) | 2026-12-25 17:29 | the corner, margin, supply, saturation, crossing and offset tables, and the two right-hand columns of the table before and after the wiring |
+| the same two runs before the generator's segments were written one by one (`/tmp/oa/study3`) | 2026-12-25 17:12 | within 0.05 MHz and 0.05 deg of these, cc_halved at 32.55 deg, offset sigma 0.866 mV over the 200 samples |
 | `python3 tests/opamp/hand_calc.py` with the wiring | 2026-12-25 17:12 | the table of the second simulation |
 | `python3 tests/junctions/test_magic.py` | 2026-12-25 17:12 | 7 tests passed; the printed junctions of the four cells' segments agree with Magic's to its two printed decimals |
 | `signoff run signoff/opamp.toml` on the tree of commit f9cbcd5, before the junctions and the wiring | 2026-12-25 16:01 | SIGNOFF OPEN; cc_halved caught at 31.98 deg at fs_hot |
@@ -330,5 +346,5 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
   resistance is left out, and the generator's inner nodes carry no wiring.
 - The crossings ran the ac and dc benches only, not the transient benches or mismatch.
 - Mismatch ran at tt and 1.08 V only, as the row asks.
-- The systematic offset (up to 5.88 mV at fs_hot) sets the start-up rows' figures and was not
+- The systematic offset (up to 5.87 mV at fs_hot) sets the start-up rows' figures and was not
   designed out.

@@ -3,7 +3,9 @@
 The generator feeds IBIAS into the M8 diode of the op amp's bias mirror (4 x 4/3). It sums a PTAT current from a weak-inversion beta multiplier and a CTAT current from a
 VSG/R loop, both set by res_high_po strips of one width and one length, and it has a start-up
 branch that acts at DC. The schematic is `schematic/opamp_bias.spice` (subcircuit `opamp_bias`,
-ports VDD, VSS and NBIAS, the M8 gate). At tt it gives 3.027 uA and draws 4.48 uA in all. The
+ports VDD, VSS and NBIAS, the M8 gate), written by `schematic/opamp_bias.py` with one instance
+line per drawn segment (XMB2_1 to XMB2_8 for MB2) and each segment's drawn AD, AS, PD and PS from
+`lattice junctions`. At tt it gives 3.027 uA and draws 4.48 uA in all. The
 first cut's M8 of 2 x 4/3 took 3.024 uA, the value on which the bias_current band was set.
 
 ## Circuit
@@ -44,7 +46,11 @@ falls to 4 mV and MB16 is off. Nothing in the branch depends on an edge of VDD.
 | RB1 | res_high_po_0p35 | 6 x 47 um in series | PTAT resistor, 286.4 kohm at tt | 0.232 |
 | RB2 | res_high_po_0p35 | 22 x 47 um in series | CTAT resistor, 1050 kohm at tt | 0.491 |
 
-Every transistor is an LVT device with L of 0.35 um or more. The resistors are subcircuits of
+Every transistor is an LVT device with L of 0.35 um or more. A device of several segments is
+written as repeated instances and never with m, because the kit's mismatch terms scale with the
+subcircuit's `mult` parameter and not with m. In a one-off run (60 diodes of nfet_01v8_lvt 8/4
+at 1 uA, tt, seed 3, 2026-12-25 16:06) m=8 gave a VGS sigma of 0.88 mV, the same as one segment,
+and eight repeated instances gave 0.37 mV. The resistors are subcircuits of
 segments in series (`res_hpo_w350_l47000_s6` and `res_hpo_w350_l47000_s22`), in the form that
 the poly_res primitive draws. The p-channel mirrors are 8 um long because at L = 1 um the drain
 voltage of the diode and of its copies differ by up to 0.7 V at 1.32 V, and DIBL then moved the
@@ -58,7 +64,7 @@ must hold process and temperature. In these models the n-channel device is slow 
 at sf, and the p-channel device is slow at both ss and sf. A p-channel VSG is therefore high
 wherever R is high and low wherever R is low, so the CTAT part leans against R at all seven
 corners. An n-channel sensor (a first version of this design) leans the wrong way at sf_cold
-and fs_hot and gave 0.833 to 1.259 over the corners and crossings, against 0.878 to 1.242 here.
+and fs_hot and gave 0.833 to 1.259 over the corners and crossings, against 0.884 to 1.242 here.
 
 The weights were then chosen so that the worst corner or crossing sits as far inside the band
 as it can. The CTAT part is about a quarter of IBIAS at tt. A larger share flattens the seven
@@ -74,18 +80,18 @@ kit's own parameter and resistor files in the same way as signoff's corners.
 |---|---|---|---|---|---|---|---|
 | tt | tt | 1.20 | 27 | nominal | 3.027 | 1.000 | 4.483 |
 | ss_cold | ss | 1.08 | -40 | high | 2.745 | 0.907 | 4.217 |
-| ss_hot | ss | 1.08 | 125 | high | 2.960 | 0.978 | 4.249 |
+| ss_hot | ss | 1.08 | 125 | high | 2.977 | 0.984 | 4.271 |
 | ff_cold | ff | 1.32 | -40 | low | 3.267 | 1.079 | 4.951 |
-| ff_hot | ff | 1.32 | 125 | low | 3.623 | 1.197 | 5.173 |
+| ff_hot | ff | 1.32 | 125 | low | 3.640 | 1.203 | 5.195 |
 | sf_cold | sf | 1.08 | -40 | high | 2.719 | 0.898 | 4.208 |
-| fs_hot | fs | 1.32 | 125 | low | 3.712 | 1.227 | 5.231 |
+| fs_hot | fs | 1.32 | 125 | low | 3.729 | 1.232 | 5.254 |
 | crossing: ss, -40 C, low R | ss | 1.08 | -40 | low | 3.761 | 1.242 | 5.776 |
-| crossing: ff, 125 C, 1.08 V | ff | 1.08 | 125 | low | 3.572 | 1.180 | 5.029 |
-| crossing: ff, 125 C, high R | ff | 1.32 | 125 | high | 2.659 | 0.878 | 3.818 |
+| crossing: ff, 125 C, 1.08 V | ff | 1.08 | 125 | low | 3.589 | 1.186 | 5.052 |
+| crossing: ff, 125 C, high R | ff | 1.32 | 125 | high | 2.675 | 0.884 | 3.841 |
 
 Every corner and all three crossings lie inside 0.8 to 1.3. The closest is the crossing at ss,
 -40 C and low R, 4.5 % under the upper bound. The supply current, IBIAS included, is at most
-5.23 uA at the corners (fs_hot) and 5.78 uA at the crossings, under the 6 uA budget. The row
+5.25 uA at the corners (fs_hot) and 5.78 uA at the crossings, under the 6 uA budget. The row
 bias_current of `signoff/opamp.toml` holds IBIAS between 2.42 and 3.93 uA, which is 0.8 and 1.3
 times the 3.024 uA of tt rounded inwards.
 
@@ -99,16 +105,16 @@ of the same corner. Without the branch, the schematic is the one that
 
 | corner | ramp end error (%), with / without the branch | ramp reaches 99 % at (ms), with / without | brown-out end error (%), with / without | IBIAS at the bottom of the dip (nA) |
 |---|---|---|---|---|
-| tt | 0.0001 / 0.0001 | 8.30 / 8.31 | 0.0001 / 0.0000 | 0.85 |
-| ss_cold | 0.0000 / 84.6 | 8.40 / never | 0.0002 / 0.0000 | 0.005 |
+| tt | 0.0001 / 0.0002 | 8.30 / 5.72 | 0.0001 / 0.0000 | 0.88 |
+| ss_cold | 0.0001 / 84.6 | 8.40 / never | 0.0002 / 0.0000 | 0.031 |
 | ss_hot | 0.0001 / 0.0001 | 8.46 / 8.46 | 0.0001 / 0.0001 | 11.7 |
-| ff_cold | 0.0002 / 91.7 | 8.23 / never | 0.0002 / 0.0000 | 0.063 |
-| ff_hot | 0.0001 / 0.0000 | 8.68 / 8.68 | 0.0001 / 0.0000 | 41.8 |
-| sf_cold | 0.0001 / 82.6 | 8.72 / never | 0.0000 / 0.0002 | 0.028 |
-| fs_hot | 0.0001 / 0.0001 | 8.77 / 8.77 | 0.0001 / 0.0001 | 15.4 |
-| crossing: ss, -40 C, low R | 0.0001 / 84.9 | 8.62 / never | 0.0002 / 0.0001 | 0.026 |
-| crossing: ff, 125 C, 1.08 V | 0.0001 / 0.0001 | 8.63 / 8.63 | 0.0001 / 0.0000 | 41.9 |
-| crossing: ff, 125 C, high R | 0.0000 / 0.0001 | 8.73 / 8.72 | 0.0000 / 0.0001 | 41.6 |
+| ff_cold | 0.0001 / 91.7 | 8.23 / never | 0.0000 / 0.0000 | 0.063 |
+| ff_hot | 0.0001 / 0.0001 | 8.68 / 8.67 | 0.0001 / 0.0001 | 41.9 |
+| sf_cold | 0.0000 / 82.6 | 8.72 / never | 0.0001 / 0.0003 | 0.029 |
+| fs_hot | 0.0001 / 0.0001 | 8.76 / 8.76 | 0.0001 / 0.0001 | 15.3 |
+| crossing: ss, -40 C, low R | 0.0001 / 84.9 | 8.62 / never | 0.0000 / 0.0001 | 0.030 |
+| crossing: ff, 125 C, 1.08 V | 0.0000 / 0.0001 | 8.62 / 8.62 | 0.0000 / 0.0001 | 42.0 |
+| crossing: ff, 125 C, high R | 0.0000 / 0.0002 | 8.72 / 8.71 | 0.0000 / 0.0002 | 41.7 |
 
 With the branch the generator reaches 99 % of IBIAS before the ramp ends at every corner, with
 VDD between 0.91 V (ss_cold) and 1.16 V (fs_hot), and ends within 0.0003 % of its DC value in
@@ -119,7 +125,10 @@ subthreshold current lifts VN as VDD rises, and once it is large enough the posi
 the beta multiplier takes over. At tt, 5 ms into the ramp, VN is at 54 mV and IBIAS at 0.24 uA;
 at ss_cold it is 17 mV and 1.6 nA, and the loop is still off 1 ms after the ramp. The same
 happens at ff_cold, sf_cold and the cold crossing, so the fault startup_removed_ramp fails
-bias_slow_ramp at every -40 C corner.
+bias_slow_ramp at every -40 C corner. Those two probes ran before the segments carried their
+drawn junctions. With them, the loop without its branch reaches 99 % at tt at 5.72 ms of the ramp
+instead of 8.31 ms, because the drain junctions' leakage adds to the mirror's subthreshold current.
+At -40 C it still stays off.
 
 The brown-out does not catch the same fault at any corner. At ss_cold, 95 us into the dip, VDD
 is 0.2 V but VN still holds 0.28 V and NBIAS 0.21 V: the gate charge of MB1, MB2, MB5 and MB15
@@ -128,7 +137,7 @@ zero state, and it follows VDD back up without help. The fault startup_removed_b
 in `signoff/opamp.toml` and is listed in `signoff/pending` as not caught. We have not
 weakened the generator or changed the bench to catch it.
 
-The branch moves the running IBIAS by at most 0.049 % (ff, 125 C, high R), against the 2 %
+The branch moves the running IBIAS by at most 0.053 % (ff, 125 C, high R), against the 2 %
 budget. At tt MB16 passes 0.18 pA while X sits at 4 mV.
 
 ## Saturation at ss_cold and 1.08 V
@@ -168,16 +177,16 @@ loading of both sides is kept.
 
 | corner | DC loop gain (dB) | unity-gain frequency (kHz) | phase margin (deg) |
 |---|---|---|---|
-| tt | 50.8 | 282 | 80.8 |
-| ss_cold | 53.4 | 738 | 69.7 |
-| ss_hot | 49.2 | 222 | 80.4 |
-| ff_cold | 51.5 | 355 | 80.8 |
-| ff_hot | 39.4 | 169 | 83.6 |
-| sf_cold | 53.7 | 806 | 68.5 |
-| fs_hot | 30.1 | 139 | 85.7 |
-| crossing: ss, -40 C, low R | 52.5 | 947 | 70.0 |
-| crossing: ff, 125 C, 1.08 V | 39.6 | 166 | 83.7 |
-| crossing: ff, 125 C, high R | 38.3 | 138 | 83.1 |
+| tt | 50.8 | 282 | 80.7 |
+| ss_cold | 53.4 | 737 | 69.4 |
+| ss_hot | 49.2 | 224 | 80.2 |
+| ff_cold | 51.5 | 354 | 80.7 |
+| ff_hot | 39.4 | 169 | 83.5 |
+| sf_cold | 53.7 | 804 | 68.3 |
+| fs_hot | 30.1 | 140 | 85.5 |
+| crossing: ss, -40 C, low R | 52.5 | 945 | 69.6 |
+| crossing: ff, 125 C, 1.08 V | 39.6 | 167 | 83.6 |
+| crossing: ff, 125 C, high R | 38.3 | 139 | 83.0 |
 
 The margin is least at the cold corners, where H sits low and MB10 is only weakly inverted.
 The second pole is at the VNC diode, so MB8 and MB9 are kept at 2/2: at 8/4 the margin at
@@ -213,7 +222,8 @@ quarter of IBIAS.
 ## Mismatch at tt
 
 100 generators, each into its own M8 diode, with the kit's mismatch models (seed 1): IBIAS mean
-3.029 uA and sigma 0.114 uA (3.8 %), from 2.744 to 3.395 uA. With the p-channel mirrors at
+3.046 uA and sigma 0.109 uA (3.6 %), from 2.790 to 3.305 uA, with every segment drawing its own
+mismatch (3.8 % while the devices of several segments were written with m). With the p-channel mirrors at
 2/4 the sigma was 5.6 %. The 1:8 pair (finding 27) and the 1:10 output mirror carry most of
 what is left. No row holds IBIAS under mismatch, and the op amp's offset row runs mismatch at tt
 only.
@@ -240,8 +250,9 @@ by bias_slow_ramp, the second is listed as not caught. The op amp's own rows and
 
 | run | when (UTC) | what it gave |
 |---|---|---|
-| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study` (ngspice 45, 10 conditions, 100 mismatch samples, 41 s), M8 at 4 x 4/3 | 2026-12-25 16:00 | every table above but the second simulation |
-| `python3 tests/opamp_bias/hand_calc.py`, M8 at 4 x 4/3 | 2026-12-25 16:00 | the table of the second simulation |
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2` (ngspice 45, 10 conditions, 100 mismatch samples), segments repeated with their drawn junctions | 2026-12-25 17:27 | every table above but the second simulation; the saturation table did not change |
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study` (41 s), M8 at 4 x 4/3, devices of several segments written with m and no junctions | 2026-12-25 16:00 | the earlier tables: IBIAS 0.5 % lower at the hot corners, mismatch sigma 3.8 % |
+| `python3 tests/opamp_bias/hand_calc.py`, M8 at 4 x 4/3 | 2026-12-25 16:00, and again at 17:26 with the segments repeated | the table of the second simulation, the same in both runs |
 | `python3 study/opamp_bias/run.py --run /tmp/bias/study3`, M8 at 2 x 4/3 | 2026-12-25 15:14 | the earlier tables, within 0.1 % of IBIAS of these but for the dip floor, which a larger M8 raises |
 | `python3 tests/opamp_bias/hand_calc.py`, M8 at 2 x 4/3 | 2026-12-25 15:15 | IBIAS 3.0241 uA simulated against 3.0553 uA by hand |
 | `signoff run signoff/opamp.toml -v` | 2026-12-25 15:15 | SIGNOFF OPEN; bias_current 2.716 to 3.709 uA, bias_slow_ramp at most 0.00018 %, bias_brownout at most 0.00029 % on the schematic; startup_removed_ramp caught at ss_cold, ff_cold and sf_cold (91.7 % at ff_cold), startup_removed_brownout not caught |
@@ -252,16 +263,9 @@ ss_cold, both on the schematic without the branch and with the first cut's M8 of
 
 ## Not covered
 
-- The generator has no layout, so nothing here is extracted. Its matched groups (the 1:8 pair,
-  the two p-channel mirrors, MB8 and MB9) need the pair with a source per device and the
-  one-device array of the primitives issue before they can be drawn.
+- The generator has no layout, so nothing here is extracted. The primitives that its matched
+  groups need exist (the 1:8 pair as a `sourcepair` gallery cell, the capacitor MB10 as an
+  `array`), but the block that places them does not yet.
 - Loop gain and mismatch run in the study only. CI sees the loop only through the ramp rows.
-- The mismatch figure is too large. The schematic writes each device as one kit instance with m,
-  and the kit's mismatch terms scale with the subcircuit's `mult` parameter, not with m, so m
-  segments draw one mismatch between them. In a one-off run (60 diodes of nfet_01v8_lvt 8/4 at
-  1 uA, tt, seed 3, 2026-12-25 16:06) m=8 gave a VGS sigma of 0.88 mV, the same as one segment,
-  and eight repeated instances gave 0.37 mV. The op amp's schematic repeats its segments for this
-  reason. The generator keeps m until its layout issue draws it segment by segment, and its
-  3.8 % stands as an upper bound.
 - The start-up has not been run with VDD ramps faster than 1 ms, nor with a dip below 0.2 V or
   longer than 100 us, which would discharge VN.
