@@ -13,37 +13,56 @@ XMB2_6 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=
 XMB2_7 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
 XMB2_8 VP VN SR VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
 XRB1 SR VSS VSS res_hpo_w350_l47000_s6
-XMB3 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB4 VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB3_1 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB3_2 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB4_1 VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB4_2 VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
 
 * CTAT LOOP
 * MB6 holds its VSG across RB2. H is the loop's dominant pole, set by the MOS capacitor MB10.
 XMB5 H VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 AD=2.28 AS=2.28 PD=16.57 PS=16.57
 XMB6_1 H R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
 XMB6_2 H R VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
-XMB7 VNC H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB8 VNC VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
-XMB9_1 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
-XMB9_2 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB7_1 VNC H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB7_2 VNC H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB8_1 VNC VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+XMB8_2 VNC VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+XMB9_1 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+XMB9_2 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+XMB9_3 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+XMB9_4 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
 XRB2 VDD R VSS res_hpo_w350_l47000_s22
 XMB10_1 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
 XMB10_2 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
 XMB10_3 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
 
 * OUTPUT INTO THE M8 DIODE
-XMB11_1 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_2 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_3 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_4 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_5 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_6 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_7 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_8 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_9 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB11_10 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB12_1 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB12_2 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XMB12_3 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
+XMB11_1 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_2 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_3 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_4 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_5 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_6 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_7 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_8 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_9 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_10 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_11 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_12 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_13 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_14 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_15 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_16 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_17 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_18 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_19 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB11_20 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB12_1 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB12_2 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB12_3 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB12_4 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB12_5 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+XMB12_6 NBIAS H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
 
 * START-UP
 * With the loop off VN is low, X rises and MB16 pulls VP down. Once the loop runs, MB15

@@ -18,9 +18,9 @@ op
 * CURRENTS
 let ibias = i(vibias)
 let id_mb2 = 8 * @m.x1.xmb2_1.msky130_fd_pr__nfet_01v8_lvt[id]
-let id_mb7 = @m.x1.xmb7.msky130_fd_pr__pfet_01v8_lvt[id]
-let id_mb11 = 10 * @m.x1.xmb11_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let id_mb12 = 3 * @m.x1.xmb12_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_mb7 = 2 * @m.x1.xmb7_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_mb11 = 20 * @m.x1.xmb11_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_mb12 = 6 * @m.x1.xmb12_1.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_rb1 = @r.x1.xrb1.xr1.x0.rbody[i]
 let i_rb2 = @r.x1.xrb2.xr1.x0.rbody[i]
 

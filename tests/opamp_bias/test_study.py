@@ -167,12 +167,12 @@ class Devices(unittest.TestCase):
         self.assertEqual(sorted(found), sorted(f"MB{number}" for number in range(1, 17)))
         self.assertEqual(found["MB16"], {"vds": 0.5, "vdsat": 0.1, "id": 1e-6, "gm": 2e-5, "gds": 3e-7, "cgg": 4e-14})
 
-    # MB11 is ten segments: its current, gm, gds and cgg are ten times its first segment's
+    # MB11 is twenty segments: its current, gm, gds and cgg are twenty times its first segment's
     def test_device_of_several_segments(self):
         found = run.devices(device_lines(16))
-        self.assertEqual(run.SEGMENTS["MB11"], 10)
+        self.assertEqual(run.SEGMENTS["MB11"], 20)
         self.assertEqual((found["MB11"]["vds"], found["MB11"]["vdsat"]), (0.5, 0.1))
-        for quantity, value in (("id", 1e-5), ("gm", 2e-4), ("gds", 3e-6), ("cgg", 4e-13)):
+        for quantity, value in (("id", 2e-5), ("gm", 4e-4), ("gds", 6e-6), ("cgg", 8e-13)):
             self.assertAlmostEqual(found["MB11"][quantity], value, delta=value * 1e-12)
 
     def test_segment_other_than_the_first_fails(self):
