@@ -118,6 +118,39 @@ Vma22 da22 g22 0
 Vmb22 db22 g22 0
 Ibias22 g22 0 8u
 
+* THE BIAS GENERATOR'S GROUPS
+X23 da23 db23 dc23 g23 vdd mirror_plvt_w2000_l8000_nf1_r2_2_20_2x12
+Vma23 da23 g23 0
+Vmb23 db23 g23 0
+Vmc23 dc23 g23 0
+Ibias23 g23 0 24u
+
+X24 da24 db24 g24 vdd mirror_plvt_w2000_l8000_nf1_r2_6_2x4
+Vma24 da24 g24 0
+Vmb24 db24 g24 0
+Ibias24 g24 0 8u
+
+X25 da25 db25 g25 0 mirror_nlvt_w1000_l2000_nf1_r2_4_2x3
+Vma25 g25 da25 0
+Vmb25 g25 db25 0
+Ibias25 0 g25 6u
+
+X26 da26 g26 0 0 array_nlvt_w8000_l4000_nf1_1x1
+Vma26 g26 da26 0
+Ibias26 0 g26 1u
+
+X27 da27 g27 vdd vdd array_plvt_w2000_l4000_nf1_1x2
+Vma27 da27 g27 0
+Ibias27 g27 0 2u
+
+X28 da28 g28 vdd vdd array_plvt_w420_l20000_nf1_1x1
+Vma28 da28 g28 0
+Ibias28 g28 0 1u
+
+X29 da29 g29 0 0 array_nlvt_w420_l1000_nf1_1x1
+Vma29 g29 da29 0
+Ibias29 0 g29 1u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -125,9 +158,9 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* DEVICES: drain current and segment count, grouped as X1 to X22
-let current = vector(44)
-let segments = vector(44)
+* DEVICES: drain current and segment count, grouped as X1 to X29
+let current = vector(55)
+let segments = vector(55)
 let current[0] = i(vma1)
 let current[1] = i(vmb1)
 let current[2] = i(vma2)
@@ -172,6 +205,17 @@ let current[40] = i(vma21)
 let current[41] = i(vmb21)
 let current[42] = i(vma22)
 let current[43] = i(vmb22)
+let current[44] = i(vma23)
+let current[45] = i(vmb23)
+let current[46] = i(vmc23)
+let current[47] = i(vma24)
+let current[48] = i(vmb24)
+let current[49] = i(vma25)
+let current[50] = i(vmb25)
+let current[51] = i(vma26)
+let current[52] = i(vma27)
+let current[53] = i(vma28)
+let current[54] = i(vma29)
 let segments[0] = 8
 let segments[1] = 8
 let segments[2] = 8
@@ -216,10 +260,21 @@ let segments[40] = 1
 let segments[41] = 8
 let segments[42] = 4
 let segments[43] = 4
+let segments[44] = 2
+let segments[45] = 2
+let segments[46] = 20
+let segments[47] = 2
+let segments[48] = 6
+let segments[49] = 2
+let segments[50] = 4
+let segments[51] = 1
+let segments[52] = 2
+let segments[53] = 1
+let segments[54] = 1
 
 * GROUP TOTALS, per device
-let group_current = vector(44)
-let group_segments = vector(44)
+let group_current = vector(55)
+let group_segments = vector(55)
 let group_current[0] = current[0] + current[1]
 let group_current[1] = group_current[0]
 let group_current[2] = current[2] + current[3]
@@ -264,6 +319,17 @@ let group_current[40] = current[40] + current[41]
 let group_current[41] = group_current[40]
 let group_current[42] = current[42] + current[43]
 let group_current[43] = group_current[42]
+let group_current[44] = current[44] + current[45] + current[46]
+let group_current[45] = group_current[44]
+let group_current[46] = group_current[44]
+let group_current[47] = current[47] + current[48]
+let group_current[48] = group_current[47]
+let group_current[49] = current[49] + current[50]
+let group_current[50] = group_current[49]
+let group_current[51] = current[51]
+let group_current[52] = current[52]
+let group_current[53] = current[53]
+let group_current[54] = current[54]
 let group_segments[0] = 16
 let group_segments[1] = 16
 let group_segments[2] = 16
@@ -308,6 +374,17 @@ let group_segments[40] = 9
 let group_segments[41] = 9
 let group_segments[42] = 8
 let group_segments[43] = 8
+let group_segments[44] = 24
+let group_segments[45] = 24
+let group_segments[46] = 24
+let group_segments[47] = 8
+let group_segments[48] = 8
+let group_segments[49] = 6
+let group_segments[50] = 6
+let group_segments[51] = 1
+let group_segments[52] = 2
+let group_segments[53] = 1
+let group_segments[54] = 1
 
 * ERROR PER DEVICE
 let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
@@ -336,6 +413,13 @@ let error_array_plvt_w8000_l1000_nf1_2x4_pct = vecmax(error[38,38])
 let error_array_nlvt_w20000_l20000_nf1_1x3_pct = vecmax(error[39,39])
 let error_sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3_pct = vecmax(error[40,41])
 let error_sourcepair_plvt_w2000_l1000_nf1_r4_4_2x4_pct = vecmax(error[42,43])
+let error_mirror_plvt_w2000_l8000_nf1_r2_2_20_2x12_pct = vecmax(error[44,46])
+let error_mirror_plvt_w2000_l8000_nf1_r2_6_2x4_pct = vecmax(error[47,48])
+let error_mirror_nlvt_w1000_l2000_nf1_r2_4_2x3_pct = vecmax(error[49,50])
+let error_array_nlvt_w8000_l4000_nf1_1x1_pct = vecmax(error[51,51])
+let error_array_plvt_w2000_l4000_nf1_1x2_pct = vecmax(error[52,52])
+let error_array_plvt_w420_l20000_nf1_1x1_pct = vecmax(error[53,53])
+let error_array_nlvt_w420_l1000_nf1_1x1_pct = vecmax(error[54,54])
 let worst_error_pct = vecmax(error)
 let segment_current_min_ua = vecmin(segment_current)
 let segment_current_max_ua = vecmax(segment_current)
@@ -362,6 +446,13 @@ print error_array_plvt_w8000_l1000_nf1_2x4_pct
 print error_array_nlvt_w20000_l20000_nf1_1x3_pct
 print error_sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3_pct
 print error_sourcepair_plvt_w2000_l1000_nf1_r4_4_2x4_pct
+print error_mirror_plvt_w2000_l8000_nf1_r2_2_20_2x12_pct
+print error_mirror_plvt_w2000_l8000_nf1_r2_6_2x4_pct
+print error_mirror_nlvt_w1000_l2000_nf1_r2_4_2x3_pct
+print error_array_nlvt_w8000_l4000_nf1_1x1_pct
+print error_array_plvt_w2000_l4000_nf1_1x2_pct
+print error_array_plvt_w420_l20000_nf1_1x1_pct
+print error_array_nlvt_w420_l1000_nf1_1x1_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua
