@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import re
 import sys
@@ -72,6 +73,194 @@ def read_match(path):
 
 # SCHEMATIC
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NAME = re.compile(r"[A-Za-z_]\w*")
+TOKEN = re.compile(r"\s*(?:(?P<number>(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)|(?P<name>[A-Za-z_]\w*)|(?P<operator>[-+*/()]))")
+KIT = "sky130_fd_pr__"  # an X instance of an undefined subckt with this prefix is a kit device
+
+
+def expression_tokens(text, fail):
+    tokens = []
+    position = 0
+    while text[position:].strip():
+        found = TOKEN.match(text, position)
+        if not found:
+            raise fail(f"no number, parameter or operator at {text[position:].strip()!r}")
+        position = found.end()
+        if found["number"]:
+            if text[position:position + 1].isalpha():
+                raise fail(f"scale suffix after {found['number']} (values are plain numbers)")
+            tokens.append(("number", float(found["number"])))
+        elif found["name"]:
+            if text[position:].lstrip().startswith("("):
+                raise fail(f"function {found['name']}")
+            tokens.append(("name", found["name"].lower()))
+        else:
+            tokens.append(found["operator"])
+    return tokens
+
+
+def parse_expression(text, where):
+    """Syntax tree of an expression of plain numbers, parameter names, + - * / and brackets."""
+    def fail(reason):
+        return CheckError(f"{where}: cannot read the expression {text!r}: {reason}")
+
+    tokens = expression_tokens(text, fail)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        if position == len(tokens):
+            raise fail("it ends early")
+        position += 1
+        return tokens[position - 1]
+
+    def total():
+        tree = product()
+        while peek() in ("+", "-"):
+            tree = (take(), tree, product())
+        return tree
+
+    def product():
+        tree = signed()
+        while peek() in ("*", "/"):
+            tree = (take(), tree, signed())
+        return tree
+
+    def signed():
+        if peek() in ("+", "-"):
+            return ("sign", take(), signed())
+        token = take()
+        if token == "(":
+            tree = total()
+            if take() != ")":
+                raise fail("unbalanced brackets")
+            return tree
+        if isinstance(token, str):
+            raise fail(f"unexpected {token}")
+        return token
+
+    tree = total()
+    if position != len(tokens):
+        raise fail(f"unexpected {tokens[position] if isinstance(tokens[position], str) else tokens[position][1]}")
+    return tree
+
+
+@dataclass
+class Value:
+    text: str
+    where: str
+    tree: tuple
+
+    def of(self, scope, path=""):
+        inside = f" in {path.rstrip('/')}" if path else ""
+
+        def walk(tree):
+            if tree[0] == "number":
+                return tree[1]
+            if tree[0] == "name":
+                if tree[1] not in scope:
+                    raise CheckError(f"{self.where}: cannot evaluate {self.text}{inside}: no parameter {tree[1]}")
+                return scope[tree[1]]
+            if tree[0] == "sign":
+                return -walk(tree[2]) if tree[1] == "-" else walk(tree[2])
+            left, right = walk(tree[1]), walk(tree[2])
+            if tree[0] == "+":
+                return left + right
+            if tree[0] == "-":
+                return left - right
+            if tree[0] == "*":
+                return left * right
+            if right == 0:
+                raise CheckError(f"{self.where}: cannot evaluate {self.text}{inside}: division by zero")
+            return left / right
+
+        return walk(self.tree)
+
+
+def read_value(word, where, bare):
+    """A parameter value: a plain number, {expression} or 'expression', or on a .param line
+    also a bare expression."""
+    if NUMBER.fullmatch(word):
+        return Value(word, where, ("number", float(word)))
+    if len(word) > 2 and (word[0], word[-1]) in [("{", "}"), ("'", "'")]:
+        return Value(word, where, parse_expression(word[1:-1], where))
+    if bare and word:
+        return Value(word, where, parse_expression(word, where))
+    return None
+
+
+def split_words(text, where):
+    """Words of a line, with braces and quotes kept whole and spaces around = closed up."""
+    words, word, depth, quoted = [], "", 0, False
+    for char in text + " ":
+        if char == "'" and not depth:
+            quoted = not quoted
+        elif char == "{" and not quoted:
+            depth += 1
+        elif char == "}" and not quoted:
+            depth -= 1
+            if depth < 0:
+                break
+        if char.isspace() and not depth and not quoted:
+            if word:
+                words.append(word)
+            word = ""
+        else:
+            word += char
+    if depth or quoted:
+        raise CheckError(f"{where}: unbalanced braces or quotes: {text}")
+    merged = []
+    for word in words:
+        if merged and (merged[-1].endswith("=") or word.startswith("=")):
+            merged[-1] += word
+        else:
+            merged.append(word)
+    return merged
+
+
+def read_params(words, where, text, bare):
+    params = {}
+    for word in words:
+        key, _, value_text = word.partition("=")
+        value = read_value(value_text, where, bare) if NAME.fullmatch(key) else None
+        if value is None or key.lower() in params:
+            raise CheckError(f"{where}: unparsed schematic line: {text}")
+        params[key.lower()] = value
+    return params
+
+
+@dataclass
+class Element:
+    name: str
+    letter: str
+    nodes: list
+    model: str  # the subckt or kit device for X and M, the value or model for R and C
+    params: dict  # key -> Value
+    where: str
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    defaults: dict  # key -> Value
+    params: list  # (key, Value) of its .param lines, in order
+    elements: list
+    where: str
+
+
+@dataclass
+class Leaf:
+    path: str  # instance names from the top subckt down, joined by /
+    letter: str
+    nodes: list  # nets named as in the top subckt
+    model: str
+    values: dict
+    multiplier: int  # product of the m of the subckt instances above
+    where: str
 
 
 @dataclass
@@ -82,76 +271,206 @@ class Instance:
     source: str
     body: str
     model: str
-    w: float  # um, the whole instance over its nf fingers
+    w: float  # um, of one instance over its nf fingers
     l: float
     nf: int
-    m: int
+    m: int  # over every segment
+    segments: int  # schematic instances it stands for
 
 
-def read_schematic(path, cell):
-    """Instances of subcircuit `cell`. Every line must be a comment, .subckt, .ends, .end or an
-    element line (X, M, R, C) with its key=value parameters last, as plain numbers."""
+def read_lines(path):
+    """(file:line, text) of each statement, with continuation lines joined."""
     if not path.is_file():
         raise CheckError(f"{path}: schematic not found")
+    try:
+        raws = path.read_text().splitlines()
+    except UnicodeDecodeError as error:
+        raise CheckError(f"{path}: not a readable schematic: {error}")
     lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
+    joinable = False
+    for number, raw in enumerate(raws, 1):
         text = raw.strip()
-        if text.startswith("+") and lines:
+        if text.startswith("+"):
+            if not joinable:
+                raise CheckError(f"{path}:{number}: continuation without a statement line above it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
-            lines.append((number, text))
+            continue
+        joinable = bool(text) and not text.startswith("*")
+        if joinable:
+            lines.append((f"{path}:{number}", text))
+    return lines
 
-    instances = {}
-    subckt = None
-    found = False
-    for number, text in lines:
-        words = text.split()
-        head = words[0].lower() if words else ""
-        unparsed = CheckError(f"{path}:{number}: unparsed schematic line: {text}")
-        if not words or head.startswith("*"):
-            continue
-        if head == ".subckt" and len(words) >= 2 and subckt is None:
-            subckt = words[1]
-            found = found or subckt == cell
-            continue
-        if head == ".ends" and subckt is not None:
-            subckt = None
-            continue
-        if head == ".end":
-            continue
-        if head[0] not in "xmrc" or len(words) < 3:
-            raise unparsed
-        positional = [word for word in words if "=" not in word]
-        params = {}
-        for word in words[len(positional):]:
-            key, _, value = word.partition("=")
-            if not key or not NUMBER.fullmatch(value) or key.lower() in params:
+
+class Schematic:
+    """The devices of subckt `cell`, read from the files, with every subckt instance
+    descended into, parameters evaluated and nets named as in the top subckt."""
+
+    def __init__(self, paths, cell):
+        self.cell = cell
+        self.files = " ".join(str(path) for path in paths)
+        self.subckts = {}
+        global_params = []
+        for path in paths:
+            self.read_file(path, global_params)
+        if cell not in self.subckts:
+            raise CheckError(f"{self.files}: no .subckt {cell}")
+
+        self.globals = {}
+        for key, value in global_params:
+            if key in self.globals:
+                raise CheckError(f"{value.where}: parameter {key} is set twice")
+            self.globals[key] = value.of(self.globals)
+
+        top = self.subckts[cell]
+        self.leaves = {}
+        self.descend(top, "", {port: port for port in top.ports}, dict(self.globals), 1, [cell])
+
+    def read_file(self, path, global_params):
+        subckt = None
+        for where, text in read_lines(path):
+            unparsed = CheckError(f"{where}: unparsed schematic line: {text}")
+            words = split_words(text, where)
+            if any(word.startswith("$") or ";" in word for word in words):
+                raise CheckError(f"{where}: inline comments are not read: {text}")
+            head = words[0].lower()
+
+            if head == ".param":
+                params = read_params(words[1:], where, text, bare=True)
+                if not params:
+                    raise unparsed
+                if subckt is None:
+                    global_params += params.items()
+                    continue
+                for key, value in params.items():
+                    if key in subckt.defaults or key in dict(subckt.params):
+                        raise CheckError(f"{where}: parameter {key} is set twice in {subckt.name}")
+                    subckt.params.append((key, value))
+                continue
+
+            if head == ".subckt":
+                if subckt is not None:
+                    raise CheckError(f"{where}: .subckt inside .subckt {subckt.name}")
+                if len(words) < 2 or "=" in words[1]:
+                    raise unparsed
+                ports = []
+                rest = words[2:]
+                while rest and "=" not in rest[0] and rest[0].lower() != "params:":
+                    ports.append(rest.pop(0))
+                if rest and rest[0].lower() == "params:":
+                    rest.pop(0)
+                if len(set(ports)) != len(ports):
+                    raise CheckError(f"{where}: a port of {words[1]} is listed twice")
+                defaults = read_params(rest, where, text, bare=True)
+                if words[1] in self.subckts:
+                    raise CheckError(f"{where}: .subckt {words[1]} is defined again, first at "
+                                     f"{self.subckts[words[1]].where}")
+                subckt = Subckt(words[1], ports, defaults, [], [], where)
+                self.subckts[subckt.name] = subckt
+                continue
+
+            if head == ".ends":
+                if subckt is None or len(words) > 2 or (len(words) == 2 and words[1] != subckt.name):
+                    raise unparsed
+                subckt = None
+                continue
+
+            if head == ".end" and len(words) == 1:
+                if subckt is not None:
+                    raise CheckError(f"{where}: .end inside .subckt {subckt.name}")
+                continue
+            if head.startswith("."):
+                raise CheckError(f"{where}: control line not read: {text}")
+            if head[0] not in "xmrc" or len(words) < 3:
                 raise unparsed
-            params[key.lower()] = float(value)
-        if words[: len(positional)] != positional:
-            raise unparsed
-        if subckt != cell:
-            continue
-        if words[0] in instances:
-            raise CheckError(f"{path}:{number}: instance {words[0]} appears twice")
-        instances[words[0]] = (number, positional, params)
-    if not found:
-        raise CheckError(f"{path}: no .subckt {cell}")
-    return instances
+            if subckt is None:
+                raise CheckError(f"{where}: element outside a .subckt: {text}")
 
+            count = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            if count < 3:
+                raise unparsed
+            params = read_params(words[count:], where, text, bare=False)
+            if words[0] in {element.name for element in subckt.elements}:
+                raise CheckError(f"{where}: instance {words[0]} appears twice")
+            subckt.elements.append(Element(words[0], head[0], words[1:count - 1], words[count - 1], params, where))
+        if subckt is not None:
+            raise CheckError(f"{subckt.where}: .subckt {subckt.name} has no .ends")
 
-def schematic_instance(path, instances, name):
-    if name not in instances:
-        raise CheckError(f"{name} is not an instance of {path}")
-    number, positional, params = instances[name]
-    where = f"{path}:{number}: {name}"
-    if len(positional) != 6 or "w" not in params or "l" not in params:
-        raise CheckError(f"{where}: needs drain, gate, source, body, model, W and L")
-    nf, m = params.get("nf", 1.0), params.get("m", 1.0)
-    if nf != int(nf) or m != int(m) or nf < 1 or m < 1:
-        raise CheckError(f"{where}: nf and m must be whole numbers")
-    _, drain, gate, source, body, model = positional
-    return Instance(name, drain, gate, source, body, model, params["w"], params["l"], int(nf), int(m))
+    def descend(self, subckt, path, nets, scope, multiplier, stack):
+        for key, value in subckt.params:
+            scope[key] = value.of(scope, path)
+
+        for element in subckt.elements:
+            name = path + element.name
+            values = {key: value.of(scope, path) for key, value in element.params.items()}
+            nodes = [nets.get(node, path + node) for node in element.nodes]
+            child = self.subckts.get(element.model) if element.letter == "x" else None
+            if child is None:
+                if element.letter == "x" and not element.model.startswith(KIT):
+                    raise CheckError(f"{element.where}: no .subckt {element.model} in {self.files}")
+                self.leaves[name] = Leaf(name, element.letter, nodes, element.model, values, multiplier, element.where)
+                continue
+
+            where = f"{element.where}: {name}"
+            if child.name in stack:
+                raise CheckError(f"{where}: {child.name} contains itself ({' > '.join(stack + [child.name])})")
+            if len(nodes) != len(child.ports):
+                raise CheckError(f"{where}: {len(nodes)} nets for the {len(child.ports)} ports of {child.name}")
+            unknown = sorted(set(values) - set(child.defaults) - {"m"})
+            if unknown:
+                raise CheckError(f"{where}: {child.name} has no parameter {unknown[0]}")
+            m = values.pop("m", 1.0)
+            if m != int(m) or m < 1:
+                raise CheckError(f"{where}: m must be a whole number")
+            inner = dict(self.globals)
+            for key, value in child.defaults.items():
+                inner[key] = values[key] if key in values else value.of(self.globals)
+            self.descend(child, name + "/", dict(zip(child.ports, nodes)), inner, multiplier * int(m),
+                         stack + [child.name])
+
+    def mos(self, leaf):
+        where = f"{leaf.where}: {leaf.path}"
+        values = leaf.values
+        if leaf.letter not in "xm" or len(leaf.nodes) != 4 or "w" not in values or "l" not in values:
+            raise CheckError(f"{where}: needs drain, gate, source, body, model, W and L")
+        nf, m = values.get("nf", 1.0), values.get("m", 1.0)
+        if nf != int(nf) or m != int(m) or nf < 1 or m < 1:
+            raise CheckError(f"{where}: nf and m must be whole numbers")
+        drain, gate, source, body = leaf.nodes
+        return Instance(leaf.path, drain, gate, source, body, leaf.model, values["w"], values["l"], int(nf),
+                        int(m) * leaf.multiplier, 1)
+
+    def instance(self, name):
+        """The listed device: the instance of that path, or else its segment instances
+        name_1 ... name_n, which must share nets and size."""
+        if name in self.leaves:
+            return self.mos(self.leaves[name])
+        pattern = re.compile(re.escape(name) + r"_(\d+)")
+        numbered = {}
+        for path, leaf in self.leaves.items():
+            found = pattern.fullmatch(path)
+            if found:
+                if found[1].startswith("0"):
+                    raise CheckError(f"{leaf.where}: segment {path} of {name} is numbered with a leading zero")
+                numbered[int(found[1])] = leaf
+        if not numbered:
+            raise CheckError(f"{name} is not an instance of {self.cell} in {self.files}, nor is {name}_1")
+        last = max(numbered)
+        missing = [number for number in range(1, last) if number not in numbered]
+        if missing:
+            raise CheckError(f"{numbered[last].where}: {name}_{missing[0]} is missing from the segments "
+                             f"{name}_1 to {name}_{last}")
+
+        segments = [self.mos(numbered[number]) for number in sorted(numbered)]
+        first = segments[0]
+        for segment in segments[1:]:
+            differs = [what for what, key in [("nets", lambda s: (s.drain, s.gate, s.source, s.body)),
+                                               ("size", lambda s: (s.model, round(s.w * 1000), round(s.l * 1000), s.nf))]
+                       if key(segment) != key(first)]
+            if differs:
+                raise CheckError(f"{self.leaves[segment.name].where}: segment {segment.name} differs from "
+                                 f"{first.name} in {' and '.join(differs)}")
+        return Instance(name, first.drain, first.gate, first.source, first.body, first.model, first.w, first.l,
+                        first.nf, sum(segment.m for segment in segments), len(segments))
 
 
 # EXTRACTION
@@ -200,6 +519,15 @@ def extract(path):
     if len(tops) != 1:
         raise CheckError(f"{path}: needs one top cell, found {len(tops)}")
     top = tops[0]
+
+    # A block is flattened before extraction. As in LVS, only the top cell's labels name
+    # nets, so the texts of placed cells are removed first, because their port labels
+    # (DA, GA, S) would otherwise join the block's nets.
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index():
+            for index in layout.layer_indexes():
+                cell.shapes(index).clear(db.Shapes.STexts)
+    layout.flatten(top.cell_index(), -1, True)
 
     # The substrate gets a shape of its own so that n-channel bodies reach the p+ taps.
     substrate = layout.insert_layer(db.LayerInfo("substrate"))
@@ -364,7 +692,7 @@ def enclosing_hole(region, boxes):
 
 def resolve(extracted, schematic, name, devices):
     """The group's instances, its rail and kind, and the segments of each device."""
-    instances = [schematic_instance(*schematic, device) for device in devices]
+    instances = [schematic.instance(device) for device in devices]
     rails = {instance.body for instance in instances}
     kinds = {"n" if "nfet" in instance.model else "p" if "pfet" in instance.model else "?" for instance in instances}
     if len(rails) != 1 or len(kinds) != 1 or "?" in kinds:
@@ -515,10 +843,9 @@ def check_group(extracted, schematic, name, devices):
     return any(faults for _, _, faults in results)
 
 
-def run(gds, match):
+def run(gds, match, schematics):
     groups = read_match(match)
-    schematic_path = match.with_suffix(".spice")
-    schematic = (schematic_path, read_schematic(schematic_path, match.stem))
+    schematic = Schematic([match.with_suffix(".spice")] + schematics, match.stem)
     extracted = extract(gds)
     if extracted.cell != match.stem:
         raise CheckError(f"{gds}: top cell {extracted.cell}, but the match file is for {match.stem}")
@@ -529,11 +856,18 @@ def run(gds, match):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: matching.py GDS MATCH", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(
+        prog="matching.py", usage="%(prog)s GDS MATCH [--schematic FILE]...",
+        description="The match file CELL.match names the cell. The GDS top cell and the top .subckt must both "
+                    "be CELL, and the schematic is CELL.spice beside the match file together with every "
+                    "--schematic FILE, which may hold the subckts that CELL instantiates.")
+    parser.add_argument("gds", type=Path, metavar="GDS")
+    parser.add_argument("match", type=Path, metavar="MATCH")
+    parser.add_argument("--schematic", type=Path, action="append", default=[], metavar="FILE",
+                        help="another schematic file, read after CELL.spice (repeatable)")
+    options = parser.parse_args(arguments)
     try:
-        return 1 if run(Path(arguments[0]), Path(arguments[1])) else 0
+        return 1 if run(options.gds, options.match, options.schematic) else 0
     except CheckError as error:
         print(f"matching: {error}", file=sys.stderr)
     except Exception as error:

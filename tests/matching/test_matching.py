@@ -37,6 +37,11 @@ MIRROR = "mirror_plvt_w2000_l1000_nf1_r2_4_2x3"
 BIAS_MIRROR = "mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13"
 PTAT_PAIR = "sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3"
 
+# Blocks: the cell placed in a top cell, with block labels on the cell's own port labels
+BLOCK_LABELS = {"DA": "N1", "DB": "N2", "GA": "INN", "GB": "INP", "S": "TAIL", "VSS": "VSS"}
+PAIR_PLACEMENT = db.Trans(db.Trans.R90, db.Vector(40000, 25000))
+INPUT_PLACEMENT = db.Trans(db.Vector(40000, 25000))
+
 spec = importlib.util.spec_from_file_location("matching", CHECK)
 matching = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(matching)
@@ -118,10 +123,32 @@ def with_second_label(source, target, net, other):
     layout.write(str(target))
 
 
+def block(source, target, trans, labels=BLOCK_LABELS):
+    """GDS of a top cell, named after the target, that places the cell of `source` with
+    `trans` and puts a block label on each of the cell's labels that `labels` renames.
+    Returns the cell's labels that were renamed."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cell()
+    top = layout.create_cell(target.stem)
+    top.insert(db.CellInstArray(cell.cell_index(), trans))
+    renamed = set()
+    for pair in [matching.MET1_TEXT, matching.MET2_TEXT]:
+        layer = layout.find_layer(*pair)
+        for shape in cell.shapes(layer).each(db.Shapes.STexts) if layer is not None else []:
+            if shape.text_string in labels:
+                renamed.add(shape.text_string)
+                top.shapes(layer).insert(db.Text(labels[shape.text_string], trans * shape.text_trans))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return renamed
+
+
 # CHECK RUNS
-def check(gds, match):
+def check(gds, match, schematics=()):
+    options = [word for schematic in schematics for word in ["--schematic", schematic]]
     try:
-        result = subprocess.run([sys.executable, CHECK, gds, match], stdin=subprocess.DEVNULL,
+        result = subprocess.run([sys.executable, CHECK, gds, match, *options], stdin=subprocess.DEVNULL,
                                 capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         return (None, "", f"check ran past {TIMEOUT_S} s")
@@ -168,11 +195,37 @@ def setUpModule():
         garbled = scratch / "garbled.gds"
         garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
         runs[("garbled_gds", NFET)] = (garbled, SCHEMATIC / f"{NFET}.match")
+
+        # Blocks
+        pair_schematic = [SCHEMATIC / f"{NFET}.spice"]
+        blocks = scratch / "blocks"
+        BUILT["block_labels"] = block(gds / f"{NFET}.gds", blocks / "block_pair.gds", PAIR_PLACEMENT)
+        block(gds / f"{INPUT_PAIR}.gds", blocks / "block_input.gds", INPUT_PLACEMENT)
+        block(gds / f"{NFET}.gds", blocks / "no_inn" / "block_pair.gds", PAIR_PLACEMENT,
+              {key: net for key, net in BLOCK_LABELS.items() if net != "INN"})
+        block_pair = blocks / "block_pair.gds"
+        runs[("block", "block_pair")] = (block_pair, CASES / "block" / "block_pair.match", pair_schematic)
+        runs[("block_segments", "block_input")] = (blocks / "block_input.gds",
+                                                   CASES / "block_segments" / "block_input.match")
+        runs[("block_params", "block_pair")] = (block_pair, CASES / "block_params" / "block_pair.match",
+                                                [CASES / "block_params" / "half.spice"])
+        runs[("block_no_inn", "block_pair")] = (blocks / "no_inn" / "block_pair.gds",
+                                                CASES / "block" / "block_pair.match", pair_schematic)
+        runs[("block_unread", "block_pair")] = (block_pair, CASES / "block_unread" / "block_pair.match",
+                                                pair_schematic)
+        runs[("block_no_subckt", "block_pair")] = (block_pair, CASES / "block" / "block_pair.match")
+        runs[("block_no_file", "block_pair")] = (block_pair, CASES / "block" / "block_pair.match",
+                                                 pair_schematic + [scratch / "nowhere" / "pair.spice"])
     for patch in PATCHED:
         if isinstance(BUILT[patch], dict):
             for case, out in BUILT[patch].items():
                 for gds in sorted((out / "gds").glob("*.gds")):
                     runs[(f"{patch}/{case}", gds.stem)] = (gds, SCHEMATIC / f"{gds.stem}.match")
+                if patch == "centroid_guard_off":
+                    swapped = scratch / "blocks" / case / "block_pair.gds"
+                    block(out / "gds" / f"{NFET}.gds", swapped, PAIR_PLACEMENT)
+                    runs[(f"block/{case}", "block_pair")] = (swapped, CASES / "block" / "block_pair.match",
+                                                             [SCHEMATIC / f"{NFET}.spice"])
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(check, *paths) for key, paths in runs.items()}
@@ -208,8 +261,8 @@ class Matching(unittest.TestCase):
                 self.assertRule(stdout, cell, group, other, "PASS")
         return line
 
-    def assertRefused(self, case, message):
-        code, stdout, stderr = self.result(case, NFET, "gallery")
+    def assertRefused(self, case, message, cell=NFET, build="gallery"):
+        code, stdout, stderr = self.result(case, cell, build)
         self.assertEqual(code, 2, stdout + stderr)
         self.assertIn(message, stderr)
         self.assertNotIn("PASS", stdout)
@@ -365,6 +418,192 @@ class Matching(unittest.TestCase):
 
     def test_unparsed_schematic_line_fails(self):
         self.assertRefused("unparsed_schematic", ":4: unparsed schematic line: XMB")
+
+    # BLOCKS
+    def test_block_passes(self):
+        code, stdout, stderr = self.result("block", "block_pair", "gallery")
+        self.assertEqual(BUILT["block_labels"], set(BLOCK_LABELS))
+        self.assertEqual(code, 0, stdout + stderr)
+        for rule in ["centroid", "dummies", "ring"]:
+            self.assertRule(stdout, "block_pair", "pair", rule, "PASS")
+        self.assertIn("XP/XMA 4/4 segments", stdout)
+
+    # The cell is moved by (40, 25) um, so the centroids move from the hand figure by as much.
+    def test_block_of_segment_instances_passes(self):
+        code, stdout, stderr = self.result("block_segments", "block_input", "gallery")
+        self.assertEqual(code, 0, stdout + stderr)
+        for rule in ["dummies", "ring"]:
+            self.assertRule(stdout, "block_input", "input_pair", rule, "PASS")
+        line = self.assertRule(stdout, "block_input", "input_pair", "centroid", "PASS")
+        for device in ["XM1", "XM2"]:
+            found = re.search(rf"{device} 8/8 segments at \(([-\d.]+), ([-\d.]+)\) um", line)
+            self.assertIsNotNone(found, line)
+            self.assertAlmostEqual(float(found[1]) * 1000, 16735 + 40000, delta=1)
+            self.assertAlmostEqual(float(found[2]) * 1000, 18695 + 25000, delta=1)
+
+    # The cell is turned by 90 degrees, so the swap parts the centroids in y.
+    def test_block_with_swapped_segment_fails(self):
+        for case, a_above in [("centroid_swap_ab", True), ("centroid_swap_ba", False)]:
+            line = self.assertFailsOnly(f"block/{case}", "centroid_guard_off", "block_pair", "centroid")
+            self.assertIn("largest distance 920.000 nm", line)
+            ys = {device: float(y) for device, y in re.findall(r"(XP/XM[AB]) 4/4 segments at \([-\d.]+, ([-\d.]+)\)",
+                                                                 line)}
+            self.assertEqual(len(ys), 2, line)
+            self.assertEqual(ys["XP/XMA"] > ys["XP/XMB"], a_above, line)
+
+    def test_hierarchical_schematic_with_params_passes(self):
+        code, stdout, stderr = self.result("block_params", "block_pair", "gallery")
+        self.assertEqual(code, 0, stdout + stderr)
+        for rule in ["centroid", "dummies", "ring"]:
+            self.assertRule(stdout, "block_pair", "pair", rule, "PASS")
+        self.assertIn("XA/XM 4/4 segments", stdout)
+
+    # The cell's own GA label lies under the missing INN label and must not name the net.
+    def test_block_ignores_labels_of_placed_cells(self):
+        self.assertRefused("block_no_inn", "net INN (gate of XP/XMA) is not labelled in the layout", "block_pair")
+
+    def test_block_schematic_with_unread_line_fails(self):
+        self.assertRefused("block_unread", "block_unread/block_pair.spice:2: control line not read: .global VSS",
+                           "block_pair")
+
+    def test_block_without_subckt_file_fails(self):
+        self.assertRefused("block_no_subckt", f"block/block_pair.spice:3: no .subckt {NFET} in", "block_pair")
+
+    def test_block_with_missing_schematic_file_fails(self):
+        self.assertRefused("block_no_file", "nowhere/pair.spice: schematic not found", "block_pair")
+
+
+# Small decks for the schematic reader, each with the line that must be named
+DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+SEGMENT = f"{DEVICE} W=1 L=1 nf=1"
+UNREAD = {
+    "control line": (f".subckt top D G S B\n.include other.spice\nXM_1 D G S B {SEGMENT}\n.ends\n",
+                     2, "control line not read: .include other.spice"),
+    "unknown parameter": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W={{wsg}} L=1\n.ends\n",
+                          2, "cannot evaluate {wsg}: no parameter wsg"),
+    "scale suffix": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W={{3u}} L=1\n.ends\n", 2, "scale suffix after 3"),
+    "plain suffix": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W=3u L=1\n.ends\n", 2, "unparsed schematic line"),
+    "function": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W={{max(3, 1)}} L=1\n.ends\n", 2, "function max"),
+    "power": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W={{2^3}} L=1\n.ends\n", 2, "at '^3'"),
+    "open bracket": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W={{(1+2}} L=1\n.ends\n", 2, "ends early"),
+    "unbalanced brace": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W={{1 L=1\n.ends\n", 2, "unbalanced braces"),
+    "division by zero": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W={{1/(1-1)}} L=1\n.ends\n",
+                         2, "division by zero"),
+    "missing subckt": (".subckt top D G S B\nXP D G S B pair\n.ends\n", 2, "no .subckt pair in"),
+    "missing top": (f".subckt other D G S B\nXM_1 D G S B {SEGMENT}\n.ends\n", None, "no .subckt top"),
+    "inline comment": (f".subckt top D G S B\nXM_1 D G S B {SEGMENT} $ input pair\n.ends\n",
+                       2, "inline comments are not read"),
+    "continuation after comment": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} W=1\n* length\n+ L=1\n.ends\n",
+                                   4, "continuation without a statement line"),
+    "no ends": (f".subckt top D G S B\nXM_1 D G S B {SEGMENT}\n", 1, ".subckt top has no .ends"),
+    "end inside": (f".subckt top D G S B\nXM_1 D G S B {SEGMENT}\n.end\n", 3, ".end inside .subckt top"),
+    "nested subckt": (f".subckt top D G S B\n.subckt half D G S B\n.ends\n.ends\n", 2, ".subckt inside .subckt"),
+    "subckt twice": (f".subckt top D G S B\nXM_1 D G S B {SEGMENT}\n.ends\n.subckt top D G S B\n.ends\n",
+                     4, "defined again"),
+    "element outside": (f"XM_1 D G S B {SEGMENT}\n.subckt top D G S B\n.ends\n", 1, "element outside a .subckt"),
+    "loop": (".subckt top D G S B\nXL D G S B loop\n.ends\n.subckt loop D G S B\nXL D G S B loop\n.ends\n",
+             5, "XL/XL: loop contains itself (top > loop > loop)"),
+    "port count": (".subckt top D G S B\nXL D G S loop\n.ends\n.subckt loop D G S B\n.ends\n",
+                   2, "3 nets for the 4 ports of loop"),
+    "unknown subckt parameter": (".subckt top D G S B\nXL D G S B loop w=2\n.ends\n.subckt loop D G S B\n.ends\n",
+                                 2, "loop has no parameter w"),
+    "fractional m": (".subckt top D G S B\nXL D G S B loop m=1.5\n.ends\n.subckt loop D G S B\n.ends\n",
+                     2, "m must be a whole number"),
+    "parameter twice": (f".param a=1\n.param a=2\n.subckt top D G S B\nXM_1 D G S B {SEGMENT}\n.ends\n",
+                        2, "parameter a is set twice"),
+    # A parameter of the caller is not seen inside the subckt it places.
+    "caller parameter": (".subckt top D G S B\n.param w=2\nXL D G S B loop\n.ends\n"
+                         f".subckt loop D G S B\nXM_1 D G S B {DEVICE} W={{w}} L=1\n.ends\n",
+                         6, "cannot evaluate {w} in XL: no parameter w"),
+}
+SEGMENTS_UNREAD = {
+    "gap": (f".subckt top D G S B\nXM_1 D G S B {SEGMENT}\nXM_3 D G S B {SEGMENT}\n.ends\n",
+            3, "XM_2 is missing from the segments XM_1 to XM_3"),
+    "nets": (f".subckt top D G S B\nXM_1 D G S B {SEGMENT}\nXM_2 D G D B {SEGMENT}\n.ends\n",
+             3, "segment XM_2 differs from XM_1 in nets"),
+    "size": (f".subckt top D G S B\nXM_1 D G S B {SEGMENT}\nXM_2 D G S B {DEVICE} W=1 L=1.001 nf=1\n.ends\n",
+             3, "segment XM_2 differs from XM_1 in size"),
+    "leading zero": (f".subckt top D G S B\nXM_1 D G S B {SEGMENT}\nXM_02 D G S B {SEGMENT}\n.ends\n",
+                     3, "segment XM_02 of XM is numbered with a leading zero"),
+    "no width": (f".subckt top D G S B\nXM_1 D G S B {DEVICE} L=1\n.ends\n", 2, "needs drain, gate, source"),
+}
+SCALED = f""".param wseg=2
+.subckt top A B VSS
+XH A mid VSS half m=2
+XG mid B VSS half w={{wseg * 2}}
+.ends
+.subckt half D G B w=1
+.param length={{w + 1}}
+XM_1 D G T B {DEVICE} W={{w}} L={{length}}
+XM_2 D G T B {DEVICE} W={{w}} L={{length}}
+XR T B B sky130_fd_pr__res_high_po_0p35 L=1
+.ends
+"""
+
+
+class SchematicReader(unittest.TestCase):
+    def read(self, text, device=None):
+        with tempfile.TemporaryDirectory(prefix="matching_schematic_") as folder:
+            path = Path(folder) / "top.spice"
+            path.write_text(text)
+            schematic = matching.Schematic([path], "top")
+            return schematic.instance(device) if device else schematic
+
+    def assertUnread(self, cases, device=None):
+        for name, (text, line, message) in cases.items():
+            with self.subTest(name):
+                with self.assertRaises(matching.CheckError) as raised:
+                    self.read(text, device)
+                self.assertIn(message, str(raised.exception))
+                if line:
+                    self.assertIn(f"top.spice:{line}: ", str(raised.exception))
+
+    def test_unread_constructs_fail(self):
+        self.assertUnread(UNREAD)
+
+    def test_unread_segments_fail(self):
+        self.assertUnread(SEGMENTS_UNREAD, "XM")
+
+    def test_missing_and_garbled_files_fail(self):
+        with tempfile.TemporaryDirectory(prefix="matching_schematic_") as folder:
+            garbled = Path(folder) / "garbled.spice"
+            garbled.write_bytes(b"\xff\xfe" + bytes(range(256)))
+            for path, message in [(Path(folder) / "nowhere.spice", "schematic not found"),
+                                  (garbled, "not a readable schematic")]:
+                with self.assertRaises(matching.CheckError) as raised:
+                    matching.Schematic([path], "top")
+                self.assertIn(f"{path}: {message}", str(raised.exception))
+
+    # XH has m=2 over its two segments, and XG takes its W from a global parameter.
+    def test_parameters_and_subckts_are_read(self):
+        schematic = self.read(SCALED)
+        first, second = schematic.instance("XH/XM"), schematic.instance("XG/XM")
+        self.assertEqual((first.drain, first.gate, first.source, first.body), ("A", "mid", "XH/T", "VSS"))
+        self.assertEqual((first.w, first.l, first.segments, first.m), (1.0, 2.0, 2, 4))
+        self.assertEqual((second.drain, second.gate, second.source, second.body), ("mid", "B", "XG/T", "VSS"))
+        self.assertEqual((second.w, second.l, second.segments, second.m), (4.0, 5.0, 2, 2))
+        self.assertEqual(schematic.leaves["XG/XR"].nodes, ["XG/T", "VSS", "VSS"])
+
+        schematic = matching.Schematic([CASES / "block_params" / "block_pair.spice",
+                                        CASES / "block_params" / "half.spice"], "block_pair")
+        for device, drain, gate in [("XA/XM", "N1", "INN"), ("XB/XM", "N2", "INP")]:
+            found = schematic.instance(device)
+            self.assertEqual((found.drain, found.gate, found.source, found.body), (drain, gate, "TAIL", "VSS"))
+            self.assertEqual((found.model, found.w, found.l, found.nf, found.m), (DEVICE, 3.0, 1.0, 1, 4))
+        self.assertAlmostEqual(schematic.leaves["XB/XM_4"].values["ad"], 0.855)
+        self.assertAlmostEqual(schematic.leaves["XB/XM_4"].values["pd"], 6.57)
+
+    # The op amp has no layout yet, so only its schematic is read.
+    def test_opamp_schematic_is_read(self):
+        schematic = matching.Schematic([SCHEMATIC / "opamp.spice", SCHEMATIC / "opamp_bias.spice"], "opamp")
+        counts = {"XM1": 16, "XM2": 16, "XM3": 16, "XM4": 16, "XM8": 4, "XM7": 8, "XM6": 40}
+        listed = [device for group in tomllib.loads((SCHEMATIC / "opamp.match").read_text())["group"]
+                  for device in group["devices"]]
+        self.assertEqual(sorted(listed), sorted(counts))
+        for device, count in counts.items():
+            found = schematic.instance(device)
+            self.assertEqual((found.segments, found.m), (count, count), device)
+        self.assertTrue(any(path.startswith("XB/") for path in schematic.leaves))
 
 
 if __name__ == "__main__":
