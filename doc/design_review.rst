@@ -78,11 +78,11 @@ Findings
      - a bias bench at the seven corners, and the supply_current row of
        signoff/opamp.toml
      - generator built on the schematic: bias_current of signoff/opamp.toml
-       holds IBIAS within 0.8 and 1.3 times tt at the seven corners (0.898
-       to 1.232), and the study of doc/opamp_bias.md gives 0.884 to 1.242
-       with the crossings and at most 5.25 uA of its own at the corners;
-       supply_current on the op amp's schematic reads at most 50.55 uA
-       (fs_hot), and 53.55 uA with the bias at 1.3 times its tt value in the
+       holds IBIAS within 0.8 and 1.3 times tt at the seven corners (0.904
+       to 1.236), and the study of doc/opamp_bias.md gives 0.885 to 1.251
+       with the crossings and at most 5.26 uA of its own at the corners;
+       supply_current on the op amp's schematic reads at most 50.63 uA
+       (fs_hot), and 53.47 uA with the bias at 1.3 times its tt value in the
        study of doc/opamp.md; the layout is not built yet
    * - 3
      - UGF goes as 1/(R·Cc), and both are high at ss_cold, so UGF falls to 5.2
@@ -93,7 +93,7 @@ Findings
        first cut draws 38 to 40 uA and keeps at least 6.5 MHz at every corner.
      - the unity_gain_freq row of signoff/opamp.toml at ss_cold and sf_cold
      - built on the op amp's schematic with its generator: at least 10.95 MHz
-       at ss_cold and 10.95 MHz at sf_cold, and 6.43 MHz at ss_hot, the
+       at ss_cold and 10.95 MHz at sf_cold, and 6.42 MHz at ss_hot, the
        least corner, with the drawn junctions and the wiring; the layout is not built yet
    * - 4
      - With the kit's MIM capacitor and resistor at their low corners and
@@ -108,7 +108,7 @@ Findings
        cc_capacitance and rz_resistance rows in signoff/primitives.toml.
      - built on the op amp's schematic: Rz is two 7 um res_high_po_0p35
        strips (15.9 kohm at tt), chosen at fs_hot with the corners' low R and
-       C, and the phase margin is at least 59.36 deg (fs_hot) with the drawn
+       C, and the phase margin is at least 59.37 deg (fs_hot) with the drawn
        junctions and the wiring; cc_halved is caught at all seven corners
        (32.57 deg at fs_hot). The layout is not built yet
    * - 5
@@ -447,7 +447,7 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        bias_slow_ramp row
      - built on the schematic with three 20/20 MOS capacitors (MB10) on H:
        the loop gain of study/opamp_bias at the seven corners and three
-       crossings gives 68.5 deg or more (sf_cold), and a hand calculation
+       crossings gives 70.0 deg or more (sf_cold), and a hand calculation
        at tt lands within 0.1 dB and 3 % of its DC gain and unity-gain
        frequency. The loop gain runs in the study, not in CI, where only
        the ramp rows would show an oscillation
@@ -486,7 +486,7 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        parameters_res_high or parameters_res_low with the process (read in
        the deck of a signoff run), so the seven corners do move R, and the
        three crossings are built from the same files in study/opamp_bias
-       (0.884 to 1.242 times tt). Rz's crossings are not built yet
+       (0.885 to 1.251 times tt). Rz's crossings are not built yet
 
 Primitives at their limits
 --------------------------
@@ -610,8 +610,8 @@ and block DRC were not checked in that review.
        that ``lattice junctions`` prints (tests/junctions against Magic), and
        every bench loads the inner nodes with the wiring of the extracted
        gallery cells at the op amp's sizes plus a route estimate (142.6 fF on
-       N2, benches/opamp/wiring.sp). Phase margin 59.36 deg at fs_hot, UGF
-       6.43 MHz at ss_hot and gain 64.66 dB at sf_cold, each inside the
+       N2, benches/opamp/wiring.sp). Phase margin 59.37 deg at fs_hot, UGF
+       6.42 MHz at ss_hot and gain 64.66 dB at sf_cold, each inside the
        budget's margins, so Rz, Cc and M3/M4 kept their sizes
        (doc/opamp.md). The extracted block is not built yet
    * - 27

@@ -118,6 +118,15 @@ names the file, the field and the reason, and nothing is written.
 | `array_nlvt_w20000_l20000_nf1_1x3` | nfet_01v8_lvt 20/20 (MOS capacitor MB10 of the bias generator), two tap rows | 3 | DA GA S VSS |
 | `sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3` | nfet_01v8_lvt 8/4 (1:8 pair MB1, MB2 of the bias generator) | 1, 8 | DA GA SA DB GB SB VSS |
 | `sourcepair_plvt_w2000_l1000_nf1_r4_4_2x4` | pfet_01v8_lvt 2/1 | 4, 4 | DA GA SA DB GB SB VDD |
+| `mirror_plvt_w2000_l8000_nf1_r2_2_20_2x12` | pfet_01v8_lvt 2/8 (the generator's MB4, MB3, MB11) | 2, 2, 20 | DA DB DC G VDD |
+| `mirror_plvt_w2000_l8000_nf1_r2_6_2x4` | pfet_01v8_lvt 2/8 (the generator's MB7, MB12) | 2, 6 | DA DB G VDD |
+| `mirror_nlvt_w1000_l2000_nf1_r2_4_2x3` | nfet_01v8_lvt 1/2 (the generator's MB8, MB9) | 2, 4 | DA DB G VSS |
+| `array_nlvt_w8000_l4000_nf1_1x1` | nfet_01v8_lvt 8/4 (the generator's MB5 and MB15) | 1 | DA GA S VSS |
+| `array_plvt_w2000_l4000_nf1_1x2` | pfet_01v8_lvt 2/4 (the generator's MB6) | 2 | DA GA S VDD |
+| `array_plvt_w420_l20000_nf1_1x1` | pfet_01v8_lvt 0.42/20 (the generator's MB13 and MB14) | 1 | DA GA S VDD |
+| `array_nlvt_w420_l1000_nf1_1x1` | nfet_01v8_lvt 0.42/1 (the generator's MB16) | 1 | DA GA S VSS |
+| `res_hpo_w350_l47000_s6`, `res_hpo_w350_l47000_s22` | res_high_po_0p35, six and twenty-two 47 um strips (the generator's RB1 and RB2) | | A B VSS |
+| `res_hpo_w350_l7000_s2` | res_high_po_0p35, two 7 um strips (Rz of the op amp, 15.9 kohm) | | A B VSS |
 
 Each matched group is drawn inside a full ring of dummies of the same W and L, whose terminals
 all sit on the rail, and a closed p+ tap ring (n-channel) or n+ tap ring in the n-well
@@ -172,11 +181,11 @@ too narrow (P+ poly.1a), so our shortest body is 0.51 um.
 
 ## Matching check
 
-`python3 check/matching.py GDS MATCH` extracts the MOS devices of the GDS with KLayout's
-netlist extractor, names nets from the met1 and met2 labels, and groups segments into devices
-by their gate, drain and source nets. The match file (`schematic/CELL.match`, TOML) lists each
-matched group by instance name, and the check reads those instances' nets, model, W, L and m
-from `schematic/CELL.spice`. For every group it prints one line per rule:
+`python3 check/matching.py GDS MATCH [--schematic FILE]...` extracts the MOS devices of the GDS
+with KLayout's netlist extractor, names nets from the met1 and met2 labels, and groups segments
+into devices by their gate, drain and source nets. The match file (`schematic/CELL.match`, TOML)
+lists each matched group by instance name, and the check reads those instances' nets, model, W,
+L and m from `schematic/CELL.spice`. For every group it prints one line per rule:
 
 | rule | requires |
 |---|---|
@@ -189,6 +198,24 @@ listed device that the schematic or the layout lacks, a net of a listed device t
 labelled, or a crash. Rows and columns are the segments inside the group's ring, clustered by
 their diffusion's position, so the check assumes that each group has a ring of its own.
 
+A block is read as LVS reads it. The top cell is flattened before extraction, and only its own
+labels name nets, so the port labels of the placed cells (DA, GA, S) are ignored. The match
+file's name gives the cell, which must be both the GDS top cell and the top `.subckt`. Each
+`--schematic FILE` adds a file of subckts to `CELL.spice` (for the op amp,
+`schematic/opamp_bias.spice`). The reader descends into every instance of a subckt defined in
+those files and takes an X instance of an undefined `sky130_fd_pr__` subckt as a kit device.
+It evaluates `.param` lines and subckt parameters, and values given as plain numbers or as
+`{...}` or `'...'` expressions of numbers, parameters, + - * / and brackets. A subckt sees the
+global parameters and its own parameters only. Any other line, an inline comment, a function, a
+scale suffix or an instance of a missing subckt stops the check with exit 2 and the file and
+line.
+
+We name a device inside a subckt instance by its path (`XB/XMB1`), and a net inside it the same
+way (`XB/VN`), which is then the label the layout needs. A listed name that is not an instance
+stands for its segment instances, as in `schematic/opamp.match`, where XM1 is XM1_1 to XM1_16.
+The segments must be numbered from 1 without a gap and share nets, model, W, L and nf, and m
+counts over all of them.
+
 `tests/matching/` builds the gallery and, from patched copies of the generator
 (`tests/matching/patches/`, each a deliberate test bug), cells with a swapped segment (both
 orders, on the pairs, both mirrors and the 1:8 source pair), a missing end dummy, a gap in the
@@ -196,6 +223,14 @@ guard ring and a ring of the wrong tap type. Each must fail its rule and pass th
 wrong tap type, which fails the dummy rule too because the bodies lose their tap. The input
 pair's printed centroid, (16.7350, 18.6950) um, equals the one computed by hand from the pattern
 and the pitch.
+
+For blocks the tests place the small n-channel pair (turned by 90 degrees) and the input pair in
+a top cell with block labels (N1, N2, INN, INP, TAIL, VSS) on the cells' port labels. Both pass,
+the input pair's centroid moves by the placement, (40, 25) um, and the swapped cells placed the same
+way fail the centroid rule. A block label left off fails as unlabelled although the cell's own
+label lies beneath it. The reader takes the hierarchical schematic with parameters in
+`tests/cases/matching/block_params/`, refuses each construct it does not read with its file and
+line, and finds every device of `schematic/opamp.match` with its segment count.
 
 ## Sizing
 
@@ -222,9 +257,9 @@ current from a loop that holds a p-channel VSG across a res_high_po chain, and i
 branch acts at DC. Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of 0.35 um or more,
 each device is written as repeated segment instances of the size that the layout will draw with
 their drawn junctions (by `schematic/opamp_bias.py`), and the resistors are
-chains of 47 um res_high_po_0p35 strips. At tt IBIAS is 3.027 uA and the generator draws
-4.48 uA in all; over the seven corners IBIAS stays within 0.898 and 1.232 times that and the
-generator draws at most 5.25 uA. The circuit, its sizes and every figure are in
+chains of 47 um res_high_po_0p35 strips. At tt IBIAS is 3.022 uA and the generator draws
+4.48 uA in all; over the seven corners IBIAS stays within 0.904 and 1.236 times that and the
+generator draws at most 5.26 uA. The circuit, its sizes and every figure are in
 `doc/opamp_bias.md`.
 
 `signoff/opamp.toml` includes the locked op amp limits and adds three rows of our own on the
@@ -263,8 +298,8 @@ Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, w
 `signoff/opamp.toml` runs the six benches of `benches/opamp/` at the seven corners: ac, dc and
 offset in the 1 GH and 1 F unity-gain loop, startup with OUT tied to INN after a 1 us ramp, and
 slow_ramp and brownout with the same tie. offset runs 40 mismatch samples at tt and 1.08 V. On
-the schematic every row is met at every corner, at least 64.66 dB, 6.43 MHz and 59.36 deg, at
-most 50.55 uA, 5.87 mV of start-up error and 0.894 mV of offset sigma, each within the
+the schematic every row is met at every corner, at least 64.66 dB, 6.42 MHz and 59.37 deg, at
+most 50.63 uA, 5.87 mV of start-up error and 0.897 mV of offset sigma, each within the
 budget's margins. The layout items stay in
 `signoff/pending`. The faults cc_halved and input_pair_lmin are caught at all seven corners.
 startup_removed is not caught by startup_slow_ramp, because the op amp follows its input on the

@@ -5,7 +5,7 @@ VSG/R loop, both set by res_high_po strips of one width and one length, and it h
 branch that acts at DC. The schematic is `schematic/opamp_bias.spice` (subcircuit `opamp_bias`,
 ports VDD, VSS and NBIAS, the M8 gate), written by `schematic/opamp_bias.py` with one instance
 line per drawn segment (XMB2_1 to XMB2_8 for MB2) and each segment's drawn AD, AS, PD and PS from
-`lattice junctions`. At tt it gives 3.027 uA and draws 4.48 uA in all. The
+`lattice junctions`. At tt it gives 3.022 uA and draws 4.48 uA in all. The
 first cut's M8 of 2 x 4/3 took 3.024 uA, the value on which the bias_current band was set.
 
 ## Circuit
@@ -21,7 +21,7 @@ its dominant pole, the 3 x 400 um2 MOS capacitor MB10 (finding 20 of "Design rev
 plan").
 
 The output adds ten copies of MB4's current (MB11, 2.33 uA at tt) and three of MB7's (MB12,
-0.70 uA) on NBIAS.
+0.69 uA) on NBIAS.
 
 The start-up branch is MB13 to MB16. With the loop off, VN is low, the long p-channel pair
 MB13 and MB14 pulls X up and MB16 pulls VP down, which turns on the p-channel mirror. Once the
@@ -32,14 +32,14 @@ falls to 4 mV and MB16 is off. Nothing in the branch depends on an edge of VDD.
 |---|---|---|---|---|
 | MB1 | nfet_01v8_lvt | 1 x (8 / 4) | beta multiplier, diode | 0.233 |
 | MB2 | nfet_01v8_lvt | 8 x (8 / 4) | beta multiplier, RB1 in its source | 0.232 |
-| MB3, MB4 | pfet_01v8_lvt | 1 x (4 / 8) each | beta multiplier mirror, MB4 diode | 0.233, 0.232 |
+| MB3, MB4 | pfet_01v8_lvt | 2 x (2 / 8) each | beta multiplier mirror, MB4 diode | 0.233, 0.232 |
 | MB5 | nfet_01v8_lvt | 1 x (8 / 4) | sensor bias | 0.240 |
 | MB6 | pfet_01v8_lvt | 2 x (2 / 4) | VSG sensor | 0.240 |
-| MB7 | pfet_01v8_lvt | 1 x (4 / 8) | CTAT loop | 0.234 |
-| MB8, MB9 | nfet_01v8_lvt | 1 and 2 x (2 / 2) | CTAT loop mirror, MB8 diode | 0.234, 0.491 |
+| MB7 | pfet_01v8_lvt | 2 x (2 / 8) | CTAT loop | 0.231 |
+| MB8, MB9 | nfet_01v8_lvt | 2 and 4 x (1 / 2) | CTAT loop mirror, MB8 diode | 0.231, 0.491 |
 | MB10 | nfet_01v8_lvt | 3 x (20 / 20) | MOS capacitor on H, 8.4 pF at tt | |
-| MB11 | pfet_01v8_lvt | 10 x (4 / 8) | PTAT output | 2.326 |
-| MB12 | pfet_01v8_lvt | 3 x (4 / 8) | CTAT output | 0.701 |
+| MB11 | pfet_01v8_lvt | 20 x (2 / 8) | PTAT output | 2.329 |
+| MB12 | pfet_01v8_lvt | 6 x (2 / 8) | CTAT output | 0.693 |
 | MB13, MB14 | pfet_01v8_lvt | 1 x (0.42 / 20) each, in series | start-up pull-up | 0.027 |
 | MB15 | nfet_01v8_lvt | 1 x (8 / 4) | start-up sink | 0.027 |
 | MB16 | nfet_01v8_lvt | 1 x (0.42 / 1) | start-up switch | 0 |
@@ -52,7 +52,9 @@ subcircuit's `mult` parameter and not with m. In a one-off run (60 diodes of nfe
 at 1 uA, tt, seed 3, 2026-12-25 16:06) m=8 gave a VGS sigma of 0.88 mV, the same as one segment,
 and eight repeated instances gave 0.37 mV. The resistors are subcircuits of
 segments in series (`res_hpo_w350_l47000_s6` and `res_hpo_w350_l47000_s22`), in the form that
-the poly_res primitive draws. The p-channel mirrors are 8 um long because at L = 1 um the drain
+the poly_res primitive draws. The mirrors are written in the segments that their gallery cells draw
+(2/8 for MB3, MB4, MB7, MB11 and MB12, 1/2 for MB8 and MB9), two segments at least for each device,
+because a device of one segment can't share its centroid with another. The p-channel mirrors are 8 um long because at L = 1 um the drain
 voltage of the diode and of its copies differ by up to 0.7 V at 1.32 V, and DIBL then moved the
 PTAT current by 11 % between ff_hot and fs_hot.
 
@@ -64,7 +66,7 @@ must hold process and temperature. In these models the n-channel device is slow 
 at sf, and the p-channel device is slow at both ss and sf. A p-channel VSG is therefore high
 wherever R is high and low wherever R is low, so the CTAT part leans against R at all seven
 corners. An n-channel sensor (a first version of this design) leans the wrong way at sf_cold
-and fs_hot and gave 0.833 to 1.259 over the corners and crossings, against 0.884 to 1.242 here.
+and fs_hot and gave 0.833 to 1.259 over the corners and crossings, against 0.885 to 1.251 here.
 
 The weights were then chosen so that the worst corner or crossing sits as far inside the band
 as it can. The CTAT part is about a quarter of IBIAS at tt. A larger share flattens the seven
@@ -78,20 +80,20 @@ kit's own parameter and resistor files in the same way as signoff's corners.
 
 | corner | process | VDD (V) | temp (C) | R and C | IBIAS (uA) | over tt | supply (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 1.20 | 27 | nominal | 3.027 | 1.000 | 4.483 |
-| ss_cold | ss | 1.08 | -40 | high | 2.745 | 0.907 | 4.217 |
-| ss_hot | ss | 1.08 | 125 | high | 2.977 | 0.984 | 4.271 |
-| ff_cold | ff | 1.32 | -40 | low | 3.267 | 1.079 | 4.951 |
-| ff_hot | ff | 1.32 | 125 | low | 3.640 | 1.203 | 5.195 |
-| sf_cold | sf | 1.08 | -40 | high | 2.719 | 0.898 | 4.208 |
-| fs_hot | fs | 1.32 | 125 | low | 3.729 | 1.232 | 5.254 |
-| crossing: ss, -40 C, low R | ss | 1.08 | -40 | low | 3.761 | 1.242 | 5.776 |
-| crossing: ff, 125 C, 1.08 V | ff | 1.08 | 125 | low | 3.589 | 1.186 | 5.052 |
-| crossing: ff, 125 C, high R | ff | 1.32 | 125 | high | 2.675 | 0.884 | 3.841 |
+| tt | tt | 1.20 | 27 | nominal | 3.022 | 1.000 | 4.477 |
+| ss_cold | ss | 1.08 | -40 | high | 2.758 | 0.913 | 4.235 |
+| ss_hot | ss | 1.08 | 125 | high | 2.974 | 0.984 | 4.267 |
+| ff_cold | ff | 1.32 | -40 | low | 3.260 | 1.079 | 4.941 |
+| ff_hot | ff | 1.32 | 125 | low | 3.639 | 1.204 | 5.194 |
+| sf_cold | sf | 1.08 | -40 | high | 2.730 | 0.904 | 4.224 |
+| fs_hot | fs | 1.32 | 125 | low | 3.735 | 1.236 | 5.263 |
+| crossing: ss, -40 C, low R | ss | 1.08 | -40 | low | 3.780 | 1.251 | 5.803 |
+| crossing: ff, 125 C, 1.08 V | ff | 1.08 | 125 | low | 3.590 | 1.188 | 5.054 |
+| crossing: ff, 125 C, high R | ff | 1.32 | 125 | high | 2.676 | 0.885 | 3.841 |
 
 Every corner and all three crossings lie inside 0.8 to 1.3. The closest is the crossing at ss,
--40 C and low R, 4.5 % under the upper bound. The supply current, IBIAS included, is at most
-5.25 uA at the corners (fs_hot) and 5.78 uA at the crossings, under the 6 uA budget. The row
+-40 C and low R, 3.8 % under the upper bound. The supply current, IBIAS included, is at most
+5.26 uA at the corners (fs_hot) and 5.80 uA at the crossings, under the 6 uA budget. The row
 bias_current of `signoff/opamp.toml` holds IBIAS between 2.42 and 3.93 uA, which is 0.8 and 1.3
 times the 3.024 uA of tt rounded inwards.
 
@@ -105,19 +107,19 @@ of the same corner. Without the branch, the schematic is the one that
 
 | corner | ramp end error (%), with / without the branch | ramp reaches 99 % at (ms), with / without | brown-out end error (%), with / without | IBIAS at the bottom of the dip (nA) |
 |---|---|---|---|---|
-| tt | 0.0001 / 0.0002 | 8.30 / 5.72 | 0.0001 / 0.0000 | 0.88 |
-| ss_cold | 0.0001 / 84.6 | 8.40 / never | 0.0002 / 0.0000 | 0.031 |
-| ss_hot | 0.0001 / 0.0001 | 8.46 / 8.46 | 0.0001 / 0.0001 | 11.7 |
-| ff_cold | 0.0001 / 91.7 | 8.23 / never | 0.0000 / 0.0000 | 0.063 |
-| ff_hot | 0.0001 / 0.0001 | 8.68 / 8.67 | 0.0001 / 0.0001 | 41.9 |
-| sf_cold | 0.0000 / 82.6 | 8.72 / never | 0.0001 / 0.0003 | 0.029 |
-| fs_hot | 0.0001 / 0.0001 | 8.76 / 8.76 | 0.0001 / 0.0001 | 15.3 |
-| crossing: ss, -40 C, low R | 0.0001 / 84.9 | 8.62 / never | 0.0000 / 0.0001 | 0.030 |
-| crossing: ff, 125 C, 1.08 V | 0.0000 / 0.0001 | 8.62 / 8.62 | 0.0000 / 0.0001 | 42.0 |
-| crossing: ff, 125 C, high R | 0.0000 / 0.0002 | 8.72 / 8.71 | 0.0000 / 0.0002 | 41.7 |
+| tt | 0.0000 / 0.0001 | 7.89 / 7.87 | 0.0001 / 0.0002 | 0.94 |
+| ss_cold | 0.0001 / 84.8 | 8.18 / never | 0.0003 / 0.0001 | 0.03 |
+| ss_hot | 0.0001 / 0.0000 | 8.27 / 8.27 | 0.0001 / 0.0000 | 12.3 |
+| ff_cold | 0.0001 / 92.0 | 7.58 / never | 0.0001 / 0.0002 | 0.069 |
+| ff_hot | 0.0001 / 0.0001 | 8.62 / 8.61 | 0.0001 / 0.0001 | 42.5 |
+| sf_cold | 0.0001 / 82.9 | 8.59 / never | 0.0000 / 0.0001 | 0.03 |
+| fs_hot | 0.0001 / 0.0000 | 8.71 / 8.71 | 0.0001 / 0.0000 | 15.1 |
+| crossing: ss, -40 C, low R | 0.0000 / 85.0 | 8.44 / never | 0.0001 / 0.0002 | 0.03 |
+| crossing: ff, 125 C, 1.08 V | 0.0000 / 0.0001 | 8.56 / 8.56 | 0.0001 / 0.0000 | 42.5 |
+| crossing: ff, 125 C, high R | 0.0000 / 0.0001 | 8.69 / 8.67 | 0.0000 / 0.0001 | 42.3 |
 
 With the branch the generator reaches 99 % of IBIAS before the ramp ends at every corner, with
-VDD between 0.91 V (ss_cold) and 1.16 V (fs_hot), and ends within 0.0003 % of its DC value in
+VDD between 0.88 V (ss_cold) and 1.15 V (fs_hot), and ends within 0.0003 % of its DC value in
 both benches.
 
 Without the branch the loop still starts during the ramp at 27 C and 125 C. The mirror's
@@ -126,9 +128,9 @@ the beta multiplier takes over. At tt, 5 ms into the ramp, VN is at 54 mV and IB
 at ss_cold it is 17 mV and 1.6 nA, and the loop is still off 1 ms after the ramp. The same
 happens at ff_cold, sf_cold and the cold crossing, so the fault startup_removed_ramp fails
 bias_slow_ramp at every -40 C corner. Those two probes ran before the segments carried their
-drawn junctions. With them, the loop without its branch reaches 99 % at tt at 5.72 ms of the ramp
-instead of 8.31 ms, because the drain junctions' leakage adds to the mirror's subthreshold current.
-At -40 C it still stays off.
+drawn junctions and the p-channel mirrors were split into 2 um segments. With both, the loop
+without its branch reaches 99 % at tt at 7.87 ms of the ramp, against 8.31 ms before, and at
+-40 C it still stays off.
 
 The brown-out does not catch the same fault at any corner. At ss_cold, 95 us into the dip, VDD
 is 0.2 V but VN still holds 0.28 V and NBIAS 0.21 V: the gate charge of MB1, MB2, MB5 and MB15
@@ -145,28 +147,28 @@ budget. At tt MB16 passes 0.18 pA while X sits at 4 mV.
 | device | VDS (V) | VDSAT (V) | margin (V) | smallest margin over corners and crossings |
 |---|---|---|---|---|
 | MB1 | 0.460 | 0.036 | 0.424 | 0.245 (ff, 125 C, high R) |
-| MB2 | 0.261 | 0.030 | 0.232 | 0.182 (sf_cold) |
-| MB3 | 0.620 | 0.095 | 0.525 | 0.501 (ss, -40 C, low R) |
-| MB4 | 0.764 | 0.095 | 0.669 | 0.132 (fs_hot) |
-| MB5 | 0.272 | 0.036 | 0.237 | 0.183 (sf_cold) |
-| MB6 | 0.808 | 0.074 | 0.734 | 0.060 (fs_hot) |
-| MB7 | 0.542 | 0.121 | 0.420 | 0.390 (ss, -40 C, low R) |
-| MB8 | 0.538 | 0.049 | 0.489 | 0.258 (ff, 125 C, high R) |
-| MB9 | 0.383 | 0.049 | 0.334 | 0.283 (sf_cold) |
-| MB11 | 0.539 | 0.095 | 0.444 | 0.417 (ss, -40 C, low R) |
-| MB12 | 0.539 | 0.121 | 0.418 | 0.386 (ss, -40 C, low R) |
+| MB2 | 0.266 | 0.030 | 0.236 | 0.186 (sf_cold) |
+| MB3 | 0.620 | 0.097 | 0.524 | 0.499 (ss, -40 C, low R) |
+| MB4 | 0.759 | 0.097 | 0.663 | 0.118 (fs_hot) |
+| MB5 | 0.275 | 0.036 | 0.239 | 0.185 (sf_cold) |
+| MB6 | 0.805 | 0.074 | 0.731 | 0.044 (fs_hot) |
+| MB7 | 0.531 | 0.124 | 0.407 | 0.375 (ss, -40 C, low R) |
+| MB8 | 0.549 | 0.050 | 0.498 | 0.254 (ff, 125 C, high R) |
+| MB9 | 0.383 | 0.050 | 0.332 | 0.281 (sf_cold) |
+| MB11 | 0.539 | 0.097 | 0.442 | 0.415 (ss, -40 C, low R) |
+| MB12 | 0.539 | 0.124 | 0.415 | 0.382 (ss, -40 C, low R) |
 | MB14 | 1.058 | 0.038 | 1.020 | 0.548 (ff, 125 C, 1.08 V) |
 | MB10 | 0 | 0.028 | -0.028 | capacitor |
 | MB13 | 0.022 | 0.044 | -0.022 | -0.500 (ff, 125 C, high R) |
 | MB15 | 0.000 | 0.036 | -0.036 | -0.060 (ss_hot) |
-| MB16 | 0.316 | 0.030 | 0.287 | off |
+| MB16 | 0.321 | 0.030 | 0.291 | off |
 
 VDSAT is BSIM4's. Every device that carries signal is in saturation at ss_cold with 0.23 V or
 more to spare. Four devices are not meant to be. MB10 is a capacitor with no drain-source
 voltage. MB13 is the upper half of the series pull-up and sits 22 mV short of its VDSAT. MB15
 sinks the pull-up's current (0.27 nA at ss_cold, 27 nA at tt) with 38 uV across it, 36 mV
-short, because the branch is designed to hold X at the rail. MB16 is off. MB6 has the least room elsewhere, 60 mV at fs_hot, where H sits
-high because MB7 needs little VSG. That costs loop gain (30.1 dB at fs_hot against 50.8 dB at
+short, because the branch is designed to hold X at the rail. MB16 is off. MB6 has the least room elsewhere, 44 mV at fs_hot, where H sits
+high because MB7 needs little VSG. That costs loop gain (28.0 dB at fs_hot against 50.6 dB at
 tt) but not IBIAS.
 
 ## Loop gain of the CTAT loop
@@ -177,23 +179,23 @@ loading of both sides is kept.
 
 | corner | DC loop gain (dB) | unity-gain frequency (kHz) | phase margin (deg) |
 |---|---|---|---|
-| tt | 50.8 | 282 | 80.7 |
-| ss_cold | 53.4 | 737 | 69.4 |
-| ss_hot | 49.2 | 224 | 80.2 |
-| ff_cold | 51.5 | 354 | 80.7 |
-| ff_hot | 39.4 | 169 | 83.5 |
-| sf_cold | 53.7 | 804 | 68.3 |
-| fs_hot | 30.1 | 140 | 85.5 |
-| crossing: ss, -40 C, low R | 52.5 | 945 | 69.6 |
-| crossing: ff, 125 C, 1.08 V | 39.6 | 167 | 83.6 |
-| crossing: ff, 125 C, high R | 38.3 | 139 | 83.0 |
+| tt | 50.6 | 275 | 81.1 |
+| ss_cold | 53.0 | 697 | 71.0 |
+| ss_hot | 48.9 | 218 | 80.6 |
+| ff_cold | 51.3 | 347 | 81.0 |
+| ff_hot | 38.2 | 169 | 83.6 |
+| sf_cold | 53.2 | 764 | 70.0 |
+| fs_hot | 28.0 | 138 | 86.1 |
+| crossing: ss, -40 C, low R | 52.1 | 894 | 71.2 |
+| crossing: ff, 125 C, 1.08 V | 38.5 | 166 | 83.8 |
+| crossing: ff, 125 C, high R | 36.8 | 139 | 83.1 |
 
 The margin is least at the cold corners, where H sits low and MB10 is only weakly inverted.
 The second pole is at the VNC diode, so MB8 and MB9 are kept at 2/2: at 8/4 the margin at
 sf_cold fell to 40 deg with two capacitor units. By hand at tt from the operating point,
-T0 = gm6 / (gds5 + gds6) x gm7 x (gm9/gm8) x (R2 || 1/gds9) gives 50.9 dB, and T0 over
-2 pi R_H C_H, with C_H the gate capacitance of MB10, MB7 and MB12, gives 288 kHz, against
-50.8 dB and 282 kHz simulated.
+T0 = gm6 / (gds5 + gds6) x gm7 x (gm9/gm8) x (R2 || 1/gds9) gives 50.7 dB, and T0 over
+2 pi R_H C_H, with C_H the gate capacitance of MB10, MB7 and MB12, gives 281 kHz, against
+50.6 dB and 275 kHz simulated.
 
 The ramps in CI show an oscillating loop only through its end value. The loop gain is run in
 the study, not in CI.
@@ -208,22 +210,23 @@ point, and compares with ngspice:
 |---|---|---|---|
 | R1 (kohm) | 286.354 | 286.354 | 0.000 |
 | R2 (kohm) | 1049.963 | 1049.963 | 0.000 |
-| PTAT current, dVGS/R1 (uA) | 0.2319 | 0.2319 | 0.000 |
-| RB2 current, VSG6/R2 (uA) | 0.4910 | 0.4910 | 0.000 |
-| PTAT part of IBIAS, 10 x dVGS/R1 (uA) | 2.3188 | 2.3255 | -0.29 |
-| CTAT part of IBIAS, 3/2 x VSG6/R2 (uA) | 0.7365 | 0.7011 | 5.05 |
-| IBIAS (uA) | 3.0553 | 3.0266 | 0.95 |
+| PTAT current, dVGS/R1 (uA) | 0.2321 | 0.2321 | 0.000 |
+| RB2 current, VSG6/R2 (uA) | 0.4912 | 0.4912 | 0.000 |
+| PTAT part of IBIAS, 10 x dVGS/R1 (uA) | 2.3210 | 2.3288 | -0.33 |
+| CTAT part of IBIAS, 3/2 x VSG6/R2 (uA) | 0.7368 | 0.6932 | 6.29 |
+| IBIAS (uA) | 3.0579 | 3.0220 | 1.19 |
 
-The test fails beyond 20 %, four times the largest error, which comes from MB8 and MB9 at
-different drain voltages (0.45 and 0.68 V at L = 2 um, a ratio of 2.10 for 2). A factor of 2 in
+The test fails beyond 20 %, three times the largest error, which comes from MB8 and MB9 at
+different drain voltages (VNC at the diode against R at the copy). A factor of 2 in
 any part is caught, and each part is compared on its own because the CTAT part is only a
 quarter of IBIAS.
 
 ## Mismatch at tt
 
 100 generators, each into its own M8 diode, with the kit's mismatch models (seed 1): IBIAS mean
-3.046 uA and sigma 0.109 uA (3.6 %), from 2.790 to 3.305 uA, with every segment drawing its own
-mismatch (3.8 % while the devices of several segments were written with m). With the p-channel mirrors at
+3.019 uA and sigma 0.093 uA (3.1 %), from 2.826 to 3.343 uA, with every segment drawing its own
+mismatch. It was 3.8 % while the devices of several segments were written with m, and 3.6 % with
+the segments repeated before the p-channel mirrors were split into 2 um segments. With the p-channel mirrors at
 2/4 the sigma was 5.6 %. The 1:8 pair (finding 27) and the 1:10 output mirror carry most of
 what is left. No row holds IBIAS under mismatch, and the op amp's offset row runs mismatch at tt
 only.
@@ -250,9 +253,11 @@ by bias_slow_ramp, the second is listed as not caught. The op amp's own rows and
 
 | run | when (UTC) | what it gave |
 |---|---|---|
-| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2` (ngspice 45, 10 conditions, 100 mismatch samples), segments repeated with their drawn junctions | 2026-12-25 17:27 | every table above but the second simulation; the saturation table did not change |
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study3` (ngspice 45, 10 conditions, 100 mismatch samples), segments repeated with their drawn junctions and the p-channel mirrors and MB8, MB9 in the segments the block draws | 2026-12-25 17:33 | every table above but the second simulation |
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, segments repeated with their drawn junctions, mirrors of 4 um segments | 2026-12-25 17:27 | IBIAS 0.884 to 1.242 times tt, mismatch sigma 3.6 % |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study` (41 s), M8 at 4 x 4/3, devices of several segments written with m and no junctions | 2026-12-25 16:00 | the earlier tables: IBIAS 0.5 % lower at the hot corners, mismatch sigma 3.8 % |
-| `python3 tests/opamp_bias/hand_calc.py`, M8 at 4 x 4/3 | 2026-12-25 16:00, and again at 17:26 with the segments repeated | the table of the second simulation, the same in both runs |
+| `python3 tests/opamp_bias/hand_calc.py` with the segments the block draws | 2026-12-25 17:31 | the table of the second simulation |
+| `python3 tests/opamp_bias/hand_calc.py`, M8 at 4 x 4/3, mirrors of 4 um segments | 2026-12-25 16:00 and 17:26 | IBIAS 3.0266 uA simulated against 3.0553 uA by hand |
 | `python3 study/opamp_bias/run.py --run /tmp/bias/study3`, M8 at 2 x 4/3 | 2026-12-25 15:14 | the earlier tables, within 0.1 % of IBIAS of these but for the dip floor, which a larger M8 raises |
 | `python3 tests/opamp_bias/hand_calc.py`, M8 at 2 x 4/3 | 2026-12-25 15:15 | IBIAS 3.0241 uA simulated against 3.0553 uA by hand |
 | `signoff run signoff/opamp.toml -v` | 2026-12-25 15:15 | SIGNOFF OPEN; bias_current 2.716 to 3.709 uA, bias_slow_ramp at most 0.00018 %, bias_brownout at most 0.00029 % on the schematic; startup_removed_ramp caught at ss_cold, ff_cold and sf_cold (91.7 % at ff_cold), startup_removed_brownout not caught |
