@@ -586,8 +586,13 @@ and block DRC were not checked in that review.
        Block layout).
      - a block of two levels in the matching check's tests, once clean and
        once with one segment swapped, and the check on build/gds/opamp.gds
-     - not built yet, the op amp's layout and the matching check's reading
-       of a block
+     - check built: check/matching.py flattens the block, names nets from
+       the top cell's labels only, and reads a hierarchical schematic with
+       its .param values or refuses it naming the line. Its tests place a
+       gallery pair in a two-level block, which passes clean and fails the
+       centroid rule with a swapped segment either way, and read the op
+       amp's own schematic. Not built yet: the op amp's layout, so the check
+       on build/gds/opamp.gds
    * - 26
      - The first-stage output carries about three times the 40 fF that the
        margins assumed. The extracted gallery cells give 27.2 fF of wiring on
