@@ -316,6 +316,7 @@ workers, outside CI.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit de012be) | 2026-12-25 17:38 to 17:43 | passed in 5 min 3 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (36 cells) and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 135 tests, test_ratio 15, test_matching 35, test-fit 43, test-sizing 2 + 20, test-bias 19 + 53, test-opamp 35 + 61 + 10, test-devices 47, test-rings 10, test-junctions 7, all passed, and the device-list check passed |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, the generator's segments written one by one with their drawn junctions | 2026-12-25 17:27 | the tables of `doc/opamp_bias.md`: IBIAS 0.884 to 1.242 times tt over the corners and crossings, phase margin of the CTAT loop 68.3 deg or more, mismatch sigma 3.6 % at tt |
 | `signoff run signoff/opamp.toml` and `python3 study/opamp/run.py --run /tmp/oa/study4` after that change | 2026-12-25 17:28 to 17:29 | the tables of `doc/opamp.md`: least 64.66 dB, 6.43 MHz and 59.36 deg, at most 50.55 uA, offset sigma 0.894 mV over signoff's 40 samples |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit f91cf5e) | 2026-12-25 17:19 to 17:24 | passed in 4 min 42 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (26 cells) and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 135 tests, test_ratio 15, test_matching 22, test-fit 43, test-sizing 2 + 20, test-bias 19 + 49, test-opamp 35 + 61 + 10, test-devices 47, test-rings 10, test-junctions 7, all passed, and the device-list check passed |
