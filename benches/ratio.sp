@@ -151,6 +151,10 @@ X29 da29 g29 0 0 array_nlvt_w420_l1000_nf1_1x1
 Vma29 g29 da29 0
 Ibias29 0 g29 1u
 
+X30 da30 g30 0 0 array_nlvt_w10000_l10000_nf1_3x4
+Vma30 g30 da30 0
+Ibias30 0 g30 12u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -158,9 +162,9 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* DEVICES: drain current and segment count, grouped as X1 to X29
-let current = vector(55)
-let segments = vector(55)
+* DEVICES: drain current and segment count, grouped as X1 to X30
+let current = vector(56)
+let segments = vector(56)
 let current[0] = i(vma1)
 let current[1] = i(vmb1)
 let current[2] = i(vma2)
@@ -216,6 +220,7 @@ let current[51] = i(vma26)
 let current[52] = i(vma27)
 let current[53] = i(vma28)
 let current[54] = i(vma29)
+let current[55] = i(vma30)
 let segments[0] = 8
 let segments[1] = 8
 let segments[2] = 8
@@ -271,10 +276,11 @@ let segments[51] = 1
 let segments[52] = 2
 let segments[53] = 1
 let segments[54] = 1
+let segments[55] = 12
 
 * GROUP TOTALS, per device
-let group_current = vector(55)
-let group_segments = vector(55)
+let group_current = vector(56)
+let group_segments = vector(56)
 let group_current[0] = current[0] + current[1]
 let group_current[1] = group_current[0]
 let group_current[2] = current[2] + current[3]
@@ -330,6 +336,7 @@ let group_current[51] = current[51]
 let group_current[52] = current[52]
 let group_current[53] = current[53]
 let group_current[54] = current[54]
+let group_current[55] = current[55]
 let group_segments[0] = 16
 let group_segments[1] = 16
 let group_segments[2] = 16
@@ -385,6 +392,7 @@ let group_segments[51] = 1
 let group_segments[52] = 2
 let group_segments[53] = 1
 let group_segments[54] = 1
+let group_segments[55] = 12
 
 * ERROR PER DEVICE
 let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
@@ -420,6 +428,7 @@ let error_array_nlvt_w8000_l4000_nf1_1x1_pct = vecmax(error[51,51])
 let error_array_plvt_w2000_l4000_nf1_1x2_pct = vecmax(error[52,52])
 let error_array_plvt_w420_l20000_nf1_1x1_pct = vecmax(error[53,53])
 let error_array_nlvt_w420_l1000_nf1_1x1_pct = vecmax(error[54,54])
+let error_array_nlvt_w10000_l10000_nf1_3x4_pct = vecmax(error[55,55])
 let worst_error_pct = vecmax(error)
 let segment_current_min_ua = vecmin(segment_current)
 let segment_current_max_ua = vecmax(segment_current)
@@ -453,6 +462,7 @@ print error_array_nlvt_w8000_l4000_nf1_1x1_pct
 print error_array_plvt_w2000_l4000_nf1_1x2_pct
 print error_array_plvt_w420_l20000_nf1_1x1_pct
 print error_array_nlvt_w420_l1000_nf1_1x1_pct
+print error_array_nlvt_w10000_l10000_nf1_3x4_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua

@@ -31,7 +31,7 @@ DEVICES = [
         ("MB8", NFET, "VNC", "VNC", "VSS", "VSS", 1, 2, 2),
         ("MB9", NFET, "R", "VNC", "VSS", "VSS", 1, 2, 4),
         ("RB2", "VDD R VSS", 22),
-        ("MB10", NFET, "VSS", "H", "VSS", "VSS", 20, 20, 3),
+        ("MB10", NFET, "VSS", "H", "VSS", "VSS", 10, 10, 12),
     ]),
     ("OUTPUT INTO THE M8 DIODE", [], [
         ("MB11", PFET, "NBIAS", "VP", "VDD", "VDD", 2, 8, 20),

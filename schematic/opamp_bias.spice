@@ -32,9 +32,18 @@ XMB9_2 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 
 XMB9_3 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
 XMB9_4 R VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
 XRB2 VDD R VSS res_hpo_w350_l47000_s22
-XMB10_1 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
-XMB10_2 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
-XMB10_3 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 nf=1 AD=5.7 AS=5.7 PD=40.57 PS=40.57
+XMB10_1 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_2 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_3 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_4 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_5 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_6 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_7 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_8 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_9 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_10 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_11 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
+XMB10_12 VSS H VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 AD=2.85 AS=2.85 PD=20.57 PS=20.57
 
 * OUTPUT INTO THE M8 DIODE
 XMB11_1 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 AD=0.57 AS=0.57 PD=4.57 PS=4.57
