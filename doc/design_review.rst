@@ -445,9 +445,10 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        margin.
      - the bias generator's loop-gain bench at every corner, and the
        bias_slow_ramp row
-     - built on the schematic with three 20/20 MOS capacitors (MB10) on H:
+     - built on the schematic with a MOS capacitor (MB10) of 1,200 um2 on H,
+       now twelve 10/10 segments so that its dummy ring stays small:
        the loop gain of study/opamp_bias at the seven corners and three
-       crossings gives 70.0 deg or more (sf_cold), and a hand calculation
+       crossings gives 69.9 deg or more (sf_cold), and a hand calculation
        at tt lands within 0.1 dB and 3 % of its DC gain and unity-gain
        frequency. The loop gain runs in the study, not in CI, where only
        the ramp rows would show an oscillation

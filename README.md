@@ -115,7 +115,8 @@ names the file, the field and the reason, and nothing is written.
 | `ccpair_plvt_w4000_l2000_nf1_4x8` | pfet_01v8_lvt 4/2 (load pair M3, M4 at the drawn size), four device rows | 16, 16 | DA GA DB GB S VDD |
 | `mirror_nlvt_w4000_l3000_nf1_r4_8_40_4x13` | nfet_01v8_lvt 4/3 (bias mirror M8, M7, M6 at the drawn size), four device rows | 4, 8, 40 | DA DB DC G VSS |
 | `array_plvt_w8000_l1000_nf1_2x4` | pfet_01v8_lvt 8/1 (second stage M5) | 8 | DA GA S VDD |
-| `array_nlvt_w20000_l20000_nf1_1x3` | nfet_01v8_lvt 20/20 (MOS capacitor MB10 of the bias generator), two tap rows | 3 | DA GA S VSS |
+| `array_nlvt_w20000_l20000_nf1_1x3` | nfet_01v8_lvt 20/20, two tap rows | 3 | DA GA S VSS |
+| `array_nlvt_w10000_l10000_nf1_3x4` | nfet_01v8_lvt 10/10 (MOS capacitor MB10 of the bias generator) | 12 | DA GA S VSS |
 | `sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3` | nfet_01v8_lvt 8/4 (1:8 pair MB1, MB2 of the bias generator) | 1, 8 | DA GA SA DB GB SB VSS |
 | `sourcepair_plvt_w2000_l1000_nf1_r4_4_2x4` | pfet_01v8_lvt 2/1 | 4, 4 | DA GA SA DB GB SB VDD |
 | `mirror_plvt_w2000_l8000_nf1_r2_2_20_2x12` | pfet_01v8_lvt 2/8 (the generator's MB4, MB3, MB11) | 2, 2, 20 | DA DB DC G VDD |

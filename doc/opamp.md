@@ -228,15 +228,16 @@ before), and every schematic figure above comes from the changed schematic.
 | MB6 | `array_plvt_w2000_l4000_nf1_1x2` | 317.6 |
 | MB13, MB14 | `array_plvt_w420_l20000_nf1_1x1`, twice | 2 x 639.0 |
 | MB16 | `array_nlvt_w420_l1000_nf1_1x1` | 76.7 |
-| MB10 | `array_nlvt_w20000_l20000_nf1_1x3` | 7477.7 |
+| MB10 (12 x 10/10) | `array_nlvt_w10000_l10000_nf1_3x4` | 4427.8 |
 | RB1, RB2 | `res_hpo_w350_l47000_s6`, `res_hpo_w350_l47000_s22` | 420.9, 1124.1 |
 
-The cells add up to 24,493 um2 (areas from the primitives' sign-off run under Runs), 82 % of the
-200 x 150 um that the area rows allow, before any channel is routed. MB10 takes 7,478 um2 of it,
-because the array draws its ring of twelve 20/20 dummies around 1,200 um2 of capacitor. The block
-will not fit with routing channels unless that cell shrinks, for example with fewer, narrower
-dummies for a device that matches nothing, or a capacitor drawn another way. That choice belongs
-to the block's own issue, and the area rows are listed as not built in `signoff/pending`.
+The cells add up to 21,443 um2 (areas from the primitives' sign-off runs under Runs), 71 % of
+the 200 x 150 um that the area rows allow, before any channel is routed. MB10 was first drawn
+as three 20/20 segments, whose ring of twelve 20/20 dummies took 7,478 um2 around 1,200 um2 of
+capacitor and brought the sum to 82 %. Twelve 10/10 segments give the same gate area in
+4,428 um2, and the generator's rows and loop gain hold with them (`doc/opamp_bias.md`). The block
+still has to place 21,443 um2 of cells with their channels in 30,000 um2, so its floorplan is
+tight. The area rows are listed as not built in `signoff/pending`.
 
 ## Saturation
 
@@ -278,26 +279,27 @@ more, 20 op amps to an ngspice run (each holds about 55 MB) with seeds 1 to 10.
 
 | offset (mV) | signoff, 40 samples | study, 200 samples |
 |---|---|---|
-| -4.5 | 0 | 3 |
-| -4.0 | 0 | 5 |
-| -3.5 | 3 | 9 |
-| -3.0 | 3 | 26 |
-| -2.5 | 13 | 46 |
-| -2.0 | 5 | 50 |
-| -1.5 | 8 | 23 |
-| -1.0 | 5 | 19 |
-| -0.5 | 2 | 9 |
-| 0.0 | 0 | 7 |
-| +0.5 | 0 | 3 |
+| -4.5 | 0 | 2 |
+| -4.0 | 0 | 7 |
+| -3.5 | 3 | 18 |
+| -3.0 | 3 | 27 |
+| -2.5 | 13 | 39 |
+| -2.0 | 5 | 33 |
+| -1.5 | 8 | 37 |
+| -1.0 | 5 | 20 |
+| -0.5 | 2 | 13 |
+| 0.0 | 0 | 3 |
+| +0.5 | 0 | 1 |
 | +1.0 | 1 | 0 |
 
-Each bin is 0.5 mV wide and centred on its value. The 40 samples give a mean of -1.950 mV and a
-sigma of 0.897 mV, the 200 give -2.076 mV and 0.961 mV. The mean is the systematic offset of
+Each bin is 0.5 mV wide and centred on its value. The 40 samples give a mean of -1.949 mV and a
+sigma of 0.897 mV, the 200 give -2.120 mV and 0.973 mV. The mean is the systematic offset of
 tt at 1.08 V (-2.03 mV in the dc bench). The sigma is under half the limit and well under the
 1.3 mV that the plan designed for, because the pair and the load both grew for other reasons.
 The 200 samples gave 0.866 mV while the generator's devices of several segments were written
-with m, which changes the draws every op amp takes. The difference lies within the sampling error
-of 200 samples (about 5 %) and the generator's own mismatch, which now counts in full.
+with m, and 0.929 to 0.973 mV in three runs since, as each change of the generator's segments
+changed the draws every op amp takes. The spread lies within the sampling error of 200 samples
+(about 5 %) and the generator's own mismatch, which now counts in full.
 
 ## Faults
 
@@ -360,15 +362,15 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
 | run | when (UTC) | what it gave |
 |---|---|---|
 | `signoff extract signoff/primitives.toml` on the five cells, then `python3 study/opamp/wiring.py` | 2026-12-25 17:05 to 17:10 | `benches/opamp/wiring.sp` and the table of wiring per node |
-| `signoff run signoff/opamp.toml` with the junctions and the wiring, the generator's segments as its gallery cells draw them | 2026-12-25 17:34 | SIGNOFF OPEN; every ROW/schematic item met; cc_halved (32.57 deg at fs_hot), input_pair_lmin (51.52 dB at ff_hot) and startup_removed_ramp (92.0 % at ff_cold) caught, startup_removed and startup_removed_brownout not caught and listed; the 40 offset samples above |
-| `python3 study/opamp/run.py --run /tmp/oa/study5 --signoff build/signoff/opamp` (ngspice 45, 4 workers) | 2026-12-25 17:35 | the corner, margin, supply, saturation, crossing and offset tables, and the two right-hand columns of the table before and after the wiring |
-| the same two runs before the generator's segments changed (`/tmp/oa/study3` at 17:12, `/tmp/oa/study4` at 17:29) | 2026-12-25 17:12 and 17:29 | within 0.05 MHz, 0.05 deg and 0.1 uA of these; offset sigma 0.866 and 0.929 mV over the 200 samples |
+| `signoff run signoff/opamp.toml` with the junctions and the wiring, the generator's segments as its gallery cells draw them (MB10 as 12 x 10/10) | 2026-12-25 17:46 | SIGNOFF OPEN; every ROW/schematic item met; cc_halved (32.57 deg at fs_hot), input_pair_lmin (51.52 dB at ff_hot) and startup_removed_ramp (92.0 % at ff_cold) caught, startup_removed and startup_removed_brownout not caught and listed; the 40 offset samples above |
+| `python3 study/opamp/run.py --run /tmp/oa/study6 --signoff build/signoff/opamp` (ngspice 45, 4 workers) | 2026-12-25 17:47 | the corner, margin, supply, saturation, crossing and offset tables, and the two right-hand columns of the table before and after the wiring |
+| the same two runs before the generator's segments changed (`/tmp/oa/study3` at 17:12, `/tmp/oa/study4` at 17:29, `/tmp/oa/study5` at 17:35) | 2026-12-25 17:12 to 17:35 | within 0.05 MHz, 0.05 deg and 0.3 uA of these, study5 to the digit but for the 200 offset samples; offset sigma 0.866, 0.929 and 0.961 mV over them |
 | `python3 tests/opamp/hand_calc.py` with the wiring | 2026-12-25 17:12 | the table of the second simulation |
 | `python3 tests/junctions/test_magic.py` | 2026-12-25 17:12 | 7 tests passed; the printed junctions of the four cells' segments agree with Magic's to its two printed decimals |
 | `signoff run signoff/opamp.toml` on the tree of commit f9cbcd5, before the junctions and the wiring | 2026-12-25 16:01 | SIGNOFF OPEN; cc_halved caught at 31.98 deg at fs_hot |
 | `python3 study/opamp/run.py --run /tmp/oa/study2 --signoff build/signoff/opamp`, before the junctions and the wiring, with 40 fF on N2 | 2026-12-25 16:02 | the left-hand column of the table before and after the wiring |
 | `python3 tests/opamp/hand_calc.py`, before the wiring | 2026-12-25 16:01 | 76.0 deg by hand against 73.5 deg |
-| `signoff run signoff/primitives.toml` with the generator's cells | 2026-12-25 17:33 | SIGNOFF PASS, 36 cells; the areas of the table of cells for the block; ratio errors of the generator's mirrors at most 0.024 % |
+| `signoff run signoff/primitives.toml` with the generator's cells, and again with MB10's 10/10 cell | 2026-12-25 17:33 and 17:45 | SIGNOFF PASS, 36 cells; the areas of the table of cells for the block; ratio errors of the generator's mirrors at most 0.024 % |
 | `lattice size schematic/opamp.size.toml` (commit 5114165) | 2026-12-25 16:04 | the table column of the device table |
 | one-off sizing sweeps and fault probes outside the repository | 2026-12-25 15:36 to 15:59 | the sizing-run table and the start-up fault's currents |
 

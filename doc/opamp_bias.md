@@ -17,7 +17,7 @@ tt, which is nUT ln 8 with n = 1.24. MB5 copies it into node H as the bias of th
 The CTAT loop holds MB6's VSG across RB2, which runs from VDD to node R. MB6 drives H, MB7 turns
 H into a current, and the diode MB8 with its 1:2 copy MB9 sinks RB2's current from R. The
 current through RB2 is VSG6/R2, 0.491 uA at tt. H is the loop's high-impedance node and carries
-its dominant pole, the 3 x 400 um2 MOS capacitor MB10 (finding 20 of "Design review of the
+its dominant pole, the MOS capacitor MB10 of 1,200 um2 of gate (finding 20 of "Design review of the
 plan").
 
 The output adds ten copies of MB4's current (MB11, 2.33 uA at tt) and three of MB7's (MB12,
@@ -37,7 +37,7 @@ falls to 4 mV and MB16 is off. Nothing in the branch depends on an edge of VDD.
 | MB6 | pfet_01v8_lvt | 2 x (2 / 4) | VSG sensor | 0.240 |
 | MB7 | pfet_01v8_lvt | 2 x (2 / 8) | CTAT loop | 0.231 |
 | MB8, MB9 | nfet_01v8_lvt | 2 and 4 x (1 / 2) | CTAT loop mirror, MB8 diode | 0.231, 0.491 |
-| MB10 | nfet_01v8_lvt | 3 x (20 / 20) | MOS capacitor on H, 8.4 pF at tt | |
+| MB10 | nfet_01v8_lvt | 12 x (10 / 10) | MOS capacitor on H, 8.4 pF at tt | |
 | MB11 | pfet_01v8_lvt | 20 x (2 / 8) | PTAT output | 2.329 |
 | MB12 | pfet_01v8_lvt | 6 x (2 / 8) | CTAT output | 0.693 |
 | MB13, MB14 | pfet_01v8_lvt | 1 x (0.42 / 20) each, in series | start-up pull-up | 0.027 |
@@ -114,7 +114,7 @@ of the same corner. Without the branch, the schematic is the one that
 | ff_hot | 0.0001 / 0.0001 | 8.62 / 8.61 | 0.0001 / 0.0001 | 42.5 |
 | sf_cold | 0.0001 / 82.9 | 8.59 / never | 0.0000 / 0.0001 | 0.03 |
 | fs_hot | 0.0001 / 0.0000 | 8.71 / 8.71 | 0.0001 / 0.0000 | 15.1 |
-| crossing: ss, -40 C, low R | 0.0000 / 85.0 | 8.44 / never | 0.0001 / 0.0002 | 0.03 |
+| crossing: ss, -40 C, low R | 0.0000 / 85.1 | 8.44 / never | 0.0001 / 0.0002 | -0.13 |
 | crossing: ff, 125 C, 1.08 V | 0.0000 / 0.0001 | 8.56 / 8.56 | 0.0001 / 0.0000 | 42.5 |
 | crossing: ff, 125 C, high R | 0.0000 / 0.0001 | 8.69 / 8.67 | 0.0000 / 0.0001 | 42.3 |
 
@@ -180,13 +180,13 @@ loading of both sides is kept.
 | corner | DC loop gain (dB) | unity-gain frequency (kHz) | phase margin (deg) |
 |---|---|---|---|
 | tt | 50.6 | 275 | 81.1 |
-| ss_cold | 53.0 | 697 | 71.0 |
+| ss_cold | 53.0 | 701 | 70.9 |
 | ss_hot | 48.9 | 218 | 80.6 |
-| ff_cold | 51.3 | 347 | 81.0 |
+| ff_cold | 51.3 | 348 | 81.0 |
 | ff_hot | 38.2 | 169 | 83.6 |
-| sf_cold | 53.2 | 764 | 70.0 |
-| fs_hot | 28.0 | 138 | 86.1 |
-| crossing: ss, -40 C, low R | 52.1 | 894 | 71.2 |
+| sf_cold | 53.2 | 767 | 69.9 |
+| fs_hot | 28.0 | 139 | 86.1 |
+| crossing: ss, -40 C, low R | 52.1 | 899 | 71.1 |
 | crossing: ff, 125 C, 1.08 V | 38.5 | 166 | 83.8 |
 | crossing: ff, 125 C, high R | 36.8 | 139 | 83.1 |
 
@@ -194,7 +194,7 @@ The margin is least at the cold corners, where H sits low and MB10 is only weakl
 The second pole is at the VNC diode, so MB8 and MB9 are kept at 2/2: at 8/4 the margin at
 sf_cold fell to 40 deg with two capacitor units. By hand at tt from the operating point,
 T0 = gm6 / (gds5 + gds6) x gm7 x (gm9/gm8) x (R2 || 1/gds9) gives 50.7 dB, and T0 over
-2 pi R_H C_H, with C_H the gate capacitance of MB10, MB7 and MB12, gives 281 kHz, against
+2 pi R_H C_H, with C_H the gate capacitance of MB10, MB7 and MB12, gives 283 kHz, against
 50.6 dB and 275 kHz simulated.
 
 The ramps in CI show an oscillating loop only through its end value. The loop gain is run in
@@ -224,9 +224,10 @@ quarter of IBIAS.
 ## Mismatch at tt
 
 100 generators, each into its own M8 diode, with the kit's mismatch models (seed 1): IBIAS mean
-3.019 uA and sigma 0.093 uA (3.1 %), from 2.826 to 3.343 uA, with every segment drawing its own
-mismatch. It was 3.8 % while the devices of several segments were written with m, and 3.6 % with
-the segments repeated before the p-channel mirrors were split into 2 um segments. With the p-channel mirrors at
+3.032 uA and sigma 0.108 uA (3.6 %), from 2.758 to 3.291 uA, with every segment drawing its own
+mismatch. The sigma was 3.8 % while the devices of several segments were written with m, and
+3.1 to 3.6 % in three runs since with the segments repeated, which changed the draws each time;
+100 samples carry about 7 % of sampling error on a sigma. With the p-channel mirrors at
 2/4 the sigma was 5.6 %. The 1:8 pair (finding 27) and the 1:10 output mirror carry most of
 what is left. No row holds IBIAS under mismatch, and the op amp's offset row runs mismatch at tt
 only.
@@ -253,7 +254,8 @@ by bias_slow_ramp, the second is listed as not caught. The op amp's own rows and
 
 | run | when (UTC) | what it gave |
 |---|---|---|
-| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study3` (ngspice 45, 10 conditions, 100 mismatch samples), segments repeated with their drawn junctions and the p-channel mirrors and MB8, MB9 in the segments the block draws | 2026-12-25 17:33 | every table above but the second simulation |
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study4` (ngspice 45, 10 conditions, 100 mismatch samples), every device in the segments that its gallery cell draws, MB10 as 12 x 10/10 | 2026-12-25 17:45 | every table above but the second simulation |
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study3`, MB10 as 3 x 20/20 | 2026-12-25 17:33 | the same tables within 0.1 deg of loop phase margin and 0.1 nA of dip floor; mismatch sigma 3.1 % |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, segments repeated with their drawn junctions, mirrors of 4 um segments | 2026-12-25 17:27 | IBIAS 0.884 to 1.242 times tt, mismatch sigma 3.6 % |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study` (41 s), M8 at 4 x 4/3, devices of several segments written with m and no junctions | 2026-12-25 16:00 | the earlier tables: IBIAS 0.5 % lower at the hot corners, mismatch sigma 3.8 % |
 | `python3 tests/opamp_bias/hand_calc.py` with the segments the block draws | 2026-12-25 17:31 | the table of the second simulation |
