@@ -26,7 +26,7 @@ The layout library now holds the MOS segment, the three matched primitives
 (common-centroid pair, ratioed mirror and interdigitated pair, each inside a
 full dummy ring and a guard ring), the MIM capacitor and the res_high_po
 resistor, and the compiler with its centroid guard and its tap rows inside
-large groups, and the one-device array and the pair with a source per device. Its 26 gallery cells
+large groups, and the one-device array and the pair with a source per device. Its 37 gallery cells
 are signed off in CI by ``signoff run signoff/primitives.toml`` with the ratio
 and passives benches. The matching check (centroid, dummies, ring) runs in CI
 on every matched gallery cell, and the excess-bias sizing with its SKY130

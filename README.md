@@ -302,7 +302,8 @@ slow_ramp and brownout with the same tie. offset runs 40 mismatch samples at tt 
 the schematic every row is met at every corner, at least 64.66 dB, 6.42 MHz and 59.37 deg, at
 most 50.63 uA, 5.87 mV of start-up error and 0.897 mV of offset sigma, each within the
 budget's margins. The layout items stay in
-`signoff/pending`. The faults cc_halved and input_pair_lmin are caught at all seven corners.
+`signoff/pending`, as do two rows of our own on the block's width (at most 200 um) and height (at
+most 150 um), which wait for its layout. The faults cc_halved and input_pair_lmin are caught at all seven corners.
 startup_removed is not caught by startup_slow_ramp, because the op amp follows its input on the
 tenth of its bias that the generator reaches without its branch, and it is listed.
 
@@ -317,6 +318,7 @@ workers, outside CI.
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 5abb23d) | 2026-12-25 17:50 to 17:55 | passed in 5 min 5 s; `SIGNOFF PASS primitives` with 37 cells and `SIGNOFF OPEN opamp`, whose open items are all in `signoff/pending` |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit de012be) | 2026-12-25 17:38 to 17:43 | passed in 5 min 3 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (36 cells) and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 135 tests, test_ratio 15, test_matching 35, test-fit 43, test-sizing 2 + 20, test-bias 19 + 53, test-opamp 35 + 61 + 10, test-devices 47, test-rings 10, test-junctions 7, all passed, and the device-list check passed |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, the generator's segments written one by one with their drawn junctions | 2026-12-25 17:27 | the tables of `doc/opamp_bias.md`: IBIAS 0.884 to 1.242 times tt over the corners and crossings, phase margin of the CTAT loop 68.3 deg or more, mismatch sigma 3.6 % at tt |
 | `signoff run signoff/opamp.toml` and `python3 study/opamp/run.py --run /tmp/oa/study4` after that change | 2026-12-25 17:28 to 17:29 | the tables of `doc/opamp.md`: least 64.66 dB, 6.43 MHz and 59.36 deg, at most 50.55 uA, offset sigma 0.894 mV over signoff's 40 samples |

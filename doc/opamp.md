@@ -237,7 +237,8 @@ as three 20/20 segments, whose ring of twelve 20/20 dummies took 7,478 um2 aroun
 capacitor and brought the sum to 82 %. Twelve 10/10 segments give the same gate area in
 4,428 um2, and the generator's rows and loop gain hold with them (`doc/opamp_bias.md`). The block
 still has to place 21,443 um2 of cells with their channels in 30,000 um2, so its floorplan is
-tight. The area rows are listed as not built in `signoff/pending`.
+tight. `signoff/opamp.toml` holds the area as two rows of our own, width at most 200 um and
+height at most 150 um, which are listed in `signoff/pending` until the block is drawn.
 
 ## Saturation
 
