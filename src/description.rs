@@ -61,19 +61,54 @@ fn text<'a>(file: &str, field: &str, value: &'a Value) -> Result<&'a str, String
         .ok_or_else(|| field_error(file, field, format!("must be a string, found {}", value.type_str())))
 }
 
-/// A required length that must reach the kit's minimum.
-fn sized(file: &str, field: &str, table: &Table, key: &str, minimum: (i64, &str), what: &str) -> Result<i64, String> {
-    let name = format!("{}.{}", field, key);
-    let value = length_nm(file, &name, required(file, field, table, key)?)?;
+/// A length that must reach the kit's minimum.
+fn at_least(file: &str, name: &str, value: i64, minimum: (i64, &str), what: &str) -> Result<i64, String> {
     let (least, rule) = minimum;
     if value < least {
         return Err(field_error(
             file,
-            &name,
+            name,
             format!("{} nm is below the minimum {} of {} nm ({})", value, what, least, rule),
         ));
     }
     Ok(value)
+}
+
+/// A required length that must reach the kit's minimum.
+fn sized(file: &str, field: &str, table: &Table, key: &str, minimum: (i64, &str), what: &str) -> Result<i64, String> {
+    let name = format!("{}.{}", field, key);
+    at_least(file, &name, length_nm(file, &name, required(file, field, table, key)?)?, minimum, what)
+}
+
+fn mos_type(file: &str, field: &str, device: &str) -> Result<MosType, String> {
+    MosType::from_name(device).ok_or_else(|| {
+        let known: Vec<&str> = MosType::ALL.iter().map(|kind| kind.name()).collect();
+        field_error(file, field, format!("unknown device '{}' (known: {})", device, known.join(", ")))
+    })
+}
+
+fn fingers_error(file: &str, field: &str, found: impl std::fmt::Display) -> String {
+    field_error(file, field, format!("must be a whole number from 1 to 64, found {}", found))
+}
+
+/// One MOS segment from the command line (`lattice junctions`), held to the rules of a cell
+/// description. `source` names where the arguments came from in errors.
+pub fn segment(source: &str, device: &str, w: &str, l: &str, fingers: &str) -> Result<MosParams, String> {
+    let kind = mos_type(source, "device", device)?;
+    let length = |name: &str, text: &str, minimum: (i64, &str), what: &str| -> Result<i64, String> {
+        let um: f64 = text
+            .parse()
+            .map_err(|_| field_error(source, name, format!("must be a length in um, found '{}'", text)))?;
+        at_least(source, name, length_nm(source, name, &Value::Float(um))?, minimum, what)
+    };
+    let w = length("w", w, kind.min_width(), "transistor width")?;
+    let l = length("l", l, kind.min_length(), &format!("gate length for {}", kind.name()))?;
+    let fingers = fingers
+        .parse::<i64>()
+        .ok()
+        .filter(|count| (1..=64).contains(count))
+        .ok_or_else(|| fingers_error(source, "fingers", format!("'{}'", fingers)))?;
+    Ok(MosParams { kind, w, l, fingers })
 }
 
 fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, String> {
@@ -99,10 +134,7 @@ fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, Strin
 
     let device_field = format!("{}.device", field);
     let device = text(file, &device_field, required(file, &field, table, "device")?)?;
-    let kind = MosType::from_name(device).ok_or_else(|| {
-        let known: Vec<&str> = MosType::ALL.iter().map(|kind| kind.name()).collect();
-        field_error(file, &device_field, format!("unknown device '{}' (known: {})", device, known.join(", ")))
-    })?;
+    let kind = mos_type(file, &device_field, device)?;
 
     let w = sized(file, &field, table, "w", kind.min_width(), "transistor width")?;
     let l = sized(file, &field, table, "l", kind.min_length(), &format!("gate length for {}", kind.name()))?;
@@ -111,9 +143,7 @@ fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, Strin
     let fingers = match table.get("fingers") {
         None => 1,
         Some(Value::Integer(count)) if *count >= 1 && *count <= 64 => *count,
-        Some(other) => {
-            return Err(field_error(file, &fingers_field, format!("must be a whole number from 1 to 64, found {}", other)))
-        }
+        Some(other) => return Err(fingers_error(file, &fingers_field, other)),
     };
 
     let pattern_field = format!("{}.pattern", field);

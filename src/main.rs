@@ -1,25 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use dactyl_lattice::device::MosParams;
-use dactyl_lattice::tech::{MosType, GRID};
 use dactyl_lattice::{compiler, description, sizing};
 
 const USAGE: &str = "usage: lattice build [--cells FILE] [--out DIR]\n       lattice size FILE\n       lattice junctions DEVICE W L [FINGERS]";
-
-/// A length in um from the command line, in nm on the grid and at least the kit's minimum.
-fn argument_nm(name: &str, text: &str, minimum: (i64, &str)) -> Result<i64, String> {
-    let um: f64 = text.parse().map_err(|_| format!("{}: '{}' is not a length in um", name, text))?;
-    let nm = um * 1000.0;
-    if !nm.is_finite() || (nm - nm.round()).abs() > 1e-6 || (nm.round() as i64) % GRID != 0 {
-        return Err(format!("{}: {} um is off the {} nm grid", name, text, GRID));
-    }
-    let (least, rule) = minimum;
-    if (nm.round() as i64) < least {
-        return Err(format!("{}: {} um is below the minimum of {} nm ({})", name, text, least, rule));
-    }
-    Ok(nm.round() as i64)
-}
 
 fn junctions(arguments: &[String]) -> Result<String, String> {
     let (device, w, l, fingers) = match arguments {
@@ -27,18 +11,7 @@ fn junctions(arguments: &[String]) -> Result<String, String> {
         [device, w, l, fingers] => (device, w, l, fingers.as_str()),
         _ => return Err(format!("junctions takes a device, W and L in um, and the fingers\n{}", USAGE)),
     };
-    let kind = MosType::from_name(device).ok_or_else(|| {
-        let known: Vec<&str> = MosType::ALL.iter().map(|kind| kind.name()).collect();
-        format!("device: unknown device '{}' (known: {})", device, known.join(", "))
-    })?;
-    let w = argument_nm("w", w, kind.min_width())?;
-    let l = argument_nm("l", l, kind.min_length())?;
-    let fingers = fingers
-        .parse::<i64>()
-        .ok()
-        .filter(|count| (1..=64).contains(count))
-        .ok_or_else(|| format!("fingers: must be a whole number from 1 to 64, found '{}'", fingers))?;
-    let junctions = MosParams { kind, w, l, fingers }.junctions();
+    let junctions = description::segment("lattice junctions", device, w, l, fingers)?.junctions();
     let area = |nm2: i64| nm2 as f64 / 1e6;
     let length = |nm: i64| nm as f64 / 1e3;
     Ok(format!(

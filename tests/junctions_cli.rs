@@ -33,14 +33,14 @@ fn width_at_minimum_prints() {
 fn width_5nm_below_minimum_fails() {
     let (ok, stdout, stderr) = junctions(&["nfet_01v8_lvt", "0.415", "0.15"]);
     assert!(!ok && stdout.is_empty());
-    assert!(stderr.contains("w: 0.415 um is below the minimum of 420 nm (difftap.2)"), "{}", stderr);
+    assert!(stderr.contains("w: 415 nm is below the minimum transistor width of 420 nm (difftap.2)"), "{}", stderr);
 }
 
 #[test]
 fn pfet_length_5nm_below_minimum_fails() {
     let (ok, _, stderr) = junctions(&["pfet_01v8_lvt", "1", "0.345"]);
     assert!(!ok);
-    assert!(stderr.contains("l: 0.345 um is below the minimum of 350 nm (poly.1b)"), "{}", stderr);
+    assert!(stderr.contains("l: 345 nm is below the minimum gate length for pfet_01v8_lvt of 350 nm (poly.1b)"), "{}", stderr);
 }
 
 #[test]
@@ -53,7 +53,7 @@ fn unknown_device_fails() {
 #[test]
 fn garbled_arguments_fail() {
     for (arguments, message) in [
-        (vec!["nfet_01v8_lvt", "6u", "2"], "w: '6u' is not a length in um"),
+        (vec!["nfet_01v8_lvt", "6u", "2"], "w: must be a length in um, found '6u'"),
         (vec!["nfet_01v8_lvt", "6.002", "2"], "w: 6.002 um is off the 5 nm grid"),
         (vec!["nfet_01v8_lvt", "6", "2", "0"], "fingers: must be a whole number from 1 to 64"),
         (vec!["nfet_01v8_lvt", "6"], "junctions takes a device, W and L"),
