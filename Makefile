@@ -2,10 +2,11 @@ CARGO ?= cargo
 PYTHON ?= python3
 LATTICE := target/release/lattice
 CELLS := cells/gallery.toml
+BLOCKS := cells/opamp.toml
 
-.PHONY: all cells test test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices check-matching signoff clean
+.PHONY: all cells blocks test test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices check-matching signoff clean
 
-all: cells
+all: cells blocks
 
 $(LATTICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --locked --release
@@ -13,6 +14,10 @@ $(LATTICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 # Every cell of the gallery: build/gds, build/lef, build/spice
 cells: $(LATTICE)
 	$(LATTICE) build --cells $(CELLS) --out build
+
+# Every block: its cells placed and routed, written like any cell
+blocks: $(LATTICE)
+	for block in $(BLOCKS); do $(LATTICE) build --cells $$block --out build || exit 1; done
 
 test: test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices
 

@@ -29,12 +29,12 @@ pub enum Entry {
     Passive(Passive),
 }
 
-fn field_error(file: &str, field: &str, reason: impl AsRef<str>) -> String {
+pub(crate) fn field_error(file: &str, field: &str, reason: impl AsRef<str>) -> String {
     format!("{}: {}: {}", file, field, reason.as_ref())
 }
 
 /// A length in um as written, turned into nm on the 5 nm grid.
-fn length_nm(file: &str, field: &str, value: &Value) -> Result<i64, String> {
+pub(crate) fn length_nm(file: &str, field: &str, value: &Value) -> Result<i64, String> {
     let um = match value {
         Value::Float(number) => *number,
         Value::Integer(number) => *number as f64,
@@ -51,11 +51,11 @@ fn length_nm(file: &str, field: &str, value: &Value) -> Result<i64, String> {
     Ok(whole as i64)
 }
 
-fn required<'a>(file: &str, field: &str, table: &'a Table, key: &str) -> Result<&'a Value, String> {
+pub(crate) fn required<'a>(file: &str, field: &str, table: &'a Table, key: &str) -> Result<&'a Value, String> {
     table.get(key).ok_or_else(|| field_error(file, &format!("{}.{}", field, key), "missing"))
 }
 
-fn text<'a>(file: &str, field: &str, value: &'a Value) -> Result<&'a str, String> {
+pub(crate) fn text<'a>(file: &str, field: &str, value: &'a Value) -> Result<&'a str, String> {
     value
         .as_str()
         .ok_or_else(|| field_error(file, field, format!("must be a string, found {}", value.type_str())))
@@ -234,7 +234,7 @@ fn parse_passive(file: &str, index: usize, primitive: &str, table: &Table) -> Re
     }))
 }
 
-fn parse_entry(file: &str, index: usize, value: &Value) -> Result<Entry, String> {
+pub(crate) fn parse_entry(file: &str, index: usize, value: &Value) -> Result<Entry, String> {
     match (value.as_table(), value.get("primitive").and_then(Value::as_str)) {
         (Some(table), Some(primitive)) if PASSIVES.contains(&primitive) => {
             parse_passive(file, index, primitive, table).map(Entry::Passive)
@@ -268,6 +268,28 @@ pub fn parse(file: &str, source: &str) -> Result<Vec<Entry>, String> {
     cells.iter().enumerate().map(|(index, value)| parse_entry(file, index, value)).collect()
 }
 
+/// Compiles one cell of a description.
+pub fn build_entry(file: &str, index: usize, entry: &Entry) -> Result<Built, String> {
+    match entry {
+        Entry::Passive(passive) => {
+            passive.build(file).map_err(|reason| field_error(file, &format!("cell[{}]", index), reason))
+        }
+        Entry::Group(spec) => {
+            let field = format!("cell[{}].pattern", index);
+            let group = match spec.primitive.as_str() {
+                "ccpair" => ccpair(&spec.pattern),
+                "mirror" => mirror(&spec.pattern),
+                "idpair" => interdigitated(&spec.pattern),
+                "array" => array(&spec.pattern),
+                "sourcepair" => source_pair(&spec.pattern),
+                other => Err(format!("unknown primitive '{}'", other)),
+            }
+            .map_err(|reason| field_error(file, &field, reason))?;
+            compile(&group, file).map_err(|reason| field_error(file, &field, reason))
+        }
+    }
+}
+
 /// Reads, checks and compiles every cell of a description, writing nothing.
 pub fn build(path: &Path) -> Result<Vec<Built>, String> {
     let file = path.display().to_string();
@@ -276,24 +298,7 @@ pub fn build(path: &Path) -> Result<Vec<Built>, String> {
     let mut built = Vec::new();
     let mut names = BTreeSet::new();
     for (index, entry) in specs.iter().enumerate() {
-        let item = match entry {
-            Entry::Passive(passive) => {
-                passive.build(&file).map_err(|reason| field_error(&file, &format!("cell[{}]", index), reason))?
-            }
-            Entry::Group(spec) => {
-                let field = format!("cell[{}].pattern", index);
-                let group = match spec.primitive.as_str() {
-                    "ccpair" => ccpair(&spec.pattern),
-                    "mirror" => mirror(&spec.pattern),
-                    "idpair" => interdigitated(&spec.pattern),
-                    "array" => array(&spec.pattern),
-                    "sourcepair" => source_pair(&spec.pattern),
-                    other => Err(format!("unknown primitive '{}'", other)),
-                }
-                .map_err(|reason| field_error(&file, &field, reason))?;
-                compile(&group, &file).map_err(|reason| field_error(&file, &field, reason))?
-            }
-        };
+        let item = build_entry(&file, index, entry)?;
         if !names.insert(item.cell.name.clone()) {
             return Err(field_error(&file, &format!("cell[{}]", index), format!("describes {} a second time", item.cell.name)));
         }

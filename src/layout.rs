@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use chrono::NaiveDate;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use lef21::{
     LefDbuPerMicron, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary,
     LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
@@ -34,6 +34,13 @@ pub struct Label {
     pub at: Point,
 }
 
+/// A placed copy of another cell, its origin at `at`.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Instance {
+    pub cell: String,
+    pub at: Point,
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum PortUse {
     Signal,
@@ -47,6 +54,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub labels: Vec<Label>,
+    pub instances: Vec<Instance>,
     /// Ports in netlist order, with their use.
     pub ports: Vec<(String, PortUse)>,
 }
@@ -172,7 +180,7 @@ impl Cell {
     }
 
     // GDS
-    pub fn to_gds(&self) -> GdsLibrary {
+    fn to_struct(&self) -> GdsStruct {
         let mut structure = GdsStruct::new(self.name.clone());
         structure.dates = gds_dates();
         for shape in &self.shapes {
@@ -189,9 +197,28 @@ impl Cell {
                 structure.elems.push(text(text_layer, &label.net, label.at));
             }
         }
+        for instance in &self.instances {
+            structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: instance.cell.clone(),
+                xy: GdsPoint::new(instance.at.x as i32, instance.at.y as i32),
+                ..Default::default()
+            }));
+        }
+        structure
+    }
+
+    pub fn to_gds(&self) -> GdsLibrary {
+        self.to_gds_with(&[])
+    }
+
+    /// The cell as the top of a library that also holds the cells it places.
+    pub fn to_gds_with(&self, children: &[&Cell]) -> GdsLibrary {
         let mut library = GdsLibrary::new(self.name.clone());
         library.dates = gds_dates();
-        library.structs.push(structure);
+        for child in children {
+            library.structs.push(child.to_struct());
+        }
+        library.structs.push(self.to_struct());
         library
     }
 

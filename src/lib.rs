@@ -1,3 +1,4 @@
+pub mod blocks;
 pub mod compiler;
 pub mod description;
 pub mod device;

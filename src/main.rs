@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use dactyl_lattice::{compiler, description, sizing};
+use dactyl_lattice::{blocks, compiler, description, sizing};
 
 const USAGE: &str = "usage: lattice build [--cells FILE] [--out DIR]\n       lattice size FILE\n       lattice junctions DEVICE W L [FINGERS]";
 
@@ -39,6 +39,13 @@ fn run(arguments: &[String]) -> Result<(), String> {
                     "--out" => out = PathBuf::from(value),
                     _ => return Err(format!("unknown option {}\n{}", flag, USAGE)),
                 }
+            }
+            let source = std::fs::read_to_string(&cells).map_err(|err| format!("{}: cannot read: {}", cells.display(), err))?;
+            if blocks::is_block(&source) {
+                let block = blocks::build(&cells)?;
+                blocks::write(&block, &out)?;
+                println!("{}", block.top.cell.name);
+                return Ok(());
             }
             let built = description::build(&cells)?;
             compiler::write_all(&built, &out)?;

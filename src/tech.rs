@@ -39,6 +39,7 @@ pub const MET2_TEXT: Layer = layer("MET2TXT", 69, 5);
 pub const MET2_PIN: Layer = layer("MET2PIN", 69, 16);
 pub const POLYRES: Layer = layer("POLYRES", 66, 13);
 pub const RPM: Layer = layer("RPM", 86, 20);
+pub const VIA2: Layer = layer("VIA2", 69, 44);
 pub const MET3: Layer = layer("MET3", 70, 20);
 pub const VIA3: Layer = layer("VIA3", 70, 44);
 pub const CAPM: Layer = layer("CAPM", 89, 44);
@@ -48,8 +49,8 @@ pub const MET3_PIN: Layer = layer("MET3PIN", 70, 16);
 pub const MET4_TEXT: Layer = layer("MET4TXT", 71, 5);
 pub const MET4_PIN: Layer = layer("MET4PIN", 71, 16);
 
-pub const ALL_LAYERS: [Layer; 28] = [
-    NWELL, DIFF, TAP, LVTN, NSDM, PSDM, NPC, POLY, LICON, LI, MCON, MET1, VIA1, MET2, MET1_TEXT,
+pub const ALL_LAYERS: [Layer; 29] = [
+    NWELL, DIFF, TAP, LVTN, NSDM, PSDM, NPC, POLY, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET1_TEXT,
     MET1_PIN, MET2_TEXT, MET2_PIN, POLYRES, RPM, MET3, VIA3, CAPM, MET4, MET3_TEXT, MET3_PIN,
     MET4_TEXT, MET4_PIN,
 ];
@@ -172,6 +173,19 @@ pub const MET2_VIA1_ENCLOSURE: i64 = 55; // m2.4
 pub const MET2_VIA1_ENCLOSURE_ONE: i64 = 85; // m2.5
 pub const MET2_AREA: i64 = 67_600; // m2.6, nm2
 
+pub const VIA2_SIZE: i64 = 200; // via2.1a_a, and at most that (via2.1a_b)
+pub const VIA2_SPACE: i64 = 200; // via2.2
+pub const MET2_VIA2_ENCLOSURE: i64 = 40; // via2.4
+pub const MET2_VIA2_ENCLOSURE_ONE: i64 = 85; // via2.4a
+pub const MET3_VIA2_ENCLOSURE: i64 = 65; // m3.4
+pub const MET3_VIA2_ENCLOSURE_ONE: i64 = 85; // via2.5
+pub const MET3_SPACE: i64 = 300; // m3.2
+pub const MET3_VIA3_ENCLOSURE: i64 = 60; // via3.4
+pub const MET3_VIA3_ENCLOSURE_ONE: i64 = 90; // via3.5
+pub const MET4_SPACE: i64 = 300; // m4.2
+/// Met3 that does not touch a MIM's bottom plate keeps this far from it (capm.2b_a).
+pub const BOTTOM_PLATE_SPACE: i64 = 1200;
+
 // MIM CAPACITOR
 pub const MET3_WIDTH: i64 = 300; // m3.1
 pub const MET3_AREA: i64 = 240_000; // m3.6, nm2
@@ -213,7 +227,7 @@ pub const RES_CONTACT_REACH: i64 = 80;
 pub const RES_MIN_LENGTH: i64 = RES_MIN_WIDTH + 2 * RES_CONTACT_REACH;
 
 /// Rule values that sky130A_mr.drc states in its messages, for the test that reads the deck.
-pub const DECK_RULES: [(&str, i64); 39] = [
+pub const DECK_RULES: [(&str, i64); 49] = [
     ("nwell.1", NWELL_WIDTH),
     ("difftap.1_a", DIFF_WIDTH),
     ("difftap.3", DIFF_SPACE),
@@ -239,6 +253,16 @@ pub const DECK_RULES: [(&str, i64); 39] = [
     ("m2.1", MET2_WIDTH),
     ("m2.2", MET2_SPACE),
     ("m2.4", MET2_VIA1_ENCLOSURE),
+    ("via2.1a_a", VIA2_SIZE),
+    ("via2.1a_b", VIA2_SIZE),
+    ("via2.2", VIA2_SPACE),
+    ("via2.4", MET2_VIA2_ENCLOSURE),
+    ("via2.5", MET3_VIA2_ENCLOSURE_ONE),
+    ("m3.4", MET3_VIA2_ENCLOSURE),
+    ("m3.2", MET3_SPACE),
+    ("via3.4", MET3_VIA3_ENCLOSURE),
+    ("via3.5", MET3_VIA3_ENCLOSURE_ONE),
+    ("m4.2", MET4_SPACE),
     ("m3.1", MET3_WIDTH),
     ("via3.1_a", VIA3_SIZE),
     ("via3.1_b", VIA3_SIZE),
