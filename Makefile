@@ -4,7 +4,7 @@ LATTICE := target/release/lattice
 CELLS := cells/gallery.toml
 BLOCKS := cells/opamp.toml
 
-.PHONY: all cells blocks test test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices check-matching signoff clean
+.PHONY: all cells blocks test test-rust test-picture test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices check-matching signoff clean
 
 all: cells blocks
 
@@ -19,7 +19,7 @@ cells: $(LATTICE)
 blocks: $(LATTICE)
 	for block in $(BLOCKS); do $(LATTICE) build --cells $$block --out build || exit 1; done
 
-test: test-rust test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices
+test: test-rust test-ratio test-matching test-picture test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices
 
 test-rust:
 	$(CARGO) test --locked --release
@@ -29,6 +29,9 @@ test-ratio:
 
 test-matching:
 	$(PYTHON) tests/matching/test_matching.py
+
+test-picture:
+	$(PYTHON) tests/picture/test_picture.py
 
 test-fit:
 	$(PYTHON) fit/test_fit.py
@@ -66,13 +69,15 @@ check-devices: $(LATTICE)
 	cmp build/opamp_bias.spice schematic/opamp_bias.spice
 	$(PYTHON) check/devices.py opamp schematic/opamp.spice schematic/opamp_bias.spice
 
-# The matching check on every gallery cell that has a match file; the op amp has no layout yet
+# The matching check on every gallery cell that has a match file, and on the op amp block
 GALLERY_MATCHES := $(filter-out schematic/opamp.match,$(wildcard schematic/*.match))
 
-check-matching: cells
+check-matching: cells blocks
 	@status=0; for match in $(GALLERY_MATCHES); do \
 	  $(PYTHON) check/matching.py build/gds/$$(basename $$match .match).gds $$match || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) check/matching.py build/gds/opamp.gds schematic/opamp.match --schematic schematic/opamp_bias.spice || status=1; \
+	exit $$status
 
 signoff: cells
 	signoff run signoff/primitives.toml

@@ -16,17 +16,26 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLYRES = (66, 13)
 LICON = (66, 44)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
 MET1_TEXT = (68, 5)
 MET2_TEXT = (69, 5)
+MET3_TEXT = (70, 5)
+MET4_TEXT = (71, 5)
+TEXTS = {MET1: MET1_TEXT, MET2: MET2_TEXT, MET3: MET3_TEXT, MET4: MET4_TEXT}
 
 # Only the thin-oxide core devices are told apart, with and without the LVT marker.
 MODELS = {
@@ -535,16 +544,19 @@ def extract(path):
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     drawn = {pair: l2n.make_layer(layout.layer(*pair), f"{pair[0]}_{pair[1]}") for pair in
-             [NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, NSDM, PSDM, LVTN]}
-    nwell, diff, tap, poly = drawn[NWELL], drawn[DIFF], drawn[TAP], drawn[POLY]
+             [NWELL, DIFF, TAP, POLY, POLYRES, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM,
+              NSDM, PSDM, LVTN]}
+    nwell, diff, tap = drawn[NWELL], drawn[DIFF], drawn[TAP]
     nsdm, psdm, lvtn = drawn[NSDM], drawn[PSDM], drawn[LVTN]
-    texts = [l2n.make_text_layer(layout.layer(*MET1_TEXT), "met1_text"),
-             l2n.make_text_layer(layout.layer(*MET2_TEXT), "met2_text")]
+    texts = {metal: l2n.make_text_layer(layout.layer(*text), f"{text[0]}_{text[1]}_text")
+             for metal, text in TEXTS.items()}
 
     def derived(name, region):
         l2n.register(region, name)
         return region
 
+    # A poly resistor's body is not a wire, or its two ends would be one net
+    poly = derived("poly_wire", drawn[POLY] - drawn[POLYRES])
     bulk = derived("bulk", l2n.make_polygon_layer(substrate, "substrate_box") - nwell)
     taps = {
         "p+ tap": derived("ptap", (tap - nwell) & psdm),
@@ -565,15 +577,19 @@ def extract(path):
                                 {"SD": channels[kind], "G": derived(f"gate_{model}", gate), "P": poly, "W": bodies[kind]})
 
     # Connectivity
-    stack = [drawn[LICON], drawn[LI], drawn[MCON], drawn[MET1], drawn[VIA1], drawn[MET2]]
+    # A via3 on capm lands on the MIM top plate, and only the part of a via3 off capm joins
+    # met3 to met4, so a via3 across the capm edge shorts the plates as it would on the chip.
+    via3 = derived("via3_off_capm", drawn[VIA3] - drawn[CAPM])
+    stack = [drawn[LICON], drawn[LI], drawn[MCON], drawn[MET1], drawn[VIA1], drawn[MET2], drawn[VIA2],
+             drawn[MET3], via3, drawn[MET4]]
     for layer in list(channels.values()) + list(taps.values()) + [poly, bulk, nwell] + stack:
         l2n.connect(layer)
     for layer in list(channels.values()) + list(taps.values()) + [poly]:
         l2n.connect(layer, drawn[LICON])
     for lower, upper in zip(stack, stack[1:]):
         l2n.connect(lower, upper)
-    l2n.connect(drawn[MET1], texts[0])
-    l2n.connect(drawn[MET2], texts[1])
+    for metal, text in texts.items():
+        l2n.connect(drawn[metal], text)
     l2n.connect(bulk, taps["p+ tap"])
     l2n.connect(nwell, taps["n+ tap in the n-well"])
     l2n.extract_netlist()
@@ -690,13 +706,22 @@ def enclosing_hole(region, boxes):
     return best
 
 
-def resolve(extracted, schematic, name, devices):
-    """The group's instances, its rail and kind, and the segments of each device."""
+def group_instances(schematic, name, devices):
+    """The group's instances from the schematic, with its rail and kind."""
     instances = [schematic.instance(device) for device in devices]
     rails = {instance.body for instance in instances}
     kinds = {"n" if "nfet" in instance.model else "p" if "pfet" in instance.model else "?" for instance in instances}
     if len(rails) != 1 or len(kinds) != 1 or "?" in kinds:
         raise CheckError(f"group {name}: devices must be MOS of one type on one body net")
+    keys = [(instance.gate, tuple(sorted((instance.drain, instance.source)))) for instance in instances]
+    if len(set(keys)) != len(keys):
+        raise CheckError(f"group {name}: two devices have the same gate, drain and source nets")
+    return instances, rails.pop(), kinds.pop()
+
+
+def resolve(extracted, schematic, name, devices):
+    """The group's instances, its rail and kind, and the segments of each device."""
+    instances, rail, kind = group_instances(schematic, name, devices)
     for instance in instances:
         for terminal in ("drain", "gate", "source", "body"):
             net = getattr(instance, terminal)
@@ -707,11 +732,9 @@ def resolve(extracted, schematic, name, devices):
                 raise CheckError(f"label {net} ({terminal} of {instance.name}) is on {len(found)} unconnected nets")
             if found[0] != net:
                 raise CheckError(f"labels {found[0]} are on one net ({terminal} of {instance.name})")
-    keys = [(instance.gate, tuple(sorted((instance.drain, instance.source)))) for instance in instances]
-    if len(set(keys)) != len(keys):
-        raise CheckError(f"group {name}: two devices have the same gate, drain and source nets")
 
     owned = {}
+    keys = [(instance.gate, tuple(sorted((instance.drain, instance.source)))) for instance in instances]
     for instance, key in zip(instances, keys):
         own = [segment for segment in extracted.segments
                if all((gate.gate, gate.channel) == key for gate in segment.gates)]
@@ -719,7 +742,7 @@ def resolve(extracted, schematic, name, devices):
             raise CheckError(f"{instance.name} (gate {instance.gate}, drain and source {instance.drain} "
                              f"{instance.source}) has no segment in the layout")
         owned[instance.name] = own
-    return instances, rails.pop(), kinds.pop(), owned
+    return instances, rail, kind, owned
 
 
 def size_of(instance):

@@ -23,6 +23,10 @@ TARGET = ROOT / "build" / "matching" / "cargo"  # shared by the patched copies, 
 WORKERS = 2
 TIMEOUT_S = 600
 
+spec = importlib.util.spec_from_file_location("matching", CHECK)
+matching = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(matching)
+
 # Patches and the case descriptions built with each
 PATCHED = {
     "centroid_guard_off": ["centroid_swap_ab", "centroid_swap_ba"],
@@ -42,9 +46,31 @@ BLOCK_LABELS = {"DA": "N1", "DB": "N2", "GA": "INN", "GB": "INP", "S": "TAIL", "
 PAIR_PLACEMENT = db.Trans(db.Trans.R90, db.Vector(40000, 25000))
 INPUT_PLACEMENT = db.Trans(db.Vector(40000, 25000))
 
-spec = importlib.util.spec_from_file_location("matching", CHECK)
-matching = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(matching)
+# Routed blocks: the small pair's DA reaches its N1 label through via2, a met3 riser and via2
+# to a met2 pad, and its ring reaches the VSS label of a met4 strap through a via stack. Boxes
+# are in the pair cell's coordinates (nm) and are placed with PAIR_PLACEMENT.
+ROUTE = {
+    "da_via2": (matching.VIA2, db.Box(1650, 13945, 1850, 14145)),  # on the upper DA track
+    "riser": (matching.MET3, db.Box(1595, 13880, 1905, 27865)),
+    "pad_via2": (matching.VIA2, db.Box(1650, 27600, 1850, 27800)),
+    "pad": (matching.MET2, db.Box(1400, 27400, 2100, 28000)),
+    "ring_via1": (matching.VIA1, db.Box(7980, 195, 8130, 345)),  # on the bottom side of the ring
+    "ring_met2": (matching.MET2, db.Box(7900, 125, 8210, 415)),
+    "ring_via2": (matching.VIA2, db.Box(7955, 170, 8155, 370)),
+    "ring_met3": (matching.MET3, db.Box(7890, 105, 8220, 435)),
+    "ring_via3": (matching.VIA3, db.Box(7955, 170, 8155, 370)),
+    "strap": (matching.MET4, db.Box(-1000, -400, 15000, 1000)),
+}
+ROUTE_LABELS = [("N1", matching.MET2_TEXT, db.Point(1750, 27700)),
+                ("VSS", matching.MET4_TEXT, db.Point(14000, 300))]
+ROUTED_LABELS = {key: net for key, net in BLOCK_LABELS.items() if key not in ("DA", "VSS")}
+
+# The op amp's CC sits below the strap, its top plate joined to the strap's VSS by a met4
+# drop and its bottom plate labelled CAP on met3.
+CC = "mim_m3_w12100_l12100_2x2"
+CC_PLACEMENT = db.Vector(-6000, -28000)
+CC_DROP = db.Box(500, -3000, 2500, -400)
+VIA3_SIDE = 200
 
 
 class BuildFailed(Exception):
@@ -123,24 +149,73 @@ def with_second_label(source, target, net, other):
     layout.write(str(target))
 
 
-def block(source, target, trans, labels=BLOCK_LABELS):
-    """GDS of a top cell, named after the target, that places the cell of `source` with
-    `trans` and puts a block label on each of the cell's labels that `labels` renames.
-    Returns the cell's labels that were renamed."""
+def placed(source, name, trans, labels):
+    """Layout with a top cell `name` that places the cell of `source` with `trans` and puts a
+    block label on each of the cell's labels that `labels` renames, with the top cell and
+    the cell's labels that were renamed."""
     layout = db.Layout()
     layout.read(str(source))
     cell = layout.top_cell()
-    top = layout.create_cell(target.stem)
+    top = layout.create_cell(name)
     top.insert(db.CellInstArray(cell.cell_index(), trans))
     renamed = set()
-    for pair in [matching.MET1_TEXT, matching.MET2_TEXT]:
+    for pair in matching.TEXTS.values():
         layer = layout.find_layer(*pair)
         for shape in cell.shapes(layer).each(db.Shapes.STexts) if layer is not None else []:
             if shape.text_string in labels:
                 renamed.add(shape.text_string)
                 top.shapes(layer).insert(db.Text(labels[shape.text_string], trans * shape.text_trans))
+    return layout, top, renamed
+
+
+def write(layout, target):
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
+
+
+def block(source, target, trans, labels=BLOCK_LABELS):
+    """GDS of a top cell, named after the target, as placed() draws it. Returns the cell's
+    labels that were renamed."""
+    layout, _, renamed = placed(source, target.stem, trans, labels)
+    write(layout, target)
+    return renamed
+
+
+def region(layout, cell, pair):
+    layer = layout.find_layer(*pair)
+    return db.Region(cell.begin_shapes_rec(layer)) if layer is not None else db.Region()
+
+
+def routed_block(source, target, left_out=(), cc=None, via3=None):
+    """GDS of the pair of `source` placed as in block() and routed by ROUTE less the boxes
+    named in `left_out`. With `cc`, the CC capacitor of that GDS is placed too. `via3` adds
+    one via3 under a met4 bridge between two of CC's plates, "off capm" in the middle of the
+    gap or "across capm" centred on a plate's edge. Returns the pair's labels that were renamed."""
+    layout, top, renamed = placed(source, target.stem, PAIR_PLACEMENT, ROUTED_LABELS)
+
+    def draw(pair, shape):
+        top.shapes(layout.layer(*pair)).insert(PAIR_PLACEMENT * shape)
+
+    for name, (pair, box) in ROUTE.items():
+        if name not in left_out:
+            draw(pair, box)
+    for net, pair, point in ROUTE_LABELS:
+        draw(pair, db.Text(net, db.Trans(point - db.Point())))
+
+    if cc is not None:
+        layout.read(str(cc))
+        capacitor = layout.cell(CC)
+        top.insert(db.CellInstArray(capacitor.cell_index(), PAIR_PLACEMENT * db.Trans(CC_PLACEMENT)))
+        draw(matching.MET4, CC_DROP)
+        draw(matching.MET3_TEXT, db.Text("CAP", db.Trans(capacitor.bbox().center() + CC_PLACEMENT - db.Point())))
+        if via3:
+            capm = region(layout, capacitor, matching.CAPM)
+            bridges = (region(layout, capacitor, matching.MET4) & region(layout, capacitor, matching.MET3)) - capm
+            gap = sorted(polygon.bbox() for polygon in bridges.each())[0]
+            x = gap.left if via3 == "across capm" else gap.center().x
+            hole = db.Box(VIA3_SIDE, VIA3_SIDE).moved(db.Vector(x, gap.center().y)).moved(CC_PLACEMENT)
+            draw(matching.VIA3, hole)
+    write(layout, target)
     return renamed
 
 
@@ -216,6 +291,19 @@ def setUpModule():
         runs[("block_no_subckt", "block_pair")] = (block_pair, CASES / "block" / "block_pair.match")
         runs[("block_no_file", "block_pair")] = (block_pair, CASES / "block" / "block_pair.match",
                                                  pair_schematic + [scratch / "nowhere" / "pair.spice"])
+
+        # Blocks routed above met2
+        routed = scratch / "routed"
+        capacitor = gds / f"{CC}.gds"
+        for name, options in [("routed", {}), ("routed_no_da_via2", {"left_out": ["da_via2"]}),
+                              ("routed_no_ring_via2", {"left_out": ["ring_via2"]}),
+                              ("routed_no_ring_via3", {"left_out": ["ring_via3"]}),
+                              ("routed_cc", {"cc": capacitor}),
+                              ("routed_cc_via3_off_capm", {"cc": capacitor, "via3": "off capm"}),
+                              ("routed_cc_via3_across_capm", {"cc": capacitor, "via3": "across capm"})]:
+            target = routed / name / "block_pair.gds"
+            BUILT[name] = routed_block(gds / f"{NFET}.gds", target, **options)
+            runs[(name, "block_pair")] = (target, CASES / "block" / "block_pair.match", pair_schematic)
     for patch in PATCHED:
         if isinstance(BUILT[patch], dict):
             for case, out in BUILT[patch].items():
@@ -420,6 +508,18 @@ class Matching(unittest.TestCase):
         self.assertRefused("unparsed_schematic", ":4: unparsed schematic line: XMB")
 
     # BLOCKS
+    def test_resistor_body_is_not_a_wire(self):
+        # A resistor placed in a block with its two ends labelled apart; before the body was
+        # taken out of the poly wiring both labels landed on one net.
+        gds = BUILT["gallery"] / "gds" / "res_hpo_w350_l7000_s2.gds"
+        layout, top, renamed = placed(gds, "resistor_block", db.Trans(db.Vector(10000, 10000)), {"A": "RA", "B": "RB"})
+        self.assertEqual(renamed, {"A", "B"})
+        target = Path(SCRATCH.name) / "resistor" / "resistor_block.gds"
+        write(layout, target)
+        extracted = matching.extract(target)
+        self.assertEqual(extracted.labels["RA"], ["RA"])
+        self.assertEqual(extracted.labels["RB"], ["RB"])
+
     def test_block_passes(self):
         code, stdout, stderr = self.result("block", "block_pair", "gallery")
         self.assertEqual(BUILT["block_labels"], set(BLOCK_LABELS))
@@ -471,6 +571,38 @@ class Matching(unittest.TestCase):
 
     def test_block_with_missing_schematic_file_fails(self):
         self.assertRefused("block_no_file", "nowhere/pair.spice: schematic not found", "block_pair")
+
+    # ROUTING ABOVE MET2
+    # The CC's own TOP and BOT texts lie on the VSS and CAP nets and must not name them.
+    def test_block_routed_through_met3_and_met4_passes(self):
+        for case in ["routed", "routed_cc"]:
+            with self.subTest(case):
+                code, stdout, stderr = self.result(case, "block_pair", "gallery")
+                self.assertEqual(BUILT[case], set(ROUTED_LABELS))
+                self.assertEqual(code, 0, stdout + stderr)
+                self.assertNotIn("on one net", stderr)
+                for rule in ["centroid", "dummies"]:
+                    self.assertRule(stdout, "block_pair", "pair", rule, "PASS")
+                line = self.assertRule(stdout, "block_pair", "pair", "ring", "PASS")
+                self.assertIn("closed ring of p+ tap on VSS (rail VSS)", line)
+
+    def test_block_route_without_da_via2_fails(self):
+        self.assertRefused("routed_no_da_via2", "XP/XMA (gate INN, drain and source N1 TAIL) has no segment",
+                           "block_pair")
+
+    def test_block_rail_without_via2_or_via3_fails(self):
+        for case in ["routed_no_ring_via2", "routed_no_ring_via3"]:
+            with self.subTest(case):
+                line = self.assertFailsOnly(case, "gallery", "block_pair", "ring", others=("centroid",))
+                self.assertIn("the ring is not on VSS", line)
+                self.assertRule(self.result(case, "block_pair", "gallery")[1], "block_pair", "pair", "dummies",
+                                "FAIL")
+
+    # The strap's VSS and the bottom plate's CAP are one net once a via3 reaches met3 off capm.
+    def test_via3_off_capm_joins_the_plates(self):
+        for case in ["routed_cc_via3_off_capm", "routed_cc_via3_across_capm"]:
+            with self.subTest(case):
+                self.assertRefused(case, "labels CAP,VSS are on one net (body of XP/XMA)", "block_pair")
 
 
 # Small decks for the schematic reader, each with the line that must be named
@@ -540,6 +672,17 @@ XR T B B sky130_fd_pr__res_high_po_0p35 L=1
 .ends
 """
 
+# The op amp's groups: kind, rail, and the source and segment count of each device
+OPAMP_GROUPS = {
+    "input_pair": ("n", "VSS", {"XM1": ("TAIL", 16), "XM2": ("TAIL", 16)}),
+    "load_mirror": ("p", "VDD", {"XM3": ("VDD", 16), "XM4": ("VDD", 16)}),
+    "bias_mirror": ("n", "VSS", {"XM8": ("VSS", 4), "XM7": ("VSS", 8), "XM6": ("VSS", 40)}),
+    "ptat_pair": ("n", "VSS", {"XB/XMB1": ("VSS", 1), "XB/XMB2": ("XB/SR", 8)}),
+    "generator_mirror": ("p", "VDD", {"XB/XMB4": ("VDD", 2), "XB/XMB3": ("VDD", 2), "XB/XMB11": ("VDD", 20)}),
+    "ctat_mirror": ("p", "VDD", {"XB/XMB7": ("VDD", 2), "XB/XMB12": ("VDD", 6)}),
+    "ctat_loop_mirror": ("n", "VSS", {"XB/XMB8": ("VSS", 2), "XB/XMB9": ("VSS", 4)}),
+}
+
 
 class SchematicReader(unittest.TestCase):
     def read(self, text, device=None):
@@ -593,17 +736,32 @@ class SchematicReader(unittest.TestCase):
         self.assertAlmostEqual(schematic.leaves["XB/XM_4"].values["ad"], 0.855)
         self.assertAlmostEqual(schematic.leaves["XB/XM_4"].values["pd"], 6.57)
 
-    # The op amp has no layout yet, so only its schematic is read.
+    # The op amp has no layout yet, so only its schematic is read. Every group is resolved as
+    # the check resolves it, and the first group of the generator keeps two sources.
     def test_opamp_schematic_is_read(self):
         schematic = matching.Schematic([SCHEMATIC / "opamp.spice", SCHEMATIC / "opamp_bias.spice"], "opamp")
-        counts = {"XM1": 16, "XM2": 16, "XM3": 16, "XM4": 16, "XM8": 4, "XM7": 8, "XM6": 40}
-        listed = [device for group in tomllib.loads((SCHEMATIC / "opamp.match").read_text())["group"]
-                  for device in group["devices"]]
-        self.assertEqual(sorted(listed), sorted(counts))
-        for device, count in counts.items():
-            found = schematic.instance(device)
-            self.assertEqual((found.segments, found.m), (count, count), device)
-        self.assertTrue(any(path.startswith("XB/") for path in schematic.leaves))
+        found = {name: matching.group_instances(schematic, name, devices)
+                 for name, devices in matching.read_match(SCHEMATIC / "opamp.match")}
+        self.assertEqual(set(found), set(OPAMP_GROUPS))
+        for name, (kind, rail, devices) in OPAMP_GROUPS.items():
+            with self.subTest(name):
+                instances, found_rail, found_kind = found[name]
+                self.assertEqual((found_kind, found_rail), (kind, rail))
+                self.assertEqual({instance.name: (instance.source, instance.segments, instance.m)
+                                  for instance in instances},
+                                 {device: (source, count, count) for device, (source, count) in devices.items()})
+
+    def test_group_of_mixed_devices_fails(self):
+        schematic = matching.Schematic([SCHEMATIC / "opamp.spice", SCHEMATIC / "opamp_bias.spice"], "opamp")
+        twins = self.read(f".subckt top D G S B\nXMA_1 D G S B {SEGMENT}\nXMB_1 S G D B {SEGMENT}\n.ends\n")
+        for found, devices, message in [
+                (schematic, ["XB/XMB8", "XB/XMB7"], "devices must be MOS of one type on one body net"),
+                (schematic, ["XB/XMB7", "XB/XMB8"], "devices must be MOS of one type on one body net"),
+                (twins, ["XMA", "XMB"], "two devices have the same gate, drain and source nets")]:
+            with self.subTest(devices):
+                with self.assertRaises(matching.CheckError) as raised:
+                    matching.group_instances(found, "mixed", devices)
+                self.assertIn(f"group mixed: {message}", str(raised.exception))
 
 
 if __name__ == "__main__":
