@@ -358,6 +358,12 @@ fn read(file: &str, source: &str) -> Result<Description, String> {
         .enumerate()
         .map(|(index, value)| read_cell(file, index, value))
         .collect::<Result<Vec<_>, _>>()?;
+    let mut names = BTreeSet::new();
+    for (index, placed) in cells.iter().enumerate() {
+        if !names.insert(placed.name.clone()) {
+            return Err(field_error(file, &format!("cell[{}].name", index), format!("{} is placed twice", placed.name)));
+        }
+    }
     if cells.is_empty() {
         return Err(field_error(file, "cell", "no cell is placed"));
     }
@@ -446,6 +452,9 @@ fn join(description: &mut Description) -> Result<(), String> {
             let placed = &mut description.cells[index];
             let port = placed.terminals[terminal].clone();
             if placed.rail.as_deref() == Some(port.as_str()) {
+                if port != *net {
+                    return Err(field_error(&file, &field, format!("{} is drawn on the ring of {}, which is {}", terminal, placed.name, port)));
+                }
                 continue;
             }
             if let Some(previous) = placed.nets.insert(port.clone(), net.clone()) {
@@ -630,7 +639,18 @@ fn supply_rings(description: &Description, targets: &[usize], stubs: &mut Vec<(u
             .filter_map(|(placed, _)| facing_run(placed).map(|run| ((run.x0 - middle).abs(), placed)))
             .min_by_key(|(distance, _)| *distance);
         if let Some((_, placed)) = nearest {
-            ring_stub(placed, &net, channel, stubs)?;
+            // A cell that already ties its own ports to its ring here lends that ring
+            let local = format!("{}#{}", net, placed.name);
+            let mut lent = false;
+            for (at, stub) in stubs.iter_mut() {
+                if *at == channel && stub.piece == local {
+                    stub.piece = net.clone();
+                    lent = true;
+                }
+            }
+            if !lent {
+                ring_stub(placed, &net, channel, stubs)?;
+            }
         } else if !description.risers.iter().any(|riser| riser.net == net) {
             return Err(format!(
                 "{}: {} in channel {} reaches no ring of {} and no riser",
@@ -792,7 +812,12 @@ fn build_description(mut description: Description) -> Result<BlockBuilt, String>
             reach.entry(stub.piece.clone()).or_default().insert(*channel);
         }
     }
+    let rails: BTreeSet<String> = description.cells.iter().filter_map(|placed| placed.rail.clone()).collect();
     for (net, channels) in &reach {
+        // A supply net meets a ring in every channel, and the rings meet on the straps
+        if rails.contains(net) {
+            continue;
+        }
         let joined = description.risers.iter().zip(&spans).filter(|(riser, _)| riser.net == *net).fold(BTreeSet::new(), |mut all, (_, (low, high))| {
             all.extend(*low..=*high);
             all
@@ -815,6 +840,12 @@ fn build_description(mut description: Description) -> Result<BlockBuilt, String>
         let span = spans_by_channel[*channel].entry(stub.piece.clone()).or_insert((stub.x, stub.x));
         span.0 = span.0.min(stub.x);
         span.1 = span.1.max(stub.x);
+    }
+    for spans in &spans_by_channel {
+        for (low, high) in spans.values() {
+            extent.x0 = extent.x0.min(low - TRACK_END);
+            extent.x1 = extent.x1.max(high + TRACK_END);
+        }
     }
     for pin in &description.pins {
         let span = spans_by_channel[pin.channel]
@@ -861,11 +892,11 @@ fn build_description(mut description: Description) -> Result<BlockBuilt, String>
             };
             routed.push(Routed { layer: via, rect: Rect::centered(stub.x, y, size, size), net: net_of(&stub.piece), what: stub.owner.clone() });
             let Some(start) = stub.start else { continue };
-            let rect = if stub.from_below {
-                Rect::new(stub.x - half, start, stub.x + half, y + stub.layer.reach())
-            } else {
-                Rect::new(stub.x - half, y - stub.layer.reach(), stub.x + half, start)
-            };
+            let (low, high) = if stub.from_below { (start, y + stub.layer.reach()) } else { (y - stub.layer.reach(), start) };
+            if high - low < 2 * stub.layer.reach() {
+                return Err(format!("{}: the stub of {} starts past its track in channel {}; move the cell off the channel", file, stub.owner, index));
+            }
+            let rect = Rect::new(stub.x - half, low, stub.x + half, high);
             let owner_cell = stub.owner.split(['.', ' ']).last().filter(|_| stub.owner.starts_with("ring of ")).map(str::to_string);
             let cell_name = owner_cell.unwrap_or_else(|| stub.owner.split('.').next().unwrap_or("").to_string());
             clear_path(&description, &rect, &format!("the stub of {}", stub.owner), Some(&cell_name))?;
@@ -889,8 +920,10 @@ fn build_description(mut description: Description) -> Result<BlockBuilt, String>
     // Supply straps and their via stacks on every ring below them
     for strap in &description.straps {
         for placed in description.cells.iter().filter(|placed| placed.kind == Kind::Mim) {
-            if placed.bbox().overlaps(&strap.rect) {
-                return Err(format!("{}: the {} strap crosses the MIM capacitor {}", file, strap.net, placed.name));
+            let plates = placed.built.cell.shapes_on(MET4).map(|plate| plate.translate(placed.at.x, placed.at.y));
+            let near = plates.into_iter().any(|plate| plate.grow(MET4_WIDE_SPACE).overlaps(&strap.rect));
+            if near || placed.bbox().overlaps(&strap.rect) {
+                return Err(format!("{}: the {} strap crosses the MIM capacitor {} or comes within m4.5ab of its plates", file, strap.net, placed.name));
             }
         }
         routed.push(Routed { layer: MET4, rect: strap.rect, net: strap.net.clone(), what: format!("{} strap", strap.net) });
