@@ -4,10 +4,6 @@
 X1 vdd 0 inp inn out opamp
 Cload out 0 {cload}
 
-* WIRING
-* The extracted cells' and the block route's, until the op amp is laid out
-.include $ROOT/benches/opamp/wiring.sp
-
 * LOOP
 * The 1 GH inductor closes the loop at DC and opens it at every frequency read here.
 Lloop out inn 1G

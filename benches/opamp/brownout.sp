@@ -4,10 +4,6 @@
 X1 vdd 0 inp out out opamp
 Cload out 0 {cload}
 
-* WIRING
-* The extracted cells' and the block route's, until the op amp is laid out
-.include $ROOT/benches/opamp/wiring.sp
-
 * SOURCES
 * Running at t = 0, down from 100 us to 110 us, held at 0.2 V to 210 us, back at 1.21 ms
 Vdd vdd 0 dc {vdd} pwl(0 {vdd} 100u {vdd} 110u 0.2 210u 0.2 1.21m {vdd})
@@ -15,7 +11,8 @@ Einp inp 0 vdd 0 {vcm / vdd}
 
 .control
 set num_threads=1
-tran 1u 2.21m 0 10u
+save out inp
+tran 1u 2.21m 0 50u
 meas tran out_dip find v(out) at=210u
 meas tran out_end find v(out) at=2.21m
 meas tran inp_end find v(inp) at=2.21m

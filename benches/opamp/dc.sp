@@ -4,9 +4,7 @@
 X1 vdd 0 inp inn out opamp
 Cload out 0 {cload}
 
-* WIRING
-* The extracted cells' and the block route's, until the op amp is laid out
-.include $ROOT/benches/opamp/wiring.sp
+* LOOP
 Lloop out inn 1G
 Cloop inn 0 1
 

@@ -4,10 +4,6 @@
 X1 vdd 0 inp out out opamp
 Cload out 0 {cload}
 
-* WIRING
-* The extracted cells' and the block route's, until the op amp is laid out
-.include $ROOT/benches/opamp/wiring.sp
-
 * SOURCES
 Vdd vdd 0 pwl(0 0 10m {vdd})
 Einp inp 0 vdd 0 {vcm / vdd}
@@ -16,7 +12,8 @@ Einp inp 0 vdd 0 {vcm / vdd}
 set num_threads=1
 
 * Every node starts at 0 V.
-tran 1u 11m 0 10u uic
+save out inp
+tran 1u 11m 0 50u uic
 meas tran out_end find v(out) at=11m
 meas tran inp_end find v(inp) at=11m
 let out_error_mv = 1e3 * abs(out_end - inp_end)

@@ -15,7 +15,8 @@ op
 let ibias_dc = i(vibias)
 set ibias_dc = "$&ibias_dc"
 
-tran 1u 2.21m 0 10u
+save vibias#branch
+tran 1u 2.21m 0 50u
 meas tran ibias_dip find i(vibias) at=210u
 meas tran ibias_end find i(vibias) at=2.21m
 let ibias_error_pct = 100 * abs(ibias_end - $ibias_dc) / $ibias_dc

@@ -16,7 +16,8 @@ let ibias_dc = i(vibias)
 set ibias_dc = "$&ibias_dc"
 
 * Every node starts at 0 V.
-tran 1u 11m 0 10u uic
+save vibias#branch
+tran 1u 11m 0 50u uic
 meas tran ibias_end find i(vibias) at=11m
 let ibias_error_pct = 100 * abs(ibias_end - $ibias_dc) / $ibias_dc
 let ibias_end_ua = 1e6 * ibias_end

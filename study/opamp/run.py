@@ -32,7 +32,8 @@ GENERATOR = ROOT / "schematic/opamp_bias.spice"
 BENCHES = ROOT / "benches/opamp"
 CONFIG = ROOT / "signoff/opamp.toml"
 
-WIRING = ".include $ROOT/benches/opamp/wiring.sp"
+WIRING = f".include {ROOT}/benches/opamp/wiring.sp"
+LOAD = "Cload out 0 {cload}\n"
 BIAS_SCALE = 1.3
 MARGINS = {"dc_gain": 2.0, "unity_gain_freq": 1.0, "phase_margin": 3.0}
 SUPPLY_BUDGET_UA = 55.0
@@ -62,11 +63,13 @@ def with_ideal_bias(text, amps):
 
 def bench(name, wiring=True):
     """A deck of benches/opamp with the corner and both subcircuits included after its title, and
-    its wiring as signoff reads it, or left out."""
+    the schematic's wiring estimate included after the load, or left out. signoff runs the same
+    decks on the extracted block, which carries its own wiring."""
     text = (BENCHES / f"{name}.sp").read_text()
-    if text.count(WIRING) != 1:
-        raise Failure(f"benches/opamp/{name}.sp has no single '{WIRING}' line")
-    text = text.replace(WIRING, WIRING.replace("$ROOT", str(ROOT)) if wiring else "* wiring left out by the study")
+    if text.count(LOAD) != 1:
+        raise Failure(f"benches/opamp/{name}.sp has no single '{LOAD.strip()}' line")
+    if wiring:
+        text = text.replace(LOAD, f"{LOAD}{WIRING}\n")
     lines = text.splitlines(keepends=True)
     return lines[0] + ".include corner.spice\n.include generator.spice\n" + "".join(lines[1:])
 

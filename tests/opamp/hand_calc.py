@@ -9,6 +9,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BENCH = ROOT / "benches/opamp/ac.sp"
 WIRING = ROOT / "benches/opamp/wiring.sp"
+LOAD = "Cload out 0 {cload}\n"
 SCHEMATICS = [ROOT / "schematic/opamp.spice", ROOT / "schematic/opamp_bias.spice"]
 sys.path.insert(0, str(ROOT / "study/opamp_bias"))
 sys.path.insert(0, str(ROOT / "schematic"))
@@ -243,11 +244,16 @@ def outcome(op_text, ac_text, temp_c, wiring_text=None):
 # DECKS
 
 def bench():
-    """The ac bench's title, its circuit and its control block, with $ROOT as signoff reads it."""
+    """The ac bench's title, its circuit with the wiring estimate and its control block."""
     try:
-        lines = BENCH.read_text().replace("$ROOT", str(ROOT)).splitlines(keepends=True)
+        text = BENCH.read_text()
     except OSError as error:
         raise Failure(f"{BENCH}: {error}")
+    # The bench carries no wiring since signoff runs it on the extracted block; the schematic
+    # gets the estimate that the study also includes after the load.
+    if text.count(LOAD) != 1:
+        raise Failure(f"{BENCH} has no single '{LOAD.strip()}' line")
+    lines = text.replace(LOAD, f"{LOAD}.include {WIRING}\n").splitlines(keepends=True)
     starts = [index for index, line in enumerate(lines) if line.lower().startswith(".control")]
     if not lines or not starts:
         raise Failure(f"{BENCH} has no .control block")

@@ -240,12 +240,14 @@ class Decks(unittest.TestCase):
         self.assertIn("let gm_m5 = @m.x1.xm5_1.msky130_fd_pr__pfet_01v8_lvt[gm]", deck)
         self.assertIn("let capbd_m6 = @m.x1.xm6_1.msky130_fd_pr__nfet_01v8_lvt[capbd]", deck)
 
-    # The deck reads $ROOT as signoff does, and keeps the rest of the bench
+    # The deck keeps the bench whole and adds the wiring estimate after the load
     def test_bench_kept_whole(self):
-        bench = hand_calc.BENCH.read_text().replace("$ROOT", str(hand_calc.ROOT))
+        bench = hand_calc.BENCH.read_text()
         deck = hand_calc.ac_deck()
         self.assertTrue(deck.startswith(bench.splitlines(keepends=True)[0] + ".include corner.spice\n"))
-        self.assertEqual(deck.replace(".include corner.spice\n.include generator.spice\n", "", 1), bench)
+        wiring = f".include {hand_calc.WIRING}\n"
+        self.assertEqual(deck.count(wiring), 1)
+        self.assertEqual(deck.replace(".include corner.spice\n.include generator.spice\n", "", 1).replace(wiring, "", 1), bench)
 
     def test_same_circuit_in_both(self):
         _, circuit, _ = hand_calc.bench()

@@ -309,9 +309,9 @@ def added_lines(before, after):
 
 
 class Bench(unittest.TestCase):
-    def test_wiring_as_signoff_reads_it(self):
+    def test_wiring_after_the_load(self):
         text = study.bench("ac")
-        self.assertIn(f".include {study.ROOT}/benches/opamp/wiring.sp\n", text)
+        self.assertIn("Cload out 0 {cload}\n" + f".include {study.ROOT}/benches/opamp/wiring.sp\n", text)
         self.assertNotIn("$ROOT", text)
         self.assertTrue(text.startswith("* op amp ac bench"))
         self.assertIn(".include corner.spice\n.include generator.spice\n", text)
@@ -319,20 +319,20 @@ class Bench(unittest.TestCase):
     def test_wiring_left_out(self):
         text = study.bench("ac", wiring=False)
         self.assertNotIn("wiring.sp", text)
-        self.assertEqual(added_lines(study.bench("ac"), text),
-                         (["* wiring left out by the study"], [f".include {study.ROOT}/benches/opamp/wiring.sp"]))
+        self.assertEqual(added_lines(study.bench("ac"), text), ([], [f".include {study.ROOT}/benches/opamp/wiring.sp"]))
 
     def test_every_bench_has_its_wiring(self):
         for name in study.BENCH_FIGURES:
-            self.assertIn("wiring.sp", study.bench(name))
+            self.assertEqual(study.bench(name).count("wiring.sp"), 1)
+            self.assertNotIn("wiring.sp", (study.BENCHES / f"{name}.sp").read_text())
 
-    def test_bench_without_the_line_fails(self):
+    def test_bench_without_the_load_fails(self):
         folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
         (folder / "ac.sp").write_text("* ac\nX1 vdd 0 inp inn out opamp\n.end\n")
         original = study.BENCHES
         study.BENCHES = folder
         try:
-            with self.assertRaisesRegex(study.Failure, "no single '.include \\$ROOT/benches/opamp/wiring.sp' line"):
+            with self.assertRaisesRegex(study.Failure, "no single 'Cload out 0 {cload}' line"):
                 study.bench("ac")
         finally:
             study.BENCHES = original
