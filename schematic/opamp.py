@@ -41,7 +41,7 @@ DEVICES = {
 # Rz runs from the first-stage output to Z and Cc from Z to OUT, so Cc's bottom plate sits on OUT.
 CC_PLATE_UM = 12.1
 CC_PLATES = 4
-RZ_STRIP_UM = 7
+RZ_STRIP_UM = 8
 RZ_STRIPS = 2
 
 

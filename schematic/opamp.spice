@@ -134,8 +134,8 @@ XM8_3 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 AD=1.14 AS=1.
 XM8_4 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 
 * COMPENSATION
-XRz_1 N2 RZ1 VSS sky130_fd_pr__res_high_po_0p35 L=7
-XRz_2 RZ1 Z VSS sky130_fd_pr__res_high_po_0p35 L=7
+XRz_1 N2 RZ1 VSS sky130_fd_pr__res_high_po_0p35 L=8
+XRz_2 RZ1 Z VSS sky130_fd_pr__res_high_po_0p35 L=8
 XCc_1 Z OUT sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCc_2 Z OUT sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCc_3 Z OUT sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
