@@ -2,9 +2,9 @@ CARGO ?= cargo
 PYTHON ?= python3
 LATTICE := target/release/lattice
 CELLS := cells/gallery.toml
-BLOCKS := cells/opamp.toml
+BLOCKS := cells/opamp.toml cells/opamp_bias.toml
 
-.PHONY: all cells blocks test test-rust test-picture test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices check-matching signoff clean
+.PHONY: all cells blocks picture test test-rust test-picture test-faults test-ratio test-matching test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices check-matching signoff clean
 
 all: cells blocks
 
@@ -19,7 +19,11 @@ cells: $(LATTICE)
 blocks: $(LATTICE)
 	for block in $(BLOCKS); do $(LATTICE) build --cells $$block --out build || exit 1; done
 
-test: test-rust test-ratio test-matching test-picture test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices
+# The block's picture in doc/opamp.md, drawn from its GDS
+picture: blocks
+	$(PYTHON) doc/picture.py build/gds/opamp.gds doc/opamp_layout.png
+
+test: test-rust test-ratio test-matching test-picture test-faults test-fit test-sizing test-bias test-opamp test-devices test-rings test-junctions check-devices
 
 test-rust:
 	$(CARGO) test --locked --release
@@ -29,6 +33,10 @@ test-ratio:
 
 test-matching:
 	$(PYTHON) tests/matching/test_matching.py
+
+# The op amp's fault patches as their script writes them from the sources
+test-faults:
+	$(PYTHON) tests/faults/test_write_patches.py
 
 test-picture:
 	$(PYTHON) tests/picture/test_picture.py
@@ -45,10 +53,11 @@ test-bias:
 	$(PYTHON) tests/opamp_bias/test_hand_calc.py
 	$(PYTHON) tests/opamp_bias/test_study.py
 
-test-opamp:
+test-opamp: blocks
 	$(PYTHON) tests/opamp/test_hand_calc.py
 	$(PYTHON) tests/opamp/test_study.py
 	$(PYTHON) tests/opamp/test_wiring.py
+	$(PYTHON) tests/opamp/test_extracted.py
 
 # lattice junctions against Magic's extraction of the gallery cells
 test-junctions: cells
@@ -69,14 +78,15 @@ check-devices: $(LATTICE)
 	cmp build/opamp_bias.spice schematic/opamp_bias.spice
 	$(PYTHON) check/devices.py opamp schematic/opamp.spice schematic/opamp_bias.spice
 
-# The matching check on every gallery cell that has a match file, and on the op amp block
-GALLERY_MATCHES := $(filter-out schematic/opamp.match,$(wildcard schematic/*.match))
+# The matching check on every gallery cell that has a match file, and on both blocks
+GALLERY_MATCHES := $(filter-out schematic/opamp.match schematic/opamp_bias.match,$(wildcard schematic/*.match))
 
 check-matching: cells blocks
 	@status=0; for match in $(GALLERY_MATCHES); do \
 	  $(PYTHON) check/matching.py build/gds/$$(basename $$match .match).gds $$match || status=1; \
 	done; \
 	$(PYTHON) check/matching.py build/gds/opamp.gds schematic/opamp.match --schematic schematic/opamp_bias.spice || status=1; \
+	$(PYTHON) check/matching.py build/gds/opamp_bias.gds schematic/opamp_bias.match || status=1; \
 	exit $$status
 
 signoff: cells
