@@ -40,6 +40,8 @@ INPUT_PAIR = "ccpair_nlvt_w6000_l2000_nf1_2x8"
 MIRROR = "mirror_plvt_w2000_l1000_nf1_r2_4_2x3"
 BIAS_MIRROR = "mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13"
 PTAT_PAIR = "sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3"
+# Blocks have match files too; make check-matching runs the check on them
+BLOCKS = {"opamp", "opamp_bias"}
 
 # Blocks: the cell placed in a top cell, with block labels on the cell's own port labels
 BLOCK_LABELS = {"DA": "N1", "DB": "N2", "GA": "INN", "GB": "INP", "S": "TAIL", "VSS": "VSS"}
@@ -246,7 +248,7 @@ def setUpModule():
     runs = {}
     if isinstance(BUILT["gallery"], Path):
         gds = BUILT["gallery"] / "gds"
-        for match in sorted(SCHEMATIC.glob("*.match")):
+        for match in sorted(match for match in SCHEMATIC.glob("*.match") if match.stem not in BLOCKS):
             runs[("gallery", match.stem)] = (gds / f"{match.stem}.gds", match)
 
         unlabelled = scratch / "unlabelled"
@@ -357,8 +359,7 @@ class Matching(unittest.TestCase):
 
     # GALLERY
     def test_every_match_file_passes(self):
-        # The op amp has a match file and no layout yet
-        matches = sorted(match for match in SCHEMATIC.glob("*.match") if match.stem != "opamp")
+        matches = sorted(match for match in SCHEMATIC.glob("*.match") if match.stem not in BLOCKS)
         self.assertGreaterEqual(len(matches), 4)
         for match in matches:
             code, stdout, stderr = self.result("gallery", match.stem, "gallery")
