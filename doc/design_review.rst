@@ -37,7 +37,10 @@ and brown-out benches, three rows of our own and its start-up faults in
 is built as a schematic sized from ``lattice size`` and simulation, with its
 ac, dc, offset, startup, slow_ramp and brownout benches at the seven corners
 and its faults cc_halved, input_pair_lmin and startup_removed in the same
-file (doc/opamp.md). Its layout, opamp_cd and the mux are not built yet.
+file (doc/opamp.md). The op amp and the generator are laid out as blocks
+placed and routed by ``lattice`` from the gallery's cells, and every row of
+``signoff/opamp.toml`` holds on their RC-extracted netlists. opamp_cd and the
+mux are not built yet.
 
 Findings
 --------
@@ -65,8 +68,9 @@ Findings
        startup_removed fault of finding 21, which must fail the row
      - built on the op amp's schematic: benches/opamp/startup.sp ties OUT to
        INN and the row reads at most 5.87 mV at the seven corners (fs_hot),
-       all of it systematic offset. No bench of the op amp catches the
-       startup_removed fault (finding 21); the layout is not built yet
+       all of it systematic offset, and at most 5.90 mV on the extracted
+       block. No bench of the op amp catches the startup_removed fault
+       (finding 21)
    * - 2
      - A plain constant-gm bias is PTAT. From tt to ff_hot its current rises
        1.47 times with res_high_po and 1.96 times with res_xhigh_po, so 45 uA
@@ -83,7 +87,9 @@ Findings
        with the crossings and at most 5.26 uA of its own at the corners;
        supply_current on the op amp's schematic reads at most 50.63 uA
        (fs_hot), and 53.47 uA with the bias at 1.3 times its tt value in the
-       study of doc/opamp.md; the layout is not built yet
+       study of doc/opamp.md. On the extracted blocks the op amp draws at
+       most 50.66 uA (fs_hot) and the generator's block holds IBIAS within
+       2.728 and 3.732 uA
    * - 3
      - UGF goes as 1/(R·Cc), and both are high at ss_cold, so UGF falls to 5.2
        to 5.4 MHz. Raising a constant-gm bias 1.10 times to recover it puts
@@ -94,7 +100,9 @@ Findings
      - the unity_gain_freq row of signoff/opamp.toml at ss_cold and sf_cold
      - built on the op amp's schematic with its generator: at least 10.95 MHz
        at ss_cold and 10.95 MHz at sf_cold, and 6.42 MHz at ss_hot, the
-       least corner, with the drawn junctions and the wiring; the layout is not built yet
+       least corner, with the drawn junctions and the wiring. On the extracted
+       block 10.35 MHz at ss_cold, 13.06 MHz at sf_cold and 6.88 MHz at
+       ss_hot
    * - 4
      - With the kit's MIM capacitor and resistor at their low corners and
        Rz = 6 kohm, PM at fs_hot is 55.0 deg before extraction and falls by
@@ -106,11 +114,12 @@ Findings
        cc_halved fault. The Cc and Rz cells already exist
        (mim_m3_w12100_l12100_2x2 and res_hpo_w350_l3050_s2) with their own
        cc_capacitance and rz_resistance rows in signoff/primitives.toml.
-     - built on the op amp's schematic: Rz is two 7 um res_high_po_0p35
-       strips (15.9 kohm at tt), chosen at fs_hot with the corners' low R and
-       C, and the phase margin is at least 59.37 deg (fs_hot) with the drawn
-       junctions and the wiring; cc_halved is caught at all seven corners
-       (32.57 deg at fs_hot). The layout is not built yet
+     - built: Rz was chosen at fs_hot with the corners' low R and C as two
+       7 um res_high_po_0p35 strips on the schematic, and grew to two 8 um
+       strips (17.8 kohm at tt) when the extracted block read 56.99 deg at
+       fs_hot. The extracted block holds at least 59.09 deg (fs_hot), and
+       cc_halved, which now halves Cc in the block too, is caught at all
+       seven corners (29.95 deg at fs_hot)
    * - 5
      - With M9's body on the substrate, holding OUT at 0.6 V at tt needs 1.04
        to 1.19 V on its gate, which leaves M5 0.01 to 0.16 V and in triode.
@@ -167,7 +176,10 @@ Findings
        ``test_bias_mirror_swap_fails`` in tests/matching/test_matching.py fail
        the centroid rule alone (920 nm on the small pairs, 1380 nm on the 1:2
        mirror, 1152 nm on the bias mirror).
-     - not built yet, the op amp layout
+     - built: tests/faults/segment_off_centroid.patch swaps one M1 segment of
+       the block's input pair with the M2 segment beside it and disables the
+       guard, and the matching check on the rebuilt block fails it with
+       "input_pair centroid FAIL" in signoff/opamp.toml
    * - 9
      - While ``opamp:*`` is in the locked envelope, a later 59 dB at fs_hot
        can be listed as pending, signoff ends OPEN and CI passes.
@@ -179,11 +191,12 @@ Findings
      - the lock check of ``signoff run`` on signoff/opamp.toml,
        signoff/opamp_cd.toml and signoff/mux.toml once each block has a
        layout. The limits are already split into signoff/opamp.limits.toml
-       and signoff/opamp_cd.limits.toml. signoff/pending names each row of
-       the op amp as ``opamp:spec:ROW`` with its schematic figure, and still
-       carries ``opamp:*`` for its layout, ``opamp_cd:*`` and ``mux:*``,
-       because no block has a layout. It has no row for the primitives.
-     - not built yet, the op amp, opamp_cd and the mux
+       and signoff/opamp_cd.limits.toml. The op amp has its layout, and
+       signoff/pending names only its items that fail (the two faults that
+       are not caught, ``opamp:faults:ROW``), with no ``opamp:*`` row. It
+       still carries ``opamp_cd:*`` and ``mux:*``, and no row for the
+       primitives.
+     - built for the op amp; not built yet, opamp_cd and the mux
    * - 10
      - The first-cut switch (n 10/0.15, p 20/0.35) reaches 2.29 kohm at tt and
        2.97 kohm at ss_hot, above the 2000 ohm stretch limit.
@@ -220,7 +233,8 @@ Noted points
        1.08 V). The schematic runs of "Excess-bias sizing", section Square
        law against ngspice (200 samples, ideal bias), give 1.48 mV for design 2
        and 1.14 mV with A3 doubled (design 3), but they are not the op amp.
-     - not built yet, the op amp
+     - built: the extracted op amp's 40 samples give 0.859 mV (mean
+       -2.236 mV), the schematic's 0.897 mV (doc/opamp.md)
    * - N2
      - Applied to the reference spreadsheet's own entries, the sizing method
        gives 92.0 dB for design 2 where the sheet prints 80 dB, half the
@@ -278,8 +292,10 @@ Carlo, DRC on real geometry or the kit's resistor and capacitor corners.
      - built on the op amp's schematic: startup_slow_ramp and
        startup_brownout read at most 5.87 mV (fs_hot), and the generator's
        bias_slow_ramp and bias_brownout end within 0.0003 % of the DC value
-       at every corner. The startup_removed fault against the op amp's row is
-       not caught (finding 21). opamp_cd is not built yet
+       at every corner. On the extracted blocks the op amp's rows read at
+       most 5.90 mV and the generator's at most 0.0104 %. The
+       startup_removed fault against the op amp's row is not caught
+       (finding 21). opamp_cd is not built yet
    * - 12
      - At ss_cold OUT sits at 0.54 V, and an nfet_01v8_lvt M9 with its body on
        OUT needs 1.134 V on its gate at 8 × (5/0.5) and 1.080 V at
@@ -487,7 +503,9 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        parameters_res_high or parameters_res_low with the process (read in
        the deck of a signoff run), so the seven corners do move R, and the
        three crossings are built from the same files in study/opamp_bias
-       (0.885 to 1.251 times tt). Rz's crossings are not built yet
+       (0.885 to 1.251 times tt). Rz's crossings are run with the op amp's
+       ac and dc benches on the schematic and on the extracted block
+       (doc/opamp.md)
 
 Primitives at their limits
 --------------------------
@@ -592,8 +610,12 @@ and block DRC were not checked in that review.
        its .param values or refuses it naming the line. Its tests place a
        gallery pair in a two-level block, which passes clean and fails the
        centroid rule with a swapped segment either way, and read the op
-       amp's own schematic. Not built yet: the op amp's layout, so the check
-       on build/gds/opamp.gds
+       amp's own schematic. The check now follows met3 and met4 and takes
+       resistor bodies out of the poly wiring. ``make check-matching`` passes
+       it on build/gds/opamp.gds (all seven groups, the generator's four
+       among them) and on the generator's own block, and the fault
+       segment_off_centroid is caught by it in signoff/opamp.toml
+       (doc/opamp.md)
    * - 26
      - The first-stage output carries about three times the 40 fF that the
        margins assumed. The extracted gallery cells give 27.2 fF of wiring on
@@ -616,10 +638,11 @@ and block DRC were not checked in that review.
        that ``lattice junctions`` prints (tests/junctions against Magic), and
        every bench loads the inner nodes with the wiring of the extracted
        gallery cells at the op amp's sizes plus a route estimate (142.6 fF on
-       N2, benches/opamp/wiring.sp). Phase margin 59.37 deg at fs_hot, UGF
-       6.42 MHz at ss_hot and gain 64.66 dB at sf_cold, each inside the
-       budget's margins, so Rz, Cc and M3/M4 kept their sizes
-       (doc/opamp.md). The extracted block is not built yet
+       N2, benches/opamp/wiring.sp). On the extracted block the phase margin
+       at fs_hot first read 56.99 deg, 1.99 deg over its limit, so Rz grew
+       from two 7 um strips to two 8 um strips. Signed off on the extracted
+       block: 59.09 deg at fs_hot, 6.88 MHz at ss_hot and 64.52 dB at
+       sf_cold, each inside the budget's margins (doc/opamp.md)
    * - 27
      - No primitive can draw the bias generator's 1:8 pair. The beta
        multiplier has its resistor in one source, but the mirror primitive
@@ -640,5 +663,7 @@ and block DRC were not checked in that review.
        guard refuses an off-centroid pattern. Its 1:8 gallery cell
        (sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3, MB1 and MB2's size)
        passes sign-off, the ratio bench (at most 0.075 %) and the matching
-       check, which fails it with one segment swapped either way. Not built
-       yet: the generator's layout and its rows on the block
+       check, which fails it with one segment swapped either way. The op amp
+       block and the generator's own block place it, the matching check
+       passes it on both, and the generator's rows hold on its extracted
+       block at every corner (doc/opamp_bias.md)

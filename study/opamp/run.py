@@ -193,11 +193,11 @@ def corner_run(task):
 
 
 def crossing_run(task):
-    corner, folder, netlist = task
+    corner, folder, netlist, wiring = task
     text = corner_text(corner)
     values = {}
     for name in ("ac", "dc"):
-        output = simulate(folder / name, bench(name), text, netlist)
+        output = simulate(folder / name, bench(name, wiring), text, netlist)
         values |= {f"{name}.{figure}": value for figure, value in figures(output, BENCH_FIGURES[name]).items()}
     return corner["name"], values
 
@@ -271,7 +271,7 @@ def study(folder, seed, workers, signoff=None):
     # CORNERS AND CROSSINGS
     with concurrent.futures.ProcessPoolExecutor(workers) as pool:
         results = dict(pool.map(corner_run, [(corner, folder / corner["name"], variants) for corner in table]))
-        crossings = dict(pool.map(crossing_run, [(corner, folder / "crossings" / corner["name"], plain)
+        crossings = dict(pool.map(crossing_run, [(corner, folder / "crossings" / corner["name"], plain, True)
                                                  for corner in bias.CROSSINGS]))
 
     # GENERATOR'S OWN CURRENT AT EACH CORNER
@@ -364,6 +364,26 @@ def report(table, results, crossings, own, generator, samples, seed):
         samples, f"seeds {seed} to {seed + SAMPLES // SAMPLES_PER_RUN - 1}")
 
 
+def extracted_crossings(folder, netlist, workers):
+    """The ac and dc benches at the crossings on an extracted netlist of the block, which carries
+    its own wiring, as a table."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise Failure(f"{netlist}: {error}")
+    if not re.search(r"^\.subckt opamp VDD VSS INP INN OUT\s*$", text, re.MULTILINE | re.IGNORECASE):
+        raise Failure(f"{netlist} holds no '.subckt opamp VDD VSS INP INN OUT'")
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        crossings = dict(pool.map(crossing_run, [(corner, folder / "extracted_crossings" / corner["name"], text, False)
+                                                 for corner in bias.CROSSINGS]))
+    lines = [f"## Crossings, extracted\n", f"The ac and dc benches on {netlist}.\n",
+             "| crossing | gain (dB) | UGF (MHz) | PM (deg) | supply (uA) |", "|---|---|---|---|---|"]
+    for name, values in crossings.items():
+        lines.append(f"| {name} | {values['ac.gain_db']:.2f} | {values['ac.ugf_mhz']:.2f} | {values['ac.pm_deg']:.2f} "
+                     f"| {values['dc.idd_ua']:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
 def offset_section(samples, source):
     mean, sigma = spread(samples)
     lines = ["## Offset over mismatch\n",
@@ -380,11 +400,16 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--signoff", help="a signoff run's folder, such as build/signoff/opamp, for its offsets")
+    parser.add_argument("--extracted", help="an extracted netlist of the block, such as "
+                        "build/signoff/opamp/netlists/opamp.spice: run only the crossings on it")
     args = parser.parse_args()
     folder = Path(args.run).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        text = study(folder, args.seed, args.workers, args.signoff)
+        if args.extracted:
+            text = extracted_crossings(folder, args.extracted, args.workers)
+        else:
+            text = study(folder, args.seed, args.workers, args.signoff)
     except Failure as error:
         print(f"study/opamp: {error}", file=sys.stderr)
         return 2

@@ -157,10 +157,14 @@ def bench(name):
 
 
 def without_startup(folder):
-    """The schematic with tests/faults/startup_removed.patch applied to a copy."""
+    """The schematic with tests/faults/startup_removed.patch applied to a copy. The patch takes the
+    branch out of the blocks' descriptions too, so they are copied beside it."""
     copy = folder / "schematic"
     copy.mkdir(parents=True, exist_ok=True)
     shutil.copy(SCHEMATIC, copy / "opamp_bias.spice")
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
+    for name in ("opamp.toml", "opamp_bias.toml"):
+        shutil.copy(ROOT / "cells" / name, folder / "cells" / name)
     try:
         result = subprocess.run(["patch", "-p1", "-s", "-i", str(STARTUP_REMOVED)], cwd=folder,
                                 capture_output=True, text=True, timeout=60)

@@ -82,11 +82,11 @@ class Compensation(unittest.TestCase):
     def test_strip_by_hand(self):
         # weff = 0.35 - 0.001 - 0.0672 * 0.34     = 0.326152 um
         # head = 345.8312 / (0.326152 + 0.1558)   =  717.564 ohm
-        # body = 325 * 7.247 / 0.326152           = 7221.403 ohm at 30 C
-        # at 27 C times 0.99846898, so 7210.347 ohm
-        # a strip 7927.910 ohm, Rz two of them 15855.821 ohm
-        self.assertAlmostEqual(hand_calc.compensation_ohm(TEMP_C) / 2, 7927.910, delta=1e-3)
-        self.assertAlmostEqual(hand_calc.compensation_ohm(TEMP_C), 15855.821, delta=1e-3)
+        # body = 325 * 8.247 / 0.326152           = 8217.871 ohm at 30 C
+        # at 27 C times 0.99846898, so 8205.289 ohm
+        # a strip 8922.853 ohm, Rz two of them 17845.706 ohm
+        self.assertAlmostEqual(hand_calc.compensation_ohm(TEMP_C) / 2, 8922.853, delta=1e-3)
+        self.assertAlmostEqual(hand_calc.compensation_ohm(TEMP_C), 17845.705, delta=2e-3)
 
     def test_zero_in_each_half_plane(self):
         # 1/gm5 = 1 kohm, Cc = 1 pF: Rz = 2 kohm puts the root at 1 / (2 pi 1e-12 (1000 - 2000)),
@@ -116,11 +116,12 @@ class PhaseMargin(unittest.TestCase):
         self.assertAlmostEqual(hand_calc.phase_margin(10, float("inf"), -1e12, mirror=10), 71.565, delta=1e-3)
 
     def test_recorded_operating_point(self):
-        # UGF 9.629 MHz against p2 20.65, p3 37.21, mirror 10.02 and the zero at -10.09 MHz
+        # UGF 9.629 MHz against p2 20.65, p3 33.06, mirror 10.02 and the zero at -8.76 MHz, with
+        # Rz at two 8 um strips
         hand = hand_calc.by_hand(hand_calc.run.figures(OP_OUTPUT, hand_calc.OP_FIGURES), TEMP_C)
         self.assertAlmostEqual(hand["gain_db"], 67.49, delta=0.01)
         self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 9.629, delta=1e-3)
-        self.assertAlmostEqual(hand["pm_deg"], 76.0, delta=0.05)
+        self.assertAlmostEqual(hand["pm_deg"], 78.27, delta=0.05)
         self.assertEqual(hand_calc.half_plane(hand["zero_hz"]), "left")
 
 

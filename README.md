@@ -8,25 +8,27 @@ netlists at every corner. Only a run whose last line is `SIGNOFF PASS` is signed
 project's own layout check, `check/matching.py`, reads each matched group back from its GDS and
 holds it to the matching rules below. `lattice size` sizes the two-stage op amp by the
 excess-bias method of the reference, with square-law parameters fitted to the kit's models. The
-op amp and its bias generator exist as schematics with their benches, signed off on the
-schematic by `signoff/opamp.toml` until the op amp is laid out.
+op amp and its bias generator are blocks (`cells/opamp.toml`, `cells/opamp_bias.toml`), which
+`lattice` places and routes from the gallery's cells, and `signoff/opamp.toml` signs them off on
+their RC-extracted netlists.
 
 ## Setting up and running
 
 On a fresh machine with the tools listed below, from the top of a clone:
 
 ```
-make                 # builds lattice and every cell of the gallery into build/
-make check-matching  # the matching check on every gallery cell that has a match file
+make                 # builds lattice, every cell of the gallery and both blocks into build/
+make check-matching  # the matching check on every gallery cell that has a match file and on both blocks
 make test            # Rust tests, the generator's bad-input cases, the bench and check tests,
                      # the fit's and the sizing tests, two ngspice runs of sized op amps, the
-                     # hand calculations of the bias generator and the op amp, and the op amp's
-                     # device-list check
+                     # hand calculations of the bias generator and the op amp, the second
+                     # simulation of the extracted op amp, the blocks' and the fault patches'
+                     # tests, and the op amp's device-list check
 ```
 
 `.ci/run` installs what it uses, runs these three, then `signoff run signoff/primitives.toml` on
-the cells just built and `signoff run signoff/opamp.toml` on the op amp as far as it exists,
-prints `signoff/pending` and fails when any step fails.
+the cells just built and `signoff run signoff/opamp.toml` on the two blocks just built, prints
+`signoff/pending` and fails when any step fails.
 
 ## Tools
 
@@ -36,7 +38,7 @@ prints `signoff/pending` and fails when any step fails.
 | Rust (cargo, with `RUSTUP_HOME=/root/.rustup`) | the `dactyl-lattice` package and `lattice` |
 | ngspice 45 | the ratio, passives, bias generator and op amp benches, the sizing comparison, the fit decks, the studies and hand calculations of the bias generator and the op amp, and their tests |
 | Magic, netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
-| KLayout's Python module (`klayout.db` in `python3`) | the matching check |
+| KLayout's Python module (`klayout.db` and `klayout.lay` in `python3`) | the matching check, the block's picture (`doc/picture.py`) and the second simulation's route lengths |
 | sky130A under `$PDK_ROOT` | layers, rules, models and decks |
 | make, python3, rsync, patch (Debian) | the build, the Python tests, the patched copies of the generator in the check's tests, and the bias generator's study without its start-up branch |
 
@@ -48,15 +50,15 @@ is committed and every build is `--locked`.
 
 | folder | holds |
 |---|---|
-| `src/` | the library (tech, geom, layout, device, primitive, compiler, description, sizing) and `lattice` |
-| `cells/gallery.toml` | the gallery's cell descriptions |
+| `src/` | the library (tech, geom, layout, device, primitive, compiler, description, blocks, sizing) and `lattice` |
+| `cells/` | the gallery's cell descriptions (`gallery.toml`) and the block descriptions (`opamp.toml`, `opamp_bias.toml`) |
 | `schematic/` | the netlists that LVS compares against, the match files, the op amp (`opamp.spice`, written by `opamp.py`, with `opamp.match` and the sizing design `opamp.size.toml`) and its bias generator (`opamp_bias.spice`) |
 | `check/` | `matching.py`, the matching check, and `devices.py`, the op amp's device-list check |
 | `benches/` | ngspice benches (ratio, passives, `opamp/` with ac, dc, offset, startup, slow_ramp and brownout, and `opamp_bias/` with dc, slow_ramp and brownout) |
 | `signoff/` | sign-off configurations (`primitives.toml`, `opamp.toml`), the locked limits and the pending list |
 | `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, `tests/sizing/`, `tests/opamp_bias/`, `tests/opamp/`, `tests/devices/`, the cases they read in `tests/cases/`, the spreadsheet cut from the reference in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `fit/` | the SKY130 square-law fit: its ngspice decks, `fit.py` and the table it writes |
-| `doc/` | the review table and notes (`doc/sizing.md` for the sizing, `doc/opamp.md` for the op amp, `doc/opamp_bias.md` for the bias generator) |
+| `doc/` | the review table and notes (`doc/sizing.md` for the sizing, `doc/opamp.md` for the op amp and its layout, `doc/opamp_bias.md` for the bias generator), and `picture.py`, which draws `opamp_layout.png` from the block's GDS |
 | `study/` | studies and the benchmark, run outside CI (`study/sizing/` simulates sized op amps, `study/opamp/` and `study/opamp_bias/` run the op amp and its generator at the corners and crossings) |
 
 A cell description names the kit and lists cells. A matched group gives the primitive
@@ -127,7 +129,7 @@ names the file, the field and the reason, and nothing is written.
 | `array_plvt_w420_l20000_nf1_1x1` | pfet_01v8_lvt 0.42/20 (the generator's MB13 and MB14) | 1 | DA GA S VDD |
 | `array_nlvt_w420_l1000_nf1_1x1` | nfet_01v8_lvt 0.42/1 (the generator's MB16) | 1 | DA GA S VSS |
 | `res_hpo_w350_l47000_s6`, `res_hpo_w350_l47000_s22` | res_high_po_0p35, six and twenty-two 47 um strips (the generator's RB1 and RB2) | | A B VSS |
-| `res_hpo_w350_l7000_s2` | res_high_po_0p35, two 7 um strips (Rz of the op amp, 15.9 kohm) | | A B VSS |
+| `res_hpo_w350_l8000_s2` | res_high_po_0p35, two 8 um strips (Rz of the op amp, 17.8 kohm) | | A B VSS |
 
 Each matched group is drawn inside a full ring of dummies of the same W and L, whose terminals
 all sit on the rail, and a closed p+ tap ring (n-channel) or n+ tap ring in the n-well
@@ -180,10 +182,42 @@ Its strips are joined in series in met1, with a dummy strip on each side tied to
 p+ ring that is the body. Magic reports a 0.50 um body drawn by the kit's own generator as
 too narrow (P+ poly.1a), so our shortest body is 0.51 um.
 
+## Blocks
+
+A block description (`cells/opamp.toml`, `cells/opamp_bias.toml`) has a `block` name and its
+`ports`, and `lattice build --cells FILE --out build` writes `build/gds/BLOCK.gds` (the placed
+cells as GDS instances under the block's own routing), `build/lef/BLOCK.lef` and
+`build/spice/BLOCK.spice` (one X line per placed cell, with the cells' subckts). `make blocks`
+builds both.
+
+| table | gives |
+|---|---|
+| `[[cell]]` | a cell as in a cell description, with its `name`, its lower left corner `at = [x, y]` in um, the side it leaves on (`exit = "up"` or `"down"`), and the schematic devices it draws: `devices = { A = "XM1", B = "XM2" }` for a transistor group, `instance = "XCc"` for a MIM or a resistor |
+| `[[channel]]` | a horizontal routing channel, `y = [bottom, top]` in um |
+| `[[riser]]` | a vertical met3 riser of a `net` at `x`, which joins the channels that the net meets |
+| `[[strap]]` | a met4 supply strap, its `net` and `box = [x0, y0, x1, y1]` in um |
+| `[[pin]]` | an edge pin of a `net`, at the `left` or `right` end of its track in a `channel` |
+| `[nets]` | each net as a list of schematic terminals, `"XM1.D"`, `"XB/XMB2.S"`, `"XCc.TOP"` |
+
+A transistor's terminals D, G and S land on the cell's ports (DA, GA and S for device A of a
+pair, G for a mirror's gates, the ring for a source on the rail), a passive's on its own ports.
+Every port leaves its cell on a vertical stub into the nearest channel on its exit side: met1
+from a transistor group's spines, met3 from a resistor's pads and from a MIM's plates, the top
+plate on a met4 tab. Each net takes one met2 track in each channel it meets, assigned from the
+left edge, with a track below another wherever a stub from below and one from above meet. A
+supply net in a channel takes a cell's ring as a port. `lattice` puts a via stack on every ring
+run that a strap of its net covers and labels every net on its track with its schematic name.
+It refuses, naming the file and the reason: a terminal that no cell draws or that two draw, a
+port on no net or on two, a channel that its tracks don't fit in, a stub or riser that crosses
+another cell, a net in two channels with no riser, a ring that no strap reaches, a strap over a
+MIM, and any two routed shapes of different nets closer than their layer's spacing.
+`tests/blocks.rs` holds 46 cases of these, each just past its limit where it has one.
+
 ## Matching check
 
 `python3 check/matching.py GDS MATCH [--schematic FILE]...` extracts the MOS devices of the GDS
-with KLayout's netlist extractor, names nets from the met1 and met2 labels, and groups segments
+with KLayout's netlist extractor through met1 to met4 (a via3 joins met3 to met4 only off capm,
+and a poly resistor's body is not a wire), names nets from the met1 to met4 labels, and groups segments
 into devices by their gate, drain and source nets. The match file (`schematic/CELL.match`, TOML)
 lists each matched group by instance name, and the check reads those instances' nets, model, W,
 L and m from `schematic/CELL.spice`. For every group it prints one line per rule:
@@ -231,7 +265,12 @@ the input pair's centroid moves by the placement, (40, 25) um, and the swapped c
 way fail the centroid rule. A block label left off fails as unlabelled although the cell's own
 label lies beneath it. The reader takes the hierarchical schematic with parameters in
 `tests/cases/matching/block_params/`, refuses each construct it does not read with its file and
-line, and finds every device of `schematic/opamp.match` with its segment count.
+line, and finds every device of `schematic/opamp.match` with its segment count. Routed cases join
+a label to its device only through via2, a met3 riser and via2, and a ring to its supply label
+through a via stack and a met4 strap, and fail without the via; a via3 on capm between a
+labelled met4 and a labelled met3 must not join them; a resistor's two ends stay two nets.
+`make check-matching` runs the check on the op amp block (`schematic/opamp.match`, seven groups,
+the generator's four among them) and on the generator's block (`schematic/opamp_bias.match`).
 
 ## Sizing
 
@@ -266,11 +305,13 @@ generator draws at most 5.26 uA. The circuit, its sizes and every figure are in
 `signoff/opamp.toml` includes the locked op amp limits and adds three rows of our own on the
 generator: bias_current (2.42 to 3.93 uA, 0.8 and 1.3 times the designed tt value), and
 bias_slow_ramp and bias_brownout (IBIAS within 1 % of its DC value 1 ms after a 10 ms ramp from
-0 V and after a 100 us dip to 0.2 V). The generator has no layout yet, so each row is met on the
-schematic and its layout item stays pending. Both faults remove the start-up branch
-(`tests/faults/startup_removed.patch`): startup_removed_ramp is caught by bias_slow_ramp at the
-three -40 C corners, and startup_removed_brownout is not caught at any corner, because the dip
-leaves VN charged and the loop never reaches its zero state. It is listed in `signoff/pending`.
+0 V and after a 100 us dip to 0.2 V). The rows judge the generator's own block
+(`cells/opamp_bias.toml`) after its extraction: IBIAS 2.728 to 3.732 uA over the corners, and
+within 0.0104 % of its DC value after the ramp and the dip. Both faults remove the start-up
+branch (`tests/faults/startup_removed.patch`, in the schematic and in both blocks):
+startup_removed_ramp is caught by bias_slow_ramp at three corners, and startup_removed_brownout
+is not caught at any corner, because the dip leaves VN charged and the loop never reaches its
+zero state. It is listed in `signoff/pending`.
 
 `make test` runs `tests/opamp_bias/hand_calc.py`, which sets IBIAS and its PTAT and CTAT parts
 at tt beside a hand calculation from the kit's resistor model and the operating point, and fails
@@ -284,35 +325,41 @@ samples in about 45 s, outside CI.
 `schematic/opamp.spice` is the two-stage Miller op amp (ports VDD, VSS, INP, INN and OUT): the
 n-channel pair M1 and M2 (16 x 6/2 each) on the p-channel mirror M3 and M4 (16 x 4/2 each) and
 the tail M7, the p-channel second stage M5 (8 x 8/1) on M6, the mirror M8:M7:M6 at 4:8:40
-segments of 4/3, Cc of four 12.1 um cap_mim_m3_1 plates (1.20 pF) and Rz of two 7 um
-res_high_po_0p35 strips (15.9 kohm) from the first-stage output to OUT, and the bias generator as
+segments of 4/3, Cc of four 12.1 um cap_mim_m3_1 plates (1.20 pF) and Rz of two 8 um
+res_high_po_0p35 strips (17.8 kohm) from the first-stage output to OUT, and the bias generator as
 an instance. `schematic/opamp.py` writes it, one instance line per drawn segment, because the
 kit's mismatch does not scale with m, and gives each segment the drawn AD, AS, PD and PS that
-`lattice junctions DEVICE W L [FINGERS]` prints from the segment's geometry. Every bench loads
-the op amp's inner nodes with `benches/opamp/wiring.sp`, which `study/opamp/wiring.py` writes
-from Magic's extraction of the gallery cells at the op amp's sizes and an estimate of the block
-route (142.6 fF on the first-stage output). `lattice size schematic/opamp.size.toml` gives the
-starting table, and `doc/opamp.md` sets the drawn sizes beside it with the reason for each change.
-Every transistor is nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, which
-`make check-devices` holds (`check/devices.py`, with its tests in `tests/devices/`).
+`lattice junctions DEVICE W L [FINGERS]` prints from the segment's geometry. `lattice size
+schematic/opamp.size.toml` gives the starting table, and `doc/opamp.md` sets the drawn sizes
+beside it with the reason for each change. Every transistor is nfet_01v8_lvt or pfet_01v8_lvt
+with L of at least 0.35 um, which `make check-devices` holds (`check/devices.py`, with its tests
+in `tests/devices/`).
 
-`signoff/opamp.toml` runs the six benches of `benches/opamp/` at the seven corners: ac, dc and
-offset in the 1 GH and 1 F unity-gain loop, startup with OUT tied to INN after a 1 us ramp, and
-slow_ramp and brownout with the same tie. offset runs 40 mismatch samples at tt and 1.08 V. On
-the schematic every row is met at every corner, at least 64.66 dB, 6.42 MHz and 59.37 deg, at
-most 50.63 uA, 5.87 mV of start-up error and 0.897 mV of offset sigma, each within the
-budget's margins. The layout items stay in
-`signoff/pending`, as do two rows of our own on the block's width (at most 200 um) and height (at
-most 150 um), which wait for its layout. The faults cc_halved and input_pair_lmin are caught at all seven corners.
-startup_removed is not caught by startup_slow_ramp, because the op amp follows its input on the
-tenth of its bias that the generator reaches without its branch, and it is listed.
+The block `cells/opamp.toml` places every device of it, the generator's included, in 199.91 by
+144.88 um (picture and floorplan in `doc/opamp.md`). `signoff/opamp.toml` signs it off whole:
+drc, lvs, pex (RC) and lef, and the six benches of `benches/opamp/` on the extracted netlist at
+the seven corners (ac, dc and offset in the 1 GH and 1 F unity-gain loop, startup with OUT tied
+to INN after a 1 us ramp, and slow_ramp and brownout with the same tie; offset runs 40 mismatch
+samples at tt and 1.08 V). After extraction every row is met at every corner, at least 64.52 dB,
+6.88 MHz and 59.09 deg, at most 50.66 uA and 5.90 mV of start-up error, offset sigma 0.859 mV,
+each within the budget's margins after extraction, and the block's width and height (at most
+200 and 150 um) are rows of our own. Rz grew from two 7 um strips to two 8 um strips when the
+first extraction left 1.99 deg of phase margin at fs_hot, under the budget's 3 deg. The faults
+segment_off_centroid (against the matching check), cc_halved and input_pair_lmin are caught on
+the layout. startup_removed is not caught by startup_slow_ramp, because the op amp follows its
+input on the tenth of its bias that the generator reaches without its branch, and it is
+listed.
 
 `make test` runs `tests/opamp/hand_calc.py`, which sets the ac bench's gain, UGF and phase margin
-at tt beside a hand calculation from the operating point and the kit's MIM and resistor models,
-and fails past 2 dB, 25 % or 10 deg or on a zero in the wrong half plane.
-`python3 study/opamp/run.py` runs every bench at the corners with and without the wiring, the supply with the bias at 1.3 times its tt value, the saturation margins,
-the ac and dc benches at the three crossings and 200 mismatch samples, in about 70 s on four
-workers, outside CI.
+on the schematic at tt beside a hand calculation from the operating point and the kit's MIM and
+resistor models, and fails past 2 dB, 25 % or 10 deg or on a zero in the wrong half plane. It
+runs `study/opamp/extracted.py` through its tests, which sets the extracted block's Cc, its
+first-stage output's capacitance and its UGF beside sums from the gallery cells' sign-off
+figures and gm1/Cc. `python3 study/opamp/run.py` runs every bench on the schematic at the corners
+with and without the wiring estimate of `benches/opamp/wiring.sp` (written by
+`study/opamp/wiring.py` from the extracted gallery cells and a route estimate), the supply with
+the bias at 1.3 times its tt value, the saturation margins, the ac and dc benches at the three
+crossings and 200 mismatch samples, in under 3 minutes on three workers, outside CI.
 
 ## Runs
 
@@ -420,11 +467,9 @@ crossings of the passives, and the ratio bench on a mirror or an interdigitated 
 rows. The gallery's groups with tap rows are all common-centroid pairs; a mirror and an
 interdigitated pair with tap rows passed DRC and LVS once outside CI (see Runs).
 
-For the op amp, `signoff/pending` names each row of `signoff/opamp.toml` with its figure on the
-schematic: the locked rows, the two start-up rows and the three bias rows are all met on the
-schematic and wait for the layout. The faults startup_removed and startup_removed_brownout are
-listed as not caught. The row `opamp:*` stands for what signoff cannot name yet: the op amp's
-layout with its drc, lvs, pex and lef, the area rows and the fault segment_off_centroid. The
-crossings of the bias generator and of the op amp (ac and dc, Rz included) are done on the
-schematic (`doc/opamp_bias.md`, `doc/opamp.md`); `crossings:*` stays for the extracted op amp
-and the mux.
+For the op amp, every row of `signoff/opamp.toml` is met on the extracted blocks, so only the
+two faults that are not caught stand in `signoff/pending` (startup_removed and
+startup_removed_brownout), with a `tests:` row for a case of the second simulation that its
+tolerance misses. The crossings of the bias generator and of the op amp (ac and dc, Rz included)
+are done on the schematic (`doc/opamp_bias.md`, `doc/opamp.md`); `crossings:*` stays for the
+extracted op amp and the mux.

@@ -107,20 +107,21 @@ of the same corner. Without the branch, the schematic is the one that
 
 | corner | ramp end error (%), with / without the branch | ramp reaches 99 % at (ms), with / without | brown-out end error (%), with / without | IBIAS at the bottom of the dip (nA) |
 |---|---|---|---|---|
-| tt | 0.0000 / 0.0001 | 7.89 / 7.87 | 0.0001 / 0.0002 | 0.94 |
-| ss_cold | 0.0001 / 84.8 | 8.18 / never | 0.0003 / 0.0001 | 0.03 |
-| ss_hot | 0.0001 / 0.0000 | 8.27 / 8.27 | 0.0001 / 0.0000 | 12.3 |
-| ff_cold | 0.0001 / 92.0 | 7.58 / never | 0.0001 / 0.0002 | 0.069 |
-| ff_hot | 0.0001 / 0.0001 | 8.62 / 8.61 | 0.0001 / 0.0001 | 42.5 |
-| sf_cold | 0.0001 / 82.9 | 8.59 / never | 0.0000 / 0.0001 | 0.03 |
-| fs_hot | 0.0001 / 0.0000 | 8.71 / 8.71 | 0.0001 / 0.0000 | 15.1 |
-| crossing: ss, -40 C, low R | 0.0000 / 85.1 | 8.44 / never | 0.0001 / 0.0002 | -0.13 |
-| crossing: ff, 125 C, 1.08 V | 0.0000 / 0.0001 | 8.56 / 8.56 | 0.0001 / 0.0000 | 42.5 |
-| crossing: ff, 125 C, high R | 0.0000 / 0.0001 | 8.69 / 8.67 | 0.0000 / 0.0001 | 42.3 |
+| tt | 0.0006 / 0.0009 | 7.89 / 7.87 | 0.0086 / 0.0073 | 0.94 |
+| ss_cold | 0.0002 / 84.8 | 8.18 / never | 0.0010 / 0.0008 | 0.03 |
+| ss_hot | 0.0003 / 0.0004 | 8.27 / 8.27 | 0.0040 / 0.0040 | 12.3 |
+| ff_cold | 0.0005 / 92.0 | 7.58 / never | 0.0071 / 0.0069 | 0.069 |
+| ff_hot | 0.0005 / 0.0004 | 8.62 / 8.61 | 0.0032 / 0.0029 | 42.5 |
+| sf_cold | 0.0004 / 82.9 | 8.59 / never | 0.0022 / 0.0089 | 0.03 |
+| fs_hot | 0.0004 / 0.0003 | 8.71 / 8.71 | 0.0025 / 0.0023 | 15.1 |
+| crossing: ss, -40 C, low R | 0.0001 / 85.0 | 8.44 / never | 0.0002 / 0.0005 | -0.13 |
+| crossing: ff, 125 C, 1.08 V | 0.0003 / 0.0003 | 8.56 / 8.56 | 0.0023 / 0.0022 | 42.5 |
+| crossing: ff, 125 C, high R | 0.0003 / 0.0002 | 8.69 / 8.67 | 0.0027 / 0.0024 | 42.3 |
 
 With the branch the generator reaches 99 % of IBIAS before the ramp ends at every corner, with
-VDD between 0.88 V (ss_cold) and 1.15 V (fs_hot), and ends within 0.0003 % of its DC value in
-both benches.
+VDD between 0.88 V (ss_cold) and 1.15 V (fs_hot), and ends within 0.0086 % of its DC value in
+both benches. The benches save only IBIAS and take at most a 50 us step. With every vector saved
+and a 10 us step the same ends read within 0.0003 %, and the times to 99 % were the same.
 
 Without the branch the loop still starts during the ramp at 27 C and 125 C. The mirror's
 subthreshold current lifts VN as VDD rises, and once it is large enough the positive feedback of
@@ -235,8 +236,8 @@ only.
 ## Sign-off
 
 `signoff/opamp.toml` includes the locked op amp limits, runs the three benches of
-`benches/opamp_bias/` on the generator (cell `opamp_bias`, no layout yet) and adds three rows
-of our own:
+`benches/opamp_bias/` on the generator's own block (cell `opamp_bias`, `cells/opamp_bias.toml`,
+196.625 by 117.88 um) after its RC extraction, and adds three rows of our own:
 
 | row | figure | limit |
 |---|---|---|
@@ -244,16 +245,23 @@ of our own:
 | bias_slow_ramp | bias_slow_ramp.ibias_error_pct | at most 1 % |
 | bias_brownout | bias_brownout.ibias_error_pct | at most 1 % |
 
-Until the generator is laid out, each row is met on the schematic (item ROW/schematic) and the
-layout items stay in `signoff/pending`. The faults startup_removed_ramp and
-startup_removed_brownout both plant `tests/faults/startup_removed.patch`. The first is caught
-by bias_slow_ramp, the second is listed as not caught. The op amp's own rows and faults are in
-`doc/opamp.md`.
+The block places the same gallery cells as the op amp's floorplan does, in three rows with two
+channels (the routing is described in `doc/opamp.md`). It passed drc and lef, LVS matched 94
+devices and 3 ports, and its extraction holds 1,410.5 fF of wiring. On it IBIAS is 2.728 to
+3.732 uA over the corners (3.019 uA at tt), and IBIAS ends the slow ramp and the brown-out within
+0.0008 % (tt) and 0.0104 % (ff_cold) of its DC value (sign-off run of `doc/opamp.md`, 19:21 to
+19:27). The slow-ramp and brown-out benches save only IBIAS and take at most a 50 us step, which
+moved IBIAS at the end of the ramp at ss_cold from 2.7558 to 2.7543 uA and took the run from
+26 s to 10 s. The faults startup_removed_ramp and startup_removed_brownout both plant
+`tests/faults/startup_removed.patch`, which also takes MB13 to MB16 out of both blocks. The
+first is caught by bias_slow_ramp (84.73 % at ss_cold, three corners over 1 %), the second is
+listed as not caught. The op amp's own rows and faults are in `doc/opamp.md`.
 
 ## Runs
 
 | run | when (UTC) | what it gave |
 |---|---|---|
+| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study_final`, with the slow-ramp and brown-out benches saving IBIAS only at a 50 us step | 2026-12-25 19:36 to 19:38 | the start-up table; every other table as in the run of 17:45 to its printed digits |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study4` (ngspice 45, 10 conditions, 100 mismatch samples), every device in the segments that its gallery cell draws, MB10 as 12 x 10/10 | 2026-12-25 17:45 | every table above but the second simulation |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study3`, MB10 as 3 x 20/20 | 2026-12-25 17:33 | the same tables within 0.1 deg of loop phase margin and 0.1 nA of dip floor; mismatch sigma 3.1 % |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, segments repeated with their drawn junctions, mirrors of 4 um segments | 2026-12-25 17:27 | IBIAS 0.884 to 1.242 times tt, mismatch sigma 3.6 % |
@@ -270,9 +278,8 @@ ss_cold, both on the schematic without the branch and with the first cut's M8 of
 
 ## Not covered
 
-- The generator has no layout, so nothing here is extracted. The primitives that its matched
-  groups need exist (the 1:8 pair as a `sourcepair` gallery cell, the capacitor MB10 as an
-  `array`), but the block that places them does not yet.
+- The study's tables are the schematic's. Only the three rows above ran on the extracted block,
+  and not at the crossings. Loop gain was not run after extraction.
 - Loop gain and mismatch run in the study only. CI sees the loop only through the ramp rows.
 - The start-up has not been run with VDD ramps faster than 1 ms, nor with a dip below 0.2 V or
   longer than 100 us, which would discharge VN.
