@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import struct
 import sys
 from pathlib import Path
 
@@ -116,6 +117,31 @@ def image_size(box, width):
 # DRAWING
 # Each layer is rendered alone in black on white, and that mask decides where its colour is
 # mixed in. The masks must be pure black and white, so they are rendered without oversampling.
+
+def pixel_bytes(pixels):
+    """PixelBuffer.to_bytes: width and height as 32-bit words, then every pixel, row by row."""
+    if hasattr(pixels, "to_bytes"):
+        return pixels.to_bytes()
+    # KLayout 0.30 has no to_bytes, so the same bytes are read a pixel at a time (about 0.4 s
+    # for 1000 by 740 pixels).
+    width, height = pixels.width(), pixels.height()
+    values = [pixels.pixel(x, y) for y in range(height) for x in range(width)]
+    return struct.pack(f"<II{len(values)}I", width, height, *values)
+
+
+def pixel_buffer(data):
+    """PixelBuffer.from_bytes, with the same fallback."""
+    if hasattr(lay.PixelBuffer, "from_bytes"):
+        return lay.PixelBuffer.from_bytes(data)
+    width, height = struct.unpack_from("<II", data)
+    values = struct.unpack_from(f"<{width * height}I", data, 8)
+    pixels = lay.PixelBuffer(width, height)
+    for y in range(height):
+        row = y * width
+        for x in range(width):
+            pixels.set_pixel(x, y, values[row + x])
+    return pixels
+
 class Painter:
     def __init__(self, layout, top, layers):
         self.layers = layers
@@ -143,7 +169,7 @@ class Painter:
             node.width = 1
             self.view.insert_layer(self.view.end_layers(), node)
         pixels = self.view.get_pixels_with_options(size[0], size[1], 1, 1, 0, box)
-        return pixels.to_bytes()
+        return pixel_bytes(pixels)
 
     def picture(self, box, size):
         image = self.render([], box, size)
@@ -161,7 +187,7 @@ class Painter:
         drawn = self.render(outlines, box, size)
         mask = self.render([(layer, datatype, BLACK, BLACK, HOLLOW) for layer, datatype, *_ in outlines], box, size)
         image = composer.select(drawn, image, mask)
-        return lay.PixelBuffer.from_bytes(image).to_png_data()
+        return pixel_buffer(image).to_png_data()
 
 
 # Pixels are blended as whole buffers: a lookup table per colour channel, then a choice
