@@ -165,6 +165,8 @@ struct Stub {
     /// Where the stub leaves its pin, or None for a riser, which is drawn whole.
     start: Option<i64>,
     owner: String,
+    /// The placed cell that the stub leaves, which its path may cross.
+    cell: Option<String>,
 }
 
 /// A routed shape and the net it carries, for the short check.
@@ -534,6 +536,7 @@ fn ring_stub(placed: &Placed, piece: &str, channel: usize, stubs: &mut Vec<(usiz
             layer: StubLayer::Met1,
             start: Some(start_in(&run, placed.exit)),
             owner: format!("ring of {}", placed.name),
+            cell: Some(placed.name.clone()),
         },
     ));
     Ok(())
@@ -561,6 +564,7 @@ fn access(description: &Description, routed: &mut Vec<Routed>) -> Result<(Vec<(u
                 layer,
                 start: Some(start),
                 owner: owner.clone(),
+                cell: Some(placed.name.clone()),
             };
             match placed.kind {
                 Kind::Mos => {
@@ -800,7 +804,7 @@ fn build_description(mut description: Description) -> Result<BlockBuilt, String>
                 if (channel == *low && from_below) || (channel == *high && !from_below) {
                     continue;
                 }
-                stubs.push((channel, Stub { piece: riser.net.clone(), x: riser.x, from_below, layer: StubLayer::Met3, start: None, owner: format!("riser of {}", riser.net) }));
+                stubs.push((channel, Stub { piece: riser.net.clone(), x: riser.x, from_below, layer: StubLayer::Met3, start: None, owner: format!("riser of {}", riser.net), cell: None }));
             }
         }
     }
@@ -897,9 +901,7 @@ fn build_description(mut description: Description) -> Result<BlockBuilt, String>
                 return Err(format!("{}: the stub of {} starts past its track in channel {}; move the cell off the channel", file, stub.owner, index));
             }
             let rect = Rect::new(stub.x - half, low, stub.x + half, high);
-            let owner_cell = stub.owner.split(['.', ' ']).last().filter(|_| stub.owner.starts_with("ring of ")).map(str::to_string);
-            let cell_name = owner_cell.unwrap_or_else(|| stub.owner.split('.').next().unwrap_or("").to_string());
-            clear_path(&description, &rect, &format!("the stub of {}", stub.owner), Some(&cell_name))?;
+            clear_path(&description, &rect, &format!("the stub of {}", stub.owner), stub.cell.as_deref())?;
             let layer = match stub.layer {
                 StubLayer::Met1 => MET1,
                 StubLayer::Met3 => MET3,
