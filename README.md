@@ -365,6 +365,11 @@ crossings and 200 mismatch samples, in under 3 minutes on three workers, outside
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit c81fb37) | 2026-12-25 19:50 to 20:10 | passed in 19 min 18 s; `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (37 cells) and `SIGNOFF OPEN opamp (not signed off): 6 passed; open: faults; not applicable: rebuilt, goals`, with drc, lvs, pex and lef passing on both blocks, every spec row met on the extracted blocks (spec 543 s, faults 234 s) and the two faults that are not caught listed; cargo test (56 unit tests, 46 block tests and the other suites), test_matching 41, test_picture 15, test_write_patches 5, test_extracted 65 (one expected failure, listed), all passed, and make check-matching passed on both blocks |
+| `signoff run signoff/opamp.toml -v` on the laid-out op amp (Rz at two 8 um strips) | 2026-12-25 19:21 to 19:27 | SIGNOFF OPEN; the extracted figures and margins of `doc/opamp.md`; segment_off_centroid, cc_halved, input_pair_lmin and startup_removed_ramp caught |
+| `signoff run signoff/primitives.toml` with Rz's 8 um cell | 2026-12-25 19:27 to 19:28 | SIGNOFF PASS, 37 cells |
+| `python3 study/ring_lengths/run.py --name ring_lengths_blocks` | 2026-12-25 19:51 | 21 of 21 ring lengths clean |
+| `study/benchmark/run.py`, pinned to 2 cores | 2026-12-25 19:52 | the table under Benchmark |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 5abb23d) | 2026-12-25 17:50 to 17:55 | passed in 5 min 5 s; `SIGNOFF PASS primitives` with 37 cells and `SIGNOFF OPEN opamp`, whose open items are all in `signoff/pending` |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit de012be) | 2026-12-25 17:38 to 17:43 | passed in 5 min 3 s; last lines `SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals` (36 cells) and `SIGNOFF OPEN opamp (not signed off): 1 passed; open: spec, faults`, whose open items are all in `signoff/pending`; cargo test 135 tests, test_ratio 15, test_matching 35, test-fit 43, test-sizing 2 + 20, test-bias 19 + 53, test-opamp 35 + 61 + 10, test-devices 47, test-rings 10, test-junctions 7, all passed, and the device-list check passed |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, the generator's segments written one by one with their drawn junctions | 2026-12-25 17:27 | the tables of `doc/opamp_bias.md`: IBIAS 0.884 to 1.242 times tt over the corners and crossings, phase margin of the CTAT loop 68.3 deg or more, mismatch sigma 3.6 % at tt |
@@ -439,23 +444,22 @@ segments (an `idpair` core inside its dummy ring), best of three runs each. It i
 
 | segments | `lattice build` (s) | ratio to the size before | matching check (s) | ratio to the size before |
 |---|---|---|---|---|
-| 16 | 0.004 | | 0.23 | |
-| 64 | 0.006 | 1.47 | 0.22 | 0.97 |
-| 256 | 0.008 | 1.40 | 0.30 | 1.36 |
-| 576 | 0.015 | 1.95 | 0.45 | 1.50 |
-| 1024 | 0.022 | 1.45 | 0.74 | 1.66 |
-| 2304 | 0.048 | 2.15 | 1.27 | 1.70 |
-| 4096 | 0.071 | 1.48 | 2.05 | 1.62 |
+| 16 | 0.004 | | 0.21 | |
+| 64 | 0.005 | 1.25 | 0.22 | 1.05 |
+| 256 | 0.008 | 1.72 | 0.30 | 1.35 |
+| 576 | 0.013 | 1.69 | 0.44 | 1.48 |
+| 1024 | 0.021 | 1.62 | 0.65 | 1.47 |
+| 2304 | 0.043 | 2.02 | 1.29 | 1.99 |
+| 4096 | 0.081 | 1.88 | 2.65 | 2.06 |
 
-That run was made on 2026-12-25 at 17:19 (`taskset -c 2,3 python3 study/benchmark/run.py
-/tmp/oa/bench2`), pinned to 2 of the machine's 8 cores while CI ran on two others, and each
+That run was made on 2026-12-25 at 19:52 (`taskset -c 2,3 python3 study/benchmark/run.py
+/tmp/oa/bench3`), pinned to 2 of the machine's 8 cores while CI ran on two others, and each
 command is single-threaded. From 576 segments up the groups need tap rows (3 at 576, 10 at
-4096), which the earlier planner refused past 33 rows. The segment count grows 2.25, 1.78, 2.25
-and 1.78 times between the sizes, and the build 1.95, 1.45, 2.15 and 1.48 times, so it grows
-about linearly with the segments. The check grows between 1.5 and 1.7 times, about linearly once
-its start of about 0.2 s is taken off. Below 256 segments the fixed start of each command
-dominates. A run at 16:36, before the two new primitives, gave 0.118 s and 2.66 s at 4096
-segments with the same growth, so the absolute times vary by about 1.6 times between runs on
+4096). The segment count grows 2.25, 1.78, 2.25 and 1.78 times between the sizes, and the build
+1.69, 1.62, 2.02 and 1.88 times, so it grows about linearly with the segments. The check grows
+between 1.5 and 2.1 times. It now connects via2, met3, via3 and met4 as well, and took 2.65 s at
+4096 segments where the run at 17:19, before that, took 2.05 s. Below 256 segments the fixed
+start of each command dominates. The absolute times vary by about 1.6 times between runs on
 this machine. The arrays were not run through DRC or sign-off.
 
 ## Open items

@@ -381,7 +381,8 @@ run, with eight runs at a time on the eight cores, each run took:
 | bias_brownout | 7 | 10.4 |
 | the six faults' rows | 42 | 12.1 to 27.2 |
 
-In all the runs take 2,156 s, so about 18 minutes of the 40 on CI's two cores.
+In all the runs took 2,156 s. On CI's two cores (`.ci/run` at commit c81fb37, README) the spec
+check took 543 s and the faults 234 s, and the whole of `.ci/run` 19 min 18 s of its 40.
 
 ## Saturation
 
