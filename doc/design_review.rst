@@ -503,7 +503,8 @@ value and drew at most 5.5 uA. That probe is not part of this repository.
        parameters_res_high or parameters_res_low with the process (read in
        the deck of a signoff run), so the seven corners do move R, and the
        three crossings are built from the same files in study/opamp_bias
-       (0.885 to 1.251 times tt). Rz's crossings are run with the op amp's
+       (0.885 to 1.251 times tt), and again on the generator's extracted
+       block (0.886 to 1.251). Rz's crossings are run with the op amp's
        ac and dc benches on the schematic and on the extracted block
        (doc/opamp.md)
 

@@ -382,15 +382,43 @@ def run(folder, seed):
     return "\n".join(report) + "\n"
 
 
+def extracted_crossings(folder, netlist):
+    """IBIAS, supply, slow ramp and brown-out of an extracted netlist of the generator's block at
+    tt and at the crossings, as a table."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise Failure(f"{netlist}: {error}")
+    if not re.search(r"^\.subckt opamp_bias VDD VSS NBIAS\s*$", text, re.MULTILINE | re.IGNORECASE):
+        raise Failure(f"{netlist} holds no '.subckt opamp_bias VDD VSS NBIAS'")
+    rows = {}
+    for corner in [corners()[0]] + CROSSINGS:
+        place = folder / "extracted" / corner["name"]
+        row = figures(simulate(place / "dc", bench("dc"), header(corner), text), ["ibias_ua", "idd_ua"])
+        for deck in ("slow_ramp", "brownout"):
+            row[deck] = figures(simulate(place / deck, bench(deck), header(corner), text), ["ibias_error_pct"])["ibias_error_pct"]
+        rows[corner["name"]] = row
+    tt = rows[corners()[0]["name"]]["ibias_ua"]
+    lines = ["## Crossings, extracted\n", f"The dc, slow-ramp and brown-out benches on {netlist}.\n",
+             "| condition | IBIAS (uA) | over tt | supply (uA) | ramp end error (%) | brown-out end error (%) |",
+             "|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        lines.append(f"| {name} | {row['ibias_ua']:.3f} | {row['ibias_ua'] / tt:.3f} | {row['idd_ua']:.3f} "
+                     f"| {row['slow_ramp']:.3g} | {row['brownout']:.3g} |")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build/opamp_bias_study"))
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--extracted", help="an extracted netlist of the generator's block, such as "
+                        "build/signoff/opamp/netlists/opamp_bias.spice: run only tt and the crossings on it")
     args = parser.parse_args()
     folder = Path(args.run).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        text = run(folder, args.seed)
+        text = extracted_crossings(folder, args.extracted) if args.extracted else run(folder, args.seed)
     except Failure as error:
         print(f"study/opamp_bias: {error}", file=sys.stderr)
         return 2

@@ -72,6 +72,18 @@ def included(text):
             if line.startswith(".include ")]
 
 
+class ExtractedCrossings(Folder):
+    def test_missing_netlist_fails(self):
+        with self.assertRaisesRegex(run.Failure, "missing.spice"):
+            run.extracted_crossings(self.folder, self.folder / "missing.spice")
+
+    def test_netlist_without_the_block_fails(self):
+        netlist = self.folder / "other.spice"
+        netlist.write_text(".subckt opamp VDD VSS INP INN OUT\n.ends\n")
+        with self.assertRaisesRegex(run.Failure, "holds no '.subckt opamp_bias VDD VSS NBIAS'"):
+            run.extracted_crossings(self.folder, netlist)
+
+
 class Header(unittest.TestCase):
     def test_slow_corner_with_high_passives(self):
         files = included(run.header(SS_HIGH))

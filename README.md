@@ -475,5 +475,5 @@ For the op amp, every row of `signoff/opamp.toml` is met on the extracted blocks
 two faults that are not caught stand in `signoff/pending` (startup_removed and
 startup_removed_brownout), with a `tests:` row for a case of the second simulation that its
 tolerance misses. The crossings of the bias generator and of the op amp (ac and dc, Rz included)
-are done on the schematic (`doc/opamp_bias.md`, `doc/opamp.md`); `crossings:*` stays for the
-extracted op amp and the mux.
+are done on the schematic and on the extracted blocks (`doc/opamp_bias.md`, `doc/opamp.md`), so
+`crossings:*` stays for the mux alone.

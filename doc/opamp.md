@@ -574,8 +574,8 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
 ## Not covered
 
 - The crossings ran the ac and dc benches only, on the schematic and on the extracted block, not
-  the transient benches or mismatch. The generator's own block was not run at the crossings
-  after extraction.
+  the transient benches or mismatch. The generator's own block ran its dc and start-up benches
+  at the crossings after extraction (`doc/opamp_bias.md`).
 - The study's corners, crossings and 200 mismatch samples are the schematic's with the wiring
   estimate. Only signoff's 40 samples ran on the extracted block.
 - Mismatch ran at tt and 1.08 V only, as the row asks.

@@ -257,10 +257,24 @@ moved IBIAS at the end of the ramp at ss_cold from 2.7558 to 2.7543 uA and took 
 first is caught by bias_slow_ramp (84.73 % at ss_cold, three corners over 1 %), the second is
 listed as not caught. The op amp's own rows and faults are in `doc/opamp.md`.
 
+The block's extracted netlist at the crossings (`python3 study/opamp_bias/run.py --extracted
+build/signoff/opamp/netlists/opamp_bias.spice`, on that sign-off run's netlist):
+
+| condition | IBIAS (uA) | over tt | supply (uA) | ramp end error (%) | brown-out end error (%) |
+|---|---|---|---|---|---|
+| tt | 3.019 | 1.000 | 4.473 | 0.0008 | 0.0098 |
+| ss, -40 C, 1.08 V, low R and C | 3.776 | 1.251 | 5.796 | 0.0004 | 0.0012 |
+| ff, 125 C, 1.08 V, low R and C | 3.586 | 1.188 | 5.049 | 0.0005 | 0.0031 |
+| ff, 125 C, 1.32 V, high R and C | 2.674 | 0.886 | 3.838 | 0.0005 | 0.0038 |
+
+IBIAS stays within 0.886 and 1.251 times its tt value, as on the schematic (0.885 and 1.251),
+and the generator draws at most 5.80 uA against its 6 uA budget.
+
 ## Runs
 
 | run | when (UTC) | what it gave |
 |---|---|---|
+| `python3 study/opamp_bias/run.py --extracted` on a copy of the generator block's extracted netlist from the sign-off run of 19:21 to 19:27 | 2026-12-25 20:11 to 20:12 | the extracted crossing table |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study_final`, with the slow-ramp and brown-out benches saving IBIAS only at a 50 us step | 2026-12-25 19:36 to 19:38 | the start-up table; every other table as in the run of 17:45 to its printed digits |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study4` (ngspice 45, 10 conditions, 100 mismatch samples), every device in the segments that its gallery cell draws, MB10 as 12 x 10/10 | 2026-12-25 17:45 | every table above but the second simulation |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study3`, MB10 as 3 x 20/20 | 2026-12-25 17:33 | the same tables within 0.1 deg of loop phase margin and 0.1 nA of dip floor; mismatch sigma 3.1 % |
@@ -278,8 +292,9 @@ ss_cold, both on the schematic without the branch and with the first cut's M8 of
 
 ## Not covered
 
-- The study's tables are the schematic's. Only the three rows above ran on the extracted block,
-  and not at the crossings. Loop gain was not run after extraction.
+- The study's tables are the schematic's. On the extracted block only the three rows above ran
+  at the corners, and the dc, slow-ramp and brown-out benches at the crossings (below). Loop
+  gain and mismatch were not run after extraction.
 - Loop gain and mismatch run in the study only. CI sees the loop only through the ramp rows.
 - The start-up has not been run with VDD ramps faster than 1 ms, nor with a dip below 0.2 V or
   longer than 100 us, which would discharge VN.
