@@ -191,20 +191,10 @@ fn point_um(file: &str, field: &str, value: &Value) -> Result<Point, String> {
         .as_array()
         .filter(|pair| pair.len() == 2)
         .ok_or_else(|| field_error(file, field, "must be [x, y] in um"))?;
-    let coordinate = |index: usize, what: &str| -> Result<i64, String> {
-        let value = &pair[index];
-        let um = match value {
-            Value::Float(number) => *number,
-            Value::Integer(number) => *number as f64,
-            other => return Err(field_error(file, &format!("{}.{}", field, what), format!("must be um, found {}", other.type_str()))),
-        };
-        if um == 0.0 {
-            return Ok(0);
-        }
-        let sign = if um < 0.0 { -1 } else { 1 };
-        Ok(sign * length_nm(file, &format!("{}.{}", field, what), &Value::Float(um.abs()))?)
-    };
-    Ok(Point::new(coordinate(0, "x")?, coordinate(1, "y")?))
+    Ok(Point::new(
+        coordinate_um(file, &format!("{}.x", field), &pair[0])?,
+        coordinate_um(file, &format!("{}.y", field), &pair[1])?,
+    ))
 }
 
 fn coordinate_um(file: &str, field: &str, value: &Value) -> Result<i64, String> {
@@ -1022,26 +1012,17 @@ fn build_description(mut description: Description) -> Result<BlockBuilt, String>
             flat.add(pin.metal.drawing(), pin.rect.translate(placed.at.x, placed.at.y));
         }
     }
-    for shape in &top.shapes {
-        flat.add(shape.layer, shape.rect);
-    }
+    flat.add_all(top.shapes.iter().cloned());
     for pin in &top.pins {
         flat.add(pin.metal.drawing(), pin.rect);
     }
     let bbox = flat.bbox();
     let (dx, dy) = (-bbox.x0, -bbox.y0);
     top.translate(dx, dy);
-    flat.shapes.clear();
+    flat.translate(dx, dy);
     for placed in &description.cells {
         top.instances.push(Instance { cell: placed.built.cell.name.clone(), at: Point::new(placed.at.x + dx, placed.at.y + dy) });
-        for shape in &placed.built.cell.shapes {
-            flat.add(shape.layer, shape.rect.translate(placed.at.x + dx, placed.at.y + dy));
-        }
-        for pin in &placed.built.cell.pins {
-            flat.add(pin.metal.drawing(), pin.rect.translate(placed.at.x + dx, placed.at.y + dy));
-        }
     }
-    flat.add_all(top.shapes.iter().cloned());
     flat.pins = top.pins.clone();
     let ports: Vec<(String, PortUse)> = description
         .ports
