@@ -48,11 +48,18 @@ pub const MET3_TEXT: Layer = layer("MET3TXT", 70, 5);
 pub const MET3_PIN: Layer = layer("MET3PIN", 70, 16);
 pub const MET4_TEXT: Layer = layer("MET4TXT", 71, 5);
 pub const MET4_PIN: Layer = layer("MET4PIN", 71, 16);
+/// Thick oxide (THKOX in the kit's rules): Magic reads diffusion and gates under it as MV types.
+pub const HVI: Layer = layer("HVI", 75, 20);
+/// The 3.3 V native FET's ID mark: Magic reads a thick-oxide LVTN gate under it as nfet_03v3_nvt
+/// (nnfet), and without it as nfet_05v0_nvt.
+pub const LVID: Layer = layer("LVID", 81, 60);
+/// Tip implant of MV n-diffusion, which Magic writes over every MV n-channel device.
+pub const HVNTM: Layer = layer("HVNTM", 125, 20);
 
-pub const ALL_LAYERS: [Layer; 29] = [
+pub const ALL_LAYERS: [Layer; 32] = [
     NWELL, DIFF, TAP, LVTN, NSDM, PSDM, NPC, POLY, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET1_TEXT,
     MET1_PIN, MET2_TEXT, MET2_PIN, POLYRES, RPM, MET3, VIA3, CAPM, MET4, MET3_TEXT, MET3_PIN,
-    MET4_TEXT, MET4_PIN,
+    MET4_TEXT, MET4_PIN, HVI, LVID, HVNTM,
 ];
 
 /// Routing metals as LEF names them.
@@ -226,8 +233,44 @@ pub const RES_CONTACT_REACH: i64 = 80;
 /// body under 510 nm fails its DRC, as the kit's generator does at its own lmin of 500 nm.
 pub const RES_MIN_LENGTH: i64 = RES_MIN_WIDTH + 2 * RES_CONTACT_REACH;
 
+// THICK OXIDE AND THE NATIVE DEVICE (nfet_03v3_nvt). The KLayout rule names are those of the
+// kit's full deck, sky130A.lydrc, which prefixes the thick-oxide rules with "hv"; Magic's tech
+// file names the same rules diff/tap.14 and so on.
+pub const HVI_WIDTH: i64 = 600; // hvi.1
+pub const HVI_SPACE: i64 = 700; // hvi.2a
+pub const MV_DIFF_WIDTH: i64 = 290; // hvdifftap.14, diff/tap.14
+pub const MV_DIFF_SPACE: i64 = 300; // hvdifftap.15a, diff/tap.15a
+pub const HVI_DIFF_ENCLOSURE: i64 = 180; // hvdifftap.22
+pub const HVI_DIFFTAP_SPACE: i64 = 180; // hvdifftap.23
+/// Thin-oxide n-diffusion to thick-oxide n-diffusion, as Magic checks it (diff/tap.23 + diff/tap.22).
+pub const THIN_THICK_DIFF_SPACE: i64 = HVI_DIFF_ENCLOSURE + HVI_DIFFTAP_SPACE;
+pub const POLY_HV_LENGTH: i64 = 500; // hvpoly.13, poly.13
+pub const HVNTM_WIDTH: i64 = 700; // hvntm.1
+pub const HVNTM_SPACE: i64 = 700; // hvntm.2
+pub const HVNTM_DIFF_ENCLOSURE: i64 = 185; // hvntm.3
+pub const HVNTM_NDIFF_SPACE: i64 = 185; // hvntm.4
+pub const HVNTM_PTAP_SPACE: i64 = 185; // hvntm.6a
+/// LVID around a native gate: the grow of Magic's LVID output. The kit's decks state no rule of
+/// their own for the layer.
+pub const LVID_GATE_ENCLOSURE: i64 = 100;
+
+/// The W and L in nm of every bin of the kit's model of nfet_03v3_nvt (the .model sections of
+/// sky130_fd_pr__nfet_03v3_nvt.pm3.spice, each the centre of its lmin to lmax and wmin to wmax).
+/// Any other size has no model.
+pub const NVT_BINS: [(i64, i64); 9] = [
+    (420, 500),
+    (700, 500),
+    (1000, 500),
+    (4000, 500),
+    (10_000, 500),
+    (420, 600),
+    (700, 600),
+    (1000, 600),
+    (420, 800),
+];
+
 /// Rule values that sky130A_mr.drc states in its messages, for the test that reads the deck.
-pub const DECK_RULES: [(&str, i64); 49] = [
+pub const DECK_RULES: [(&str, i64); 53] = [
     ("nwell.1", NWELL_WIDTH),
     ("difftap.1_a", DIFF_WIDTH),
     ("difftap.3", DIFF_SPACE),
@@ -277,6 +320,36 @@ pub const DECK_RULES: [(&str, i64); 49] = [
     ("capm.4", CAPM_VIA3_ENCLOSURE),
     ("rpm.1a", RPM_WIDTH),
     ("npc.2", NPC_SPACE),
+    ("hvi.1", HVI_WIDTH),
+    ("hvi.2a", HVI_SPACE),
+    ("hvntm.1", HVNTM_WIDTH),
+    ("hvntm.2", HVNTM_SPACE),
+];
+
+/// Rule values that the kit's full KLayout deck, sky130A.lydrc, states in its messages and the
+/// manufacturing deck does not.
+pub const FULL_DECK_RULES: [(&str, i64); 9] = [
+    ("lvtn.4b", LVTN_GATE_ENCLOSURE),
+    ("hvdifftap.14", MV_DIFF_WIDTH),
+    ("hvdifftap.15a", MV_DIFF_SPACE),
+    ("hvdifftap.22", HVI_DIFF_ENCLOSURE),
+    ("hvdifftap.23", HVI_DIFFTAP_SPACE),
+    ("hvpoly.13", POLY_HV_LENGTH),
+    ("hvntm.3", HVNTM_DIFF_ENCLOSURE),
+    ("hvntm.4", HVNTM_NDIFF_SPACE),
+    ("hvntm.6a", HVNTM_PTAP_SPACE),
+];
+
+/// Rules of Magic's tech file that hold for the native device: (the rule's name in its message,
+/// a Magic type that the rule must name, directly or through an alias, and our value).
+pub const MAGIC_NATIVE_RULES: [(&str, &str, i64); 7] = [
+    ("diff/tap.14", "nnfet", MV_DIFF_WIDTH),
+    ("diff/tap.15a", "nnfet", MV_DIFF_SPACE),
+    ("diff/tap.23 + diff/tap.22", "*mvndiff", THIN_THICK_DIFF_SPACE),
+    ("poly.7", "nnfet", DIFF_GATE_EXTENSION),
+    ("poly.8", "nnfet", POLY_GATE_EXTENSION),
+    ("licon.11", "nnfet", LICON_GATE_SPACE),
+    ("poly.4", "*mvndiff", POLY_DIFF_SPACE),
 ];
 
 /// Minimum areas that sky130A_mr.drc states, in nm2.
@@ -296,16 +369,19 @@ pub const KIT: &str = "sky130A";
 pub enum MosType {
     NfetLvt,
     PfetLvt,
+    /// The 3.3 V native device, thick oxide: opamp_cd's follower M9 alone.
+    NfetNvt,
 }
 
 impl MosType {
-    pub const ALL: [MosType; 2] = [MosType::NfetLvt, MosType::PfetLvt];
+    pub const ALL: [MosType; 3] = [MosType::NfetLvt, MosType::PfetLvt, MosType::NfetNvt];
 
     /// The device name in a cell description.
     pub fn name(self) -> &'static str {
         match self {
             MosType::NfetLvt => "nfet_01v8_lvt",
             MosType::PfetLvt => "pfet_01v8_lvt",
+            MosType::NfetNvt => "nfet_03v3_nvt",
         }
     }
 
@@ -314,6 +390,7 @@ impl MosType {
         match self {
             MosType::NfetLvt => "sky130_fd_pr__nfet_01v8_lvt",
             MosType::PfetLvt => "sky130_fd_pr__pfet_01v8_lvt",
+            MosType::NfetNvt => "sky130_fd_pr__nfet_03v3_nvt",
         }
     }
 
@@ -322,6 +399,40 @@ impl MosType {
         match self {
             MosType::NfetLvt => "nlvt",
             MosType::PfetLvt => "plvt",
+            MosType::NfetNvt => "nvt",
+        }
+    }
+
+    /// Thick gate oxide: the segment's group carries HVI, HVNTM and LVID.
+    pub fn is_thick(self) -> bool {
+        self == MosType::NfetNvt
+    }
+
+    /// The (W, L) pairs in nm that the kit models, where it models only fixed bins.
+    pub fn bins(self) -> Option<&'static [(i64, i64)]> {
+        match self {
+            MosType::NfetNvt => Some(&NVT_BINS),
+            _ => None,
+        }
+    }
+
+    /// Least space between two segments' diffusions, with its rule.
+    pub fn diff_space(self) -> (i64, &'static str) {
+        if self.is_thick() {
+            (MV_DIFF_SPACE, "hvdifftap.15a")
+        } else {
+            (DIFF_SPACE, "difftap.3")
+        }
+    }
+
+    /// Least distance from the group's diffusion to the thin-oxide p+ or n+ tap of its guard ring
+    /// or tap rows: for thick oxide, HVI's enclosure of the diffusion and its space to the tap
+    /// (hvdifftap.22 and .23), and HVNTM's enclosure and its space to p+ tap (hvntm.3 and .6a).
+    pub fn diff_tap_space(self) -> i64 {
+        if self.is_thick() {
+            (HVI_DIFF_ENCLOSURE + HVI_DIFFTAP_SPACE).max(HVNTM_DIFF_ENCLOSURE + HVNTM_PTAP_SPACE)
+        } else {
+            DIFF_SPACE
         }
     }
 
@@ -337,6 +448,7 @@ impl MosType {
         match self {
             MosType::NfetLvt => (POLY_WIDTH, "poly.1a"),
             MosType::PfetLvt => (POLY_LVT_PMOS_LENGTH, "poly.1b"),
+            MosType::NfetNvt => (POLY_HV_LENGTH, "hvpoly.13"),
         }
     }
 
