@@ -145,7 +145,7 @@ fn frame(group: &Group) -> Frame {
         diff_y,
         top_zone_y,
         height: top_zone_y + top_tracks * TRACK_PITCH - MET2_SPACE,
-        column_pitch: group.params.diff_width() + DIFF_SPACE,
+        column_pitch: group.params.diff_width() + group.params.kind.diff_space().0,
         segment,
     }
 }
@@ -185,8 +185,9 @@ impl Frame {
     fn across(&self, columns: usize) -> i64 {
         let width = self.segment.params.diff_width();
         let right_edge = (columns as i64 - 1) * self.column_pitch + width;
-        let left = -RING_CONTACT_OFFSET;
-        let right = right_edge + RING_CONTACT_OFFSET;
+        let offset = side_clearance(self.segment.params.kind) + TAP_WIDTH / 2;
+        let left = -offset;
+        let right = right_edge + offset;
         (0..columns as i64)
             .map(|column| farthest((column * self.column_pitch, column * self.column_pitch + width), left, right))
             .max()
@@ -478,16 +479,25 @@ fn guard(group: &Group, frame: &Frame, gaps: &[usize], placed: &[Placed]) -> Res
 }
 
 // RING AND TAP ROWS
+/// From the outermost diffusion of a group, which is also its outermost drawing left and right,
+/// to the inner edge of its guard ring's sides.
+pub fn side_clearance(kind: MosType) -> i64 {
+    RING_CLEARANCE.max(kind.diff_tap_space())
+}
+
 /// Implants and LVT marker over each band of rows between tap rows, the guard ring around
 /// everything drawn so far, and the tap rows across it. Returns the ring's inside edge.
 fn ring(group: &Group, gaps: &[usize], bases: &[i64], row_diffs: &[Rect], cell: &mut Cell) -> Rect {
     let kind = group.params.kind;
-    let inner = cell.bbox().grow(RING_CLEARANCE);
+    let mut inner = cell.bbox().grow(RING_CLEARANCE);
+    if let Some(diffs) = Rect::bounding(row_diffs.iter()) {
+        inner = inner.union(&diffs.grow(kind.diff_tap_space()));
+    }
 
     let mut band_start = 0;
     for end in gaps.iter().copied().chain([row_diffs.len()]) {
         if let Some(diffs) = Rect::bounding(row_diffs[band_start..end].iter()) {
-            cell.add_all(group_implants(kind, diffs));
+            cell.add_all(group_implants(group.params, diffs));
         }
         band_start = end;
     }
@@ -956,6 +966,104 @@ mod tests {
             let ring = Rect::new(inner.x0, inner.y0, inner.x1 + step, inner.y1);
             let (shapes, _) = guard_ring(MosType::PfetLvt, ring);
             assert!(li5_breaks(&shapes).is_empty(), "ring {} nm wide: {:?}", ring.width(), li5_breaks(&shapes));
+        }
+    }
+
+    // THE NATIVE DEVICE
+    fn native(w: i64, l: i64, rows: &[&str]) -> Built {
+        let spec = PatternSpec { params: MosParams { kind: MosType::NfetNvt, w, l, fingers: 1 }, rows: rows.iter().map(|row| row.to_string()).collect() };
+        compile(&crate::primitive::array(&spec).unwrap(), "test").unwrap()
+    }
+
+    /// Six rows of twenty-four 10/0.5 segments: wider than the ring's reach and tall enough for
+    /// tap rows.
+    fn native_tall() -> Vec<String> {
+        let (edge, inside) = ("D".repeat(24), format!("D{}D", "A".repeat(22)));
+        vec![edge.clone(), inside.clone(), inside.clone(), inside.clone(), inside, edge]
+    }
+
+    fn native_cells() -> Vec<Built> {
+        vec![
+            native(4000, 500, &["DDDD", "DAAD", "DDDD"]),
+            native(420, 800, &["DDD", "DAD", "DDD"]),
+            native(10_000, 500, &native_tall().iter().map(String::as_str).collect::<Vec<_>>()),
+        ]
+    }
+
+    /// Euclidean distance between two rects, zero where they touch or overlap, as its square.
+    fn gap2(a: &Rect, b: &Rect) -> i64 {
+        let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
+        let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
+        dx * dx + dy * dy
+    }
+
+    fn keeps_apart(cell: &Cell, one: Layer, other: Layer, space: i64) {
+        for a in cell.shapes_on(one) {
+            for b in cell.shapes_on(other) {
+                if a != b {
+                    assert!(gap2(a, b) >= space * space, "{}: {} {:?} and {} {:?} are closer than {} nm", cell.name, one.name, a, other.name, b, space);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn native_group_carries_the_kits_layers_round_its_diffusion() {
+        for built in native_cells() {
+            let cell = &built.cell;
+            assert_eq!(cell.shapes_on(HVI).count(), cell.shapes_on(LVID).count());
+            for diff in cell.shapes_on(DIFF) {
+                for (layer, enclosure) in [(HVI, HVI_DIFF_ENCLOSURE), (HVNTM, HVNTM_DIFF_ENCLOSURE), (LVTN, LVTN_GATE_ENCLOSURE), (LVID, LVID_GATE_ENCLOSURE), (NSDM, IMPLANT_DIFF_ENCLOSURE)] {
+                    assert!(cell.shapes_on(layer).any(|rect| rect.contains(&diff.grow(enclosure))), "{}: {:?} lacks {} by {} nm", cell.name, diff, layer.name, enclosure);
+                }
+            }
+            // Poly must not straddle HVI (hvpoly.14)
+            for poly in cell.shapes_on(POLY) {
+                assert!(cell.shapes_on(HVI).any(|rect| rect.contains(poly)), "{}: poly {:?} leaves HVI", cell.name, poly);
+            }
+            for (layer, width) in [(HVI, HVI_WIDTH), (HVNTM, HVNTM_WIDTH)] {
+                assert!(cell.shapes_on(layer).all(|rect| rect.width().min(rect.height()) >= width), "{}: {} narrower than {}", cell.name, layer.name, width);
+            }
+            assert!(built.netlist.contains(" sky130_fd_pr__nfet_03v3_nvt W="), "{}", built.netlist);
+        }
+    }
+
+    #[test]
+    fn native_group_keeps_its_spacing_to_thin_oxide_taps() {
+        for built in native_cells() {
+            let cell = &built.cell;
+            keeps_apart(cell, HVI, TAP, HVI_DIFFTAP_SPACE);
+            keeps_apart(cell, HVNTM, TAP, HVNTM_PTAP_SPACE);
+            keeps_apart(cell, DIFF, TAP, THIN_THICK_DIFF_SPACE);
+            keeps_apart(cell, HVI, HVI, HVI_SPACE);
+            keeps_apart(cell, HVNTM, HVNTM, HVNTM_SPACE);
+            keeps_apart(cell, DIFF, DIFF, MV_DIFF_SPACE);
+        }
+    }
+
+    #[test]
+    fn tall_native_group_gets_tap_rows_between_its_bands() {
+        let built = native(10_000, 500, &native_tall().iter().map(String::as_str).collect::<Vec<_>>());
+        let ring_and_rows = built.cell.shapes_on(TAP).filter(|tap| tap.height() == TAP_WIDTH && tap.width() > 15_000).count();
+        assert!(ring_and_rows > 2, "no tap row in {}", built.cell.name);
+        assert_eq!(built.cell.shapes_on(HVI).count(), ring_and_rows - 1, "one HVI band between each two taps");
+    }
+
+    #[test]
+    fn native_segments_stand_further_apart_than_thin_ones() {
+        let frame_of = |kind: MosType| frame(&crate::primitive::array(&PatternSpec { params: MosParams { kind, w: 4000, l: 500, fingers: 1 }, rows: vec!["DDD".into(), "DAD".into(), "DDD".into()] }).unwrap());
+        let (thin, thick) = (frame_of(MosType::NfetLvt), frame_of(MosType::NfetNvt));
+        assert_eq!(thick.column_pitch - thin.column_pitch, MV_DIFF_SPACE - DIFF_SPACE);
+        // One column: the ring's contacts on either side each move out by the extra clearance
+        assert_eq!(thick.across(1) - thin.across(1), side_clearance(MosType::NfetNvt) - RING_CLEARANCE);
+        assert_eq!(side_clearance(MosType::NfetNvt), 370);
+    }
+
+    #[test]
+    fn thin_groups_draw_no_thick_oxide() {
+        let built = compile(&pair(3000, 1, &["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]), "test").unwrap();
+        for layer in [HVI, HVNTM, LVID] {
+            assert_eq!(built.cell.shapes_on(layer).count(), 0, "{}", layer.name);
         }
     }
 }

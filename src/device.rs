@@ -170,7 +170,11 @@ pub fn mos_segment(params: MosParams) -> Segment {
 
     // Source and drain columns
     let mut straps = Vec::new();
-    let licon_cuts = cut_row(LICON_DIFF_ENCLOSURE, w - LICON_DIFF_ENCLOSURE, LICON_SIZE, LICON_SPACE);
+    // Magic's licon.5c counts a thin-oxide gate as diffusion around a contact but not a native
+    // one, so a native segment's contacts keep licon.5c along the column too, as the kit's
+    // generator draws them (diff_surround).
+    let column_end = if params.kind.is_thick() { LICON_DIFF_ENCLOSURE_ONE } else { LICON_DIFF_ENCLOSURE };
+    let licon_cuts = cut_row(column_end, w - column_end, LICON_SIZE, LICON_SPACE);
     let li_y0 = licon_cuts[0] - LI_LICON_ENCLOSURE_ONE;
     let li_y1 = licon_cuts[licon_cuts.len() - 1] + LICON_SIZE + LI_LICON_ENCLOSURE_ONE;
     let mcon_cuts = cut_row(li_y0, li_y1, MCON_SIZE, MCON_SPACE);
@@ -204,9 +208,14 @@ pub fn mos_segment(params: MosParams) -> Segment {
     }
 }
 
-/// Implants and the LVT marker over a group of segments whose diffusions span `diffs`.
-pub fn group_implants(kind: MosType, diffs: Rect) -> Vec<Shape> {
-    vec![
+/// Implants and the LVT marker over a group of segments whose diffusions span `diffs`. The
+/// native device's group also carries the thick oxide (HVI), the MV n-diffusion's tip implant
+/// (HVNTM) and the native FET's ID mark (LVID), as Magic writes them for nfet_03v3_nvt; its
+/// LVTN is the native implant. Poly must not straddle HVI (hvpoly.14), so HVI covers the poly
+/// of every segment, its end caps and bars included, with HVI's enclosure of the diffusion.
+pub fn group_implants(params: MosParams, diffs: Rect) -> Vec<Shape> {
+    let kind = params.kind;
+    let mut shapes = vec![
         Shape {
             layer: kind.diff_implant(),
             rect: diffs.grow(IMPLANT_DIFF_ENCLOSURE),
@@ -215,7 +224,14 @@ pub fn group_implants(kind: MosType, diffs: Rect) -> Vec<Shape> {
             layer: LVTN,
             rect: diffs.grow(LVTN_GATE_ENCLOSURE),
         },
-    ]
+    ];
+    if kind.is_thick() {
+        let poly = Rect::new(diffs.x0, diffs.y0 + params.bottom_extent(), diffs.x1, diffs.y1 - params.w + params.top_extent());
+        shapes.push(Shape { layer: HVI, rect: poly.union(&diffs).grow(HVI_DIFF_ENCLOSURE) });
+        shapes.push(Shape { layer: HVNTM, rect: diffs.grow(HVNTM_DIFF_ENCLOSURE) });
+        shapes.push(Shape { layer: LVID, rect: diffs.grow(LVID_GATE_ENCLOSURE) });
+    }
+    shapes
 }
 
 // TAPS
@@ -440,6 +456,31 @@ mod tests {
         assert_eq!(junctions.drain_perimeter, junctions.source_perimeter);
         let two = params(8000, 2000, 2).junctions();
         assert_eq!((two.source_area, two.drain_area), (2 * 285 * 8000, 280 * 8000));
+    }
+
+    /// Magic's licon.5c does not count a native gate as diffusion round a contact, so the
+    /// native columns keep it at their ends; thin ones keep licon.5a there.
+    #[test]
+    fn native_contacts_keep_licon_5c_along_their_column() {
+        for (kind, end) in [(MosType::NfetNvt, LICON_DIFF_ENCLOSURE_ONE), (MosType::NfetLvt, LICON_DIFF_ENCLOSURE)] {
+            for w in [420, 700, 1000, 4000, 10_000] {
+                let segment = mos_segment(MosParams { kind, w, l: 500, fingers: 1 });
+                let cuts: Vec<&Rect> = segment.shapes.iter().filter(|shape| shape.layer == LICON && shape.rect.y1 <= w).map(|shape| &shape.rect).collect();
+                let low = cuts.iter().map(|cut| cut.y0).min().unwrap();
+                let high = cuts.iter().map(|cut| cut.y1).max().unwrap();
+                assert!(low >= end && w - high >= end, "{:?} w {}: cuts from {} to {}", kind, w, low, high);
+                if w >= 1000 {
+                    assert!(low - end < LICON_SIZE + LICON_SPACE, "{:?} w {}: first cut at {}", kind, w, low);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn native_junctions_are_drawn_as_thin_ones() {
+        let thick = MosParams { kind: MosType::NfetNvt, w: 4000, l: 500, fingers: 1 }.junctions();
+        assert_eq!(thick, params(4000, 500, 1).junctions());
+        assert_eq!((thick.drain_area, thick.drain_perimeter), (1_140_000, 8570));
     }
 
     #[test]
