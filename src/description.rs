@@ -5,6 +5,7 @@ use std::path::Path;
 use toml::{Table, Value};
 
 use crate::compiler::compile;
+use crate::geom::microns;
 use crate::layout::Built;
 use crate::device::{MimParams, MosParams, Passive, ResParams, MIM_MAX_UNITS, RES_MAX_SEGMENTS};
 use crate::primitive::{array, ccpair, interdigitated, mirror, source_pair, PatternSpec};
@@ -87,6 +88,30 @@ fn mos_type(file: &str, field: &str, device: &str) -> Result<MosType, String> {
     })
 }
 
+/// A size that the kit models, where it models only fixed bins. `field` names the cell, whose
+/// `w` or `l` is blamed: `l` when no bin has that length, else `w`.
+fn in_bins(file: &str, field: &str, kind: MosType, w: i64, l: i64) -> Result<(), String> {
+    let Some(bins) = kind.bins() else {
+        return Ok(());
+    };
+    if bins.contains(&(w, l)) {
+        return Ok(());
+    }
+    let key = if bins.iter().any(|(_, length)| *length == l) { "w" } else { "l" };
+    let listed: Vec<String> = bins.iter().map(|(width, length)| format!("{}/{}", microns(*width), microns(*length))).collect();
+    Err(field_error(
+        file,
+        &if field.is_empty() { key.to_string() } else { format!("{}.{}", field, key) },
+        format!(
+            "W {} um and L {} um is no bin of the kit's model for {}, which holds W/L in um of {} only",
+            microns(w),
+            microns(l),
+            kind.name(),
+            listed.join(", ")
+        ),
+    ))
+}
+
 fn fingers_error(file: &str, field: &str, found: impl std::fmt::Display) -> String {
     field_error(file, field, format!("must be a whole number from 1 to 64, found {}", found))
 }
@@ -103,6 +128,7 @@ pub fn segment(source: &str, device: &str, w: &str, l: &str, fingers: &str) -> R
     };
     let w = length("w", w, kind.min_width(), "transistor width")?;
     let l = length("l", l, kind.min_length(), &format!("gate length for {}", kind.name()))?;
+    in_bins(source, "", kind, w, l)?;
     let fingers = fingers
         .parse::<i64>()
         .ok()
@@ -138,6 +164,7 @@ fn parse_cell(file: &str, index: usize, value: &Value) -> Result<CellSpec, Strin
 
     let w = sized(file, &field, table, "w", kind.min_width(), "transistor width")?;
     let l = sized(file, &field, table, "l", kind.min_length(), &format!("gate length for {}", kind.name()))?;
+    in_bins(file, &field, kind, w, l)?;
 
     let fingers_field = format!("{}.fingers", field);
     let fingers = match table.get("fingers") {

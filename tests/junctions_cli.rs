@@ -63,3 +63,37 @@ fn garbled_arguments_fail() {
         assert!(stderr.contains(message), "{:?}: {}", arguments, stderr);
     }
 }
+
+// THE NATIVE DEVICE
+// M9's 4/0.5 segment: the columns are drawn as for the lvt devices, 0.285 x 4 = 1.14 um2 and
+// 2 x (0.285 + 4) = 8.57 um on each terminal.
+#[test]
+fn native_follower_segment() {
+    assert_eq!(junctions(&["nfet_03v3_nvt", "4", "0.5"]), (true, "AD=1.14 AS=1.14 PD=8.57 PS=8.57\n".to_string(), String::new()));
+}
+
+#[test]
+fn native_segment_at_its_longest_bin() {
+    assert_eq!(junctions(&["nfet_03v3_nvt", "0.42", "0.8"]).1, "AD=0.1197 AS=0.1197 PD=1.41 PS=1.41\n");
+}
+
+#[test]
+fn native_sizes_outside_the_bins_fail() {
+    for (arguments, message) in [
+        (["nfet_03v3_nvt", "4.005", "0.5"], "lattice junctions: w: W 4.005 um and L 0.5 um is no bin of the kit's model for nfet_03v3_nvt, which holds W/L in um of 0.42/0.5, 0.7/0.5, 1/0.5, 4/0.5, 10/0.5, 0.42/0.6, 0.7/0.6, 1/0.6, 0.42/0.8 only"),
+        (["nfet_03v3_nvt", "4", "0.505"], "lattice junctions: l: W 4 um and L 0.505 um is no bin"),
+        (["nfet_03v3_nvt", "1.005", "0.6"], "lattice junctions: w: W 1.005 um and L 0.6 um is no bin"),
+        (["nfet_03v3_nvt", "0.42", "0.45"], "lattice junctions: l: 450 nm is below the minimum gate length for nfet_03v3_nvt of 500 nm (hvpoly.13)"),
+    ] {
+        let (ok, stdout, stderr) = junctions(&arguments);
+        assert!(!ok && stdout.is_empty(), "{:?}", arguments);
+        assert!(stderr.contains(message), "{:?}: {}", arguments, stderr);
+    }
+}
+
+#[test]
+fn unmodelled_device_name_fails() {
+    let (ok, stdout, stderr) = junctions(&["nfet_02v5_nvt", "4", "0.5"]);
+    assert!(!ok && stdout.is_empty());
+    assert!(stderr.contains("device: unknown device 'nfet_02v5_nvt' (known: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt)"), "{}", stderr);
+}

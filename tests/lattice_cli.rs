@@ -219,3 +219,45 @@ fn source_pair_off_centroid_fails() {
         stderr
     );
 }
+
+// THE NATIVE DEVICE
+const NVT_BINS: &str = "0.42/0.5, 0.7/0.5, 1/0.5, 4/0.5, 10/0.5, 0.42/0.6, 0.7/0.6, 1/0.6, 0.42/0.8";
+
+#[test]
+fn native_cells_at_the_kits_bins_build() {
+    let (ok, stderr, out) = build("nvt_bins.toml");
+    assert!(ok, "{}", stderr);
+    for (name, instance) in [
+        ("array_nvt_w4000_l500_nf1_1x2", "XA2 DA GA S VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1"),
+        ("array_nvt_w700_l600_nf1_1x1", "XA1 DA GA S VSS sky130_fd_pr__nfet_03v3_nvt W=0.7 L=0.6 nf=1"),
+    ] {
+        let netlist = std::fs::read_to_string(out.join(format!("spice/{}.spice", name))).unwrap();
+        assert!(netlist.contains(instance), "{}", netlist);
+        assert!(out.join(format!("gds/{}.gds", name)).exists());
+    }
+}
+
+#[test]
+fn native_width_just_past_a_bin_fails() {
+    refuses("nvt_w_past_bin.toml", "cell[1].w", &format!("W 4.005 um and L 0.5 um is no bin of the kit's model for nfet_03v3_nvt, which holds W/L in um of {} only", NVT_BINS));
+}
+
+#[test]
+fn native_length_just_past_a_bin_fails() {
+    refuses("nvt_l_past_bin.toml", "cell[1].l", &format!("W 4 um and L 0.505 um is no bin of the kit's model for nfet_03v3_nvt, which holds W/L in um of {} only", NVT_BINS));
+}
+
+#[test]
+fn native_width_just_past_the_widest_bin_at_600_nm_fails() {
+    refuses("nvt_w_past_l600_bins.toml", "cell[1].w", "W 1.005 um and L 0.6 um is no bin of the kit's model for nfet_03v3_nvt");
+}
+
+#[test]
+fn native_length_below_minimum_fails() {
+    refuses("nvt_l_below_minimum.toml", "cell[1].l", "495 nm is below the minimum gate length for nfet_03v3_nvt of 500 nm (hvpoly.13)");
+}
+
+#[test]
+fn unmodelled_device_fails() {
+    refuses("unknown_native_device.toml", "cell[0].device", "unknown device 'nfet_02v5_nvt' (known: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt)");
+}
