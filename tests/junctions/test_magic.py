@@ -17,10 +17,12 @@ CELLS = {
     "ccpair_plvt_w4000_l2000_nf1_4x8": ("pfet_01v8_lvt", "4", "2", 1, {"A": ("DA", "GA", "S", 16), "B": ("DB", "GB", "S", 16)}),
     "array_plvt_w8000_l1000_nf1_2x4": ("pfet_01v8_lvt", "8", "1", 1, {"A": ("DA", "GA", "S", 8)}),
     "ccpair_nlvt_w8000_l2000_nf3_4x4": ("nfet_01v8_lvt", "8", "2", 3, {"A": ("DA", "GA", "S", 8), "B": ("DB", "GB", "S", 8)}),
+    "array_nvt_w4000_l500_nf1_1x2": ("nfet_03v3_nvt", "4", "0.5", 1, {"A": ("DA", "GA", "S", 2)}),
+    "array_nvt_w420_l800_nf1_1x1": ("nfet_03v3_nvt", "0.42", "0.8", 1, {"A": ("DA", "GA", "S", 1)}),
 }
 # Magic prints two decimals per finger
 TOLERANCE = 0.006
-DEVICE_LINE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__[np]fet_01v8_lvt (.*)$")
+DEVICE_LINE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(?:[np]fet_01v8_lvt|nfet_03v3_nvt) (.*)$")
 FIGURES = ("ad", "as", "pd", "ps")
 
 
@@ -74,6 +76,14 @@ def extracted(text, drain, gate, source):
 class Parsing(unittest.TestCase):
     LINE = "X1 DA__l1 GA__l2 S__l3 VSS__l0 sky130_fd_pr__nfet_01v8_lvt ad=1.12 pd=8.28 as=2.28 ps=16.57 w=8 l=2"
 
+    def test_native_device_line(self):
+        line = self.LINE.replace("nfet_01v8_lvt", "nfet_03v3_nvt")
+        self.assertEqual(extracted(line, "DA", "GA", "S")[1], 1)
+
+    def test_other_device_is_not_read(self):
+        with self.assertRaisesRegex(Failure, "no finger has its gate on GA"):
+            extracted(self.LINE.replace("nfet_01v8_lvt", "nfet_05v0_nvt"), "DA", "GA", "S")
+
     def test_drain_and_source_either_way(self):
         swapped = "X2 S__l3 GA__l2 DA__l1 VSS__l0 sky130_fd_pr__nfet_01v8_lvt ad=2.28 pd=16.57 as=1.12 ps=8.28 w=8 l=2"
         for line in (self.LINE, swapped):
@@ -108,6 +118,10 @@ class Magic(unittest.TestCase):
     # By hand, a 5/1.2 segment: 0.285 um of diffusion each side, 0.285 x 5 = 1.425 um2, 2 x (0.285 + 5) = 10.57 um
     def test_hand_value_of_the_input_pair_segment(self):
         self.assertEqual(printed("nfet_01v8_lvt", "5", "1.2", 1), {"ad": 1.425, "as": 1.425, "pd": 10.57, "ps": 10.57})
+
+    # By hand, M9's 4/0.5 native segment: 0.285 x 4 = 1.14 um2 and 2 x (0.285 + 4) = 8.57 um
+    def test_hand_value_of_the_native_follower_segment(self):
+        self.assertEqual(printed("nfet_03v3_nvt", "4", "0.5", 1), {"ad": 1.14, "as": 1.14, "pd": 8.57, "ps": 8.57})
 
     def test_every_device_as_magic_extracts_it(self):
         for cell, (device, w, l, fingers, devices) in CELLS.items():
