@@ -155,6 +155,32 @@ X30 da30 g30 0 0 array_nlvt_w10000_l10000_nf1_3x4
 Vma30 g30 da30 0
 Ibias30 0 g30 12u
 
+* OPAMP_CD'S GROUPS
+X31 da31 g31 db31 g31 0 0 ccpair_nlvt_w6000_l2000_nf1_2x12
+Vma31 g31 da31 0
+Vmb31 g31 db31 0
+Ibias31 0 g31 24u
+
+X32 da32 db32 dc32 de32 g32 0 mirror_nlvt_w4000_l3000_nf1_r4_12_8_24_4x12
+Vma32 g32 da32 0
+Vmb32 g32 db32 0
+Vmc32 g32 dc32 0
+Vme32 g32 de32 0
+Ibias32 0 g32 48u
+
+X33 da33 g33 vdd vdd array_plvt_w8000_l3000_nf1_1x4
+Vma33 da33 g33 0
+Ibias33 g33 0 4u
+
+* OPAMP_CD'S NATIVE FOLLOWER, AND THE NATIVE DEVICE AT A SECOND BIN
+X34 da34 g34 0 0 array_nvt_w4000_l500_nf1_2x5
+Vma34 g34 da34 0
+Ibias34 0 g34 10u
+
+X35 da35 g35 0 0 array_nvt_w420_l800_nf1_1x1
+Vma35 g35 da35 0
+Ibias35 0 g35 1u
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -162,9 +188,9 @@ Vsupply vdd 0 {vdd}
 set num_threads=1
 op
 
-* DEVICES: drain current and segment count, grouped as X1 to X30
-let current = vector(56)
-let segments = vector(56)
+* DEVICES: drain current and segment count, grouped as X1 to X35
+let current = vector(65)
+let segments = vector(65)
 let current[0] = i(vma1)
 let current[1] = i(vmb1)
 let current[2] = i(vma2)
@@ -221,6 +247,15 @@ let current[52] = i(vma27)
 let current[53] = i(vma28)
 let current[54] = i(vma29)
 let current[55] = i(vma30)
+let current[56] = i(vma31)
+let current[57] = i(vmb31)
+let current[58] = i(vma32)
+let current[59] = i(vmb32)
+let current[60] = i(vmc32)
+let current[61] = i(vme32)
+let current[62] = i(vma33)
+let current[63] = i(vma34)
+let current[64] = i(vma35)
 let segments[0] = 8
 let segments[1] = 8
 let segments[2] = 8
@@ -277,10 +312,19 @@ let segments[52] = 2
 let segments[53] = 1
 let segments[54] = 1
 let segments[55] = 12
+let segments[56] = 12
+let segments[57] = 12
+let segments[58] = 4
+let segments[59] = 12
+let segments[60] = 8
+let segments[61] = 24
+let segments[62] = 4
+let segments[63] = 10
+let segments[64] = 1
 
 * GROUP TOTALS, per device
-let group_current = vector(56)
-let group_segments = vector(56)
+let group_current = vector(65)
+let group_segments = vector(65)
 let group_current[0] = current[0] + current[1]
 let group_current[1] = group_current[0]
 let group_current[2] = current[2] + current[3]
@@ -337,6 +381,15 @@ let group_current[52] = current[52]
 let group_current[53] = current[53]
 let group_current[54] = current[54]
 let group_current[55] = current[55]
+let group_current[56] = current[56] + current[57]
+let group_current[57] = group_current[56]
+let group_current[58] = current[58] + current[59] + current[60] + current[61]
+let group_current[59] = group_current[58]
+let group_current[60] = group_current[58]
+let group_current[61] = group_current[58]
+let group_current[62] = current[62]
+let group_current[63] = current[63]
+let group_current[64] = current[64]
 let group_segments[0] = 16
 let group_segments[1] = 16
 let group_segments[2] = 16
@@ -393,6 +446,15 @@ let group_segments[52] = 2
 let group_segments[53] = 1
 let group_segments[54] = 1
 let group_segments[55] = 12
+let group_segments[56] = 24
+let group_segments[57] = 24
+let group_segments[58] = 48
+let group_segments[59] = 48
+let group_segments[60] = 48
+let group_segments[61] = 48
+let group_segments[62] = 4
+let group_segments[63] = 10
+let group_segments[64] = 1
 
 * ERROR PER DEVICE
 let error = 100 * abs(current / (group_current * segments / group_segments) - 1)
@@ -429,6 +491,11 @@ let error_array_plvt_w2000_l4000_nf1_1x2_pct = vecmax(error[52,52])
 let error_array_plvt_w420_l20000_nf1_1x1_pct = vecmax(error[53,53])
 let error_array_nlvt_w420_l1000_nf1_1x1_pct = vecmax(error[54,54])
 let error_array_nlvt_w10000_l10000_nf1_3x4_pct = vecmax(error[55,55])
+let error_ccpair_nlvt_w6000_l2000_nf1_2x12_pct = vecmax(error[56,57])
+let error_mirror_nlvt_w4000_l3000_nf1_r4_12_8_24_4x12_pct = vecmax(error[58,61])
+let error_array_plvt_w8000_l3000_nf1_1x4_pct = vecmax(error[62,62])
+let error_array_nvt_w4000_l500_nf1_2x5_pct = vecmax(error[63,63])
+let error_array_nvt_w420_l800_nf1_1x1_pct = vecmax(error[64,64])
 let worst_error_pct = vecmax(error)
 let segment_current_min_ua = vecmin(segment_current)
 let segment_current_max_ua = vecmax(segment_current)
@@ -463,6 +530,11 @@ print error_array_plvt_w2000_l4000_nf1_1x2_pct
 print error_array_plvt_w420_l20000_nf1_1x1_pct
 print error_array_nlvt_w420_l1000_nf1_1x1_pct
 print error_array_nlvt_w10000_l10000_nf1_3x4_pct
+print error_ccpair_nlvt_w6000_l2000_nf1_2x12_pct
+print error_mirror_nlvt_w4000_l3000_nf1_r4_12_8_24_4x12_pct
+print error_array_plvt_w8000_l3000_nf1_1x4_pct
+print error_array_nvt_w4000_l500_nf1_2x5_pct
+print error_array_nvt_w420_l800_nf1_1x1_pct
 print worst_error_pct
 print segment_current_min_ua
 print segment_current_max_ua
