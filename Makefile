@@ -71,17 +71,23 @@ test-rings:
 test-devices:
 	$(PYTHON) tests/devices/test_devices.py
 
-# The op amp's and its generator's netlists as their scripts write them, and every transistor an lvt device with L of at least 0.35 um
+# Both op amps' and the generator's netlists and opamp_cd's benches as their scripts write them, and every
+# transistor an lvt device with L of at least 0.35 um but opamp_cd's native follower
 check-devices: $(LATTICE)
-	mkdir -p build
+	mkdir -p build/benches/opamp_cd
 	$(PYTHON) schematic/opamp.py build/opamp.spice
 	cmp build/opamp.spice schematic/opamp.spice
+	$(PYTHON) schematic/opamp_cd.py build/opamp_cd.spice
+	cmp build/opamp_cd.spice schematic/opamp_cd.spice
 	$(PYTHON) schematic/opamp_bias.py build/opamp_bias.spice
 	cmp build/opamp_bias.spice schematic/opamp_bias.spice
+	$(PYTHON) benches/opamp_cd/write.py build/benches/opamp_cd
+	for bench in build/benches/opamp_cd/*.sp; do cmp $$bench benches/opamp_cd/$$(basename $$bench) || exit 1; done
 	$(PYTHON) check/devices.py opamp schematic/opamp.spice schematic/opamp_bias.spice
+	$(PYTHON) check/devices.py opamp_cd schematic/opamp_cd.spice schematic/opamp_bias.spice
 
 # The matching check on every gallery cell that has a match file, and on both blocks
-GALLERY_MATCHES := $(filter-out schematic/opamp.match schematic/opamp_bias.match,$(wildcard schematic/*.match))
+GALLERY_MATCHES := $(filter-out schematic/opamp.match schematic/opamp_cd.match schematic/opamp_bias.match,$(wildcard schematic/*.match))
 
 check-matching: cells blocks
 	@status=0; for match in $(GALLERY_MATCHES); do \

@@ -161,16 +161,16 @@ Vma31 g31 da31 0
 Vmb31 g31 db31 0
 Ibias31 0 g31 24u
 
-X32 da32 db32 dc32 de32 g32 0 mirror_nlvt_w4000_l3000_nf1_r4_12_8_24_4x12
+X32 da32 db32 dc32 de32 g32 0 mirror_nlvt_w4000_l3000_nf1_r4_12_12_24_4x13
 Vma32 g32 da32 0
 Vmb32 g32 db32 0
 Vmc32 g32 dc32 0
 Vme32 g32 de32 0
-Ibias32 0 g32 48u
+Ibias32 0 g32 52u
 
-X33 da33 g33 vdd vdd array_plvt_w8000_l3000_nf1_1x4
+X33 da33 g33 vdd vdd array_plvt_w8000_l1000_nf1_1x2
 Vma33 da33 g33 0
-Ibias33 g33 0 4u
+Ibias33 g33 0 2u
 
 * OPAMP_CD'S NATIVE FOLLOWER, AND THE NATIVE DEVICE AT A SECOND BIN
 X34 da34 g34 0 0 array_nvt_w4000_l500_nf1_2x5
@@ -316,9 +316,9 @@ let segments[56] = 12
 let segments[57] = 12
 let segments[58] = 4
 let segments[59] = 12
-let segments[60] = 8
+let segments[60] = 12
 let segments[61] = 24
-let segments[62] = 4
+let segments[62] = 2
 let segments[63] = 10
 let segments[64] = 1
 
@@ -448,11 +448,11 @@ let group_segments[54] = 1
 let group_segments[55] = 12
 let group_segments[56] = 24
 let group_segments[57] = 24
-let group_segments[58] = 48
-let group_segments[59] = 48
-let group_segments[60] = 48
-let group_segments[61] = 48
-let group_segments[62] = 4
+let group_segments[58] = 52
+let group_segments[59] = 52
+let group_segments[60] = 52
+let group_segments[61] = 52
+let group_segments[62] = 2
 let group_segments[63] = 10
 let group_segments[64] = 1
 
@@ -492,8 +492,8 @@ let error_array_plvt_w420_l20000_nf1_1x1_pct = vecmax(error[53,53])
 let error_array_nlvt_w420_l1000_nf1_1x1_pct = vecmax(error[54,54])
 let error_array_nlvt_w10000_l10000_nf1_3x4_pct = vecmax(error[55,55])
 let error_ccpair_nlvt_w6000_l2000_nf1_2x12_pct = vecmax(error[56,57])
-let error_mirror_nlvt_w4000_l3000_nf1_r4_12_8_24_4x12_pct = vecmax(error[58,61])
-let error_array_plvt_w8000_l3000_nf1_1x4_pct = vecmax(error[62,62])
+let error_mirror_nlvt_w4000_l3000_nf1_r4_12_12_24_4x13_pct = vecmax(error[58,61])
+let error_array_plvt_w8000_l1000_nf1_1x2_pct = vecmax(error[62,62])
 let error_array_nvt_w4000_l500_nf1_2x5_pct = vecmax(error[63,63])
 let error_array_nvt_w420_l800_nf1_1x1_pct = vecmax(error[64,64])
 let worst_error_pct = vecmax(error)
@@ -531,8 +531,8 @@ print error_array_plvt_w420_l20000_nf1_1x1_pct
 print error_array_nlvt_w420_l1000_nf1_1x1_pct
 print error_array_nlvt_w10000_l10000_nf1_3x4_pct
 print error_ccpair_nlvt_w6000_l2000_nf1_2x12_pct
-print error_mirror_nlvt_w4000_l3000_nf1_r4_12_8_24_4x12_pct
-print error_array_plvt_w8000_l3000_nf1_1x4_pct
+print error_mirror_nlvt_w4000_l3000_nf1_r4_12_12_24_4x13_pct
+print error_array_plvt_w8000_l1000_nf1_1x2_pct
 print error_array_nvt_w4000_l500_nf1_2x5_pct
 print error_array_nvt_w420_l800_nf1_1x1_pct
 print worst_error_pct

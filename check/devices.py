@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Checks that a schematic hierarchy holds only the allowed kit devices, its transistors at L of 0.35 um or more."""
+"""Checks that a schematic hierarchy holds only the allowed kit devices, its transistors at L of 0.35 um or more,
+and the native follower only where it is allowed."""
 
 import re
 import sys
@@ -11,7 +12,12 @@ L_MIN_UM = Decimal("0.35")
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
+NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 KIT_PREFIX = "sky130_fd_pr__"
+
+# The native device is opamp_cd's follower M9 and nothing else. The kit models it from L = 0.5 um.
+NATIVE_PLACES = {("opamp_cd", "XM9")}
+NATIVE_L_MIN_UM = Decimal("0.5")
 
 
 @dataclass(frozen=True)
@@ -28,6 +34,7 @@ class Kit:
 KIT = {
     NFET: Kit(4, ("w", "l"), ("nf", "m", "ad", "as", "pd", "ps"), True),
     PFET: Kit(4, ("w", "l"), ("nf", "m", "ad", "as", "pd", "ps"), True),
+    NATIVE: Kit(4, ("w", "l"), ("nf", "m", "ad", "as", "pd", "ps"), True),
     "sky130_fd_pr__cap_mim_m3_1": Kit(2, ("w", "l"), ("m",), False),
     "sky130_fd_pr__res_high_po_0p35": Kit(3, ("l",), ("m",), False),
 }
@@ -201,15 +208,25 @@ def read(path, subckts, problems):
         instances.add(call.name.lower())
         current.calls.append(call)
         if call.target.lower() in KIT:
-            check_kit(call, KIT[call.target.lower()], problems)
+            check_kit(call, KIT[call.target.lower()], problems, current.name)
 
     if current is not None:
         problems.append(f"{current.where}: .subckt {current.name} has no .ends")
 
 
 # DEVICE RULES
-def check_kit(call, kit, problems):
+def native_place(owner, name):
+    """The (subckt, device) whose segment instance this is, XM9_3 being a segment of XM9."""
+    match = re.fullmatch(r"(\w+?)_\d+", name)
+    return owner.lower(), (match.group(1) if match else name).upper()
+
+
+def check_kit(call, kit, problems, owner):
     device = call.target.lower()
+    if device == NATIVE and native_place(owner, call.name) not in {(subckt, name.upper()) for subckt, name in NATIVE_PLACES}:
+        allowed = ", ".join(f"{name} in {subckt}" for subckt, name in sorted(NATIVE_PLACES))
+        problems.append(f"{call.where}: {call.name} in {owner} is a {NATIVE}, which is allowed only as {allowed}")
+        return
     if len(call.nodes) != kit.ports:
         problems.append(f"{call.where}: {call.name} has {len(call.nodes)} nodes, {device} has {kit.ports} ports")
         return
@@ -229,8 +246,9 @@ def check_kit(call, kit, problems):
             problems.append(f"{call.where}: {call.name} {key.upper()}={value} must be positive")
             return
     if kit.transistor:
-        if call.params["l"] < L_MIN_UM:
-            problems.append(f"{call.where}: {call.name} L={call.params['l']} um is below {L_MIN_UM} um")
+        least = NATIVE_L_MIN_UM if device == NATIVE else L_MIN_UM
+        if call.params["l"] < least:
+            problems.append(f"{call.where}: {call.name} L={call.params['l']} um is below {least} um")
             return
         call.segments = int(call.params.get("m", 1))
 
@@ -264,7 +282,7 @@ def tally(subckt, subckts, active, memo, problems):
     if key in memo:
         return memo[key]
     active.add(key)
-    counts = {NFET: 0, PFET: 0}
+    counts = {NFET: 0, PFET: 0, NATIVE: 0}
     least = None
     for call in subckt.calls:
         target = call.target.lower()
@@ -304,7 +322,8 @@ def run(top, paths):
     if least is None:
         return [f"{subckts[top.lower()].where}: subckt {top} holds no transistor"], None
     length, call, owner = least
-    summary = (f"{top} PASS: segments {counts[NFET]} {NFET}, {counts[PFET]} {PFET}, least L "
+    native = f", {counts[NATIVE]} {NATIVE}" if counts[NATIVE] else ""
+    summary = (f"{top} PASS: segments {counts[NFET]} {NFET}, {counts[PFET]} {PFET}{native}, least L "
                f"{length.normalize():f} um ({call.name} in {owner.name}, {call.where})")
     return problems, summary
 

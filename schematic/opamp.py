@@ -65,11 +65,9 @@ def segments(name, model, drain, gate, source, body, width, length, count):
             for index in range(1, count + 1)]
 
 
-def netlist(devices=DEVICES, cc_plates=CC_PLATES, rz_strips=RZ_STRIPS):
-    lines = [
-        "* two-stage Miller op amp with its bias generator, written by schematic/opamp.py",
-        ".subckt opamp VDD VSS INP INN OUT",
-    ]
+def body(devices, cc_plates, rz_strips, cc_plate_um=CC_PLATE_UM, rz_strip_um=RZ_STRIP_UM, cc_node="OUT"):
+    """The lines between the .subckt line and .ends: the segments, Rz and Cc from N2 to `cc_node`, and the generator."""
+    lines = []
     for group, rows in devices.items():
         lines += ["", f"* {group}"]
         for row in rows:
@@ -77,10 +75,19 @@ def netlist(devices=DEVICES, cc_plates=CC_PLATES, rz_strips=RZ_STRIPS):
 
     lines += ["", "* COMPENSATION"]
     lines += [f"XRz_{index} {'N2' if index == 1 else f'RZ{index - 1}'} {'Z' if index == rz_strips else f'RZ{index}'}"
-              f" VSS {POLY} L={RZ_STRIP_UM:g}" for index in range(1, rz_strips + 1)]
-    lines += [f"XCc_{index} Z OUT {MIM} W={CC_PLATE_UM:g} L={CC_PLATE_UM:g}" for index in range(1, cc_plates + 1)]
+              f" VSS {POLY} L={rz_strip_um:g}" for index in range(1, rz_strips + 1)]
+    lines += [f"XCc_{index} Z {cc_node} {MIM} W={cc_plate_um:g} L={cc_plate_um:g}" for index in range(1, cc_plates + 1)]
 
-    lines += ["", "* BIAS GENERATOR", "XB VDD VSS NBIAS opamp_bias", ".ends"]
+    lines += ["", "* BIAS GENERATOR", "XB VDD VSS NBIAS opamp_bias"]
+    return lines
+
+
+def netlist(devices=DEVICES, cc_plates=CC_PLATES, rz_strips=RZ_STRIPS):
+    lines = [
+        "* two-stage Miller op amp with its bias generator, written by schematic/opamp.py",
+        ".subckt opamp VDD VSS INP INN OUT",
+    ]
+    lines += body(devices, cc_plates, rz_strips) + [".ends"]
     return "\n".join(lines) + "\n"
 
 

@@ -13,6 +13,7 @@ CHECK = ROOT / "check" / "devices.py"
 CASES = ROOT / "tests" / "cases" / "devices"
 OPAMP = ROOT / "schematic" / "opamp.spice"
 OPAMP_BIAS = ROOT / "schematic" / "opamp_bias.spice"
+OPAMP_CD = ROOT / "schematic" / "opamp_cd.spice"
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -121,6 +122,29 @@ class Devices(Checked):
 
     def test_subckt_named_as_kit_device(self):
         self.assertFails(self.case("kit_name_subckt"), 6, "kit device")
+
+
+# NATIVE FOLLOWER
+class Native(Checked):
+    def test_follower_of_opamp_cd_passes(self):
+        line = self.assertPasses("opamp_cd", self.case("native_follower"))
+        self.assertIn("1 sky130_fd_pr__pfet_01v8_lvt, 2 sky130_fd_pr__nfet_03v3_nvt, least L 0.5 um (XM9_1 in opamp_cd", line)
+
+    def test_just_under_its_least_length(self):
+        self.assertFails(self.case("native_short"), 4, "L=0.49 um is below 0.5 um", "opamp_cd")
+
+    def test_other_device_of_opamp_cd(self):
+        self.assertFails(self.case("native_other_device"), 4, "allowed only as XM9 in opamp_cd", "opamp_cd")
+
+    def test_follower_name_in_opamp(self):
+        self.assertFails(self.case("native_other_block"), 3, "XM9_1 in opamp is a", "opamp")
+
+    def test_inside_a_subckt_called_as_m9(self):
+        self.assertFails(self.case("native_below_follower"), 7, "XM1 in follower is a", "opamp_cd")
+
+    def test_project_opamp_cd_passes(self):
+        line = self.assertPasses("opamp_cd", OPAMP_CD, OPAMP_BIAS)
+        self.assertRegex(line, r", 10 sky130_fd_pr__nfet_03v3_nvt, least L 0.5 um \(XM9_1 in opamp_cd")
 
 
 # PARAMETERS

@@ -55,6 +55,7 @@ class Patches(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             faults = Path(folder)
             for name in write_patches.FAULT_EDITS:
+                (faults / name).parent.mkdir(exist_ok=True)
                 shutil.copy(original / f"{name}.patch", faults / f"{name}.patch")
             write_patches.FAULTS = faults
             try:
@@ -63,6 +64,11 @@ class Patches(unittest.TestCase):
                 stale.write_text(stale.read_text() + "\n")
                 self.assertEqual(write_patches.main(["--check"]), 1)
                 stale.unlink()
+                self.assertEqual(write_patches.main(["--check"]), 1)
+                (faults / "cc_halved.patch").write_text((original / "cc_halved.patch").read_text())
+                self.assertEqual(write_patches.main(["--check"]), 0)
+                cd_stale = faults / "opamp_cd/input_pair_lmin.patch"
+                cd_stale.write_text(cd_stale.read_text().replace("L=0.15", "L=0.18", 1))
                 self.assertEqual(write_patches.main(["--check"]), 1)
             finally:
                 write_patches.FAULTS = original

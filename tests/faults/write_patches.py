@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the op amp's fault patches in tests/faults from the sources as they stand.
+"""Writes both op amps' fault patches in tests/faults from the sources as they stand.
 
 python3 tests/faults/write_patches.py [--check]
 
@@ -90,6 +90,22 @@ def input_pair_lmin(files):
     files["cells/opamp.toml"] = in_cell(files["cells/opamp.toml"], "input_pair", "l = 1.2\n", "l = 0.15\n", "cells/opamp.toml")
 
 
+def cd_cc_halved(files):
+    path = "schematic/opamp_cd.spice"
+    files[path] = without_lines(files[path], r"^XCc_[34] ", 2, path)
+
+
+def cd_input_pair_lmin(files):
+    path = "schematic/opamp_cd.spice"
+    lines = files[path].splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if re.match(r"XM[12]_\d+ ", line):
+            lines[index] = replace(line, " L=2 ", " L=0.15 ", 1, path)
+    if sum(1 for line in lines if " L=0.15 " in line) != 24:
+        raise Failure(f"{path}: M1 and M2 do not hold 24 segments at L=2")
+    files[path] = "".join(lines)
+
+
 STARTUP = ["XMB13", "XMB14", "XMB15", "XMB16"]
 
 
@@ -138,12 +154,22 @@ beside it, and the compiler ignores its centroid guard, so the block is built wi
 centroid off M2's. signoff applies this patch to a copy of the project, never to src/ or
 cells/.
 """,
+    "opamp_cd/cc_halved": """Deliberate test bug: Cc of opamp_cd keeps two of its four MIM plates in the schematic, so
+the compensation capacitor is halved. signoff applies this patch to a copy of the project,
+never to schematic/.
+""",
+    "opamp_cd/input_pair_lmin": """Deliberate test bug: opamp_cd's input pair M1 and M2 is drawn at L = 0.15 um, the kit's
+least length, in place of 2 um, in the schematic. signoff applies this patch to a copy of the
+project, never to schematic/.
+""",
 }
 FAULT_EDITS = {
     "cc_halved": (cc_halved, ["schematic/opamp.spice", "cells/opamp.toml"]),
     "input_pair_lmin": (input_pair_lmin, ["schematic/opamp.spice", "cells/opamp.toml"]),
     "startup_removed": (startup_removed, ["schematic/opamp_bias.spice", "cells/opamp.toml", "cells/opamp_bias.toml"]),
     "segment_off_centroid": (segment_off_centroid, ["src/compiler.rs", "cells/opamp.toml"]),
+    "opamp_cd/cc_halved": (cd_cc_halved, ["schematic/opamp_cd.spice"]),
+    "opamp_cd/input_pair_lmin": (cd_input_pair_lmin, ["schematic/opamp_cd.spice"]),
 }
 
 
@@ -174,6 +200,7 @@ def main(arguments):
                 if not path.is_file() or path.read_text() != text:
                     stale.append(name)
             else:
+                path.parent.mkdir(exist_ok=True)
                 path.write_text(text)
                 print(f"wrote {path.relative_to(ROOT)}")
     except Failure as error:

@@ -56,7 +56,7 @@ class Loads(unittest.TestCase):
     def setUp(self):
         self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
         self.cells = wiring.CELLS
-        wiring.CELLS = {"pair": PAIR, "mim": {"TOP": "Z", "BOT": "OUT"}}
+        wiring.CELLS = {"opamp": {"pair": PAIR, "mim": {"TOP": "Z", "BOT": "OUT"}}}
 
     def tearDown(self):
         wiring.CELLS = self.cells
@@ -74,7 +74,13 @@ class Loads(unittest.TestCase):
         # INN and INP, both ports, never reach the benches
         self.assertEqual(len(found), 4)
         totals = wiring.totals(found)
-        self.assertAlmostEqual(totals["N1"], 12.0 + wiring.route_ff(wiring.ROUTE_UM["N1"]), places=9)
+        self.assertAlmostEqual(totals["N1"], 12.0 + wiring.route_ff(wiring.ROUTE_UM["opamp"]["N1"]), places=9)
+
+    def test_opamp_cd_takes_n3_as_inner(self):
+        wiring.CELLS = {"opamp_cd": {"m5": {"DA": "N3", "GA": "N2", "S": "VDD", "VDD": "VDD"}}}
+        (self.folder / "m5.spice").write_text("Cw0 DA__a S__b 2e-15\nCw1 GA__a DA__b 1e-15\n")
+        found = wiring.loads(self.folder, "opamp_cd")
+        self.assertEqual(found, {("x1.n3", "vdd"): 2.0, ("x1.n2", "x1.n3"): 1.0})
 
     def test_missing_cell_fails(self):
         (self.folder / "pair.spice").write_text("Cw0 DA__a DB__b 3e-15\n")
@@ -93,8 +99,15 @@ class Deck(unittest.TestCase):
     def test_committed_deck_is_the_generator_output(self):
         text = (ROOT / "benches/opamp/wiring.sp").read_text()
         self.assertTrue(text.startswith("* op amp wiring for the benches, written by study/opamp/wiring.py"))
-        for node in wiring.INNER:
-            self.assertIn(f"Croute_{node.lower()} x1.{node.lower()} 0 {wiring.route_ff(wiring.ROUTE_UM[node]):.2f}f", text)
+        for node, length in wiring.ROUTE_UM["opamp"].items():
+            self.assertIn(f"Croute_{node.lower()} x1.{node.lower()} 0 {wiring.route_ff(length):.2f}f", text)
+
+    def test_committed_opamp_cd_deck_is_the_generator_output(self):
+        text = (ROOT / "benches/opamp_cd/wiring.sp").read_text()
+        self.assertTrue(text.startswith("* opamp_cd wiring for the benches, written by study/opamp/wiring.py"))
+        for node, length in wiring.ROUTE_UM["opamp_cd"].items():
+            self.assertIn(f"Croute_{node.lower()} x1.{node.lower()} 0 {wiring.route_ff(length):.2f}f", text)
+        self.assertIn("x1.n3", text.split("* CELLS", 1)[1])
 
 
 if __name__ == "__main__":

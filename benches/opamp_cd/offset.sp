@@ -1,0 +1,27 @@
+* opamp_cd offset bench: OUT minus INP in the unity-gain loop, one offset per mismatch sample
+* written by benches/opamp_cd/write.py from benches/opamp/offset.sp
+
+* AMPLIFIER AND LOAD
+X1 vdd 0 inp inn out opamp_cd
+Cload out 0 {cload}
+
+* WIRING
+* The extracted cells' and the block route's, until opamp_cd is laid out
+.include $ROOT/benches/opamp_cd/wiring.sp
+
+* LOOP
+Lloop out inn 1G
+Cloop inn 0 1
+
+* SOURCES
+Vdd vdd 0 {vdd}
+Vinp inp 0 {vcm}
+
+.control
+set num_threads=1
+op
+let vos_mv = 1e3 * (v(out) - v(inp))
+print vos_mv
+.endc
+
+.end
