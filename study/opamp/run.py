@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Runs the op amp's benches at the corners and crossings, with the first-stage load, the bias at 1.3 times and mismatch.
+"""Runs an op amp's benches at the corners and crossings, with the first-stage load, the bias at 1.3 times and mismatch.
 
-python3 study/opamp/run.py [--run DIR] [--seed N] [--workers N] [--signoff DIR] [--extracted NETLIST]
+python3 study/opamp/run.py [--block opamp|opamp_cd] [--run DIR] [--seed N] [--workers N] [--signoff DIR] [--extracted NETLIST]
 """
 
 import argparse
@@ -18,6 +18,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "schematic"))
 
 import opamp  # noqa: E402
+import opamp_cd  # noqa: E402
 
 # The generator's study is also named run.py, so it is loaded under a name of its own
 _spec = importlib.util.spec_from_file_location("bias_study", ROOT / "study/opamp_bias/run.py")
@@ -42,6 +43,25 @@ SAMPLES_PER_RUN = 20         # each op amp with mismatch holds about 55 MB in ng
 OFFSET_VDD = 1.08
 HISTOGRAM_BIN_MV = 0.5
 DEVICES = ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"]
+CELL = "opamp"
+SCHEMATIC = opamp
+
+# BLOCKS
+# opamp_cd's benches carry their own wiring estimate, since signoff holds its schematic to them.
+BLOCKS = {
+    "opamp": {"CELL": "opamp", "SCHEMATIC": opamp, "OPAMP": OPAMP, "BENCHES": BENCHES, "CONFIG": CONFIG,
+              "DEVICES": DEVICES},
+    "opamp_cd": {"CELL": "opamp_cd", "SCHEMATIC": opamp_cd, "OPAMP": ROOT / "schematic/opamp_cd.spice",
+                 "BENCHES": ROOT / "benches/opamp_cd", "CONFIG": ROOT / "signoff/opamp_cd.toml",
+                 "DEVICES": DEVICES + ["M9", "M10"]},
+}
+BENCH_WIRING = "\n* WIRING\n* The extracted cells' and the block route's, until opamp_cd is laid out\n" \
+               ".include $ROOT/benches/opamp_cd/wiring.sp\n"
+
+
+def use(block):
+    """Points the study at one block's schematic, benches and rows."""
+    globals().update(BLOCKS[block])
 BENCH_FIGURES = {
     "ac": ["gain_db", "ugf_mhz", "pm_deg", "lc_gain_db", "lc_ugf_mhz", "lc_pm_deg"],
     "dc": ["idd_ua", "out_v"],
@@ -57,7 +77,7 @@ def with_ideal_bias(text, amps):
     """The op amp with its generator replaced by a current source into NBIAS."""
     line = "XB VDD VSS NBIAS opamp_bias"
     if text.count(line) != 1:
-        raise Failure(f"schematic/opamp.spice has no single '{line}' line")
+        raise Failure(f"schematic/{CELL}.spice has no single '{line}' line")
     return text.replace(line, f"Istudy VDD NBIAS {amps:g}", 1)
 
 
@@ -67,8 +87,12 @@ def bench(name, wiring=True):
     decks on the extracted block, which carries its own wiring."""
     text = (BENCHES / f"{name}.sp").read_text()
     if text.count(LOAD) != 1:
-        raise Failure(f"benches/opamp/{name}.sp has no single '{LOAD.strip()}' line")
-    if wiring:
+        raise Failure(f"benches/{CELL}/{name}.sp has no single '{LOAD.strip()}' line")
+    if CELL == "opamp_cd":
+        if text.count(BENCH_WIRING) != 1:
+            raise Failure(f"benches/opamp_cd/{name}.sp has no single wiring include after the load")
+        text = text.replace(BENCH_WIRING, BENCH_WIRING.replace("$ROOT", str(ROOT)) if wiring else "")
+    elif wiring:
         text = text.replace(LOAD, f"{LOAD}{WIRING}\n")
     lines = text.splitlines(keepends=True)
     return lines[0] + ".include corner.spice\n.include generator.spice\n" + "".join(lines[1:])
@@ -80,12 +104,12 @@ def corner_text(corner, seed=None):
 
 def op_deck():
     """The dc bench with every device's VDS, VDSAT, ID, gm and gds printed, one segment times the count."""
-    counts = {row[0]: row[8] for rows in opamp.DEVICES.values() for row in rows}
+    models = {row[0]: row[1] for rows in SCHEMATIC.DEVICES.values() for row in rows}
+    counts = {row[0]: row[8] for rows in SCHEMATIC.DEVICES.values() for row in rows}
     lines = bench("dc").split(".control\n", 1)
     control = ["set num_threads=1", "op"]
     for name in DEVICES:
-        model = "nfet" if name in ("M1", "M2", "M6", "M7", "M8") else "pfet"
-        device = f"@m.x1.x{name.lower()}_1.msky130_fd_pr__{model}_01v8_lvt"
+        device = f"@m.x1.x{name.lower()}_1.m{models[name]}"
         for quantity in ("vds", "vdsat", "id", "gm", "gds"):
             control.append(f"let {name.lower()}_{quantity} = abs({device}[{quantity}])")
         control.append(f"echo device {name} {counts[name]} " + " ".join(
@@ -113,8 +137,8 @@ def devices(text):
                 raise Failure(f"{cells[1]} printed twice")
             found[cells[1]] = {"vds": vds, "vdsat": vdsat, "id": count * current, "gm": count * gm,
                                "gds": count * gds}
-    if sorted(found) != DEVICES:
-        raise Failure(f"the operating point printed devices {', '.join(sorted(found))}, not M1 to M8")
+    if sorted(found) != sorted(DEVICES):
+        raise Failure(f"the operating point printed devices {', '.join(sorted(found))}, not {DEVICES[0]} to {DEVICES[-1]}")
     return found
 
 
@@ -125,10 +149,11 @@ def figures(text, names):
 
 # LIMITS
 
-def rows(path=CONFIG):
+def rows(path=None):
     """The op amp's rows that the benches above print, as name: (figure, min, max)."""
+    path = CONFIG if path is None else path
     table = {}
-    for source in (ROOT / "signoff/opamp.limits.toml", path):
+    for source in (ROOT / f"signoff/{CELL}.limits.toml", path):
         try:
             document = tomllib.loads(Path(source).read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
@@ -206,7 +231,7 @@ def mismatch_deck(samples):
     lines = ["* op amp mismatch sample: the offset of many op amps, each in its own unity-gain loop",
              ".include corner.spice", ".include generator.spice", "",
              "* Every kit device draws its own mismatch while the netlist is read.",
-             ".subckt sample vdd inp", "X1 vdd 0 inp inn out opamp", "Cload out 0 {cload}",
+             ".subckt sample vdd inp", f"X1 vdd 0 inp inn out {CELL}", "Cload out 0 {cload}",
              "Lloop out inn 1G", "Cloop inn 0 1", "Eout vos 0 out inp 1", "Rout vos 0 1G", ".ends", ""]
     lines += [f"XS{index} vdd inp sample" for index in range(samples)]
     lines += ["Vdd vdd 0 {vdd}", "Vinp inp 0 {vcm}", "", ".control", "set num_threads=1", "op"]
@@ -350,6 +375,8 @@ def report(table, results, crossings, own, generator, samples, seed):
     cold = results["ss_cold"]["plain"]["devices"]["M7"]
     lines.append(f"\nM7 at ss_cold: VDS {1e3 * cold['vds']:.0f} mV, VDSAT {1e3 * cold['vdsat']:.0f} mV, "
                  f"IT {1e6 * cold['id']:.2f} uA.\n")
+    if CELL == "opamp_cd":
+        lines += headroom(table, results)
 
     lines += ["## Crossings\n"] + ac_table("crossing", crossings)
     for name, (figure, low, high) in limits.items():
@@ -361,6 +388,21 @@ def report(table, results, crossings, own, generator, samples, seed):
     lines.append("")
     return "\n".join(lines) + "\n" + offset_section(
         samples, f"seeds {seed} to {seed + SAMPLES // SAMPLES_PER_RUN - 1}")
+
+
+def headroom(table, results):
+    """opamp_cd's second stage and follower: VDS and VDSAT of M5, M6 and M10 and M9's VGS, which
+    sets M6's VDS (OUT plus VGS9), at every corner."""
+    lines = ["## Headroom of the second stage and the follower\n",
+             "| corner | OUT (V) | VGS9 (mV) | M5 VDS / VDSAT (mV) | M6 VDS / VDSAT (mV) | M10 VDS / VDSAT (mV) "
+             "| I2 (uA) | I9 (uA) |", "|---|---|---|---|---|---|---|---|"]
+    for corner in table:
+        values = results[corner["name"]]["plain"]
+        found = values["devices"]
+        cells = [f"{1e3 * found[name]['vds']:.0f} / {1e3 * found[name]['vdsat']:.0f}" for name in ("M5", "M6", "M10")]
+        lines.append(f"| {corner['name']} | {values['dc.out_v']:.3f} | {1e3 * (found['M6']['vds'] - values['dc.out_v']):.0f} "
+                     f"| {' | '.join(cells)} | {1e6 * found['M6']['id']:.2f} | {1e6 * found['M10']['id']:.2f} |")
+    return lines + [""]
 
 
 def ac_table(heading, found):
@@ -376,7 +418,7 @@ def ac_table(heading, found):
 
 def extracted_netlist(path):
     """The text of an extracted netlist of the block, which must define the op amp itself."""
-    return bias.extracted_netlist(path, "opamp VDD VSS INP INN OUT")
+    return bias.extracted_netlist(path, f"{CELL} VDD VSS INP INN OUT")
 
 
 def extracted_runs(folder, netlist, workers):
@@ -405,14 +447,16 @@ def offset_section(samples, source):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--run", default=str(ROOT / "build/opamp_study"))
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="opamp")
+    parser.add_argument("--run")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--signoff", help="a signoff run's folder, such as build/signoff/opamp, for its offsets")
     parser.add_argument("--extracted", help="an extracted netlist of the block, such as "
                         "build/signoff/opamp/netlists/opamp.spice: run only the ac and dc benches on it, at the corners and crossings")
     args = parser.parse_args()
-    folder = Path(args.run).resolve()
+    use(args.block)
+    folder = Path(args.run or ROOT / f"build/{args.block}_study").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         if args.extracted:
@@ -420,7 +464,7 @@ def main():
         else:
             text = study(folder, args.seed, args.workers, args.signoff)
     except Failure as error:
-        print(f"study/opamp: {error}", file=sys.stderr)
+        print(f"study/opamp ({args.block}): {error}", file=sys.stderr)
         return 2
     (folder / "tables.md").write_text(text)
     print(text, end="")

@@ -106,6 +106,18 @@ def cd_input_pair_lmin(files):
     files[path] = "".join(lines)
 
 
+def cd_cc_to_out(files):
+    path = "schematic/opamp_cd.spice"
+    text = files[path]
+    lines = text.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if line.startswith("XCc_"):
+            lines[index] = replace(line, " Z N3 ", " Z OUT ", 1, path)
+    if sum(1 for line in lines if line.startswith("XCc_") and " Z OUT " in line) != 4:
+        raise Failure(f"{path}: Cc does not hold 4 plates from Z to N3")
+    files[path] = "".join(lines)
+
+
 STARTUP = ["XMB13", "XMB14", "XMB15", "XMB16"]
 
 
@@ -162,6 +174,10 @@ never to schematic/.
 least length, in place of 2 um, in the schematic. signoff applies this patch to a copy of the
 project, never to schematic/.
 """,
+    "opamp_cd/cc_to_out": """Deliberate test bug: opamp_cd's Cc returns to OUT, past the follower, in place of M9's
+gate, in the schematic. signoff applies this patch to a copy of the project, never to
+schematic/.
+""",
 }
 FAULT_EDITS = {
     "cc_halved": (cc_halved, ["schematic/opamp.spice", "cells/opamp.toml"]),
@@ -170,6 +186,7 @@ FAULT_EDITS = {
     "segment_off_centroid": (segment_off_centroid, ["src/compiler.rs", "cells/opamp.toml"]),
     "opamp_cd/cc_halved": (cd_cc_halved, ["schematic/opamp_cd.spice"]),
     "opamp_cd/input_pair_lmin": (cd_input_pair_lmin, ["schematic/opamp_cd.spice"]),
+    "opamp_cd/cc_to_out": (cd_cc_to_out, ["schematic/opamp_cd.spice"]),
 }
 
 
