@@ -46,8 +46,8 @@ BENCH_FIGURES = {
     "ac": ["gain_db", "ugf_mhz", "pm_deg", "lc_gain_db", "lc_ugf_mhz", "lc_pm_deg"],
     "dc": ["idd_ua", "out_v"],
     "startup": ["settle_error_mv"],
-    "slow_ramp": ["out_error_mv"],
-    "brownout": ["out_error_mv"],
+    "slow_ramp": ["out_error_mv", "idd_dc_ua", "idd_end_ua", "idd_error_pct"],
+    "brownout": ["out_error_mv", "idd_dc_ua", "idd_end_ua", "idd_error_pct"],
 }
 
 
