@@ -77,6 +77,8 @@ class Rows(Folder):
             "startup": ("startup.settle_error_mv", None, 10),
             "startup_slow_ramp": ("slow_ramp.out_error_mv", None, 10),
             "startup_brownout": ("brownout.out_error_mv", None, 10),
+            "startup_slow_ramp_supply": ("slow_ramp.idd_error_pct", None, 5),
+            "startup_brownout_supply": ("brownout.idd_error_pct", None, 5),
         })
 
     def test_no_generator_rows(self):
