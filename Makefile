@@ -60,6 +60,7 @@ test-opamp: blocks
 	$(PYTHON) tests/opamp/test_extracted.py
 	$(PYTHON) tests/opamp/test_ac_bench.py
 	$(PYTHON) tests/opamp/test_step.py
+	$(PYTHON) tests/opamp/test_startup_supply.py
 
 # lattice junctions against Magic's extraction of the gallery cells
 test-junctions: cells
