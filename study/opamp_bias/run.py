@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs the bias generator at the corners and crossings: IBIAS, saturation, start-up, loop gain and mismatch.
 
-python3 study/opamp_bias/run.py [--run DIR] [--seed N]
+python3 study/opamp_bias/run.py [--run DIR] [--seed N] [--extracted NETLIST] [--dips]
 """
 
 import argparse
@@ -39,6 +39,14 @@ SETTLED = 0.99               # of the DC value, for the start-up times
 RAMP_END_S = 10e-3
 DIP_RETURN_START_S = 210e-6
 SIMULATION_TIMEOUT_S = 900   # a time-out is a failure, never a result
+CONFIG = ROOT / "signoff/opamp.toml"
+
+# Dips tried on the generator without its start-up branch: VDD during the dip (V), its length (s)
+DIPS = [(0.2, 1e-3), (0.0, 100e-6), (0.0, 10e-3)]
+DIP_START_S = 100e-6
+DIP_FALL_S = 10e-6
+DIP_RETURN_S = 1e-3
+READ_AFTER_S = 1e-3          # after VDD settles, the block's power-up time
 
 KIT_FILES = [
     "continuous/parameters_fet_{process}.spice",
@@ -186,6 +194,60 @@ def with_break(text):
     end = inside.rindex(".ends")
     inside = inside[:end] + "Vinject G R dc 0 ac 0\nIinject 0 G dc 0 ac 0\n" + inside[end:]
     return text[:body.start()] + inside + text[body.end():]
+
+
+def dip_deck(level, hold_s):
+    """A brown-out bench of the generator with VDD at `level` for `hold_s`, timed as the
+    brown-out benches are, which also prints VN at the end of the dip."""
+    if not (0 <= level < 1 and 0 < hold_s <= 1):
+        raise Failure(f"a dip to {level:g} V for {hold_s:g} s is outside 0 to 1 V and 0 to 1 s")
+    low = DIP_START_S + DIP_FALL_S
+    back = low + hold_s
+    settled = back + DIP_RETURN_S
+    read = settled + READ_AFTER_S
+    return "\n".join([
+        f"* bias generator dip to {level:g} V for {1e6 * hold_s:g} us",
+        ".include corner.spice",
+        ".include generator.spice",
+        "",
+        "X1 vdd 0 nbias opamp_bias",
+        "Vibias nbias d8 0",
+        "XM8 d8 nbias 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 m=4",
+        f"Vdd vdd 0 dc {{vdd}} pwl(0 {{vdd}} {DIP_START_S:.9g} {{vdd}} {low:.9g} {level:g} {back:.9g} {level:g} "
+        f"{settled:.9g} {{vdd}})",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let ibias_dc = i(vibias)",
+        'set ibias_dc = "$&ibias_dc"',
+        "save vibias#branch x1.vn",
+        f"tran 1u {read:.9g} 0 50u",
+        f"meas tran vn_dip find v(x1.vn) at={back:.9g}",
+        f"meas tran ibias_end find i(vibias) at={read:.9g}",
+        "let ibias_dc_ua = 1e6 * $ibias_dc",
+        "let ibias_end_ua = 1e6 * ibias_end",
+        "let ibias_error_pct = 100 * abs(ibias_end - $ibias_dc) / $ibias_dc",
+        "print ibias_dc_ua",
+        "print ibias_end_ua",
+        "print ibias_error_pct",
+        ".endc",
+        "",
+        ".end",
+        "",
+    ])
+
+
+def row_limit(name, path=CONFIG):
+    """The max of a row of signoff/opamp.toml."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Failure(f"{path}: {error}")
+    found = [spec for spec in table.get("spec", []) if spec.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise Failure(f"{path} has no single row {name} with a max")
+    return float(found[0]["max"])
 
 
 # FIGURES
@@ -382,6 +444,54 @@ def run(folder, seed):
     return "\n".join(report) + "\n"
 
 
+def dips(folder):
+    """The dips of DIPS at every corner, with and without the start-up branch, as a table."""
+    table = corners()
+    generators = {"with": SCHEMATIC.read_text(), "without": without_startup(folder / "without_startup")}
+    limit = row_limit("bias_brownout")
+    names = ["ibias_dc_ua", "ibias_end_ua", "ibias_error_pct", "vn_dip"]
+    found = {}
+    for level, hold_s in DIPS:
+        for corner in table:
+            for label, generator in generators.items():
+                place = folder / "dips" / f"{level:g}v_{1e6 * hold_s:g}us" / corner["name"] / label
+                output = simulate(place, dip_deck(level, hold_s), header(corner), generator)
+                found[level, hold_s, corner["name"], label] = figures(output, names)
+    return dip_table(found, table, limit)
+
+
+def dip_table(found, table, limit):
+    def dip_name(level, hold_s):
+        length = f"{1e3 * hold_s:g} ms" if hold_s >= 1e-3 else f"{1e6 * hold_s:g} us"
+        return f"{length} at {level:g} V"
+
+    missing = [key for key in ((*dip, corner["name"], label) for dip in DIPS for corner in table
+                               for label in ("with", "without")) if key not in found]
+    if missing:
+        raise Failure(f"no result for {len(missing)} runs, the first {missing[0]}")
+    lines = ["## Dips\n", "IBIAS (uA) 1 ms after VDD settles, with / without the start-up branch, and VN at the "
+             "end of the dip without it (mV).\n",
+             "| corner | DC | " + " | ".join(f"{dip_name(*dip)} | VN" for dip in DIPS) + " |",
+             "|---|---|" + "---|---|" * len(DIPS)]
+    for corner in table:
+        name = corner["name"]
+        cells = [f"{found[DIPS[0] + (name, 'with')]['ibias_dc_ua']:.3f}"]
+        for dip in DIPS:
+            with_branch, without = found[dip + (name, "with")], found[dip + (name, "without")]
+            cells += [f"{with_branch['ibias_end_ua']:.3f} / {without['ibias_end_ua']:.3f}",
+                      f"{round(1e3 * without['vn_dip'])}"]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for dip in DIPS:
+        errors = {corner["name"]: found[dip + (corner["name"], "with")]["ibias_error_pct"] for corner in table}
+        worst = extremes(errors)[1]
+        off = [corner["name"] for corner in table
+               if found[dip + (corner["name"], "without")]["ibias_error_pct"] > limit]
+        lines.append(f"- {dip_name(*dip)}: with the branch at most {errors[worst]:.3g} % from DC ({worst}); without "
+                     f"it over {limit:g} % at {', '.join(off) if off else 'no corner'}.")
+    return "\n".join(lines) + "\n"
+
+
 def extracted_netlist(path, subckt="opamp_bias VDD VSS NBIAS"):
     """The text of an extracted netlist of a block, which must define the block itself."""
     try:
@@ -420,11 +530,18 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--extracted", help="an extracted netlist of the generator's block, such as "
                         "build/signoff/opamp/netlists/opamp_bias.spice: run only tt and the crossings on it")
+    parser.add_argument("--dips", action="store_true", help="run only the longer and deeper dips on the "
+                        "schematic, with and without the start-up branch")
     args = parser.parse_args()
     folder = Path(args.run).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        text = extracted_crossings(folder, args.extracted) if args.extracted else run(folder, args.seed)
+        if args.dips:
+            text = dips(folder)
+        elif args.extracted:
+            text = extracted_crossings(folder, args.extracted)
+        else:
+            text = run(folder, args.seed)
     except Failure as error:
         print(f"study/opamp_bias: {error}", file=sys.stderr)
         return 2

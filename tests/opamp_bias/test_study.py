@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of study/opamp_bias/run.py's own functions, without ngspice."""
 
+import importlib.util
 import math
 import os
 import re
@@ -317,6 +318,131 @@ class WithoutStartup(Folder):
             with self.assertRaisesRegex(run.Failure, "bad.patch does not apply"):
                 run.without_startup(self.folder / "run")
         self.assertEqual(run.STARTUP_REMOVED, ROOT / "tests/faults/startup_removed.patch")
+
+
+# DIPS
+
+_spec = importlib.util.spec_from_file_location("extracted", ROOT / "study/opamp/extracted.py")
+extracted = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(extracted)
+
+
+def supply_and_read(text):
+    """The VDD source's pwl corners and the time of the IBIAS reading of a deck, in seconds and volts."""
+    sources = re.findall(r"^Vdd vdd 0 dc \{vdd\} pwl\((.*)\)$", text, re.M)
+    reads = re.findall(r"^meas tran ibias_end find i\(vibias\) at=(\S+)$", text, re.M)
+    if len(sources) != 1 or len(reads) != 1:
+        raise AssertionError("no single VDD source or IBIAS reading")
+    cells = sources[0].split()
+    corners = [(extracted.number(time), "vdd" if value == "{vdd}" else extracted.number(value))
+               for time, value in zip(cells[::2], cells[1::2])]
+    return corners, extracted.number(reads[0])
+
+
+class DipDeck(unittest.TestCase):
+    def assert_same_timing(self, deck, bench):
+        found, expected = supply_and_read(deck), supply_and_read((run.BENCHES / bench).read_text())
+        self.assertEqual(len(found[0]), len(expected[0]))
+        for (time, value), (bench_time, bench_value) in zip(found[0], expected[0]):
+            self.assertAlmostEqual(time, bench_time, delta=1e-12)
+            self.assertEqual(value, bench_value)
+        self.assertAlmostEqual(found[1], expected[1], delta=1e-12)
+
+    def test_brownout_bench_timing(self):
+        self.assert_same_timing(run.dip_deck(0.2, 100e-6), "brownout.sp")
+
+    def test_long_brownout_bench_timing(self):
+        self.assert_same_timing(run.dip_deck(0.0, 10e-3), "long_brownout.sp")
+
+    def test_tried_dips(self):
+        self.assertEqual(run.DIPS, [(0.2, 1e-3), (0.0, 100e-6), (0.0, 10e-3)])
+        corners, read = supply_and_read(run.dip_deck(0.2, 1e-3))
+        self.assertEqual([round(time * 1e6, 6) for time, _ in corners], [0, 100, 110, 1110, 2110])
+        self.assertAlmostEqual(read, 3.11e-3, delta=1e-12)
+
+    def test_deck_lines(self):
+        lines = run.dip_deck(0.0, 10e-3).splitlines()
+        self.assertTrue(lines[0].startswith("* "))
+        self.assertEqual(lines[1:3], [".include corner.spice", ".include generator.spice"])
+        for line in ("set num_threads=1", "op", "tran 1u 0.01211 0 50u", "meas tran vn_dip find v(x1.vn) at=0.01011",
+                     "print ibias_error_pct"):
+            self.assertEqual(lines.count(line), 1, line)
+        self.assertEqual(lines[-1], ".end")
+
+    def test_dip_outside_its_range_fails(self):
+        for level, hold_s in ((-0.1, 1e-3), (1.0, 1e-3), (0.2, 0.0), (0.2, -1e-3), (0.2, 2.0)):
+            with self.subTest(level=level, hold_s=hold_s), self.assertRaisesRegex(run.Failure, "is outside"):
+                run.dip_deck(level, hold_s)
+
+
+class RowLimit(Folder):
+    def test_real_row(self):
+        self.assertEqual(run.row_limit("bias_brownout"), 1.0)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(run.Failure):
+            run.row_limit("bias_brownout", self.folder / "absent.toml")
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(run.Failure):
+            run.row_limit("bias_brownout", self.write("opamp.toml", '[[spec]]\nname = "bias_brownout\n'))
+
+    def test_missing_row_fails(self):
+        with self.assertRaisesRegex(run.Failure, "no single row bias_brownout"):
+            run.row_limit("bias_brownout", self.write("opamp.toml", '[[spec]]\nname = "other"\nmax = 1\n'))
+
+    def test_row_without_max_fails(self):
+        with self.assertRaisesRegex(run.Failure, "no single row bias_brownout with a max"):
+            run.row_limit("bias_brownout", self.write("opamp.toml", '[[spec]]\nname = "bias_brownout"\nmin = 1\n'))
+
+    def test_row_twice_fails(self):
+        row = '[[spec]]\nname = "bias_brownout"\nmax = 1\n'
+        with self.assertRaises(run.Failure):
+            run.row_limit("bias_brownout", self.write("opamp.toml", row + row))
+
+
+def dip_results(table, errors):
+    """Figures for every dip, corner and variant; `errors` maps (dip, corner, label) to an error in %."""
+    found = {}
+    for dip in run.DIPS:
+        for corner in table:
+            for label in ("with", "without"):
+                error = errors.get((dip, corner["name"], label), 0.01)
+                found[dip + (corner["name"], label)] = {"ibias_dc_ua": 3.0, "ibias_end_ua": 3.0 * (1 - error / 100),
+                                                        "ibias_error_pct": error, "vn_dip": -1e-5}
+    return found
+
+
+class DipTable(unittest.TestCase):
+    def setUp(self):
+        self.table = [TT_NOMINAL, SS_HIGH]
+
+    def summary(self, errors):
+        return run.dip_table(dip_results(self.table, errors), self.table, 1.0).splitlines()[-3:]
+
+    def test_worst_in_both_orders(self):
+        dip = run.DIPS[0]
+        for table in (self.table, self.table[::-1]):
+            text = run.dip_table(dip_results(table, {(dip, "tt", "with"): 0.2, (dip, "ss_cold", "with"): 0.5}),
+                                 table, 1.0)
+            self.assertIn("1 ms at 0.2 V: with the branch at most 0.5 % from DC (ss_cold)", text)
+
+    # An error at the limit is met, just past it is not
+    def test_off_just_past_the_limit(self):
+        dip = run.DIPS[2]
+        lines = self.summary({(dip, "tt", "without"): 1.0, (dip, "ss_cold", "without"): 1.001})
+        self.assertTrue(lines[2].endswith("without it over 1 % at ss_cold."), lines[2])
+        self.assertTrue(lines[0].endswith("at no corner."), lines[0])
+
+    def test_vn_near_zero_reads_zero(self):
+        text = run.dip_table(dip_results(self.table, {}), self.table, 1.0)
+        self.assertNotIn("-0", text)
+
+    def test_missing_result_fails(self):
+        found = dip_results(self.table, {})
+        del found[run.DIPS[1] + ("ss_cold", "without")]
+        with self.assertRaisesRegex(run.Failure, r"no result for 1 runs, the first \(0.0, 0.0001, 'ss_cold', 'without'\)"):
+            run.dip_table(found, self.table, 1.0)
 
 
 # FIGURES
