@@ -11,12 +11,13 @@ Einp inp 0 vdd 0 {vcm / vdd}
 
 .control
 set num_threads=1
-op
-let idd_dc = -i(vdd)
-set idd_dc = "$&idd_dc"
-
 save out inp vdd#branch
 tran 1u 2.21m 0 50u
+
+* The first point is the operating point that the run starts from, VDD at its dc value.
+let idd_dc = -vdd#branch[0]
+set idd_dc = "$&idd_dc"
+
 meas tran out_dip find v(out) at=210u
 meas tran out_end find v(out) at=2.21m
 meas tran inp_end find v(inp) at=2.21m

@@ -171,7 +171,7 @@ class Patched(Folder):
 
     def test_dc_point_missing_fails(self):
         deck = self.patched("brownout", "brownout_dc_missing.patch")
-        with self.assertRaisesRegex(Failure, "ngspice failed"):
+        with self.assertRaisesRegex(Failure, "ngspice failed: Error: &idd_dc: no such variable"):
             self.run_toy("brownout", deck=deck)
 
     def test_sign_reversed_fails(self):

@@ -364,7 +364,8 @@ class DipDeck(unittest.TestCase):
         lines = run.dip_deck(0.0, 10e-3).splitlines()
         self.assertTrue(lines[0].startswith("* "))
         self.assertEqual(lines[1:3], [".include corner.spice", ".include generator.spice"])
-        for line in ("set num_threads=1", "op", "tran 1u 0.01211 0 50u", "meas tran vn_dip find v(x1.vn) at=0.01011",
+        self.assertNotIn("op", lines)
+        for line in ("set num_threads=1", "tran 1u 0.01211 0 50u", "let ibias_dc = vibias#branch[0]", "meas tran vn_dip find v(x1.vn) at=0.01011",
                      "print ibias_error_pct"):
             self.assertEqual(lines.count(line), 1, line)
         self.assertEqual(lines[-1], ".end")
