@@ -268,6 +268,8 @@ used to read, printed beside it.
 | startup | at most 10 mV | 6.24 (fs_hot) | 6.29 (fs_hot) | 3.71 mV | |
 | startup_slow_ramp | at most 10 mV | 6.24 (fs_hot) | 6.29 (fs_hot) | 3.71 mV | |
 | startup_brownout | at most 10 mV | 6.24 (fs_hot) | 6.28 (fs_hot) | 3.72 mV | |
+| startup_slow_ramp_supply | at most 5 % | 0.0007 (ff_cold) | 0.0008 (ss_hot) | 5.00 % | |
+| startup_brownout_supply | at most 5 % | 0.015 (ff_cold) | 0.013 (tt) | 4.99 % | |
 | offset_sigma | at most 2 mV | 1.124 (200 samples) | 1.169 (40 samples) | 0.83 mV | 1.3 mV designed |
 | width | at most 200 um | | 199.91 um | 0.09 um | |
 | height | at most 150 um | | 144.88 um | 5.12 um | |
@@ -453,9 +455,10 @@ cells in its own floorplan, so the op amp's rows judge the generator as the op a
 lef and lock passing on both blocks and every spec row met. Magic and KLayout found no violation
 on either block. LVS matched 224 devices and 5 ports of the op amp and 94 devices and 3 ports of
 the generator (dummies dropped). The RC extraction holds 2,257 fF and 30,012 resistors of wiring
-in the op amp and 1,410.5 fF in the generator. The open items are the two faults that are not
-caught (below). `make check-matching` passes the matching check on both blocks, all seven groups
-of the op amp, the generator's four among them, with their centroids coincident (largest
+in the op amp and 1,410.5 fF in the generator. The open items of that run were the faults
+startup_removed and startup_removed_brownout. Both are caught since the supply rows and the
+generator's long brown-out were added (section Faults). `make check-matching` passes the
+matching check on both blocks, all seven groups of the op amp, the generator's four among them, with their centroids coincident (largest
 distance 0.000 nm).
 
 Every row on the extracted block, with the schematic's figure (wiring estimate) in brackets. The
@@ -508,6 +511,15 @@ with every node saved, and cut the start-up bench at fs_hot from 89 to 21 s.
 The faults grew most, because cc_halved and input_pair_lmin both run the ac bench at the seven
 corners. The whole run keeps 14 of its 40 minutes, where the plan budgets 13 for opamp_cd and 5
 for the mux.
+
+The start-up supply rows and the generator's long brown-out add to this. In one-off runs of
+signoff's decks at ss_cold on one core (2026-12-26 01:58 to 02:06, on a loaded machine, so to
+within a few seconds), the slow-ramp bench's operating point took about 11 s of its 27 s, and the
+long brown-out took 12 to 13 s, against 5 s for the 100 us brown-out. The fault startup_removed
+runs the slow ramp with its operating point, and startup_removed_brownout the long brown-out in
+place of the 100 us one. Together that is about 5 minutes of one core over the seven corners, or
+some 2.5 minutes of a run on 2 cores. The sign-off run on 3 cores took 13 min 56 s (spec 518 s,
+faults 316 s). `.ci/run` on 2 cores was not run with the new rows.
 
 ## Saturation
 
@@ -595,19 +607,54 @@ it must fail at the seven corners on the extracted block, or the matching check.
 | segment_off_centroid | one M1 segment of `input_pair` changes places with the M2 segment beside it (DABBAABBAD to DBABAABBAD in one row), and the compiler ignores its centroid guard | the matching check on the op amp block | caught: exit 1, "input_pair centroid FAIL" |
 | cc_halved | Cc keeps two of its four plates, in the schematic and in `cells/opamp.toml` | phase_margin | caught: 31.21 deg at fs_hot, all seven corners under 55 deg (31.21 to 47.74) |
 | input_pair_lmin | M1 and M2 at L = 0.15 um, in both | dc_gain | caught: 53.33 dB at sf_cold, all seven corners under 60 dB (53.33 to 55.11) |
-| startup_removed | the generator without MB13 to MB16, in the schematic and in both blocks | startup_slow_ramp | not caught, listed |
+| startup_removed | the generator without MB13 to MB16, in the schematic and in both blocks | startup_slow_ramp_supply | caught: 83.73 % at ss_cold, two corners over 5 % |
 | startup_removed_ramp | the same patch | bias_slow_ramp | caught: 84.73 % at ss_cold, three corners over 1 % |
-| startup_removed_brownout | the same patch | bias_brownout | not caught, listed (`doc/opamp_bias.md`) |
+| startup_removed_brownout | the same patch | bias_long_brownout | caught: 84.31 % at ss_cold, four corners over 1 % |
 
-startup_removed is not caught, and no bench of the op amp's can catch it as written. Without its
-branch the generator ends the 10 ms ramp at 0.42, 0.27 and 0.47 uA at ss_cold, ff_cold and
-sf_cold (one-off runs of the slow-ramp bench on a patched copy of the schematic, 2026-12-25
-15:43 and 17:30), about a tenth of its running current. The extracted op amp in unity gain
-still settles on that within 2.01, 2.01 and 2.16 mV of vcm there (the fault's run in the
-sign-off run under Runs), because a follower reaches its input at DC with any tail current that
-leaves gain. The same patch fails the generator's own row, so the dead branch is still seen in
-CI. The fault stays listed in `signoff/pending`. We did not change the bench or weaken the op
-amp to catch it.
+### Start-up supply rows
+
+A follower reaches its input at DC with any tail current that leaves it gain, so OUT alone does
+not show a generator that failed to start. Without its branch the generator ends the 10 ms ramp
+at a tenth of its running current at the -40 C corners, and the extracted op amp still settles
+within 2.01 to 2.16 mV of vcm there. The slow-ramp and brown-out benches therefore also read the
+supply current 1 ms after VDD settles (11 ms and 2.21 ms) and print how far it lies from the
+block's DC operating point at the same corner (idd_error_pct). The rows
+startup_slow_ramp_supply and startup_brownout_supply hold it within 5 %.
+
+Both benches find the DC current in the same deck. The ramp bench runs an operating point with
+VDD at its dc value before its transient, which still starts every node at 0 V (uic). The
+brown-out bench starts its transient from that operating point, so it takes the DC current from
+the first point of its run. A second operating point there would cost about 15 s at ss_cold on
+the extracted block.
+
+| corner | slow ramp: supply at 11 ms / DC (uA) | error (%) | brown-out: supply at 2.21 ms (uA) | error (%) | slow ramp without the start-up branch (uA) | error (%) |
+|---|---|---|---|---|---|---|
+| tt | 40.950 / 40.950 | 0.0008 | 40.955 | 0.013 | 40.923 | 0.0002 |
+| ss_cold | 36.275 / 36.275 | 0.0008 | 36.276 | 0.004 | 5.903 | 83.73 |
+| ss_hot | 40.032 / 40.032 | 0.0008 | 40.030 | 0.005 | 40.009 | 0.0006 |
+| ff_cold | 44.535 / 44.535 | 0.0007 | 44.538 | 0.008 | 44.555 | 0.16 |
+| ff_hot | 49.722 / 49.722 | 0.0005 | 49.724 | 0.004 | 49.584 | 0.0006 |
+| sf_cold | 36.704 / 36.704 | 0.0001 | 36.706 | 0.003 | 6.667 | 81.84 |
+| fs_hot | 50.657 / 50.657 | 0.0005 | 50.659 | 0.005 | 50.547 | 0.0005 |
+
+These are the extracted block's figures in the sign-off run of 2026-12-26 02:06 to 02:20, the
+last two columns from its fault startup_removed, whose DC current differs from the running
+block's by the start-up branch that the patch takes out. Without the branch the op amp draws a
+sixth of its DC current at ss_cold and sf_cold, while OUT is 2.01 and 2.16 mV from vcm, inside
+the 10 mV of startup_slow_ramp. At ff_cold the extracted op amp's generator restarts late in the
+ramp, where on the schematic it stays at 3.86 of 44.46 uA (91.3 %, one-off runs under Runs).
+
+`tests/opamp/test_startup_supply.py` (in `make test`) runs both benches on a toy cell of ideal
+elements whose supply current follows VDD through one RC pole and is worked out by hand
+(`tests/cases/startup_supply/`). The decks agree with the hand figure within 0.002 points. In
+both benches a current 4.95 % above or below its DC value meets the row and 5.05 % above or
+below fails it. A deck that no longer prints the figure, loses its DC value or reads the supply
+with the wrong sign fails.
+
+startup_removed_brownout is caught by the generator's row bias_long_brownout, a dip to 0 V for
+10 ms (section Longer and deeper dips of "Bias generator of the op amp"). After the 100 us dip to 0.2 V of
+the op amp's brown-out rows the generator restarts without its branch at every corner, and on
+the schematic startup_brownout_supply reads at most 0.010 % without it (one-off runs under Runs).
 
 ## Second simulation at tt
 
@@ -675,6 +722,10 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
 
 | run | when (UTC) | what it gave |
 |---|---|---|
+| `signoff run signoff/opamp.toml -v` with the start-up supply rows and bias_long_brownout, pinned to 3 cores | 2026-12-26 02:06 to 02:20 | SIGNOFF FAIL only because the pending rows of startup_removed and startup_removed_brownout stand over faults that are now caught; every row met, every other row as in the run of 22:45 to 22:54; the table of Start-up supply rows |
+| `python3 study/opamp/run.py --workers 3 --run /tmp/su23/opamp_study` | 2026-12-26 02:21 to 02:23 | the schematic column of the supply rows under Margins; every other figure as in the run of 22:52 to 22:54 |
+| one-off runs of the slow-ramp and brown-out benches on the schematic, without the wiring estimate, and on a copy with `tests/faults/startup_removed.patch` applied | 2026-12-26 01:30 to 01:31 | without the branch 83.80, 91.31 and 81.90 % after the ramp at ss_cold, ff_cold and sf_cold, at most 0.010 % after the brown-out; with it at most 0.0114 % |
+| one-off timings of signoff's slow-ramp, brown-out and generator brown-out decks at ss_cold, one core | 2026-12-26 01:58 to 02:06 | the costs under What each bench costs |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit c6f084f) | 2026-12-25 23:24 to 23:50 | passed in 25 min 43 s; `SIGNOFF PASS primitives` (37 cells) and `SIGNOFF OPEN opamp`, spec 685 s and faults 392 s, the two open faults listed |
 | `signoff run signoff/opamp.toml -v`, M1 and M2 at 16 x 5/1.2, Rz at two 9 um strips, the ac bench on the follower's loop | 2026-12-25 22:45 to 22:54 | SIGNOFF OPEN; drc, lvs, pex, lef and lock passed on both blocks; every spec row met (the tables under Phase margin of the follower's loop, Layout and Margins); segment_off_centroid, cc_halved (31.21 deg at fs_hot), input_pair_lmin (53.33 dB at sf_cold) and startup_removed_ramp (84.73 % at ss_cold) caught, startup_removed and startup_removed_brownout not caught and listed |
 | `python3 study/opamp/run.py --workers 3` | 2026-12-25 22:52 to 22:54 | the corner, margin, supply, saturation, crossing and offset tables of the schematic |

@@ -136,9 +136,43 @@ without its branch reaches 99 % at tt at 7.87 ms of the ramp, against 8.31 ms be
 The brown-out does not catch the same fault at any corner. At ss_cold, 95 us into the dip, VDD
 is 0.2 V but VN still holds 0.28 V and NBIAS 0.21 V: the gate charge of MB1, MB2, MB5 and MB15
 has no path to discharge at that supply but subthreshold current. The loop never reaches its
-zero state, and it follows VDD back up without help. The fault startup_removed_brownout stays
-in `signoff/opamp.toml` and is listed in `signoff/pending` as not caught. We have not
-weakened the generator or changed the bench to catch it.
+zero state, and it follows VDD back up without help.
+
+### Longer and deeper dips
+
+Three more dips were tried on the schematic at the seven corners, with the branch and without
+it (`python3 study/opamp_bias/run.py --dips`, run given under Runs). Each starts at 100 us,
+falls in 10 us and returns over 1 ms, as in the brown-out bench, and IBIAS is read 1 ms after
+VDD settles. VN is read without the branch at the end of the dip.
+
+| corner | DC IBIAS (uA) | 1 ms at 0.2 V, with / without (uA) | VN (mV) | 100 us at 0 V, with / without (uA) | VN (mV) | 10 ms at 0 V, with / without (uA) | VN (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.022 | 3.022 / 3.022 | 152 | 3.022 / 3.022 | 144 | 3.022 / 0.172 | 10 |
+| ss_cold | 2.758 | 2.760 / 2.758 | 217 | 2.759 / 2.761 | 274 | 2.759 / 0.425 | 154 |
+| ss_hot | 2.974 | 2.974 / 2.974 | 138 | 2.974 / 2.974 | 38 | 2.974 / 2.974 | 0 |
+| ff_cold | 3.260 | 3.260 / 3.258 | 182 | 3.258 / 3.260 | 204 | 3.259 / 0.265 | 81 |
+| ff_hot | 3.639 | 3.639 / 3.638 | 174 | 3.639 / 3.638 | 0 | 3.639 / 3.638 | 0 |
+| sf_cold | 2.730 | 2.728 / 2.657 | 170 | 2.730 / 2.733 | 230 | 2.735 / 0.473 | 110 |
+| fs_hot | 3.735 | 3.735 / 3.735 | 190 | 3.735 / 3.735 | 0 | 3.735 / 3.735 | 0 |
+
+With the branch every dip ends within 0.164 % of the DC value (sf_cold, 10 ms at 0 V). Without
+it the outcome depends on the temperature and on the charge that the dip leaves on the gates.
+
+- At 125 C the generator restarts after every dip, as it does during the slow ramp, because
+  the mirror's subthreshold current lifts VN once VDD returns. VN falls to 38 mV or less in
+  both dips to 0 V there.
+- 1 ms at 0.2 V leaves VN at 138 to 217 mV, and the loop restarts at every corner. At sf_cold
+  it is still 2.7 % short of its DC value 1 ms after VDD settles.
+- 100 us at 0 V leaves VN at 144 mV (tt) to 274 mV (ss_cold), and the loop restarts at every
+  corner.
+- 10 ms at 0 V leaves VN at 10 mV at tt and 81 to 154 mV at -40 C. 1 ms after VDD settles
+  IBIAS is 0.17 to 0.47 uA at tt, ss_cold, ff_cold and sf_cold, a sixth of its DC value or
+  less.
+
+The third dip is now the bench `benches/opamp_bias/long_brownout.sp` and the row
+bias_long_brownout, and the fault startup_removed_brownout plants the patch against that row.
+The bench takes the DC value of IBIAS from the first point of its run, which is the operating
+point with VDD at its dc value, so it needs no second operating point.
 
 The branch moves the running IBIAS by at most 0.053 % (ff, 125 C, high R), against the 2 %
 budget. At tt MB16 passes 0.18 pA while X sits at 4 mV.
@@ -235,15 +269,16 @@ only.
 
 ## Sign-off
 
-`signoff/opamp.toml` includes the locked op amp limits, runs the three benches of
+`signoff/opamp.toml` includes the locked op amp limits, runs the four benches of
 `benches/opamp_bias/` on the generator's own block (cell `opamp_bias`, `cells/opamp_bias.toml`,
-196.625 by 117.88 um) after its RC extraction, and adds three rows of our own:
+196.625 by 117.88 um) after its RC extraction, and adds four rows of our own:
 
 | row | figure | limit |
 |---|---|---|
 | bias_current | bias_dc.ibias_ua | 2.42 to 3.93 uA |
 | bias_slow_ramp | bias_slow_ramp.ibias_error_pct | at most 1 % |
 | bias_brownout | bias_brownout.ibias_error_pct | at most 1 % |
+| bias_long_brownout | bias_long_brownout.ibias_error_pct | at most 1 % |
 
 The block places the same gallery cells as the op amp's floorplan does, in three rows with two
 channels (the routing is described in `doc/opamp.md`). It passed drc and lef, LVS matched 94
@@ -252,10 +287,15 @@ devices and 3 ports, and its extraction holds 1,410.5 fF of wiring. On it IBIAS 
 0.0008 % (tt) and 0.0104 % (ff_cold) of its DC value (sign-off run of `doc/opamp.md`, 19:21 to
 19:27). The slow-ramp and brown-out benches save only IBIAS and take at most a 50 us step, which
 moved IBIAS at the end of the ramp at ss_cold from 2.7558 to 2.7543 uA and took the run from
-26 s to 10 s. The faults startup_removed_ramp and startup_removed_brownout both plant
-`tests/faults/startup_removed.patch`, which also takes MB13 to MB16 out of both blocks. The
-first is caught by bias_slow_ramp (84.73 % at ss_cold, three corners over 1 %), the second is
-listed as not caught. The op amp's own rows and faults are in `doc/opamp.md`.
+26 s to 10 s. In the sign-off run of 2026-12-26 02:06 to 02:20 the long brown-out ended
+within 0.146 % (sf_cold) of the DC value, and within 0.024 % at tt. The faults
+startup_removed_ramp and startup_removed_brownout both plant `tests/faults/startup_removed.patch`,
+which also takes MB13 to MB16 out of both blocks. The first is caught by bias_slow_ramp
+(84.73 % at ss_cold, three corners over 1 %), the second by bias_long_brownout (84.31 % at
+ss_cold, four corners over 1 %). On the extracted block without the branch IBIAS is 0.432 and
+0.480 uA at ss_cold and sf_cold 1 ms after the long brown-out. At tt and ff_cold the loop
+restarts late and is still 1.49 % and 2.64 % over its DC value then, where the schematic stays
+at 0.17 and 0.26 uA. The op amp's own rows and faults are in `doc/opamp.md`.
 
 The block's extracted netlist at the crossings (`python3 study/opamp_bias/run.py --extracted
 build/signoff/opamp/netlists/opamp_bias.spice`, on that sign-off run's netlist):
@@ -274,6 +314,8 @@ and the generator draws at most 5.80 uA against its 6 uA budget.
 
 | run | when (UTC) | what it gave |
 |---|---|---|
+| `python3 study/opamp_bias/run.py --dips --run /tmp/su23/dipstudy3`, the dip decks taking the DC value from the first point of their run | 2026-12-26 01:57 | the table of Longer and deeper dips, the same to every printed digit as a run at 01:37 whose decks ran an operating point first |
+| `signoff run signoff/opamp.toml -v` with the row bias_long_brownout | 2026-12-26 02:06 to 02:20 | bias_long_brownout at most 0.146 % (sf_cold); startup_removed_brownout caught by it (84.31 % at ss_cold, four corners over 1 %) |
 | `python3 study/opamp_bias/run.py --run /tmp/oa22/bias_study`, and with `--extracted` on the generator block's netlist of the op amp's sign-off run of 22:45 to 22:54, after the study's netlist reader became the one the op amp's study uses | 2026-12-25 23:55 to 23:57 | the same IBIAS table (3.022 uA at tt, 0.885 to 1.251 times over the corners and crossings), mismatch sigma 3.57 %, and the same extracted crossing table |
 | `python3 study/opamp_bias/run.py --extracted` on a copy of the generator block's extracted netlist from the sign-off run of 19:21 to 19:27 | 2026-12-25 20:11 to 20:12 | the extracted crossing table |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study_final`, with the slow-ramp and brown-out benches saving IBIAS only at a 50 us step | 2026-12-25 19:36 to 19:38 | the start-up table; every other table as in the run of 17:45 to its printed digits |
@@ -297,5 +339,6 @@ ss_cold, both on the schematic without the branch and with the first cut's M8 of
   at the corners, and the dc, slow-ramp and brown-out benches at the crossings (below). Loop
   gain and mismatch were not run after extraction.
 - Loop gain and mismatch run in the study only. CI sees the loop only through the ramp rows.
-- The start-up has not been run with VDD ramps faster than 1 ms, nor with a dip below 0.2 V or
-  longer than 100 us, which would discharge VN.
+- The start-up has not been run with VDD ramps faster than 1 ms. Dips were tried at the three
+  depths and lengths of Longer and deeper dips only, on the schematic, and on the extracted
+  block only the 100 us dip to 0.2 V and the 10 ms dip to 0 V run.
