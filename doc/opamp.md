@@ -652,9 +652,10 @@ below fails it. A deck that no longer prints the figure, loses its DC value or r
 with the wrong sign fails.
 
 startup_removed_brownout is caught by the generator's row bias_long_brownout, a dip to 0 V for
-10 ms (section Longer and deeper dips of "Bias generator of the op amp"). After the 100 us dip to 0.2 V of
-the op amp's brown-out rows the generator restarts without its branch at every corner, and on
-the schematic startup_brownout_supply reads at most 0.010 % without it (one-off runs under Runs).
+10 ms (section Longer and deeper dips of "Bias generator of the op amp"). After the 100 us dip
+to 0.2 V of the op amp's brown-out rows the generator restarts without its branch at every
+corner, and on the schematic startup_brownout_supply reads at most 0.010 % without it (one-off
+runs under Runs).
 
 ## Second simulation at tt
 
