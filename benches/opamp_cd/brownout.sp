@@ -1,4 +1,4 @@
-* opamp_cd brown-out bench: VDD dips to 0.2 V for 100 us and returns over 1 ms, error read 1 ms later
+* opamp_cd brown-out bench: VDD dips to 0.2 V for 100 us and returns over 1 ms, error and supply current read 1 ms later
 * written by benches/opamp_cd/write.py from benches/opamp/brownout.sp
 
 * AMPLIFIER AND LOAD
@@ -16,13 +16,25 @@ Einp inp 0 vdd 0 {vcm / vdd}
 
 .control
 set num_threads=1
-save out inp
+save out inp vdd#branch
 tran 1u 2.21m 0 50u
+
+* The first point is the operating point that the run starts from, VDD at its dc value.
+let idd_dc = -vdd#branch[0]
+set idd_dc = "$&idd_dc"
+
 meas tran out_dip find v(out) at=210u
 meas tran out_end find v(out) at=2.21m
 meas tran inp_end find v(inp) at=2.21m
+meas tran idd_end find i(vdd) at=2.21m
 let out_error_mv = 1e3 * abs(out_end - inp_end)
+let idd_dc_ua = 1e6 * $idd_dc
+let idd_end_ua = -1e6 * idd_end
+let idd_error_pct = 100 * abs(-idd_end - $idd_dc) / $idd_dc
 print out_error_mv
+print idd_dc_ua
+print idd_end_ua
+print idd_error_pct
 .endc
 
 .end
