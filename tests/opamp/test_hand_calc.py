@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import contextlib
+import dataclasses
 import io
 import os
 import shutil
@@ -8,6 +9,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -44,15 +46,58 @@ ugf_mhz = 1.050345e+01
 pm_deg = 7.351650e+01
 """
 
+# opamp_cd at tt, from a run of hand_calc.py opamp_cd on the committed schematic, rounded to five
+# digits. M9 adds gmbs, cgs and capbs after the common quantities.
+CD_SEGMENT = {
+    #      gm         gds        cgg         cgso        cgdo        cdd         capbd
+    "m1": (8.5530e-6, 8.4629e-8, 5.0895e-14, 1.5597e-15, 1.5286e-15, 3.9001e-17, 2.4038e-15),
+    "m2": (8.6790e-6, 8.8819e-8, 5.1087e-14, 1.5597e-15, 1.5426e-15, 8.2800e-17, 2.4984e-15),
+    "m3": (3.9801e-6, 3.5028e-8, 2.2666e-14, 8.0000e-17, 8.0000e-17, 6.4304e-18, 1.8335e-15),
+    "m4": (4.0218e-6, 3.1397e-8, 2.2662e-14, 8.0000e-17, 8.0000e-17, 3.4555e-18, 1.7635e-15),
+    "m5": (5.0990e-5, 7.2356e-7, 2.8200e-14, 1.6000e-16, 1.6000e-16, 3.1277e-18, 3.2921e-15),
+    "m6": (1.4558e-5, 1.0721e-7, 5.7466e-14, 1.0354e-15, 1.0277e-15, 1.7784e-16, 1.7884e-15),
+    "m9": (4.1874e-5, 3.3447e-6, 2.1392e-15, 1.1188e-15, 1.0720e-15, 1.2872e-18, 1.1776e-15,
+           3.3252e-6, -1.9390e-15, 1.2832e-15),
+    "m10": (1.4802e-5, 1.0428e-7, 5.7364e-14, 1.0354e-15, 1.0152e-15, 5.4940e-17, 1.6765e-15),
+    "m7": (1.3941e-5, 2.6125e-7, 6.1069e-14, 1.0354e-15, 1.0346e-15, 7.1019e-15, 2.0380e-15),
+    "m8": (1.4635e-5, 1.0588e-7, 5.7419e-14, 1.0354e-15, 1.0245e-15, 1.1781e-16, 1.7513e-15),
+}
 
-def run_script(environment):
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment,
-                          timeout=4 * hand_calc.TIMEOUT_S)
+CD_OP_OUTPUT = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                + "".join(f"{quantity}_{device} = {value:.4e}\n" for device, values in CD_SEGMENT.items()
+                          for quantity, value in zip(hand_calc.QUANTITIES + hand_calc.FOLLOWER_QUANTITIES, values))
+                + "n3_short_gm = 5.6319e-05\n")
+
+CD_AC_OUTPUT = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+gain_db             =  6.650507e+01
+ugf                 =  1.031306e+07
+phase_ugf           =  -1.027582e+02
+ugf_mhz = 1.031306e+01
+pm_deg = 7.724180e+01
+"""
+
+
+def run_script(environment, *arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True,
+                          env=environment, timeout=4 * hand_calc.TIMEOUT_S)
 
 
 def quiet_outcome(op_text=OP_OUTPUT, ac_text=AC_OUTPUT):
     with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
         return hand_calc.outcome(op_text, ac_text, TEMP_C)
+
+
+def quiet_cd_outcome(op_text=CD_OP_OUTPUT, ac_text=CD_AC_OUTPUT):
+    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+        return hand_calc.outcome(op_text, ac_text, TEMP_C, amplifier=hand_calc.OPAMP_CD)
+
+
+def cd_values(op_text=CD_OP_OUTPUT):
+    return hand_calc.run.figures(op_text, hand_calc.OPAMP_CD.op_figures)
+
+
+def cd_ac_output(gain_db, ugf_mhz, pm_deg):
+    return (f"gain_db             =  {gain_db:.9e}\nugf_mhz = {ugf_mhz:.9e}\npm_deg = {pm_deg:.9e}\n")
 
 
 def fake_ngspice(folder, body):
@@ -291,6 +336,282 @@ class Ngspice(unittest.TestCase):
         print(f"\n{result.stdout}", end="")
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
 
+
+
+# OPAMP_CD
+
+class FollowerByHand(unittest.TestCase):
+    def test_compensation_by_hand(self):
+        # wc = lc = 13.5 - 0.025 + 0                = 13.475 um
+        # carea  = 2.00e-15 * 13.475^2              = 363.15125 fF
+        # cperim = 0.19e-15 * 2 * (13.475 + 13.475) =  10.241 fF
+        # a plate 373.39225 fF, Cc four of them 1493.569 fF
+        # a 10 um strip 717.564 + 325 * 10.247 / 0.326152 * 0.99846898 = 10912.738 ohm, Rz two of them
+        self.assertAlmostEqual(hand_calc.plate_farad(13.5) * 1e15, 373.39225, delta=1e-5)
+        self.assertAlmostEqual(hand_calc.compensation_farad(hand_calc.opamp_cd) * 1e15, 1493.569, delta=1e-4)
+        self.assertAlmostEqual(hand_calc.compensation_ohm(TEMP_C, hand_calc.opamp_cd), 21825.475, delta=2e-3)
+
+    def test_follower_gain_loss(self):
+        # gm9 10 * 41.874 = 418.74 uS, gmb9 33.252 uS, gds9 33.447 uS, gds10 24 * 0.10428 = 2.5027 uS
+        # A9 = 418.74 / 487.9417 = 0.858176, -1.3285 dB
+        # first stage 104.148 / (1.065828 + 0.502352) = 66.4133, second 101.98 / 2.73364 = 37.3056
+        # 20 log10(66.4133 * 37.3056 * 0.858176) = 66.552 dB
+        hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
+        self.assertAlmostEqual(hand["follower_db"], -1.3285, delta=1e-4)
+        self.assertAlmostEqual(hand["gain_db"], 66.552, delta=1e-3)
+
+    def test_output_pole(self):
+        # C(OUT) = 2 pF + M9's source 10 * 1.2832 fF + M10's drain 24 * 2.74664 fF + M1's gate 12 * 53.9833 fF
+        #        = 2000 + 12.832 + 65.919 + 647.800 = 2726.551 fF
+        # p_out = 487.9417 uS / (2 pi 2726.551 fF) = 28.482 MHz
+        hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
+        self.assertAlmostEqual(hand["c_out_f"] * 1e15, 2726.551, delta=1e-3)
+        self.assertAlmostEqual(hand["output_hz"] / 1e6, 28.482, delta=1e-3)
+
+    def test_ugf(self):
+        # 0.858176 * 12 * 8.553 uS / (2 pi 1493.569 fF) = 9.386 MHz
+        hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
+        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 9.386, delta=1e-3)
+
+    def test_output_pole_in_the_margin(self):
+        # 90 - atan(0.5) + atan(1) - atan(1) = 63.435 deg
+        self.assertAlmostEqual(hand_calc.phase_margin(10, 20, -10, output=10), 63.435, delta=1e-3)
+        self.assertAlmostEqual(hand_calc.phase_margin(10, 20, -10, output=float("inf")), 108.435, delta=1e-3)
+
+    def test_recorded_operating_point(self):
+        # No wiring: p2 80.58, p3 53.59, mirror 12.57, p_out 28.48 MHz and the zero at -8.87 MHz
+        hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
+        self.assertAlmostEqual(hand["pm_deg"], 85.54, delta=0.01)
+        self.assertAlmostEqual(hand["zero_hz"] / 1e6, -8.866, delta=1e-3)
+        self.assertEqual(hand_calc.half_plane(hand["zero_hz"]), "left")
+
+    def test_follower_bootstraps_its_gate(self):
+        # M5's drain 2 * 3.45523 = 6.9105 fF, M6's 12 * 2.99394 = 35.9273 fF, M9's gate 10 * 4.3300 = 43.3000 fF
+        # of which gate to source 10 * (1.1188 + 1.9390) = 30.578 fF, bootstrapped by A9 = 0.858176
+        # C(N3) = 6.9105 + 35.9273 + 43.3000 - 0.858176 * 30.578 = 59.896 fF
+        hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
+        self.assertAlmostEqual(hand["c_n3_f"] * 1e15, 59.896, delta=1e-3)
+
+
+class FollowerComparison(unittest.TestCase):
+    def test_recorded_run_agrees(self):
+        self.assertEqual(quiet_cd_outcome(), 0)
+
+    def test_just_past_each_tolerance(self):
+        hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
+        gain, ugf, pm = hand["gain_db"], hand["ugf_hz"] / 1e6, hand["pm_deg"]
+        cases = [
+            (cd_ac_output(gain - 2.01, ugf, pm), 1), (cd_ac_output(gain + 2.01, ugf, pm), 1),
+            (cd_ac_output(gain - 1.99, ugf, pm), 0), (cd_ac_output(gain + 1.99, ugf, pm), 0),
+            (cd_ac_output(gain, ugf / 1.2501, pm), 1), (cd_ac_output(gain, ugf / 0.7499, pm), 1),
+            (cd_ac_output(gain, ugf / 1.2499, pm), 0), (cd_ac_output(gain, ugf / 0.7501, pm), 0),
+            (cd_ac_output(gain, ugf, pm - 10.01), 1), (cd_ac_output(gain, ugf, pm + 10.01), 1),
+            (cd_ac_output(gain, ugf, pm - 9.99), 0), (cd_ac_output(gain, ugf, pm + 9.99), 0),
+        ]
+        for text, expected in cases:
+            with self.subTest(text=text):
+                self.assertEqual(quiet_cd_outcome(ac_text=text), expected)
+
+    def test_rz_below_inverse_gm5(self):
+        simulated = hand_calc.simulated_figures(CD_OP_OUTPUT, CD_AC_OUTPUT, "n3_short_gm")
+        values = cd_values()
+        inverse_gm5 = 1 / (2 * values["gm_m5"])
+        for factor in (0.9, 0.5):
+            with self.subTest(factor=factor), mock.patch.object(hand_calc, "compensation_ohm",
+                                                                 return_value=factor * inverse_gm5):
+                hand = hand_calc.by_hand_cd(values, TEMP_C)
+                self.assertEqual(hand_calc.half_plane(hand["zero_hz"]), "right")
+                verdicts = {row[0]: row[-1] for row in hand_calc.rows(hand, simulated)}
+                self.assertFalse(verdicts["pm_deg"])
+                self.assertEqual(quiet_cd_outcome(), 1)
+
+    # One strip of 5 um, 5938 ohm against 1/gm5 of 9806 ohm
+    def test_short_rz_strip(self):
+        simulated = hand_calc.simulated_figures(CD_OP_OUTPUT, CD_AC_OUTPUT, "n3_short_gm")
+        with mock.patch.object(hand_calc.opamp_cd, "RZ_STRIPS", 1), \
+                mock.patch.object(hand_calc.opamp_cd, "RZ_STRIP_UM", 5):
+            hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
+        self.assertAlmostEqual(hand["rz_ohm"], 5938.03, delta=0.01)
+        self.assertEqual(hand_calc.half_plane(hand["zero_hz"]), "right")
+        self.assertGreater(abs(hand["pm_deg"] - simulated["pm_deg"]), hand_calc.PM_TOLERANCE_DEG)
+
+    def test_halved_cc_disagrees(self):
+        simulated = hand_calc.simulated_figures(CD_OP_OUTPUT, CD_AC_OUTPUT, "n3_short_gm")
+        with mock.patch.object(hand_calc.opamp_cd, "CC_PLATES", 2):
+            hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
+            self.assertEqual(quiet_cd_outcome(), 1)
+        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 2 * 9.386, delta=2e-3)
+        self.assertFalse({row[0]: row[-1] for row in hand_calc.rows(hand, simulated)}["ugf_mhz"])
+
+    def test_halved_input_pair_disagrees(self):
+        text = CD_OP_OUTPUT.replace("gm_m1 = 8.5530e-06", "gm_m1 = 4.2765e-06")
+        simulated = hand_calc.simulated_figures(text, CD_AC_OUTPUT, "n3_short_gm")
+        hand = hand_calc.by_hand_cd(cd_values(text), TEMP_C)
+        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 9.386 / 2, delta=1e-3)
+        self.assertFalse({row[0]: row[-1] for row in hand_calc.rows(hand, simulated)}["ugf_mhz"])
+        self.assertEqual(quiet_cd_outcome(op_text=text), 1)
+
+    def test_zero_in_the_other_half_plane_disagrees(self):
+        self.assertEqual(quiet_cd_outcome(op_text=CD_OP_OUTPUT.replace("n3_short_gm = 5.6", "n3_short_gm = -5.6")), 1)
+
+
+class FollowerParse(unittest.TestCase):
+    def test_missing_body_transconductance_cannot_run(self):
+        text = CD_OP_OUTPUT.replace("gmbs_m9 = 3.3252e-06\n", "")
+        with self.assertRaisesRegex(hand_calc.Failure, "printed no gmbs_m9"):
+            cd_values(text)
+        self.assertEqual(quiet_cd_outcome(op_text=text), 2)
+
+    def test_garbled_device_value_cannot_run(self):
+        text = CD_OP_OUTPUT.replace("cgs_m9 = -1.9390e-15", "cgs_m9 = -1.9390e-15x")
+        with self.assertRaisesRegex(hand_calc.Failure, "cgs_m9 = -1.9390e-15x is not a number"):
+            cd_values(text)
+        self.assertEqual(quiet_cd_outcome(op_text=text), 2)
+
+    def test_missing_short_cannot_run(self):
+        text = CD_OP_OUTPUT.replace("n3_short_gm = 5.6319e-05\n", "")
+        self.assertEqual(quiet_cd_outcome(op_text=text), 2)
+        self.assertEqual(quiet_cd_outcome(op_text=text + "out_short_gm = 5.6319e-05\n"), 2)
+
+    def test_zero_at_infinity_cannot_run(self):
+        self.assertEqual(quiet_cd_outcome(op_text=CD_OP_OUTPUT.replace("n3_short_gm = 5.6319e-05",
+                                                                       "n3_short_gm = 0")), 2)
+
+    def test_missing_figure_cannot_run(self):
+        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("pm_deg = 7.724180e+01\n", "")), 2)
+
+    def test_garbled_figure_cannot_run(self):
+        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("ugf_mhz = 1.031306e+01",
+                                                                       "ugf_mhz = 1.03e+01x")), 2)
+
+    def test_nan_cannot_run(self):
+        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("gain_db             =  6.650507e+01",
+                                                                       "gain_db = nan")), 2)
+
+    def test_dead_follower_cannot_run(self):
+        self.assertEqual(quiet_cd_outcome(op_text=CD_OP_OUTPUT.replace("gm_m9 = 4.1874e-05", "gm_m9 = 0")), 2)
+
+
+class FollowerWiring(unittest.TestCase):
+    TEXT = """* wiring
+Croute_n3 x1.n3 0 16.01f
+Cwire_n2_n3 x1.n2 x1.n3 0.94f
+Cwire_n3_out x1.n3 out 27.87f
+Cwire_n3_z x1.n3 x1.z 67.87f
+Cwire_nbias_out x1.nbias out 11.27f
+Cwire_z_0 x1.z 0 4.00f
+"""
+
+    # Z to N3 joins Cc, N3 to OUT is kept apart for the follower to bootstrap
+    def test_sums_by_node(self):
+        found = hand_calc.wiring(self.TEXT, "n3")
+        self.assertAlmostEqual(found["n2"], 0.94e-15, delta=1e-20)
+        self.assertAlmostEqual(found["n3"], (16.01 + 0.94) * 1e-15, delta=1e-20)
+        self.assertAlmostEqual(found["out"], 11.27e-15, delta=1e-20)
+        self.assertAlmostEqual(found["z_n3"], 67.87e-15, delta=1e-20)
+        self.assertAlmostEqual(found["n3_out"], 27.87e-15, delta=1e-20)
+
+    def test_committed_wiring_reads(self):
+        found = hand_calc.wiring(hand_calc.CD_WIRING.read_text(), "n3")
+        self.assertGreater(found["z_n3"], 0)
+        self.assertGreater(found["n3_out"], 0)
+        self.assertGreater(found["n3"], 0)
+
+    def test_garbled_lines_fail(self):
+        for line in ("Cwire x1.n3 out", "Cwire x1.n3 x1.z 67.87", "Rwire x1.n3 0 16f"):
+            with self.assertRaisesRegex(hand_calc.Failure, "unparsed line"):
+                hand_calc.wiring(line + "\n", "n3")
+
+    def test_wiring_joins_cc(self):
+        values = cd_values()
+        bare = hand_calc.by_hand_cd(values, TEMP_C)
+        wired = hand_calc.by_hand_cd(values, TEMP_C, hand_calc.wiring(self.TEXT, "n3"))
+        self.assertAlmostEqual(wired["cc_f"] - bare["cc_f"], 67.87e-15, delta=1e-20)
+        self.assertLess(wired["ugf_hz"], bare["ugf_hz"])
+
+
+class FollowerDecks(unittest.TestCase):
+    def test_every_device_probed(self):
+        self.assertEqual(set(hand_calc.OPAMP_CD.transistors), {f"M{number}" for number in range(1, 11)})
+        deck = hand_calc.op_deck(hand_calc.OPAMP_CD)
+        for quantity in ("gm", "gmbs", "gds", "cgs", "capbs"):
+            self.assertIn(f"let {quantity}_m9 = @m.x1.xm9_1.msky130_fd_pr__nfet_03v3_nvt[{quantity}]\n", deck)
+        self.assertIn("let gds_m10 = @m.x1.xm10_1.msky130_fd_pr__nfet_01v8_lvt[gds]\n", deck)
+        self.assertNotIn("gmbs_m1 ", deck)
+
+    def test_short_at_n3(self):
+        deck = hand_calc.op_deck(hand_calc.OPAMP_CD)
+        self.assertIn("Vshort x1.n3 short 0\n", deck)
+        self.assertLess(deck.index("alter @vinp[acmag] = 0"), deck.index("ac lin 1 1e+09 1e+09"))
+        self.assertLess(deck.index("alter @idrive[acmag] = 1"), deck.index("ac lin 1 1e+09 1e+09"))
+
+    # The deck keeps the bench whole, with the project root put in for $ROOT
+    def test_bench_kept_whole(self):
+        bench = hand_calc.CD_BENCH.read_text()
+        deck = hand_calc.ac_deck(hand_calc.OPAMP_CD)
+        self.assertNotIn("$ROOT", deck)
+        self.assertEqual(deck.replace(".include corner.spice\n.include generator.spice\n", "", 1)
+                         .replace(str(hand_calc.ROOT), "$ROOT"), bench)
+
+    def test_same_circuit_in_both(self):
+        _, circuit, _ = hand_calc.bench(hand_calc.OPAMP_CD)
+        self.assertIn(circuit, hand_calc.op_deck(hand_calc.OPAMP_CD))
+        self.assertIn(f".include {hand_calc.CD_WIRING}\n", circuit)
+
+    def test_bench_without_its_wiring_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy = Path(folder) / "ac.sp"
+            copy.write_text(hand_calc.CD_BENCH.read_text().replace(".include $ROOT/benches/opamp_cd/wiring.sp\n", ""))
+            with self.assertRaisesRegex(hand_calc.Failure, "has no single '.include \\$ROOT"):
+                hand_calc.bench(dataclasses.replace(hand_calc.OPAMP_CD, bench=copy))
+
+    def test_missing_bench_fails(self):
+        missing = dataclasses.replace(hand_calc.OPAMP_CD, bench=hand_calc.ROOT / "benches/opamp_cd/none.sp")
+        with self.assertRaises(hand_calc.Failure):
+            hand_calc.bench(missing)
+
+
+class FollowerNgspice(unittest.TestCase):
+    def test_unknown_amplifier(self):
+        for arguments in (["opamp_cs"], ["opamp", "opamp_cd"]):
+            with self.subTest(arguments=arguments):
+                result = run_script(os.environ, *arguments)
+                self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+                self.assertIn("usage", result.stderr)
+
+    def test_not_on_path(self):
+        with tempfile.TemporaryDirectory() as empty:
+            result = run_script(os.environ | {"PATH": empty}, "opamp_cd")
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn("ngspice is not on PATH", result.stderr)
+
+    def test_nonzero_exit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_script(os.environ | {"PATH": fake_ngspice(folder, "exit 1")}, "opamp_cd")
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn("ngspice failed: exit 1", result.stderr)
+
+    def test_error_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            body = "echo 'gmbs_m9 = 3.3252e-06'; echo 'Error: no such vector gmbs_m9'; exit 0"
+            result = run_script(os.environ | {"PATH": fake_ngspice(folder, body)}, "opamp_cd")
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn("ngspice failed: Error: no such vector gmbs_m9", result.stderr)
+
+    def test_time_out(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.environ["PATH"]
+            os.environ["PATH"] = fake_ngspice(folder, f"exec {shutil.which('sleep')} 5")
+            try:
+                with self.assertRaisesRegex(hand_calc.Failure, "ngspice ran past 0.5 s"):
+                    hand_calc.simulate(timeout=0.5, amplifier=hand_calc.OPAMP_CD)
+            finally:
+                os.environ["PATH"] = path
+
+    def test_tt_agrees(self):
+        result = run_script(os.environ, "opamp_cd")
+        print(f"\n{result.stdout}", end="")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)
