@@ -173,9 +173,9 @@ Vma33 da33 g33 0
 Ibias33 g33 0 2u
 
 * OPAMP_CD'S NATIVE FOLLOWER, AND THE NATIVE DEVICE AT A SECOND BIN
-X34 da34 g34 0 0 array_nvt_w4000_l500_nf1_2x5
+X34 da34 g34 0 0 array_nvt_w4000_l500_nf1_2x2
 Vma34 g34 da34 0
-Ibias34 0 g34 10u
+Ibias34 0 g34 4u
 
 X35 da35 g35 0 0 array_nvt_w420_l800_nf1_1x1
 Vma35 g35 da35 0
@@ -319,7 +319,7 @@ let segments[59] = 12
 let segments[60] = 12
 let segments[61] = 24
 let segments[62] = 2
-let segments[63] = 10
+let segments[63] = 4
 let segments[64] = 1
 
 * GROUP TOTALS, per device
@@ -453,7 +453,7 @@ let group_segments[59] = 52
 let group_segments[60] = 52
 let group_segments[61] = 52
 let group_segments[62] = 2
-let group_segments[63] = 10
+let group_segments[63] = 4
 let group_segments[64] = 1
 
 * ERROR PER DEVICE
@@ -494,7 +494,7 @@ let error_array_nlvt_w10000_l10000_nf1_3x4_pct = vecmax(error[55,55])
 let error_ccpair_nlvt_w6000_l2000_nf1_2x12_pct = vecmax(error[56,57])
 let error_mirror_nlvt_w4000_l3000_nf1_r4_12_12_24_4x13_pct = vecmax(error[58,61])
 let error_array_plvt_w8000_l1000_nf1_1x2_pct = vecmax(error[62,62])
-let error_array_nvt_w4000_l500_nf1_2x5_pct = vecmax(error[63,63])
+let error_array_nvt_w4000_l500_nf1_2x2_pct = vecmax(error[63,63])
 let error_array_nvt_w420_l800_nf1_1x1_pct = vecmax(error[64,64])
 let worst_error_pct = vecmax(error)
 let segment_current_min_ua = vecmin(segment_current)
@@ -533,7 +533,7 @@ print error_array_nlvt_w10000_l10000_nf1_3x4_pct
 print error_ccpair_nlvt_w6000_l2000_nf1_2x12_pct
 print error_mirror_nlvt_w4000_l3000_nf1_r4_12_12_24_4x13_pct
 print error_array_plvt_w8000_l1000_nf1_1x2_pct
-print error_array_nvt_w4000_l500_nf1_2x5_pct
+print error_array_nvt_w4000_l500_nf1_2x2_pct
 print error_array_nvt_w420_l800_nf1_1x1_pct
 print worst_error_pct
 print segment_current_min_ua

@@ -30,7 +30,7 @@ DEVICES = {
     ],
     # M9's body is the substrate: the native device has no well of its own
     "FOLLOWER": [
-        ("M9", NATIVE, "VDD", "N3", "OUT", "VSS", 4, 0.5, 10),
+        ("M9", NATIVE, "VDD", "N3", "OUT", "VSS", 4, 0.5, 4),
         ("M10", NFET, "OUT", "NBIAS", "VSS", "VSS", 4, 3, 24),
     ],
     "TAIL AND BIAS MIRROR": [

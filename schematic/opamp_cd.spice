@@ -82,12 +82,6 @@ XM9_1 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 
 XM9_2 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 XM9_3 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 XM9_4 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XM9_5 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XM9_6 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XM9_7 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XM9_8 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XM9_9 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-XM9_10 VDD N3 OUT VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 XM10_1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 XM10_2 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 XM10_3 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=3 nf=1 AD=1.14 AS=1.14 PD=8.57 PS=8.57

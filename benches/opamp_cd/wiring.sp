@@ -20,9 +20,9 @@ Cwire_n2_inp x1.n2 inp 5.50f
 Cwire_n2_vdd x1.n2 vdd 31.94f
 Cwire_n2_n3 x1.n2 x1.n3 0.94f
 Cwire_n2_tail x1.n2 x1.tail 21.48f
-Cwire_n3_0 x1.n3 0 34.14f
-Cwire_n3_out x1.n3 out 27.87f
-Cwire_n3_vdd x1.n3 vdd 6.69f
+Cwire_n3_0 x1.n3 0 31.98f
+Cwire_n3_out x1.n3 out 27.01f
+Cwire_n3_vdd x1.n3 vdd 5.66f
 Cwire_n3_nbias x1.n3 x1.nbias 5.10f
 Cwire_n3_tail x1.n3 x1.tail 23.80f
 Cwire_n3_z x1.n3 x1.z 67.87f

@@ -28,7 +28,7 @@ CELLS = {
         "mirror_nlvt_w4000_l3000_nf1_r4_12_12_24_4x13": {"DA": "NBIAS", "DB": "TAIL", "DC": "N3", "DE": "OUT", "G": "NBIAS",
                                                          "VSS": "VSS"},
         "array_plvt_w8000_l1000_nf1_1x2": {"DA": "N3", "GA": "N2", "S": "VDD", "VDD": "VDD"},
-        "array_nvt_w4000_l500_nf1_2x5": {"DA": "VDD", "GA": "N3", "S": "OUT", "VSS": "VSS"},
+        "array_nvt_w4000_l500_nf1_2x2": {"DA": "VDD", "GA": "N3", "S": "OUT", "VSS": "VSS"},
         "mim_m3_w13500_l13500_2x2": {"TOP": "Z", "BOT": "N3"},
     },
 }

@@ -17,7 +17,7 @@ CELLS = {
     "ccpair_plvt_w4000_l2000_nf1_4x8": ("pfet_01v8_lvt", "4", "2", 1, {"A": ("DA", "GA", "S", 16), "B": ("DB", "GB", "S", 16)}),
     "array_plvt_w8000_l1000_nf1_2x4": ("pfet_01v8_lvt", "8", "1", 1, {"A": ("DA", "GA", "S", 8)}),
     "ccpair_nlvt_w8000_l2000_nf3_4x4": ("nfet_01v8_lvt", "8", "2", 3, {"A": ("DA", "GA", "S", 8), "B": ("DB", "GB", "S", 8)}),
-    "array_nvt_w4000_l500_nf1_2x5": ("nfet_03v3_nvt", "4", "0.5", 1, {"A": ("DA", "GA", "S", 10)}),
+    "array_nvt_w4000_l500_nf1_2x2": ("nfet_03v3_nvt", "4", "0.5", 1, {"A": ("DA", "GA", "S", 4)}),
     "array_nvt_w420_l800_nf1_1x1": ("nfet_03v3_nvt", "0.42", "0.8", 1, {"A": ("DA", "GA", "S", 1)}),
 }
 # Magic prints two decimals per finger
