@@ -3,6 +3,7 @@ Design review
 
 We track the findings of "Design review of the plan" by its numbers, with the
 two points that its first review noted without counting them as N1 and N2.
+P1 is a finding of this project's own runs.
 The architecture was changed for every finding but 24, and no limit was
 eased. Status is covered where a test or run of this repository shows the fix
 in full. Extracted figures are from the op amp's sign-off run of 2026-12-25
@@ -30,9 +31,10 @@ its row and listed under Runs in "dactyl-lattice".
        the ac, dc and offset benches only.
      - the startup bench of signoff/opamp.toml at every corner, and the
        startup_removed fault of finding 21, which must fail the row
-     - built for the op amp. At most 6.24 mV on the schematic and 6.29 mV
-       extracted (fs_hot), all systematic offset. The fault is not caught
-       (finding 21).
+     - built for both op amps. opamp at most 6.29 mV extracted and opamp_cd
+       4.58 mV on the schematic (fs_hot), all systematic offset. OUT alone
+       can't see a starved generator, so startup_removed is caught by the
+       slow-ramp supply rows (finding 21).
    * - 2
      - A plain constant-gm bias is PTAT. From tt to ff_hot it rises 1.47
        times (res_high_po) or 1.96 times (res_xhigh_po), so 45 uA becomes 66
@@ -81,7 +83,9 @@ its row and listed under Runs in "dactyl-lattice".
        rows still out of reach at 1.08 V. M9 in a p-well on deep n-well with
        its body on OUT fell short (finding 12), so M9 is now native.
      - the opamp_cd configuration at every corner
-     - not built yet, opamp_cd
+     - built on the schematic with a native M9 (finding 12). Every row of
+       signoff/opamp_cd.toml holds on the schematic at every corner, dc_gain
+       at least 63.75 dB (fs_hot). Not laid out yet.
    * - 6
      - An off pfet_01v8_lvt at L = 0.35 um leaks 9.6 uA at fs_hot (threshold
        about -0.03 V), which puts OUT 21 mV off the selected input (8.7 mV at
@@ -151,10 +155,9 @@ its row and listed under Runs in "dactyl-lattice".
        at every corner.
      - the startup_slow_ramp and startup_brownout rows of signoff/opamp.toml
        and signoff/opamp_cd.toml, and the startup_removed fault of finding 21
-     - built for the op amp. At most 6.24 mV on the schematic and 6.29 mV
-       extracted (fs_hot). bias_slow_ramp and bias_brownout end within
-       0.0086 % of DC on the schematic and 0.0104 % extracted. opamp_cd is
-       not built yet (its two rows listed in signoff/pending).
+     - built for both op amps. opamp: at most 6.24 mV on the schematic and
+       6.29 mV extracted (fs_hot). opamp_cd: 4.58 mV on the schematic
+       (fs_hot). The generator's rows end within 0.146 % of DC extracted.
    * - 12
      - At ss_cold an nfet_01v8_lvt M9 with its body on OUT (0.54 V) needs
        1.134 V on its gate at 8 × (5/0.5) and 1.080 V at 8 × (20/0.35), which
@@ -168,7 +171,9 @@ its row and listed under Runs in "dactyl-lattice".
        is made up in the first two stages.
      - study/native_follower/run.sh at the seven corners (schematic, ideal
        30 uA sink), then the rows of signoff/opamp_cd.toml at every corner
-     - not built yet, opamp_cd (its dc_gain row listed in signoff/pending)
+     - built on the schematic. The study run again with opamp_cd's own sizes
+       and the real generator (see "Native follower study") leaves M5 at
+       least 550 mV and M6 at least 348 mV of VDS (ss_hot) in opamp_cd.
    * - 13
      - The static decoder turns the new channel on one gate delay after a
        select edge and the old one off after three, so IN1 drives IN0 through
@@ -190,8 +195,9 @@ its row and listed under Runs in "dactyl-lattice".
        quick resize left 58.7 dB at fs_hot. The budget counts the follower.
      - the supply_current and dc_gain rows of signoff/opamp_cd.toml at every
        corner, and the follower study run again at the budgeted currents
-     - not built yet, opamp_cd (study/native_follower still runs M9 at
-       30 uA)
+     - built on the schematic. IT and I2 are 9 uA and I9 is 18 uA (mirror
+       4:12:12:24). At most 50.22 uA (fs_hot) and 52.92 uA with the bias at
+       1.3 times (ff_hot), 63.75 dB at worst.
    * - 15
      - With NAND3 and inverter decoding and 10/0.15 and 20/2 switches, two
        channels conduct together for 0.39 ns at tt and 0.76 ns at ss_cold.
@@ -214,8 +220,10 @@ its row and listed under Runs in "dactyl-lattice".
      - drc and lvs of signoff/opamp_cd.toml with the native segment, and
        ``layers_match_magic_tech_file`` in tests/kit_files.rs once the new
        layers are in the tech module
-     - not built yet, opamp_cd (tech module and MOS segment). The tech module
-       has no HVI or LVID layer yet.
+     - built. nfet_03v3_nvt is in the tech module with HVI, LVID and HVNTM
+       and the thick-oxide rules, each tested against the kit's files, and its
+       gallery cells pass drc and lvs in signoff/primitives.toml. opamp_cd's
+       own drc and lvs wait for its layout.
    * - 17
      - A draw of eight pair sizes (seed 912251) breaks LU.3 on pfet_01v8_lvt
        5.24/3.55 with three fingers (44 markers) and 6.42/3.4 (4 markers),
@@ -238,7 +246,9 @@ its row and listed under Runs in "dactyl-lattice".
        at every corner (worst 67.2 dB, 8.6 MHz, 83.0 deg, 45.0 uA without the
        generator).
      - the phase_margin row of signoff/opamp_cd.toml at every corner
-     - not built yet, opamp_cd
+     - superseded by finding P1. Cc and Rz now run to M9's gate with Rz above
+       1/gm5, which the probe's 8 kohm was not: 64.24 deg at fs_hot on the
+       schematic.
    * - 19
      - The kit's model bins nfet_03v3_nvt only at L of 0.5 um (W of 0.42, 0.7,
        1, 4 and 10 um), 0.6 um (W up to 1 um) and 0.8 um (W of 0.42 um). Its
@@ -249,7 +259,10 @@ its row and listed under Runs in "dactyl-lattice".
        and the generator refuses a native segment outside them.
      - a device test of the native segment's sizes, with one size just
        outside a bin
-     - not built yet, opamp_cd (MOS segment)
+     - covered. The description refuses any other W and L, naming the file,
+       the field and the bins, and writes nothing (tests in
+       tests/lattice_cli.rs, a size 5 nm off each bin). The bins are tested
+       against the kit's model file.
    * - 20
      - The VGS/R loop oscillates at ss_cold. Without a capacitor on its
        highest-impedance node, IBIAS swings between 1.3 and 50 uA. About
@@ -271,11 +284,14 @@ its row and listed under Runs in "dactyl-lattice".
      - The start-up rows read IBIAS (and OUT) 1 ms after VDD settles, the
        block's power-up time. A fault that passes at every corner stays a
        listed miss.
-     - the startup_removed faults against the slow-ramp and brown-out rows
-     - built for the generator. startup_removed_ramp fails bias_slow_ramp at
-       ss_cold, ff_cold and sf_cold (84.73 % at ss_cold).
-       startup_removed_brownout and the op amp's startup_removed (OUT within
-       2.16 mV of vcm extracted) are not caught, listed in signoff/pending.
+     - the startup_removed faults against the slow-ramp supply rows of both
+       op amps, and against the generator's bias_slow_ramp and
+       bias_long_brownout rows
+     - built. startup_removed_ramp fails bias_slow_ramp at three corners,
+       startup_removed_brownout fails bias_long_brownout (10 ms at 0 V) at four
+       (84.31 % at ss_cold), and both op amps' startup_removed fail the
+       slow-ramp supply row (83.73 % extracted at ss_cold, 91.38 % for
+       opamp_cd's schematic at ff_cold).
    * - 22
      - The kit's tt, ss, ff, sf and fs sections all load the typical resistor
        models, and the spread lives only in hh, ll, hl and lh (res_high_po
@@ -402,6 +418,22 @@ its row and listed under Runs in "dactyl-lattice".
        0.005 deg and 0.11 %. Pair 16 × 5/1.2, Rz two 9 um strips. Extracted
        60.83 deg (fs_hot), 7.57 MHz (ss_hot) and 63.23 dB (sf_cold), at a cost
        of 1.29 dB. The 1 mV step overshoots 4.58 % at fs_hot.
+   * - P1
+     - Found in this project's runs. With Cc and Rz on OUT (finding 18's fix)
+       the follower and the 2 pF load sit inside opamp_cd's Miller loop, and
+       with the gallery wiring on N3 the loop gain rises above 0 dB again at
+       25 to 35 MHz (+15.96 dB at ss_cold). The ac bench's first crossing
+       hid it. The sign-off run read -115.96 deg and 125 to 365 mV of
+       start-up error.
+     - high
+     - Cc and Rz return to M9's gate with Rz above 1/gm5, so that the zero
+       lies in the left half plane near the follower's pole. Three attempts
+       kept Cc on OUT (recorded in "Op amp with the common-drain output",
+       section Compensation).
+     - the phase_margin row of signoff/opamp_cd.toml at every corner, and its
+       fault cc_to_out, which returns Cc to OUT and must fail that row
+     - built on the schematic. 64.24 deg at fs_hot, cc_to_out caught at
+       -100.71 deg.
    * - N1
      - The pfet_01v8_lvt pair coefficient is about 15 mV·um, not 12, so the
        first cut's offset sigma is 1.43 to 1.52 mV (gm3/gm1 about 0.5).

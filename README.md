@@ -10,7 +10,9 @@ holds it to the matching rules below. `lattice size` sizes the two-stage op amp 
 excess-bias method of the reference, with square-law parameters fitted to the kit's models. The
 op amp and its bias generator are blocks (`cells/opamp.toml`, `cells/opamp_bias.toml`), which
 `lattice` places and routes from the gallery's cells, and `signoff/opamp.toml` signs them off on
-their RC-extracted netlists.
+their RC-extracted netlists. The op amp with the native common-drain output, opamp_cd, is built
+on the schematic, and `signoff/opamp_cd.toml` holds its schematic to the same rows until it is
+laid out.
 
 ## Setting up and running
 
@@ -24,11 +26,12 @@ make test            # Rust tests, the generator's bad-input cases, the bench an
                      # hand calculations of the bias generator and the op amp, the second
                      # simulation of the extracted op amp, the ac bench on a loop known by hand,
                      # the follower's step against its phase margin, the blocks' and the fault
-                     # patches' tests, and the op amp's device-list check
+                     # patches' tests, and both op amps' device-list checks
 ```
 
 `.ci/run` installs what it uses, runs these three, then `signoff run signoff/primitives.toml` on
-the cells just built and `signoff run signoff/opamp.toml` on the two blocks just built, prints
+the cells just built, `signoff run signoff/opamp.toml` on the two blocks just built and `signoff
+run signoff/opamp_cd.toml` on opamp_cd's schematic and the generator's block, prints
 `signoff/pending` and fails when any step fails.
 
 ## Tools
@@ -37,7 +40,7 @@ the cells just built and `signoff run signoff/opamp.toml` on the two blocks just
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Rust (cargo, with `RUSTUP_HOME=/root/.rustup`) | the `dactyl-lattice` package and `lattice` |
-| ngspice 45 | the ratio, passives, bias generator and op amp benches, the sizing comparison, the fit decks, the studies and hand calculations of the bias generator and the op amp, and their tests |
+| ngspice 45 | the ratio, passives, bias generator and both op amps' benches, the sizing comparison, the fit decks, the studies and hand calculations of the bias generator and the op amp, and their tests |
 | Magic, netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
 | KLayout's Python module (`klayout.db` and `klayout.lay` in `python3`) | the matching check, the block's picture (`doc/picture.py`) and the second simulation's route lengths |
 | sky130A under `$PDK_ROOT` | layers, rules, models and decks |
@@ -53,18 +56,18 @@ is committed and every build is `--locked`.
 |---|---|
 | `src/` | the library (tech, geom, layout, device, primitive, compiler, description, blocks, sizing) and `lattice` |
 | `cells/` | the gallery's cell descriptions (`gallery.toml`) and the block descriptions (`opamp.toml`, `opamp_bias.toml`) |
-| `schematic/` | the netlists that LVS compares against, the match files, the op amp (`opamp.spice`, written by `opamp.py`, with `opamp.match` and the sizing design `opamp.size.toml`) and its bias generator (`opamp_bias.spice`) |
-| `check/` | `matching.py`, the matching check, and `devices.py`, the op amp's device-list check |
-| `benches/` | ngspice benches (ratio, passives, `opamp/` with ac, dc, offset, startup, slow_ramp and brownout, and `opamp_bias/` with dc, slow_ramp and brownout) |
-| `signoff/` | sign-off configurations (`primitives.toml`, `opamp.toml`), the locked limits and the pending list |
+| `schematic/` | the netlists that LVS compares against, the match files, the op amp (`opamp.spice`, written by `opamp.py`, with `opamp.match` and the sizing design `opamp.size.toml`), opamp_cd (`opamp_cd.spice`, written by `opamp_cd.py`, with `opamp_cd.match` and `opamp_cd.size.toml`) and the bias generator (`opamp_bias.spice`) |
+| `check/` | `matching.py`, the matching check, and `devices.py`, the op amps' device-list check |
+| `benches/` | ngspice benches (ratio, passives, `opamp/` with ac, dc, offset, startup, slow_ramp and brownout, `opamp_cd/` with the same six written by its `write.py` and the wiring estimate, and `opamp_bias/` with dc, slow_ramp, brownout and long_brownout) |
+| `signoff/` | sign-off configurations (`primitives.toml`, `opamp.toml`, `opamp_cd.toml`), the locked limits and the pending list |
 | `tests/` | Rust tests, `tests/ratio/`, `tests/matching/`, `tests/sizing/`, `tests/opamp_bias/`, `tests/opamp/`, `tests/devices/`, the cases they read in `tests/cases/`, the spreadsheet cut from the reference in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `fit/` | the SKY130 square-law fit: its ngspice decks, `fit.py` and the table it writes |
-| `doc/` | the review table and notes (`doc/sizing.md` for the sizing, `doc/opamp.md` for the op amp and its layout, `doc/opamp_bias.md` for the bias generator), and `picture.py`, which draws `opamp_layout.png` from the block's GDS |
+| `doc/` | the review table and notes (`doc/sizing.md` for the sizing, `doc/opamp.md` for the op amp and its layout, `doc/opamp_bias.md` for the bias generator, `doc/opamp_cd.md` for opamp_cd), and `picture.py`, which draws `opamp_layout.png` from the block's GDS |
 | `study/` | studies and the benchmark, run outside CI (`study/sizing/` simulates sized op amps, `study/opamp/` and `study/opamp_bias/` run the op amp and its generator at the corners and crossings) |
 
 A cell description names the kit and lists cells. A matched group gives the primitive
-(`ccpair`, `mirror`, `idpair`, `array` or `sourcepair`), the device (`nfet_01v8_lvt` or
-`pfet_01v8_lvt`), W and L in um on the 5 nm grid, the fingers per segment and the pattern, one
+(`ccpair`, `mirror`, `idpair`, `array` or `sourcepair`), the device (`nfet_01v8_lvt`,
+`pfet_01v8_lvt` or `nfet_03v3_nvt`), W and L in um on the 5 nm grid, the fingers per segment and the pattern, one
 letter per segment with `D` for a dummy, top row first. A pattern must be ringed by dummies, and the compiler refuses one
 whose devices' gate-area centroids differ.
 
@@ -90,6 +93,13 @@ and the `segments` in series. The cell's name follows from its parameters, so
 two rows of thirteen inside its dummy ring. A source pair's name carries its ratio in the same way
 (`sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3`). A bad description stops `lattice` with an error that
 names the file, the field and the reason, and nothing is written.
+
+nfet_03v3_nvt, the native device of opamp_cd's follower, is modelled by the kit only at the W
+and L of its bins (L of 0.5 um with W of 0.42, 0.7, 1, 4 or 10 um, L of 0.6 um with W of 0.42,
+0.7 or 1 um, L of 0.8 um with W of 0.42 um), and a description at any other size is refused with
+the bins listed. Its group is drawn on thick oxide (HVI) with the native FET's ID mark (LVID),
+the MV tip implant (HVNTM), LVTN and NSDM, with the thick-oxide rules of the kit's files. `lattice
+junctions nfet_03v3_nvt 4 0.5` prints its AD, AS, PD and PS as for the lvt devices.
 
 ## Gallery
 
@@ -131,6 +141,13 @@ names the file, the field and the reason, and nothing is written.
 | `array_nlvt_w420_l1000_nf1_1x1` | nfet_01v8_lvt 0.42/1 (the generator's MB16) | 1 | DA GA S VSS |
 | `res_hpo_w350_l47000_s6`, `res_hpo_w350_l47000_s22` | res_high_po_0p35, six and twenty-two 47 um strips (the generator's RB1 and RB2) | | A B VSS |
 | `res_hpo_w350_l9000_s2` | res_high_po_0p35, two 9 um strips (Rz of the op amp, 19.8 kohm) | | A B VSS |
+| `ccpair_nlvt_w6000_l2000_nf1_2x12` | nfet_01v8_lvt 6/2 (opamp_cd's input pair) | 12, 12 | DA GA DB GB S VSS |
+| `mirror_nlvt_w4000_l3000_nf1_r4_12_12_24_4x13` | nfet_01v8_lvt 4/3 (opamp_cd's mirror M8, M7, M6, M10), four device rows | 4, 12, 12, 24 | DA DB DC DE G VSS |
+| `array_plvt_w8000_l1000_nf1_1x2` | pfet_01v8_lvt 8/1 (opamp_cd's M5) | 2 | DA GA S VDD |
+| `array_nvt_w4000_l500_nf1_2x2` | nfet_03v3_nvt 4/0.5 (opamp_cd's follower M9) | 4 | DA GA S VSS |
+| `array_nvt_w420_l800_nf1_1x1` | nfet_03v3_nvt 0.42/0.8, a second bin of the kit's model | 1 | DA GA S VSS |
+| `mim_m3_w13500_l13500_2x2` | cap_mim_m3_1, four 13.5 x 13.5 um plates (opamp_cd's Cc, 1.49 pF) | | TOP BOT |
+| `res_hpo_w350_l10000_s2` | res_high_po_0p35, two 10 um strips (opamp_cd's Rz, 21.8 kohm) | | A B VSS |
 
 Each matched group is drawn inside a full ring of dummies of the same W and L, whose terminals
 all sit on the rail, and a closed p+ tap ring (n-channel) or n+ tap ring in the n-well
@@ -303,16 +320,17 @@ chains of 47 um res_high_po_0p35 strips. At tt IBIAS is 3.022 uA and the generat
 generator draws at most 5.26 uA. The circuit, its sizes and every figure are in
 `doc/opamp_bias.md`.
 
-`signoff/opamp.toml` includes the locked op amp limits and adds three rows of our own on the
+`signoff/opamp.toml` includes the locked op amp limits and adds four rows of our own on the
 generator: bias_current (2.42 to 3.93 uA, 0.8 and 1.3 times the designed tt value), and
-bias_slow_ramp and bias_brownout (IBIAS within 1 % of its DC value 1 ms after a 10 ms ramp from
-0 V and after a 100 us dip to 0.2 V). The rows judge the generator's own block
-(`cells/opamp_bias.toml`) after its extraction: IBIAS 2.728 to 3.732 uA over the corners, and
-within 0.0104 % of its DC value after the ramp and the dip. Both faults remove the start-up
-branch (`tests/faults/startup_removed.patch`, in the schematic and in both blocks):
-startup_removed_ramp is caught by bias_slow_ramp at three corners, and startup_removed_brownout
-is not caught at any corner, because the dip leaves VN charged and the loop never reaches its
-zero state. It is listed in `signoff/pending`.
+bias_slow_ramp, bias_brownout and bias_long_brownout (IBIAS within 1 % of its DC value 1 ms
+after a 10 ms ramp from 0 V, after a 100 us dip to 0.2 V and after a 10 ms dip to 0 V). The rows
+judge the generator's own block (`cells/opamp_bias.toml`) after its extraction: IBIAS 2.728 to
+3.732 uA over the corners, and within 0.146 % of its DC value after the ramp and both dips. Both
+faults remove the start-up branch (`tests/faults/startup_removed.patch`, in the schematic and in
+both blocks): startup_removed_ramp is caught by bias_slow_ramp at three corners, and
+startup_removed_brownout by bias_long_brownout at four. After the 100 us dip the loop restarts
+without its branch, because its gates keep their charge; three longer or deeper dips were tried,
+and `doc/opamp_bias.md` records them.
 
 `make test` runs `tests/opamp_bias/hand_calc.py`, which sets IBIAS and its PTAT and CTAT parts
 at tt beside a hand calculation from the kit's resistor model and the operating point, and fails
@@ -352,13 +370,17 @@ where the 1 GH loop read 59.09 deg. The pair went from 16 x 6/2 to 16 x 5/1.2, w
 gate area on the tail node, and Rz from two 8 um to two 9 um strips, and together they gave back
 9.4 deg there (`doc/opamp.md`, section Phase margin of the follower's loop). The faults
 segment_off_centroid (against the matching check), cc_halved and input_pair_lmin are caught on
-the layout. startup_removed is not caught by startup_slow_ramp, because the op amp follows its
-input on the tenth of its bias that the generator reaches without its branch, and it is
-listed.
+the layout. The slow-ramp and brown-out benches also read the supply current 1 ms after VDD
+settles against the block's DC operating point, which the rows startup_slow_ramp_supply and
+startup_brownout_supply hold within 5 %, because the follower settles on a starved bias too;
+startup_removed is caught by the first (83.73 % at ss_cold).
 
 `make test` runs `tests/opamp/hand_calc.py`, which sets the ac bench's gain, UGF and phase margin
 on the schematic at tt beside a hand calculation from the operating point and the kit's MIM and
 resistor models, and fails past 2 dB, 25 % or 10 deg or on a zero in the wrong half plane.
+`python3 tests/opamp/hand_calc.py opamp_cd` does the same for opamp_cd at tt, with the follower's
+gain loss A9 in the gain and the UGF, and the follower's output pole and the Miller-split pole at
+N3 in the phase margin, against the same limits.
 `tests/opamp/test_ac_bench.py` runs the ac bench on a loop of ideal elements whose UGF and phase
 margin are worked out by hand, and on the schematic at tt broken at OUT as well as at INN.
 `tests/opamp/test_step.py` runs `study/opamp/step.py`, which sets the follower's 1 mV step
@@ -369,16 +391,39 @@ figures and gm1/Cc. `python3 study/opamp/run.py` runs every bench on the schemat
 with and without the wiring estimate of `benches/opamp/wiring.sp` (written by
 `study/opamp/wiring.py` from the extracted gallery cells and a route estimate), the supply with
 the bias at 1.3 times its tt value, the saturation margins, the ac and dc benches at the three
-crossings and 200 mismatch samples, in under 3 minutes on three workers, outside CI.
+crossings and 200 mismatch samples, in under 3 minutes on three workers, outside CI. With
+`--block opamp_cd` it does the same for opamp_cd, whose benches carry their wiring estimate, and
+adds the headroom of M5, M6 and M10 with M9's VGS.
+
+## Common-drain op amp
+
+`schematic/opamp_cd.spice` (written by `schematic/opamp_cd.py`) is the op amp's first stage
+(M1 and M2 at 12 x 6/2, M3 and M4 at 16 x 4/2) and second stage (M5 at 2 x 8/1 on M6) followed
+by the native follower M9 (4 x nfet_03v3_nvt 4/0.5, body on the substrate) with its current
+source M10, the fourth device of the mirror M8:M7:M6:M10 at 4:12:12:24 segments of 4/3. Cc (four
+13.5 um plates, 1.49 pF) and Rz (two 10 um strips, 21.8 kohm) run from the first-stage output to
+M9's gate, because on OUT, as first planned, the follower and the 2 pF load made the loop gain
+rise above 0 dB again at 25 to 35 MHz (`doc/opamp_cd.md`, section Compensation).
+`check/devices.py` allows nfet_03v3_nvt as opamp_cd's M9 alone. The benches of
+`benches/opamp_cd/` are written from the op amp's by `benches/opamp_cd/write.py` and carry the
+wiring estimate of the gallery cells at opamp_cd's sizes. opamp_cd is not laid out yet, so
+`signoff/opamp_cd.toml` holds its schematic to every row at the seven corners and the 40-sample
+Monte Carlo: at least 63.75 dB, 6.83 MHz and 64.24 deg, at most 50.22 uA and 4.58 mV, offset
+sigma 0.947 mV. Its faults cc_halved, input_pair_lmin, cc_to_out and startup_removed are
+caught, and its layout rows stand in `signoff/pending`.
 
 ## Runs
 
 | run | when (UTC) | verdict or figure |
 |---|---|---|
+| `signoff run signoff/opamp_cd.toml -v` | 2026-12-26 02:33 to 02:35 | SIGNOFF OPEN; every row held on the schematic, the layout rows listed; cc_halved, input_pair_lmin, cc_to_out and startup_removed caught; the figures of `doc/opamp_cd.md` |
+| `python3 study/opamp/run.py --block opamp_cd` and `python3 tests/opamp/hand_calc.py opamp_cd` | 2026-12-26 02:31 to 02:37 | the tables of `doc/opamp_cd.md` |
+| `signoff run signoff/primitives.toml` with opamp_cd's cells and the two native cells | 2026-12-26 02:33 to 02:34 | SIGNOFF PASS, 44 cells |
+| `signoff run signoff/opamp.toml -v` with the start-up supply rows and bias_long_brownout | 2026-12-26 02:06 to 02:20 | SIGNOFF FAIL only because the two start-up faults' pending rows then covered nothing (those rows are gone); every row met on the extracted blocks; startup_removed caught by startup_slow_ramp_supply (83.73 % at ss_cold) and startup_removed_brownout by bias_long_brownout (84.31 % at ss_cold) |
+| `python3 study/opamp_bias/run.py --dips` | 2026-12-26 01:57 | the three dips of `doc/opamp_bias.md` |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit c6f084f) | 2026-12-25 23:24 to 23:50 | passed in 25 min 43 s; `SIGNOFF PASS primitives: 6 passed; not applicable: lock, rebuilt, goals` (37 cells) and `SIGNOFF OPEN opamp (not signed off): 5 passed; open: faults; not applicable: lock, rebuilt, goals`, spec 685 s and faults 392 s, the two faults that are not caught listed; cargo test (56 unit tests, 46 block tests and the other suites), make check-matching and make test all passed |
 | `signoff run signoff/opamp.toml -v`, M1 and M2 at 16 x 5/1.2, Rz at two 9 um strips, the ac bench on the follower's loop | 2026-12-25 22:45 to 22:54 | SIGNOFF OPEN; every row met on the extracted blocks, at least 63.23 dB, 7.57 MHz and 60.83 deg; segment_off_centroid, cc_halved, input_pair_lmin and startup_removed_ramp caught; the figures of `doc/opamp.md` |
 | `python3 study/opamp/run.py`, with `--extracted` on that run's netlist, and `python3 study/opamp/step.py` | 2026-12-25 22:52 to 23:14 | the schematic's and the extracted block's tables of `doc/opamp.md`, and its step table |
-| `signoff run signoff/primitives.toml` with the new pair and Rz cells | 2026-12-25 22:56 to 22:57 | SIGNOFF PASS, 37 cells; ratio_error 0.0747 % at ss_cold; Cc 1.107 to 1.415 pF and the 3.05 um Rz cell 7.428 to 8.598 kohm over the corners |
 | `python3 study/ring_lengths/run.py --name ring_lengths_blocks` | 2026-12-25 19:51 | 21 of 21 ring lengths clean |
 | `study/benchmark/run.py`, pinned to 2 cores | 2026-12-25 19:52 | the table under Benchmark |
 | `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, the generator's segments written one by one with their drawn junctions | 2026-12-25 17:27 | the tables of `doc/opamp_bias.md`: IBIAS 0.884 to 1.242 times tt over the corners and crossings, phase margin of the CTAT loop 68.3 deg or more, mismatch sigma 3.6 % at tt |
@@ -391,7 +436,6 @@ crossings and 200 mismatch samples, in under 3 minutes on three workers, outside
 | `lattice build` of the twelve gallery cells (release binary, 2 cores) | 2026-12-25 12:55 | 0.02 s |
 | `signoff run --only drc,lvs,pex,lef` outside CI on nine more passive sizes (all five resistor widths, 1 and 3 segments, a 0.51 um body, plates of 2 and 30 um, 3 x 2 plates) | 2026-12-25 | all items passed; these cells are not in CI |
 | `signoff run --only drc,lvs,pex` outside CI on three extra pair sizes (nfet 0.42/0.15, pfet 1/0.35, nfet 3/1 with two fingers) | 2026-12-25 10:04 | all items passed; these cells are not in CI |
-| `study/native_follower/run.sh` | 2026-12-25 10:00 | see its notes |
 | `fit/sweep.sp`, `fit/mismatch.sp` and `fit/fit.py` | 2026-12-25 | the table of `fit/sky130.toml`; see `fit/README.md` |
 | `study/sizing/run.py` on designs 1 to 3 of `study/sizing/opamp.toml` (200 offset samples, seed 1) and on the strong-inversion case | 2026-12-25 13:26 | the tables of `doc/sizing.md` |
 
@@ -454,9 +498,9 @@ crossings of the passives, and the ratio bench on a mirror or an interdigitated 
 rows. The gallery's groups with tap rows are all common-centroid pairs; a mirror and an
 interdigitated pair with tap rows passed DRC and LVS once outside CI (see Runs).
 
-For the op amp, every row of `signoff/opamp.toml` is met on the extracted blocks, so only the
-two faults that are not caught stand in `signoff/pending` (startup_removed and
-startup_removed_brownout), with a `tests:` row for a case of the second simulation that its
-tolerance misses. The crossings of the bias generator and of the op amp (ac and dc, Rz included)
+For the op amp, every row of `signoff/opamp.toml` is met on the extracted blocks and every
+fault is caught, so only a `tests:` row stands in `signoff/pending`, for a case of the second
+simulation that its tolerance misses. opamp_cd's layout rows stand there one by one with the
+schematic's worst figure, until its block is laid out. The crossings of the bias generator and of the op amp (ac and dc, Rz included)
 are done on the schematic and on the extracted blocks (`doc/opamp_bias.md`, `doc/opamp.md`), so
 `crossings:*` stays for the mux alone.
