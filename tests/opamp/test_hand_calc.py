@@ -50,30 +50,30 @@ pm_deg = 7.351650e+01
 # digits. M9 adds gmbs, cgs and capbs after the common quantities.
 CD_SEGMENT = {
     #      gm         gds        cgg         cgso        cgdo        cdd         capbd
-    "m1": (8.5530e-6, 8.4629e-8, 5.0895e-14, 1.5597e-15, 1.5286e-15, 3.9001e-17, 2.4038e-15),
-    "m2": (8.6790e-6, 8.8819e-8, 5.1087e-14, 1.5597e-15, 1.5426e-15, 8.2800e-17, 2.4984e-15),
-    "m3": (3.9801e-6, 3.5028e-8, 2.2666e-14, 8.0000e-17, 8.0000e-17, 6.4304e-18, 1.8335e-15),
-    "m4": (4.0218e-6, 3.1397e-8, 2.2662e-14, 8.0000e-17, 8.0000e-17, 3.4555e-18, 1.7635e-15),
-    "m5": (5.0990e-5, 7.2356e-7, 2.8200e-14, 1.6000e-16, 1.6000e-16, 3.1277e-18, 3.2921e-15),
-    "m6": (1.4558e-5, 1.0721e-7, 5.7466e-14, 1.0354e-15, 1.0277e-15, 1.7784e-16, 1.7884e-15),
-    "m9": (4.1874e-5, 3.3447e-6, 2.1392e-15, 1.1188e-15, 1.0720e-15, 1.2872e-18, 1.1776e-15,
-           3.3252e-6, -1.9390e-15, 1.2832e-15),
-    "m10": (1.4802e-5, 1.0428e-7, 5.7364e-14, 1.0354e-15, 1.0152e-15, 5.4940e-17, 1.6765e-15),
-    "m7": (1.3941e-5, 2.6125e-7, 6.1069e-14, 1.0354e-15, 1.0346e-15, 7.1019e-15, 2.0380e-15),
+    "m1": (8.5524e-6, 8.4624e-8, 5.0895e-14, 1.5597e-15, 1.5286e-15, 3.8997e-17, 2.4038e-15),
+    "m2": (8.6797e-6, 8.8861e-8, 5.1089e-14, 1.5597e-15, 1.5427e-15, 8.3503e-17, 2.4994e-15),
+    "m3": (3.9798e-6, 3.5026e-8, 2.2666e-14, 8.0000e-17, 8.0000e-17, 6.4303e-18, 1.8335e-15),
+    "m4": (4.0220e-6, 3.1373e-8, 2.2662e-14, 8.0000e-17, 8.0000e-17, 3.4359e-18, 1.7628e-15),
+    "m5": (5.1229e-5, 7.3652e-7, 2.8299e-14, 1.6000e-16, 1.6000e-16, 3.7476e-18, 3.3345e-15),
+    "m6": (1.4621e-5, 1.0608e-7, 5.7426e-14, 1.0354e-15, 1.0252e-15, 1.2652e-16, 1.7579e-15),
+    "m9": (9.2588e-5, 8.1729e-6, 2.3456e-15, 1.1248e-15, 1.0737e-15, 1.7202e-18, 1.1776e-15,
+           7.0295e-6, -2.1602e-15, 1.2832e-15),
+    "m10": (1.4802e-5, 1.0428e-7, 5.7364e-14, 1.0354e-15, 1.0152e-15, 5.4945e-17, 1.6766e-15),
+    "m7": (1.3941e-5, 2.6130e-7, 6.1069e-14, 1.0354e-15, 1.0346e-15, 7.1034e-15, 2.0380e-15),
     "m8": (1.4635e-5, 1.0588e-7, 5.7419e-14, 1.0354e-15, 1.0245e-15, 1.1781e-16, 1.7513e-15),
 }
 
 CD_OP_OUTPUT = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
                 + "".join(f"{quantity}_{device} = {value:.4e}\n" for device, values in CD_SEGMENT.items()
                           for quantity, value in zip(hand_calc.QUANTITIES + hand_calc.FOLLOWER_QUANTITIES, values))
-                + "n3_short_gm = 5.6319e-05\n")
+                + "n3_short_gm = 5.6791e-05\n")
 
 CD_AC_OUTPUT = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-gain_db             =  6.650507e+01
-ugf                 =  1.031306e+07
-phase_ugf           =  -1.027582e+02
-ugf_mhz = 1.031306e+01
-pm_deg = 7.724180e+01
+gain_db             =  6.646436e+01
+ugf                 =  1.006507e+07
+phase_ugf           =  -1.033338e+02
+ugf_mhz = 1.006507e+01
+pm_deg = 7.666620e+01
 """
 
 
@@ -352,26 +352,26 @@ class FollowerByHand(unittest.TestCase):
         self.assertAlmostEqual(hand_calc.compensation_ohm(TEMP_C, hand_calc.opamp_cd), 21825.475, delta=2e-3)
 
     def test_follower_gain_loss(self):
-        # gm9 10 * 41.874 = 418.74 uS, gmb9 33.252 uS, gds9 33.447 uS, gds10 24 * 0.10428 = 2.5027 uS
-        # A9 = 418.74 / 487.9417 = 0.858176, -1.3285 dB
-        # first stage 104.148 / (1.065828 + 0.502352) = 66.4133, second 101.98 / 2.73364 = 37.3056
-        # 20 log10(66.4133 * 37.3056 * 0.858176) = 66.552 dB
+        # gm9 4 * 92.588 = 370.352 uS, gmb9 28.118 uS, gds9 32.6916 uS, gds10 24 * 0.10428 = 2.5027 uS
+        # A9 = 370.352 / 433.6643 = 0.854006, -1.3708 dB
+        # first stage 104.1564 / (1.066332 + 0.501968) = 66.4136, second 102.458 / 2.74600 = 37.3117
+        # 20 log10(66.4136 * 37.3117 * 0.854006) = 66.511 dB
         hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
-        self.assertAlmostEqual(hand["follower_db"], -1.3285, delta=1e-4)
-        self.assertAlmostEqual(hand["gain_db"], 66.552, delta=1e-3)
+        self.assertAlmostEqual(hand["follower_db"], -1.3708, delta=1e-4)
+        self.assertAlmostEqual(hand["gain_db"], 66.511, delta=1e-3)
 
     def test_output_pole(self):
-        # C(OUT) = 2 pF + M9's source 10 * 1.2832 fF + M10's drain 24 * 2.74664 fF + M1's gate 12 * 53.9833 fF
-        #        = 2000 + 12.832 + 65.919 + 647.800 = 2726.551 fF
-        # p_out = 487.9417 uS / (2 pi 2726.551 fF) = 28.482 MHz
+        # C(OUT) = 2 pF + M9's source 4 * 1.2832 fF + M10's drain 24 * 2.746745 fF + M1's gate 12 * 53.9833 fF
+        #        = 2000 + 5.1328 + 65.9219 + 647.7996 = 2718.8543 fF
+        # p_out = 433.6643 uS / (2 pi 2718.8543 fF) = 25.386 MHz
         hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
-        self.assertAlmostEqual(hand["c_out_f"] * 1e15, 2726.551, delta=1e-3)
-        self.assertAlmostEqual(hand["output_hz"] / 1e6, 28.482, delta=1e-3)
+        self.assertAlmostEqual(hand["c_out_f"] * 1e15, 2718.854, delta=1e-3)
+        self.assertAlmostEqual(hand["output_hz"] / 1e6, 25.386, delta=1e-3)
 
     def test_ugf(self):
-        # 0.858176 * 12 * 8.553 uS / (2 pi 1493.569 fF) = 9.386 MHz
+        # 0.854006 * 12 * 8.5524 uS / (2 pi 1493.569 fF) = 9.340 MHz
         hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
-        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 9.386, delta=1e-3)
+        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 9.340, delta=1e-3)
 
     def test_output_pole_in_the_margin(self):
         # 90 - atan(0.5) + atan(1) - atan(1) = 63.435 deg
@@ -379,18 +379,18 @@ class FollowerByHand(unittest.TestCase):
         self.assertAlmostEqual(hand_calc.phase_margin(10, 20, -10, output=float("inf")), 108.435, delta=1e-3)
 
     def test_recorded_operating_point(self):
-        # No wiring: p2 80.58, p3 53.59, mirror 12.57, p_out 28.48 MHz and the zero at -8.87 MHz
+        # No wiring: p2 86.00, p3 53.51, mirror 12.57, p_out 25.39 MHz and the zero at -8.83 MHz
         hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
-        self.assertAlmostEqual(hand["pm_deg"], 85.54, delta=0.01)
-        self.assertAlmostEqual(hand["zero_hz"] / 1e6, -8.866, delta=1e-3)
+        self.assertAlmostEqual(hand["pm_deg"], 84.07, delta=0.01)
+        self.assertAlmostEqual(hand["zero_hz"] / 1e6, -8.832, delta=1e-3)
         self.assertEqual(hand_calc.half_plane(hand["zero_hz"]), "left")
 
     def test_follower_bootstraps_its_gate(self):
-        # M5's drain 2 * 3.45523 = 6.9105 fF, M6's 12 * 2.99394 = 35.9273 fF, M9's gate 10 * 4.3300 = 43.3000 fF
-        # of which gate to source 10 * (1.1188 + 1.9390) = 30.578 fF, bootstrapped by A9 = 0.858176
-        # C(N3) = 6.9105 + 35.9273 + 43.3000 - 0.858176 * 30.578 = 59.896 fF
+        # M5's drain 2 * 3.49825 = 6.9965 fF, M6's 12 * 2.90962 = 34.9154 fF, M9's gate 4 * 4.5441 = 18.1764 fF
+        # of which gate to source 4 * (1.1248 + 2.1602) = 13.140 fF, bootstrapped by A9 = 0.854006
+        # C(N3) = 6.9965 + 34.9154 + 18.1764 - 0.854006 * 13.140 = 48.867 fF
         hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
-        self.assertAlmostEqual(hand["c_n3_f"] * 1e15, 59.896, delta=1e-3)
+        self.assertAlmostEqual(hand["c_n3_f"] * 1e15, 48.867, delta=1e-3)
 
 
 class FollowerComparison(unittest.TestCase):
@@ -425,7 +425,7 @@ class FollowerComparison(unittest.TestCase):
                 self.assertFalse(verdicts["pm_deg"])
                 self.assertEqual(quiet_cd_outcome(), 1)
 
-    # One strip of 5 um, 5938 ohm against 1/gm5 of 9806 ohm
+    # One strip of 5 um, 5938 ohm against 1/gm5 of 9760 ohm
     def test_short_rz_strip(self):
         simulated = hand_calc.simulated_figures(CD_OP_OUTPUT, CD_AC_OUTPUT, "n3_short_gm")
         with mock.patch.object(hand_calc.opamp_cd, "RZ_STRIPS", 1), \
@@ -440,14 +440,14 @@ class FollowerComparison(unittest.TestCase):
         with mock.patch.object(hand_calc.opamp_cd, "CC_PLATES", 2):
             hand = hand_calc.by_hand_cd(cd_values(), TEMP_C)
             self.assertEqual(quiet_cd_outcome(), 1)
-        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 2 * 9.386, delta=2e-3)
+        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 2 * 9.340, delta=2e-3)
         self.assertFalse({row[0]: row[-1] for row in hand_calc.rows(hand, simulated)}["ugf_mhz"])
 
     def test_halved_input_pair_disagrees(self):
-        text = CD_OP_OUTPUT.replace("gm_m1 = 8.5530e-06", "gm_m1 = 4.2765e-06")
+        text = CD_OP_OUTPUT.replace("gm_m1 = 8.5524e-06", "gm_m1 = 4.2762e-06")
         simulated = hand_calc.simulated_figures(text, CD_AC_OUTPUT, "n3_short_gm")
         hand = hand_calc.by_hand_cd(cd_values(text), TEMP_C)
-        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 9.386 / 2, delta=1e-3)
+        self.assertAlmostEqual(hand["ugf_hz"] / 1e6, 9.340 / 2, delta=1e-3)
         self.assertFalse({row[0]: row[-1] for row in hand_calc.rows(hand, simulated)}["ugf_mhz"])
         self.assertEqual(quiet_cd_outcome(op_text=text), 1)
 
@@ -457,39 +457,39 @@ class FollowerComparison(unittest.TestCase):
 
 class FollowerParse(unittest.TestCase):
     def test_missing_body_transconductance_cannot_run(self):
-        text = CD_OP_OUTPUT.replace("gmbs_m9 = 3.3252e-06\n", "")
+        text = CD_OP_OUTPUT.replace("gmbs_m9 = 7.0295e-06\n", "")
         with self.assertRaisesRegex(hand_calc.Failure, "printed no gmbs_m9"):
             cd_values(text)
         self.assertEqual(quiet_cd_outcome(op_text=text), 2)
 
     def test_garbled_device_value_cannot_run(self):
-        text = CD_OP_OUTPUT.replace("cgs_m9 = -1.9390e-15", "cgs_m9 = -1.9390e-15x")
-        with self.assertRaisesRegex(hand_calc.Failure, "cgs_m9 = -1.9390e-15x is not a number"):
+        text = CD_OP_OUTPUT.replace("cgs_m9 = -2.1602e-15", "cgs_m9 = -2.1602e-15x")
+        with self.assertRaisesRegex(hand_calc.Failure, "cgs_m9 = -2.1602e-15x is not a number"):
             cd_values(text)
         self.assertEqual(quiet_cd_outcome(op_text=text), 2)
 
     def test_missing_short_cannot_run(self):
-        text = CD_OP_OUTPUT.replace("n3_short_gm = 5.6319e-05\n", "")
+        text = CD_OP_OUTPUT.replace("n3_short_gm = 5.6791e-05\n", "")
         self.assertEqual(quiet_cd_outcome(op_text=text), 2)
-        self.assertEqual(quiet_cd_outcome(op_text=text + "out_short_gm = 5.6319e-05\n"), 2)
+        self.assertEqual(quiet_cd_outcome(op_text=text + "out_short_gm = 5.6791e-05\n"), 2)
 
     def test_zero_at_infinity_cannot_run(self):
-        self.assertEqual(quiet_cd_outcome(op_text=CD_OP_OUTPUT.replace("n3_short_gm = 5.6319e-05",
+        self.assertEqual(quiet_cd_outcome(op_text=CD_OP_OUTPUT.replace("n3_short_gm = 5.6791e-05",
                                                                        "n3_short_gm = 0")), 2)
 
     def test_missing_figure_cannot_run(self):
-        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("pm_deg = 7.724180e+01\n", "")), 2)
+        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("pm_deg = 7.666620e+01\n", "")), 2)
 
     def test_garbled_figure_cannot_run(self):
-        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("ugf_mhz = 1.031306e+01",
-                                                                       "ugf_mhz = 1.03e+01x")), 2)
+        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("ugf_mhz = 1.006507e+01",
+                                                                       "ugf_mhz = 1.01e+01x")), 2)
 
     def test_nan_cannot_run(self):
-        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("gain_db             =  6.650507e+01",
+        self.assertEqual(quiet_cd_outcome(ac_text=CD_AC_OUTPUT.replace("gain_db             =  6.646436e+01",
                                                                        "gain_db = nan")), 2)
 
     def test_dead_follower_cannot_run(self):
-        self.assertEqual(quiet_cd_outcome(op_text=CD_OP_OUTPUT.replace("gm_m9 = 4.1874e-05", "gm_m9 = 0")), 2)
+        self.assertEqual(quiet_cd_outcome(op_text=CD_OP_OUTPUT.replace("gm_m9 = 9.2588e-05", "gm_m9 = 0")), 2)
 
 
 class FollowerWiring(unittest.TestCase):
@@ -593,7 +593,7 @@ class FollowerNgspice(unittest.TestCase):
 
     def test_error_line(self):
         with tempfile.TemporaryDirectory() as folder:
-            body = "echo 'gmbs_m9 = 3.3252e-06'; echo 'Error: no such vector gmbs_m9'; exit 0"
+            body = "echo 'gmbs_m9 = 7.0295e-06'; echo 'Error: no such vector gmbs_m9'; exit 0"
             result = run_script(os.environ | {"PATH": fake_ngspice(folder, body)}, "opamp_cd")
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
         self.assertIn("ngspice failed: Error: no such vector gmbs_m9", result.stderr)
