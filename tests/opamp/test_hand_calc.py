@@ -302,24 +302,31 @@ class Decks(unittest.TestCase):
 
 
 class Ngspice(unittest.TestCase):
+    arguments = ()
+    printed = "pm_deg = 7.351650e+01"
+    missing = "ugf"
+
+    def amplifier(self):
+        return hand_calc.OPAMP
+
     def test_not_on_path(self):
         with tempfile.TemporaryDirectory() as empty:
-            result = run_script(os.environ | {"PATH": empty})
+            result = run_script(os.environ | {"PATH": empty}, *self.arguments)
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
         self.assertIn("ngspice is not on PATH", result.stderr)
 
     def test_nonzero_exit(self):
         with tempfile.TemporaryDirectory() as folder:
-            result = run_script(os.environ | {"PATH": fake_ngspice(folder, "exit 1")})
+            result = run_script(os.environ | {"PATH": fake_ngspice(folder, "exit 1")}, *self.arguments)
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
         self.assertIn("ngspice failed: exit 1", result.stderr)
 
     def test_error_line(self):
         with tempfile.TemporaryDirectory() as folder:
-            body = "echo 'pm_deg = 7.351650e+01'; echo 'Error: no such vector ugf'; exit 0"
-            result = run_script(os.environ | {"PATH": fake_ngspice(folder, body)})
+            body = f"echo '{self.printed}'; echo 'Error: no such vector {self.missing}'; exit 0"
+            result = run_script(os.environ | {"PATH": fake_ngspice(folder, body)}, *self.arguments)
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertIn("ngspice failed: Error: no such vector ugf", result.stderr)
+        self.assertIn(f"ngspice failed: Error: no such vector {self.missing}", result.stderr)
 
     def test_time_out(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -327,12 +334,12 @@ class Ngspice(unittest.TestCase):
             os.environ["PATH"] = fake_ngspice(folder, f"exec {shutil.which('sleep')} 5")
             try:
                 with self.assertRaisesRegex(hand_calc.Failure, "ngspice ran past 0.5 s"):
-                    hand_calc.simulate(timeout=0.5)
+                    hand_calc.simulate(timeout=0.5, amplifier=self.amplifier())
             finally:
                 os.environ["PATH"] = path
 
     def test_tt_agrees(self):
-        result = run_script(os.environ)
+        result = run_script(os.environ, *self.arguments)
         print(f"\n{result.stdout}", end="")
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
 
@@ -571,7 +578,14 @@ class FollowerDecks(unittest.TestCase):
             hand_calc.bench(missing)
 
 
-class FollowerNgspice(unittest.TestCase):
+class FollowerNgspice(Ngspice):
+    arguments = ("opamp_cd",)
+    printed = "gmbs_m9 = 7.0295e-06"
+    missing = "gmbs_m9"
+
+    def amplifier(self):
+        return hand_calc.OPAMP_CD
+
     def test_unknown_amplifier(self):
         for arguments in (["opamp_cs"], ["opamp", "opamp_cd"]):
             with self.subTest(arguments=arguments):
@@ -579,39 +593,6 @@ class FollowerNgspice(unittest.TestCase):
                 self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
                 self.assertIn("usage", result.stderr)
 
-    def test_not_on_path(self):
-        with tempfile.TemporaryDirectory() as empty:
-            result = run_script(os.environ | {"PATH": empty}, "opamp_cd")
-        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertIn("ngspice is not on PATH", result.stderr)
-
-    def test_nonzero_exit(self):
-        with tempfile.TemporaryDirectory() as folder:
-            result = run_script(os.environ | {"PATH": fake_ngspice(folder, "exit 1")}, "opamp_cd")
-        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertIn("ngspice failed: exit 1", result.stderr)
-
-    def test_error_line(self):
-        with tempfile.TemporaryDirectory() as folder:
-            body = "echo 'gmbs_m9 = 7.0295e-06'; echo 'Error: no such vector gmbs_m9'; exit 0"
-            result = run_script(os.environ | {"PATH": fake_ngspice(folder, body)}, "opamp_cd")
-        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertIn("ngspice failed: Error: no such vector gmbs_m9", result.stderr)
-
-    def test_time_out(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.environ["PATH"]
-            os.environ["PATH"] = fake_ngspice(folder, f"exec {shutil.which('sleep')} 5")
-            try:
-                with self.assertRaisesRegex(hand_calc.Failure, "ngspice ran past 0.5 s"):
-                    hand_calc.simulate(timeout=0.5, amplifier=hand_calc.OPAMP_CD)
-            finally:
-                os.environ["PATH"] = path
-
-    def test_tt_agrees(self):
-        result = run_script(os.environ, "opamp_cd")
-        print(f"\n{result.stdout}", end="")
-        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)
