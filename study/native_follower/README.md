@@ -1,81 +1,133 @@
 # Native follower study
 
-In opamp_cd the n-channel follower M9 carries I2 (about 30 uA) and holds OUT at VDD/2. Its gate is the drain node of M5 and M6, so the gate voltage that M9 needs sets the source-drain voltage left for the p-channel M5. We simulate M9 alone with its drain on VDD, an ideal 30 uA sink on its source, and a high-gain servo on its gate that holds the source at vcm. M5 (8 x (8/1), pfet_01v8_lvt) and M6 (20 x (4/3), nfet_01v8_lvt) from the first cut are placed diode-connected at the same current, so that the saturation voltage (BSIM4 vdsat) that each needs on the gate node can be read next to it.
+In opamp_cd the native follower M9 (4 x (4/0.5) nfet_03v3_nvt, body on VSS) holds OUT at VDD/2 on the current I9 of M10, which is 24 x (4/3) nfet_01v8_lvt in the bias mirror. Its gate is N3, the drain node of M5 and M6, so the gate voltage sets what is left across M5 (VDD minus the gate) and across M6 (OUT + VGS9). We simulate each follower candidate with its drain on VDD, its own copy of M10 as the sink, and a high-gain servo on its gate that holds its source at vcm. NBIAS comes from the bias generator through M8, as in opamp_cd. M5 and M6 at opamp_cd's sizes are placed with M6 on NBIAS, so that both carry I2, and a second servo on M5's gate holds their common drain at the gate voltage of the nvt3 candidate. No ideal current source sets the current of any device.
 
-The question is whether an nfet_01v8_lvt follower leaves M5 any headroom at the 1.08 V corners, and what a native n-channel device gives instead.
+The questions are how much each candidate leaves M5 and M6 at the 1.08 V corners, and how far VGS of M9 goes below zero.
 
 ## Devices
 
-| label | device | body | segments x (W/L in um) | gate oxide |
+| label | device | body | segments x (W/L in um) | role |
 |---|---|---|---|---|
-| lvt_vss | nfet_01v8_lvt | VSS | 8 x (5 / 0.5) | thin, 1.8 V |
-| lvt_out | nfet_01v8_lvt | OUT | 8 x (5 / 0.5) | thin, 1.8 V |
-| lvt_wide | nfet_01v8_lvt | OUT | 8 x (20 / 0.35) | thin, 1.8 V |
-| nvt3 | nfet_03v3_nvt | VSS | 8 x (5 / 0.5) | thick, 3.3 V |
-| nvt3_long | nfet_03v3_nvt | VSS | 8 x (5 / 0.9) | thick, 3.3 V |
-| nvt5 | nfet_05v0_nvt | VSS | 8 x (5 / 0.9) | thick, 5 V |
+| lvt_vss | nfet_01v8_lvt | VSS | 4 x (4 / 0.5) | candidate |
+| lvt_out | nfet_01v8_lvt | OUT | 4 x (4 / 0.5) | candidate |
+| lvt_wide | nfet_01v8_lvt | OUT | 4 x (16 / 0.35) | candidate |
+| nvt3 | nfet_03v3_nvt | VSS | 4 x (4 / 0.5) | candidate, M9 as drawn |
+| nvt3_long | nfet_03v3_nvt | VSS | 4 x (4 / 0.9) | candidate |
+| nvt5 | nfet_05v0_nvt | VSS | 4 x (4 / 0.9) | candidate |
+| M10 copy | nfet_01v8_lvt | VSS | 24 x (4 / 3) | sink of each candidate, gate on NBIAS |
+| M8 | nfet_01v8_lvt | VSS | 4 x (4 / 3) | diode fed by the generator |
+| M5 | pfet_01v8_lvt | VDD | 2 x (8 / 1) | second stage |
+| M6 | nfet_01v8_lvt | VSS | 12 x (4 / 3) | second stage, gate on NBIAS |
+| XB | opamp_bias | | | the generator, included from schematic/opamp_bias.spice |
 
 The sizes were chosen as follows:
-- The lvt segments are 5 um wide, in the range of the first cut's segments, and 8 of them give 0.75 uA/um at 30 uA. L = 0.5 um lies above the plan's 0.35 um minimum and equals the shortest nfet_03v3_nvt, so the two compare at the same size. lvt_wide is four times wider at the plan's shortest length (0.35 um) and shows how much width alone can buy.
-- The kit's combined models bin nfet_03v3_nvt for L from 0.5 to 0.908 um and nfet_05v0_nvt for L from 0.9 um up, both for W from 0.42 um. We found no native length rule in the Magic tech file beyond the transistor width (diff/tap.2, 0.42 um) and MV diffusion width (diff/tap.14, 0.29 um) rules, and the kit's schematic symbols default to the same two lengths. We therefore run nfet_03v3_nvt at both ends of its bins and nfet_05v0_nvt at its shortest length.
+- Every candidate has the 4 segments and 16 um of total width of M9, so that all of them run at the same current density (1.03 to 1.43 uA/um over the corners). lvt_vss and lvt_out use M9's 4/0.5 segment. lvt_wide is four times wider at the project's 0.35 um minimum length and shows how much width alone can buy.
+- The combined models evaluate nfet_03v3_nvt for L from 0.5 to 0.908 um and nfet_05v0_nvt from 0.9 um up. 4/0.9 is not one of the fixed nfet_03v3_nvt bins that M9 may take (`lattice junctions` refuses it), so nvt3_long shows the effect of length and is no option for M9.
+- AD, AS, PD and PS are those that `lattice junctions` prints for the nfet_01v8_lvt, pfet_01v8_lvt and 4/0.5 nfet_03v3_nvt segments. nvt3_long and nvt5, which it does not cover, take the same 0.285 um diffusion extension.
 - The nfet_01v8_lvt model is a four-terminal subcircuit, so the body can be tied to OUT in simulation. The p-well to deep n-well junction of the drawn device is not in the model and is left out.
-
-Both native devices are thick-oxide devices (toxe 11.6 nm in the models, against 4.15 nm for nfet_01v8_lvt). In Magic they are recognised on MV diffusion under HVI and LVTN, and nfet_03v3_nvt also carries the LVID marker (81/60). The tech module, the MOS segment, both DRC decks and LVS must handle these layers and the MV spacing rules before a native M9 can be drawn. Netgen's setup for sky130A lists both devices.
+- A 0 V source in the drain of each M10 copy reads I9. All six copies share the gate voltage and have VDS = vcm, so they carry the same I9.
 
 ## Running
 
 ```
-study/native_follower/run.sh /tmp/runs/review/native_follower
+study/native_follower/run.sh /tmp/runs/native_follower_cd4
 ```
 
-The script runs ngspice once per corner, with one thread, in its own directory under the given one (build/native_follower by default), and writes figures.txt and table.txt there. Each corner loads the plain process section of the combined library (tt, ss, ff, sf, fs) at the corner's VDD and temperature. The follower has no resistor or capacitor, so the R and C column of the corner table does not apply. The sweep takes about 40 s.
+The script runs ngspice once per corner with one thread (`set num_threads=1`, OMP_NUM_THREADS=1, `set rndseed=1`), in its own directory under the given one (build/native_follower by default). It writes figures.txt, table.txt and warnings.txt there, and run.log in each corner's directory. The sweep takes about 11 s.
+
+| corner | process | VDD (V) | temp (C) | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.20 | 27 | nominal |
+| ss_cold | ss | 1.08 | -40 | high |
+| ss_hot | ss | 1.08 | 125 | high |
+| ff_cold | ff | 1.32 | -40 | low |
+| ff_hot | ff | 1.32 | 125 | low |
+| sf_cold | sf | 1.08 | -40 | high |
+| fs_hot | fs | 1.32 | 125 | low |
+
+The generator's resistors (res_high_po_0p35) set IBIAS and must follow the R column. The plain process sections of the combined library hold resistors and capacitors at nominal, so they are not enough. run.sh therefore includes the kit's parameter, model, corner and rescap files one by one, in the same order as the generator study (Bias generator of the op amp, Corners and crossings).
+
+A corner fails, and run.sh exits 1 once every corner has been tried, when any of these occurs:
+- a kit file is missing, or ngspice exits non-zero
+- the log has a line with error, abort, singular, iteration limit, failed source stepping, transient op or too small
+- a figure line is missing, repeated or not a number
+- a servo is off its target by more than 1 mV
+- IBIAS is below 1 uA, so the generator has not started
+- the six M10 copies differ by more than 0.1 %
+
+A failed gmin stepping is written to warnings.txt and does not fail the corner, because ngspice then goes on to source stepping. The transient operating point that ngspice falls back on after that fails the corner, because it stops after a fixed 10 us whether or not the circuit has settled.
 
 ## Results
 
-Every figure below comes from `study/native_follower/run.sh /tmp/runs/review/native_follower`, run on Fri Dec 25 10:00:14 UTC 2026 with ngspice-45 and the sky130A combined models. No log reported an error or warning.
+Every figure below comes from `taskset -c 0,1 study/native_follower/run.sh /tmp/runs/native_follower_cd4`, run on Sat Dec 26 02:42 UTC 2026 with ngspice-45 and the sky130A combined models. It exited 0. No log reported an error. Dynamic and true gmin stepping failed at ss_cold, where ngspice found the operating point by source stepping. The other corners converged directly.
 
-Gate voltage of M9 with OUT at VDD/2 and 30 uA (V):
+Currents from the generator. IBIAS agrees at every corner with the table in Bias generator of the op amp, Corners and crossings.
+
+| corner | IBIAS (uA) | I2 (uA) | I9 (uA) | vdsat of M6 and M10 (V) |
+|---|---|---|---|---|
+| tt | 3.02 | 9.06 | 18.43 | 0.074 |
+| ss_cold | 2.76 | 8.26 | 16.55 | 0.057 |
+| ss_hot | 2.97 | 8.82 | 18.03 | 0.097 |
+| ff_cold | 3.26 | 9.88 | 20.06 | 0.060 |
+| ff_hot | 3.64 | 10.85 | 22.40 | 0.103 |
+| sf_cold | 2.73 | 8.09 | 16.52 | 0.057 |
+| fs_hot | 3.74 | 11.24 | 22.86 | 0.104 |
+
+Gate voltage of each candidate with its source at VDD/2 (V):
 
 | corner | VDD | lvt_vss | lvt_out | lvt_wide | nvt3 | nvt3_long | nvt5 |
 |---|---|---|---|---|---|---|---|
-| tt | 1.20 | 1.216 | 1.125 | 1.058 | 0.451 | 0.729 | 0.864 |
-| ss_cold | 1.08 | 1.217 | 1.134 | 1.080 | 0.521 | 0.752 | 0.884 |
-| ss_hot | 1.08 | 1.121 | 1.034 | 0.949 | 0.318 | 0.613 | 0.739 |
-| ff_cold | 1.32 | 1.300 | 1.203 | 1.146 | 0.551 | 0.822 | 0.960 |
-| ff_hot | 1.32 | 1.204 | 1.101 | 1.014 | 0.320 | 0.682 | 0.814 |
-| sf_cold | 1.08 | 1.156 | 1.074 | 1.016 | 0.414 | 0.659 | 0.800 |
-| fs_hot | 1.32 | 1.266 | 1.162 | 1.079 | 0.447 | 0.777 | 0.899 |
+| tt | 1.20 | 1.240 | 1.149 | 1.077 | 0.474 | 0.755 | 0.885 |
+| ss_cold | 1.08 | 1.233 | 1.150 | 1.092 | 0.532 | 0.768 | 0.896 |
+| ss_hot | 1.08 | 1.148 | 1.063 | 0.972 | 0.351 | 0.643 | 0.765 |
+| ff_cold | 1.32 | 1.323 | 1.226 | 1.164 | 0.568 | 0.847 | 0.980 |
+| ff_hot | 1.32 | 1.244 | 1.143 | 1.048 | 0.366 | 0.726 | 0.853 |
+| sf_cold | 1.08 | 1.171 | 1.089 | 1.027 | 0.424 | 0.675 | 0.812 |
+| fs_hot | 1.32 | 1.308 | 1.207 | 1.114 | 0.496 | 0.825 | 0.941 |
 
-Headroom for M5 (VDD minus the gate voltage, V), next to the vdsat that M5 and M6 need at 30 uA:
+Headroom for M5 (VDD minus the gate voltage, V), next to the vdsat that M5 and M6 need at I2:
 
 | corner | M5 vdsat | M6 vdsat | lvt_vss | lvt_out | lvt_wide | nvt3 | nvt3_long | nvt5 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.134 | 0.095 | -0.016 | 0.075 | 0.142 | 0.749 | 0.471 | 0.336 |
-| ss_cold | 0.103 | 0.076 | -0.137 | -0.054 | 0.000 | 0.559 | 0.328 | 0.196 |
-| ss_hot | 0.159 | 0.125 | -0.041 | 0.046 | 0.131 | 0.762 | 0.467 | 0.341 |
-| ff_cold | 0.117 | 0.075 | 0.020 | 0.117 | 0.174 | 0.769 | 0.498 | 0.360 |
-| ff_hot | 0.174 | 0.123 | 0.116 | 0.219 | 0.306 | 1.000 | 0.638 | 0.506 |
-| sf_cold | 0.098 | 0.075 | -0.076 | 0.006 | 0.064 | 0.666 | 0.421 | 0.280 |
-| fs_hot | 0.184 | 0.124 | 0.054 | 0.158 | 0.241 | 0.873 | 0.543 | 0.421 |
+| tt | 0.143 | 0.074 | -0.040 | 0.051 | 0.123 | 0.726 | 0.445 | 0.315 |
+| ss_cold | 0.110 | 0.057 | -0.153 | -0.070 | -0.012 | 0.548 | 0.312 | 0.184 |
+| ss_hot | 0.167 | 0.097 | -0.068 | 0.017 | 0.108 | 0.729 | 0.437 | 0.315 |
+| ff_cold | 0.130 | 0.060 | -0.003 | 0.094 | 0.156 | 0.752 | 0.473 | 0.340 |
+| ff_hot | 0.195 | 0.103 | 0.076 | 0.177 | 0.272 | 0.954 | 0.594 | 0.467 |
+| sf_cold | 0.103 | 0.057 | -0.091 | -0.009 | 0.053 | 0.656 | 0.405 | 0.268 |
+| fs_hot | 0.208 | 0.104 | 0.012 | 0.113 | 0.206 | 0.824 | 0.495 | 0.379 |
 
-Follower gain gm/(gm+gmbs+gds) over the seven corners, with gmbs left out where the body is on OUT:
+M9 as drawn (nvt3), with M6's drain on its gate (V):
+
+| corner | VGS9 | M6 VDS (OUT + VGS9) | M6 vdsat | M6 VDS minus vdsat |
+|---|---|---|---|---|
+| tt | -0.126 | 0.474 | 0.074 | 0.400 |
+| ss_cold | -0.008 | 0.532 | 0.057 | 0.475 |
+| ss_hot | -0.189 | 0.351 | 0.097 | 0.254 |
+| ff_cold | -0.092 | 0.568 | 0.060 | 0.508 |
+| ff_hot | -0.294 | 0.366 | 0.103 | 0.263 |
+| sf_cold | -0.116 | 0.424 | 0.057 | 0.367 |
+| fs_hot | -0.164 | 0.496 | 0.104 | 0.392 |
+
+Follower gain gm / (gm + gmbs + gds + gds of the M10 copy) over the seven corners, with gmbs left out where the body is on OUT:
 
 | label | gain | in dB |
 |---|---|---|
-| lvt_vss | 0.864 to 0.880 | -1.27 to -1.11 |
-| lvt_out | 0.987 to 0.988 | -0.11 to -0.10 |
-| lvt_wide | 0.981 to 0.984 | -0.17 to -0.14 |
-| nvt3 | 0.831 to 0.886 | -1.61 to -1.05 |
-| nvt3_long | 0.822 to 0.840 | -1.70 to -1.51 |
-| nvt5 | 0.844 to 0.850 | -1.47 to -1.41 |
+| lvt_vss | 0.862 to 0.874 | -1.29 to -1.17 |
+| lvt_out | 0.980 to 0.982 | -0.18 to -0.16 |
+| lvt_wide | 0.976 to 0.978 | -0.21 to -0.19 |
+| nvt3 | 0.819 to 0.881 | -1.73 to -1.10 |
+| nvt3_long | 0.815 to 0.833 | -1.78 to -1.59 |
+| nvt5 | 0.839 to 0.845 | -1.52 to -1.46 |
 
 ## Conclusions
 
-- The case holds. At ss_cold the nfet_01v8_lvt follower with its body on OUT needs 1.134 V on its gate at 8 x (5/0.5) and 1.080 V at 8 x (20/0.35), so M5 gets -54 mV to 0 mV where it needs 103 mV. ss_hot and sf_cold are short as well. With M5 out of saturation the dc_gain row can't be met at 1.08 V.
-- The body-on-OUT fix is also short at tt for the 8 x (5/0.5) size (75 mV against 134 mV), and only the four-times-wider device clears it there, by 8 mV.
-- nfet_03v3_nvt puts the gate at 0.32 to 0.55 V at L = 0.5 um and at 0.61 to 0.82 V at L = 0.9 um. Either way M5 keeps at least 0.33 V and M6 at least 0.32 V at every corner, several times what each needs. nfet_05v0_nvt leaves M5 0.196 V at ss_cold, which is enough but well below the 0.33 V or more of nfet_03v3_nvt.
-- A native follower costs gain because its body is on the substrate. It passes 0.82 to 0.89 of the signal, so 1.0 to 1.7 dB comes off the op amp's DC gain, against about 0.1 dB for the body-on-OUT device. The first two stages must make that up within the 2 dB gain margin of the budget.
+- An nfet_01v8_lvt follower still can't hold OUT at VDD/2 at 1.08 V on the lower currents. At ss_cold the body-on-OUT device leaves M5 -70 mV at M9's size and -12 mV at four times the width, where M5 needs 110 mV. ss_hot and sf_cold are short as well, and at tt only the wide device clears M5's vdsat.
+- M9 as drawn keeps at least 0.548 V across M5 (ss_cold, vdsat 0.110 V) and at least 0.351 V across M6 (ss_hot, vdsat 0.097 V) at every corner.
+- VGS9 is negative at all seven corners, from -0.008 V at ss_cold to -0.294 V at ff_hot. M6's margin is smallest at ss_hot (0.254 V above vdsat) and ff_hot (0.263 V). With I9 held by M10, that margin is about how far OUT can fall below vcm before M6 leaves saturation at those corners. Four segments in place of the first table's ten raise VGS9 by 32 to 57 mV, which opamp_cd takes for M6's drain at ff_hot and 1.08 V.
+- The native follower passes 0.82 to 0.88 of the signal, so 1.1 to 1.7 dB comes off the op amp's DC gain, against about 0.2 dB for the body-on-OUT device. At M9's short length gds is as large as gmbs (32.8 and 28.1 uS against a gm of 370 uS at tt), so half of that loss comes from the drain.
+- nvt3_long and nvt5 leave M5 less than M9 does (at least 0.312 V and 0.184 V, both at ss_cold), and their gain (0.815 to 0.845) lies inside or below M9's range, so neither is better.
 
 ## Not covered
 
-The sink is ideal, and M10, mismatch, extraction and the follower's pole with the 2 pF load were not simulated. Supply rejection was not measured. The gate voltage of nfet_03v3_nvt moves by 0.23 to 0.36 V between L = 0.5 um and 0.9 um, which suggests a strong drain dependence at the short length, so it should be checked before L is chosen.
+The first stage is replaced by the servo on M5's gate, so N2, the Miller loop and the op amp's own DC operating point were not simulated. Mismatch, extraction, the follower's pole with the 2 pF load, supply rejection and the output swing were not simulated either. The six M10 copies, M6 and M8 share one generator, which carries their gates at DC only.
