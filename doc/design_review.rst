@@ -169,11 +169,12 @@ its row and listed under Runs in "dactyl-lattice".
        0.5 to 0.9 um it leaves M5 at least 0.33 V and M6 at least 0.32 V
        (nfet_05v0_nvt leaves M5 0.196 V at ss_cold). Its gain of 0.82 to 0.89
        is made up in the first two stages.
-     - study/native_follower/run.sh at the seven corners (schematic, ideal
-       30 uA sink), then the rows of signoff/opamp_cd.toml at every corner
-     - built on the schematic. The study run again with opamp_cd's own sizes
-       and the real generator (see "Native follower study") leaves M5 at
-       least 550 mV and M6 at least 348 mV of VDS (ss_hot) in opamp_cd.
+     - study/native_follower/run.sh at the seven corners (schematic, the
+       generator and copies of M10), then the rows of signoff/opamp_cd.toml
+       at every corner
+     - built on the schematic. The follower study, run again at opamp_cd's
+       currents with the real generator, leaves M5 at least 548 mV (ss_cold)
+       and M6 at least 351 mV of VDS (ss_hot), the lvt follower -70 mV.
    * - 13
      - The static decoder turns the new channel on one gate delay after a
        select edge and the old one off after three, so IN1 drives IN0 through

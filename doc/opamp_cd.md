@@ -206,11 +206,20 @@ The generator's own faults startup_removed_ramp and startup_removed_brownout run
 
 ## Follower study
 
+`study/native_follower/run.sh` holds each follower candidate's source at vcm on its own copy of
+M10, fed from the real generator through M8, with M5 and M6 at I2 and their drain held at the
+native candidate's gate ("Native follower study", section Results). At opamp_cd's currents an
+nfet_01v8_lvt follower with its body on OUT still leaves M5 -70 mV at ss_cold where M5 needs
+110 mV, while the native M9 at 4 x (4/0.5) leaves M5 at least 548 mV (ss_cold) and M6 at least
+351 mV of VDS (ss_hot), and passes 0.82 to 0.88 of the signal. Its figures agree with the
+headroom table above within 3 mV.
+
 ## Runs
 
 | run | when (UTC) | figures |
 |---|---|---|
 | `python3 study/opamp/run.py --block opamp_cd --run /tmp/cd/runs/study_cd3 --workers 5` | 2026-12-26 02:31 | the tables of sections Rows on the schematic, Headroom, Crossings and Offset |
+| `study/native_follower/run.sh /tmp/runs/native_follower_cd4` | 2026-12-26 02:42 | section Follower study |
 | `lattice size schematic/opamp_cd.size.toml` (commit 7519e3c) | 2026-12-26 02:21 | the table column of the device table |
 | `signoff run signoff/opamp_cd.toml -v` (M9 at four segments) | 2026-12-26 02:33 to 02:35 | SIGNOFF OPEN, every row met on the schematic, the four faults caught, offset sigma 0.947 mV |
 | `python3 tests/opamp/hand_calc.py opamp_cd` | 2026-12-26 02:37 | the table of section Hand calculation |

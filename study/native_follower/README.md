@@ -124,7 +124,7 @@ Follower gain gm / (gm + gmbs + gds + gds of the M10 copy) over the seven corner
 
 - An nfet_01v8_lvt follower still can't hold OUT at VDD/2 at 1.08 V on the lower currents. At ss_cold the body-on-OUT device leaves M5 -70 mV at M9's size and -12 mV at four times the width, where M5 needs 110 mV. ss_hot and sf_cold are short as well, and at tt only the wide device clears M5's vdsat.
 - M9 as drawn keeps at least 0.548 V across M5 (ss_cold, vdsat 0.110 V) and at least 0.351 V across M6 (ss_hot, vdsat 0.097 V) at every corner.
-- VGS9 is negative at all seven corners, from -0.008 V at ss_cold to -0.294 V at ff_hot. M6's margin is smallest at ss_hot (0.254 V above vdsat) and ff_hot (0.263 V). With I9 held by M10, that margin is about how far OUT can fall below vcm before M6 leaves saturation at those corners. Four segments in place of the first table's ten raise VGS9 by 32 to 57 mV, which opamp_cd takes for M6's drain at ff_hot and 1.08 V.
+- VGS9 is negative at all seven corners, from -0.008 V at ss_cold to -0.294 V at ff_hot. M6's margin is smallest at ss_hot (0.254 V above vdsat) and ff_hot (0.263 V). With I9 held by M10, that margin is about how far OUT can fall below vcm before M6 leaves saturation at those corners. Four segments in place of the first table's ten raise VGS9 by 32 to 58 mV, which opamp_cd takes for M6's drain at ff_hot and 1.08 V.
 - The native follower passes 0.82 to 0.88 of the signal, so 1.1 to 1.7 dB comes off the op amp's DC gain, against about 0.2 dB for the body-on-OUT device. At M9's short length gds is as large as gmbs (32.8 and 28.1 uS against a gm of 370 uS at tt), so half of that loss comes from the drain.
 - nvt3_long and nvt5 leave M5 less than M9 does (at least 0.312 V and 0.184 V, both at ss_cold), and their gain (0.815 to 0.845) lies inside or below M9's range, so neither is better.
 
