@@ -41,7 +41,7 @@ MIRROR = "mirror_plvt_w2000_l1000_nf1_r2_4_2x3"
 BIAS_MIRROR = "mirror_nlvt_w4000_l3000_nf1_r2_4_20_2x13"
 PTAT_PAIR = "sourcepair_nlvt_w8000_l4000_nf1_r1_8_3x3"
 # Blocks have match files too; make check-matching runs the check on them
-BLOCKS = {"opamp", "opamp_bias"}
+BLOCKS = {"opamp", "opamp_bias", "opamp_cd"}
 
 # Blocks: the cell placed in a top cell, with block labels on the cell's own port labels
 BLOCK_LABELS = {"DA": "N1", "DB": "N2", "GA": "INN", "GB": "INP", "S": "TAIL", "VSS": "VSS"}
@@ -683,6 +683,11 @@ OPAMP_GROUPS = {
     "ctat_mirror": ("p", "VDD", {"XB/XMB7": ("VDD", 2), "XB/XMB12": ("VDD", 6)}),
     "ctat_loop_mirror": ("n", "VSS", {"XB/XMB8": ("VSS", 2), "XB/XMB9": ("VSS", 4)}),
 }
+OPAMP_CD_GROUPS = dict(
+    OPAMP_GROUPS,
+    input_pair=("n", "VSS", {"XM1": ("TAIL", 12), "XM2": ("TAIL", 12)}),
+    bias_mirror=("n", "VSS", {"XM8": ("VSS", 4), "XM7": ("VSS", 12), "XM6": ("VSS", 12), "XM10": ("VSS", 24)}),
+)
 
 
 class SchematicReader(unittest.TestCase):
@@ -737,20 +742,21 @@ class SchematicReader(unittest.TestCase):
         self.assertAlmostEqual(schematic.leaves["XB/XM_4"].values["ad"], 0.855)
         self.assertAlmostEqual(schematic.leaves["XB/XM_4"].values["pd"], 6.57)
 
-    # The op amp has no layout yet, so only its schematic is read. Every group is resolved as
-    # the check resolves it, and the first group of the generator keeps two sources.
+    # Only the schematics are read here. Every group is resolved as the check resolves it, and
+    # the first group of the generator keeps two sources.
     def test_opamp_schematic_is_read(self):
-        schematic = matching.Schematic([SCHEMATIC / "opamp.spice", SCHEMATIC / "opamp_bias.spice"], "opamp")
-        found = {name: matching.group_instances(schematic, name, devices)
-                 for name, devices in matching.read_match(SCHEMATIC / "opamp.match")}
-        self.assertEqual(set(found), set(OPAMP_GROUPS))
-        for name, (kind, rail, devices) in OPAMP_GROUPS.items():
-            with self.subTest(name):
-                instances, found_rail, found_kind = found[name]
-                self.assertEqual((found_kind, found_rail), (kind, rail))
-                self.assertEqual({instance.name: (instance.source, instance.segments, instance.m)
-                                  for instance in instances},
-                                 {device: (source, count, count) for device, (source, count) in devices.items()})
+        for cell, groups in [("opamp", OPAMP_GROUPS), ("opamp_cd", OPAMP_CD_GROUPS)]:
+            schematic = matching.Schematic([SCHEMATIC / f"{cell}.spice", SCHEMATIC / "opamp_bias.spice"], cell)
+            found = {name: matching.group_instances(schematic, name, devices)
+                     for name, devices in matching.read_match(SCHEMATIC / f"{cell}.match")}
+            self.assertEqual(set(found), set(groups))
+            for name, (kind, rail, devices) in groups.items():
+                with self.subTest(cell=cell, group=name):
+                    instances, found_rail, found_kind = found[name]
+                    self.assertEqual((found_kind, found_rail), (kind, rail))
+                    self.assertEqual({instance.name: (instance.source, instance.segments, instance.m)
+                                      for instance in instances},
+                                     {device: (source, count, count) for device, (source, count) in devices.items()})
 
     def test_group_of_mixed_devices_fails(self):
         schematic = matching.Schematic([SCHEMATIC / "opamp.spice", SCHEMATIC / "opamp_bias.spice"], "opamp")
