@@ -144,7 +144,9 @@ class Native(Checked):
 
     def test_project_opamp_cd_passes(self):
         line = self.assertPasses("opamp_cd", OPAMP_CD, OPAMP_BIAS)
-        self.assertRegex(line, r", 10 sky130_fd_pr__nfet_03v3_nvt, least L 0.5 um \(XM9_1 in opamp_cd")
+        follower = sum(1 for text in OPAMP_CD.read_text().splitlines() if text.startswith("XM9_"))
+        self.assertGreater(follower, 0)
+        self.assertIn(f", {follower} sky130_fd_pr__nfet_03v3_nvt, least L 0.5 um (XM9_1 in opamp_cd", line)
 
 
 # PARAMETERS
