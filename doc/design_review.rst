@@ -428,7 +428,8 @@ its row and listed under Runs in "dactyl-lattice".
        start-up error.
      - high
      - Cc and Rz return to M9's gate with Rz above 1/gm5, so that the zero
-       lies in the left half plane near the follower's pole. Three attempts
+       lies in the left half plane and its lead makes up for the follower's
+       pole. Three attempts
        kept Cc on OUT (recorded in "Op amp with the common-drain output",
        section Compensation).
      - the phase_margin row of signoff/opamp_cd.toml at every corner, and its

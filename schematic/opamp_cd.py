@@ -42,8 +42,8 @@ DEVICES = {
 # COMPENSATION
 # Rz and Cc run from the first-stage output to M9's gate, so that the follower stays outside the
 # Miller loop. Returned to OUT, the loop takes in the follower's own pole with the 2 pF load, and
-# its gain rises above 0 dB again at 25 to 35 MHz (doc/opamp_cd.md). Rz puts the zero in the left
-# half plane near the follower's pole.
+# its gain rises above 0 dB again at 25 to 35 MHz (doc/opamp_cd.md). Rz, above 1/gm5, puts the
+# zero in the left half plane, where its lead makes up for the follower's pole.
 CC_PLATE_UM = 13.5
 CC_PLATES = 4
 RZ_STRIP_UM = 10

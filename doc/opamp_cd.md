@@ -61,10 +61,11 @@ M6 at 4, M7 at 5, M8 at 2, M9 at 10 and M10 at 12 segments, 1.2 pF and 8 kohm):
   M9's gate moves the second pole down to about 12 MHz. At W/L 16 and 9 uA M5 holds N2 low
   enough that M4 keeps its VDS at fs_hot (63.75 dB). At 4 x (8/1) the gain fell to 57.3 dB there.
 - M9 keeps the kit's 4/0.5 bin, one of the few that its model holds (finding 19), at 4 segments
-  instead of 10. The higher current density lifts VGS9 by about 40 mV, and with it M6's VDS
+  instead of 10. The higher current density lifts VGS9 by 32 to 58 mV, and with it M6's VDS
   (OUT + VGS9). At ff_hot and 1.08 V the gain went from 60.02 dB with 10 segments to 63.09 dB.
 - Cc of 1.49 pF and Rz of 21.8 kohm put the Rz zero in the left half plane at about 8.5 MHz
-  (1/gm5 is 9.8 kohm at tt), near the follower's output pole of about 28 MHz.
+  (1/gm5 is 9.8 kohm at tt), where its lead makes up for the follower's output pole (25 MHz by
+  hand at tt) and the Miller-split pole at N3 (40 MHz).
 
 ## Compensation
 
@@ -87,8 +88,8 @@ rows and on the largest loop gain beyond twice the UGF.
 | 2 | 108 variants: Cc 1.2 to 2.4 pF, M10 at 24 or 32, I2 of 3 or 6 uA, 0 to 200 fF more on N3, Rz of none, one or two 3.05 um strips | one variant reached 55 deg with 5 MHz and no second crossing: 55.13 deg and 6.18 MHz, with an ideal 100 fF on N3, its loop gain back within 1.24 dB of 0 dB at ff_cold and 54.1 uA |
 | 3 | 60 variants with M5 at 8/1, 4/1, 8/2 or 8/0.5 (less gate on N2), I2 of 3 to 12 uA, Rz of 3 to 16 um | 56.8 deg and 9.93 MHz, its loop gain back within 0.43 dB of 0 dB at ff_cold and 61.5 uA |
 
-Returned to M9's gate instead, the follower is outside the Miller loop and adds one pole, which
-Rz's zero cancels once Rz is above 1/gm5. The finding 18 probe had Rz at 8 kohm, under 1/gm5,
+Returned to M9's gate instead, the follower is outside the Miller loop and adds one pole, whose
+lag Rz's zero makes up for once Rz is above 1/gm5 and the zero lies in the left half plane. The finding 18 probe had Rz at 8 kohm, under 1/gm5,
 which put the zero in the right half plane. 300 variants of M5, I2, Cc and Rz were swept that
 way (same date, 02:10 to 02:17) and the table above is the one with the most margin on every row
 together. Its loop gain falls steadily past the UGF at every corner, at most -4.2 dB at twice
