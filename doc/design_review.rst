@@ -458,4 +458,4 @@ its row and listed under Runs in "dactyl-lattice".
        in ``make test-sizing`` in CI), which fails on an unlisted miss or a
        listed cell that matches
      - covered. 22 cells are listed as ``tests:sizing:`` rows in
-       signoff/pending. Passed in the CI run at commit c6f084f.
+       signoff/pending. Passed in the CI run at commit 09acab6.

@@ -422,7 +422,7 @@ caught, and its layout rows stand in `signoff/pending`.
 | `signoff run signoff/opamp.toml -v` with the start-up supply rows and bias_long_brownout | 2026-12-26 02:06 to 02:20 | SIGNOFF FAIL only because the two start-up faults' pending rows then covered nothing (those rows are gone); every row met on the extracted blocks; startup_removed caught by startup_slow_ramp_supply (83.73 % at ss_cold) and startup_removed_brownout by bias_long_brownout (84.31 % at ss_cold) |
 | `study/native_follower/run.sh /tmp/runs/native_follower_cd4` | 2026-12-26 02:42 | see its notes |
 | `python3 study/opamp_bias/run.py --dips` | 2026-12-26 01:57 | the three dips of `doc/opamp_bias.md` |
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit c6f084f) | 2026-12-25 23:24 to 23:50 | passed in 25 min 43 s; `SIGNOFF PASS primitives: 6 passed; not applicable: lock, rebuilt, goals` (37 cells) and `SIGNOFF OPEN opamp (not signed off): 5 passed; open: faults; not applicable: lock, rebuilt, goals`, spec 685 s and faults 392 s, the two faults that are not caught listed; cargo test (56 unit tests, 46 block tests and the other suites), make check-matching and make test all passed |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 09acab6) | 2026-12-26 02:43 to 03:12 | passed in 28 min 45 s; `SIGNOFF PASS primitives: 6 passed; not applicable: lock, rebuilt, goals` (44 cells), `SIGNOFF PASS opamp: 6 passed; not applicable: lock, rebuilt, goals` (spec 703 s, faults 413 s) and `SIGNOFF OPEN opamp_cd (not signed off): 5 passed; open: spec; not applicable: lock, rebuilt, goals` (spec 143 s, faults 15 s), open only on the layout rows listed in `signoff/pending`; cargo test, make check-matching and make test all passed |
 | `signoff run signoff/opamp.toml -v`, M1 and M2 at 16 x 5/1.2, Rz at two 9 um strips, the ac bench on the follower's loop | 2026-12-25 22:45 to 22:54 | SIGNOFF OPEN; every row met on the extracted blocks, at least 63.23 dB, 7.57 MHz and 60.83 deg; segment_off_centroid, cc_halved, input_pair_lmin and startup_removed_ramp caught; the figures of `doc/opamp.md` |
 | `python3 study/opamp/run.py`, with `--extracted` on that run's netlist, and `python3 study/opamp/step.py` | 2026-12-25 22:52 to 23:14 | the schematic's and the extracted block's tables of `doc/opamp.md`, and its step table |
 | `python3 study/ring_lengths/run.py --name ring_lengths_blocks` | 2026-12-25 19:51 | 21 of 21 ring lengths clean |

@@ -457,7 +457,8 @@ on either block. LVS matched 224 devices and 5 ports of the op amp and 94 device
 the generator (dummies dropped). The RC extraction holds 2,257 fF and 30,012 resistors of wiring
 in the op amp and 1,410.5 fF in the generator. The open items of that run were the faults
 startup_removed and startup_removed_brownout. Both are caught since the supply rows and the
-generator's long brown-out were added (section Faults). `make check-matching` passes the
+generator's long brown-out were added (section Faults), and `.ci/run` at 09acab6 ends `SIGNOFF
+PASS opamp`. `make check-matching` passes the
 matching check on both blocks, all seven groups of the op amp, the generator's four among them, with their centroids coincident (largest
 distance 0.000 nm).
 
@@ -507,10 +508,12 @@ with every node saved, and cut the start-up bench at fs_hot from 89 to 21 s.
 |---|---|---|---|
 | main 2111f73, the 1 GH loop | 596 s | 238 s | 20 min 8 s |
 | commit c6f084f, the follower's loop | 685 s | 392 s | 25 min 43 s |
+| commit 09acab6, the start-up supply rows, the long brown-out, and opamp_cd on the schematic | 703 s | 413 s | 28 min 45 s |
 
-The faults grew most, because cc_halved and input_pair_lmin both run the ac bench at the seven
-corners. The whole run keeps 14 of its 40 minutes, where the plan budgets 13 for opamp_cd and 5
-for the mux.
+The faults grew most with the follower's loop, because cc_halved and input_pair_lmin both run
+the ac bench at the seven corners. In the run of 09acab6, `signoff/opamp_cd.toml` took 143 s of
+spec and 15 s of faults on the schematic, so the whole run keeps 11 of its 40 minutes for
+opamp_cd's layout and the mux.
 
 The start-up supply rows and the generator's long brown-out add to this. In one-off runs of
 signoff's decks at ss_cold on one core (2026-12-26 01:58 to 02:06, on a loaded machine, so to
@@ -519,7 +522,7 @@ long brown-out took 12 to 13 s, against 5 s for the 100 us brown-out. The fault 
 runs the slow ramp with its operating point, and startup_removed_brownout the long brown-out in
 place of the 100 us one. Together that is about 5 minutes of one core over the seven corners, or
 some 2.5 minutes of a run on 2 cores. The sign-off run on 3 cores took 13 min 56 s (spec 518 s,
-faults 316 s). `.ci/run` on 2 cores was not run with the new rows.
+faults 316 s), and `.ci/run` on 2 cores at 09acab6 took 703 s and 413 s for them.
 
 ## Saturation
 
@@ -727,6 +730,7 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
 | `python3 study/opamp/run.py --workers 3 --run /tmp/su23/opamp_study` | 2026-12-26 02:21 to 02:23 | the schematic column of the supply rows under Margins; every other figure as in the run of 22:52 to 22:54 |
 | one-off runs of the slow-ramp and brown-out benches on the schematic, without the wiring estimate, and on a copy with `tests/faults/startup_removed.patch` applied | 2026-12-26 01:30 to 01:31 | without the branch 83.80, 91.31 and 81.90 % after the ramp at ss_cold, ff_cold and sf_cold, at most 0.010 % after the brown-out; with it at most 0.0114 % |
 | one-off timings of signoff's slow-ramp, brown-out and generator brown-out decks at ss_cold, one core | 2026-12-26 01:58 to 02:06 | the costs under What each bench costs |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 09acab6) | 2026-12-26 02:43 to 03:12 | passed in 28 min 45 s; `SIGNOFF PASS opamp` with every fault caught, spec 703 s and faults 413 s |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit c6f084f) | 2026-12-25 23:24 to 23:50 | passed in 25 min 43 s; `SIGNOFF PASS primitives` (37 cells) and `SIGNOFF OPEN opamp`, spec 685 s and faults 392 s, the two open faults listed |
 | `signoff run signoff/opamp.toml -v`, M1 and M2 at 16 x 5/1.2, Rz at two 9 um strips, the ac bench on the follower's loop | 2026-12-25 22:45 to 22:54 | SIGNOFF OPEN; drc, lvs, pex, lef and lock passed on both blocks; every spec row met (the tables under Phase margin of the follower's loop, Layout and Margins); segment_off_centroid, cc_halved (31.21 deg at fs_hot), input_pair_lmin (53.33 dB at sf_cold) and startup_removed_ramp (84.73 % at ss_cold) caught, startup_removed and startup_removed_brownout not caught and listed |
 | `python3 study/opamp/run.py --workers 3` | 2026-12-25 22:52 to 22:54 | the corner, margin, supply, saturation, crossing and offset tables of the schematic |
