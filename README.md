@@ -418,6 +418,7 @@ caught, and its layout rows stand in `signoff/pending`.
 |---|---|---|
 | `signoff run signoff/opamp_cd.toml -v` | 2026-12-26 02:33 to 02:35 | SIGNOFF OPEN; every row held on the schematic, the layout rows listed; cc_halved, input_pair_lmin, cc_to_out and startup_removed caught; the figures of `doc/opamp_cd.md` |
 | `python3 study/opamp/run.py --block opamp_cd` and `python3 tests/opamp/hand_calc.py opamp_cd` | 2026-12-26 02:31 to 02:37 | the tables of `doc/opamp_cd.md` |
+| `python3 study/opamp/run.py --workers 3`, after it took `--block` | 2026-12-26 03:17 | the schematic tables of `doc/opamp.md` to every printed digit (63.37 dB, 7.94 MHz, 63.42 deg, 50.63 uA, offset sigma 1.124 mV) |
 | `signoff run signoff/primitives.toml` with opamp_cd's cells and the two native cells | 2026-12-26 02:33 to 02:34 | SIGNOFF PASS, 44 cells |
 | `signoff run signoff/opamp.toml -v` with the start-up supply rows and bias_long_brownout | 2026-12-26 02:06 to 02:20 | SIGNOFF FAIL only because the two start-up faults' pending rows then covered nothing (those rows are gone); every row met on the extracted blocks; startup_removed caught by startup_slow_ramp_supply (83.73 % at ss_cold) and startup_removed_brownout by bias_long_brownout (84.31 % at ss_cold) |
 | `study/native_follower/run.sh /tmp/runs/native_follower_cd4` | 2026-12-26 02:42 | see its notes |
@@ -425,9 +426,9 @@ caught, and its layout rows stand in `signoff/pending`.
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (commit 09acab6) | 2026-12-26 02:43 to 03:12 | passed in 28 min 45 s; `SIGNOFF PASS primitives: 6 passed; not applicable: lock, rebuilt, goals` (44 cells), `SIGNOFF PASS opamp: 6 passed; not applicable: lock, rebuilt, goals` (spec 703 s, faults 413 s) and `SIGNOFF OPEN opamp_cd (not signed off): 5 passed; open: spec; not applicable: lock, rebuilt, goals` (spec 143 s, faults 15 s), open only on the layout rows listed in `signoff/pending`; cargo test, make check-matching and make test all passed |
 | `signoff run signoff/opamp.toml -v`, M1 and M2 at 16 x 5/1.2, Rz at two 9 um strips, the ac bench on the follower's loop | 2026-12-25 22:45 to 22:54 | SIGNOFF OPEN; every row met on the extracted blocks, at least 63.23 dB, 7.57 MHz and 60.83 deg; segment_off_centroid, cc_halved, input_pair_lmin and startup_removed_ramp caught; the figures of `doc/opamp.md` |
 | `python3 study/opamp/run.py`, with `--extracted` on that run's netlist, and `python3 study/opamp/step.py` | 2026-12-25 22:52 to 23:14 | the schematic's and the extracted block's tables of `doc/opamp.md`, and its step table |
-| `python3 study/ring_lengths/run.py --name ring_lengths_blocks` | 2026-12-25 19:51 | 21 of 21 ring lengths clean |
-| `study/benchmark/run.py`, pinned to 2 cores | 2026-12-25 19:52 | the table under Benchmark |
-| `python3 study/opamp_bias/run.py --run /tmp/oa/bias_study2`, the generator's segments written one by one with their drawn junctions | 2026-12-25 17:27 | the tables of `doc/opamp_bias.md`: IBIAS 0.884 to 1.242 times tt over the corners and crossings, phase margin of the CTAT loop 68.3 deg or more, mismatch sigma 3.6 % at tt |
+| `python3 study/ring_lengths/run.py --name ring_lengths_s23`, with the native device in the compiler | 2026-12-26 03:15 | 21 of 21 ring lengths clean |
+| `study/benchmark/run.py`, pinned to 2 cores | 2026-12-26 03:17 | the table under Benchmark |
+| `python3 study/opamp_bias/run.py --run /tmp/cd/runs/bias_study`, after the dips were added to it | 2026-12-26 03:16 | the same tables as `doc/opamp_bias.md` gives: IBIAS 0.885 to 1.251 times tt over the corners and crossings, phase margin of the CTAT loop 69.9 deg or more, mismatch sigma 3.57 % at tt |
 | `python3 study/ring_lengths/run.py --lattice /tmp/oa/lattice_before --name ring_lengths_before`, with `lattice` built at commit 9cfdde9 and copied aside | 2026-12-25 16:21 | 19 of 21 ring lengths clean (table under Ring lengths) |
 | `python3 study/ring_lengths/run.py --name ring_lengths_after`, with the mended compiler | 2026-12-25 16:27 | 21 of 21 ring lengths clean |
 | `python3 tests/opamp_bias/hand_calc.py` | 2026-12-25 15:15 | IBIAS 3.055 uA by hand against 3.024 uA simulated at tt; worst part 5.1 % (CTAT) |
@@ -472,23 +473,22 @@ segments (an `idpair` core inside its dummy ring), best of three runs each. It i
 
 | segments | `lattice build` (s) | ratio to the size before | matching check (s) | ratio to the size before |
 |---|---|---|---|---|
-| 16 | 0.004 | | 0.21 | |
-| 64 | 0.005 | 1.25 | 0.22 | 1.05 |
-| 256 | 0.008 | 1.72 | 0.30 | 1.35 |
-| 576 | 0.013 | 1.69 | 0.44 | 1.48 |
-| 1024 | 0.021 | 1.62 | 0.65 | 1.47 |
-| 2304 | 0.043 | 2.02 | 1.29 | 1.99 |
-| 4096 | 0.081 | 1.88 | 2.65 | 2.06 |
+| 16 | 0.003 | | 0.21 | |
+| 64 | 0.004 | 1.43 | 0.22 | 1.05 |
+| 256 | 0.008 | 1.93 | 0.31 | 1.37 |
+| 576 | 0.020 | 2.48 | 0.49 | 1.59 |
+| 1024 | 0.022 | 1.13 | 0.66 | 1.36 |
+| 2304 | 0.046 | 2.07 | 1.35 | 2.05 |
+| 4096 | 0.077 | 1.70 | 2.22 | 1.65 |
 
-That run was made on 2026-12-25 at 19:52 (`taskset -c 2,3 python3 study/benchmark/run.py
-/tmp/oa/bench3`), pinned to 2 of the machine's 8 cores while CI ran on two others, and each
+That run was made on 2026-12-26 at 03:17 (`taskset -c 4,5 python3 study/benchmark/run.py
+/tmp/cd/bench`), pinned to 2 of the machine's 8 cores while other runs used the rest, and each
 command is single-threaded. From 576 segments up the groups need tap rows (3 at 576, 10 at
 4096). The segment count grows 2.25, 1.78, 2.25 and 1.78 times between the sizes, and the build
-1.69, 1.62, 2.02 and 1.88 times, so it grows about linearly with the segments. The check grows
-between 1.5 and 2.1 times. It now connects via2, met3, via3 and met4 as well, and took 2.65 s at
-4096 segments where the run at 17:19, before that, took 2.05 s. Below 256 segments the fixed
-start of each command dominates. The absolute times vary by about 1.6 times between runs on
-this machine. The arrays were not run through DRC or sign-off.
+2.48, 1.13, 2.07 and 1.70 times, so it grows about linearly with the segments. The check grows
+between 1.4 and 2.1 times. Below 256 segments the fixed start of each command dominates. The
+absolute times vary by about 1.6 times between runs on this machine. The arrays were not run
+through DRC or sign-off.
 
 ## Open items
 
