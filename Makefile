@@ -56,6 +56,7 @@ test-bias:
 test-opamp: blocks
 	$(PYTHON) tests/opamp/test_hand_calc.py
 	$(PYTHON) tests/opamp/test_study.py
+	$(PYTHON) tests/opamp/test_cd_benches.py
 	$(PYTHON) tests/opamp/test_wiring.py
 	$(PYTHON) tests/opamp/test_extracted.py
 	$(PYTHON) tests/opamp/test_ac_bench.py

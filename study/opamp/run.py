@@ -55,13 +55,17 @@ BLOCKS = {
                  "BENCHES": ROOT / "benches/opamp_cd", "CONFIG": ROOT / "signoff/opamp_cd.toml",
                  "DEVICES": DEVICES + ["M9", "M10"]},
 }
-BENCH_WIRING = "\n* WIRING\n* The extracted cells' and the block route's, until opamp_cd is laid out\n" \
-               ".include $ROOT/benches/opamp_cd/wiring.sp\n"
+_spec = importlib.util.spec_from_file_location("opamp_cd_benches", ROOT / "benches/opamp_cd/write.py")
+cd_benches = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cd_benches)
+BENCH_WIRING = cd_benches.WIRING
 
 
 def use(block):
     """Points the study at one block's schematic, benches and rows."""
     globals().update(BLOCKS[block])
+
+
 BENCH_FIGURES = {
     "ac": ["gain_db", "ugf_mhz", "pm_deg", "lc_gain_db", "lc_ugf_mhz", "lc_pm_deg"],
     "dc": ["idd_ua", "out_v"],

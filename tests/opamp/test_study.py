@@ -340,6 +340,66 @@ class Bench(unittest.TestCase):
             study.BENCHES = original
 
 
+# OPAMP_CD
+
+class Block(unittest.TestCase):
+    def setUp(self):
+        study.use("opamp_cd")
+        self.addCleanup(study.use, "opamp")
+
+    def test_benches_keep_their_own_wiring(self):
+        text = study.bench("ac")
+        self.assertEqual(text.count("wiring.sp"), 1)
+        self.assertIn(f"Cload out 0 {{cload}}\n\n* WIRING\n", text)
+        self.assertIn(f".include {study.ROOT}/benches/opamp_cd/wiring.sp\n", text)
+        self.assertIn("X1 vdd 0 inp inn out opamp_cd\n", text)
+        self.assertNotIn("$ROOT", text)
+
+    def test_wiring_left_out(self):
+        for name in study.BENCH_FIGURES:
+            with self.subTest(name):
+                self.assertNotIn("wiring.sp", study.bench(name, wiring=False))
+                self.assertEqual(study.bench(name).count("wiring.sp"), 1)
+
+    def test_bench_without_its_wiring_fails(self):
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        (folder / "ac.sp").write_text("* ac\nX1 vdd 0 inp inn out opamp_cd\nCload out 0 {cload}\n.end\n")
+        original = study.BENCHES
+        study.BENCHES = folder
+        try:
+            with self.assertRaisesRegex(study.Failure, "no single wiring include after the load"):
+                study.bench("ac")
+        finally:
+            study.BENCHES = original
+
+    def test_rows_of_its_own_limits(self):
+        table = study.rows()
+        self.assertEqual(table["startup_slow_ramp_supply"], ("slow_ramp.idd_error_pct", None, 5))
+        self.assertEqual(table["dc_gain"], ("ac.gain_db", 60, None))
+        self.assertNotIn("bias_current", table)
+
+    def test_follower_devices_are_required(self):
+        counts = dict(COUNTS, M9=4, M10=24)
+        line = "device {} {} 0.5 0.07 1.8E-07 4.5E-06 4.6E-08\n"
+        text = "".join(line.format(name, counts[name]) for name in study.DEVICES)
+        self.assertAlmostEqual(study.devices(text)["M10"]["id"], 24 * 1.8e-7, delta=1e-18)
+        with self.assertRaisesRegex(study.Failure, "not M1 to M10"):
+            study.devices(text.replace(line.format("M9", 4), ""))
+
+    def test_op_deck_reads_the_native_follower(self):
+        deck = study.op_deck()
+        self.assertIn("@m.x1.xm9_1.msky130_fd_pr__nfet_03v3_nvt[vds]", deck)
+        self.assertIn("echo device M10 24 ", deck)
+
+    def test_headroom_reads_vgs9_from_m6(self):
+        def device(vds, vdsat, amps):
+            return {"vds": vds, "vdsat": vdsat, "id": amps, "gm": 0.0, "gds": 0.0}
+        found = {"M5": device(0.7, 0.14, 9e-6), "M6": device(0.35, 0.1, 9e-6), "M10": device(0.6, 0.07, 18e-6)}
+        results = {"ff_hot": {"plain": {"devices": found, "dc.out_v": 0.657}}}
+        lines = study.headroom([{"name": "ff_hot"}], results)
+        self.assertIn("| ff_hot | 0.657 | -307 | 700 / 140 | 350 / 100 | 600 / 70 | 9.00 | 18.00 |", lines)
+
+
 class Extracted(unittest.TestCase):
     def test_missing_netlist_fails(self):
         folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
