@@ -435,7 +435,9 @@ its row and listed under Runs in "dactyl-lattice".
      - the phase_margin row of signoff/opamp_cd.toml at every corner, and its
        fault cc_to_out, which returns Cc to OUT and must fail that row
      - built on the schematic. 64.24 deg at fs_hot, cc_to_out caught at
-       -100.71 deg.
+       -100.71 deg. A loop that crosses 0 dB again after a healthy first
+       crossing still passes the bench (tests:ac_bench.second_crossing,
+       listed).
    * - N1
      - The pfet_01v8_lvt pair coefficient is about 15 mV·um, not 12, so the
        first cut's offset sigma is 1.43 to 1.52 mV (gm3/gm1 about 0.5).

@@ -117,6 +117,33 @@ class Toy(Folder):
                 study.figures(text, NAMES)
 
 
+
+# A LOOP THAT CROSSES 0 DB TWICE
+# The bench reads the phase margin at the loop gain's first fall through 0 dB only. A loop whose
+# gain rises above 0 dB again past the UGF passes the row although it rings (finding P1 of the
+# review table), and stays a listed miss (tests:ac_bench.second_crossing in signoff/pending).
+RESONANT = CASES / "resonant_loop.spice"
+
+
+def resonant_by_hand(frequency):
+    """The resonant toy's loop gain: the dominant pole, then the series RLC into Cres."""
+    s = 2j * math.pi * frequency
+    dominant = 1000 / (1 + s * 1e6 * 30e-12)
+    return dominant / (1 + s * 159 * 1e-12 + s * s * 10.13e-6 * 1e-12)
+
+
+class SecondCrossing(Folder):
+    def test_toy_rises_above_0_db_again(self):
+        self.assertGreater(abs(resonant_by_hand(50e6)), 2.0)
+        self.assertLess(abs(resonant_by_hand(12e6)), 1.0)
+        found = study.figures(self.toy(study.bench("ac", wiring=False), RESONANT.read_text()), NAMES)
+        self.assertLess(found["ugf_mhz"], 12.0)
+
+    @unittest.expectedFailure
+    def test_phase_margin_row_fails_a_second_crossing(self):
+        found = study.figures(self.toy(study.bench("ac", wiring=False), RESONANT.read_text()), NAMES)
+        self.assertLess(found["pm_deg"], 55.0)
+
 class Patched(Folder):
     def test_patches_say_they_are_test_bugs(self):
         for name in ("injection_at_mid.patch", "probe_reversed.patch"):

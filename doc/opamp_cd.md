@@ -92,8 +92,10 @@ Returned to M9's gate instead, the follower is outside the Miller loop and adds 
 lag Rz's zero makes up for once Rz is above 1/gm5 and the zero lies in the left half plane. The finding 18 probe had Rz at 8 kohm, under 1/gm5,
 which put the zero in the right half plane. 300 variants of M5, I2, Cc and Rz were swept that
 way (same date, 02:10 to 02:17) and the table above is the one with the most margin on every row
-together. Its loop gain falls steadily past the UGF at every corner, at most -4.2 dB at twice
-the UGF. The fault cc_to_out of `signoff/opamp_cd.toml` returns Cc to OUT, and the phase margin
+together. Its loop gain falls steadily past the UGF at every corner and crossing, at most
+-4.59 dB (ss_cold) anywhere beyond twice the UGF in a one-off run of the ac bench with that
+measure added (2026-12-26 03:20). The bench itself reads the phase margin at the first crossing
+only, which a loop with a later one passes (a listed miss, tests:ac_bench.second_crossing). The fault cc_to_out of `signoff/opamp_cd.toml` returns Cc to OUT, and the phase margin
 row must catch it.
 
 ## Rows on the schematic
