@@ -310,6 +310,19 @@ def added_lines(before, after):
     return [line for line in new if line not in old], [line for line in old if line not in new]
 
 
+def assertBenchRefused(case, text, message):
+    """study.bench() on an ac deck of `text` in a folder of its own must fail with `message`."""
+    folder = Path(case.enterContext(tempfile.TemporaryDirectory()))
+    (folder / "ac.sp").write_text(text)
+    original = study.BENCHES
+    study.BENCHES = folder
+    try:
+        with case.assertRaisesRegex(study.Failure, message):
+            study.bench("ac")
+    finally:
+        study.BENCHES = original
+
+
 class Bench(unittest.TestCase):
     def test_wiring_after_the_load(self):
         text = study.bench("ac")
@@ -329,15 +342,7 @@ class Bench(unittest.TestCase):
             self.assertNotIn("wiring.sp", (study.BENCHES / f"{name}.sp").read_text())
 
     def test_bench_without_the_load_fails(self):
-        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
-        (folder / "ac.sp").write_text("* ac\nX1 vdd 0 inp inn out opamp\n.end\n")
-        original = study.BENCHES
-        study.BENCHES = folder
-        try:
-            with self.assertRaisesRegex(study.Failure, "no single 'Cload out 0 {cload}' line"):
-                study.bench("ac")
-        finally:
-            study.BENCHES = original
+        assertBenchRefused(self, "* ac\nX1 vdd 0 inp inn out opamp\n.end\n", "no single 'Cload out 0 {cload}' line")
 
 
 # OPAMP_CD
@@ -362,15 +367,8 @@ class Block(unittest.TestCase):
                 self.assertEqual(study.bench(name).count("wiring.sp"), 1)
 
     def test_bench_without_its_wiring_fails(self):
-        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
-        (folder / "ac.sp").write_text("* ac\nX1 vdd 0 inp inn out opamp_cd\nCload out 0 {cload}\n.end\n")
-        original = study.BENCHES
-        study.BENCHES = folder
-        try:
-            with self.assertRaisesRegex(study.Failure, "no single wiring include after the load"):
-                study.bench("ac")
-        finally:
-            study.BENCHES = original
+        assertBenchRefused(self, "* ac\nX1 vdd 0 inp inn out opamp_cd\nCload out 0 {cload}\n.end\n",
+                           "no single wiring include after the load")
 
     def test_rows_of_its_own_limits(self):
         table = study.rows()
