@@ -3,7 +3,7 @@ Design review
 
 We track the findings of "Design review of the plan" by its numbers, with the
 two points that its first review noted without counting them as N1 and N2.
-P1 is a finding of this project's own runs.
+P1 and P2 are findings of this project's own runs.
 The architecture was changed for every finding but 24, and no limit was
 eased. Status is covered where a test or run of this repository shows the fix
 in full. Extracted figures are from the op amp's sign-off run of 2026-12-25
@@ -438,6 +438,13 @@ its row and listed under Runs in "dactyl-lattice".
        -100.71 deg. A loop that crosses 0 dB again after a healthy first
        crossing still passes the bench (tests:ac_bench.second_crossing,
        listed).
+   * - P2
+     - Rows were stated with no source condition, yet 20 kohm in series with
+       INP fails the phase margin at fs_hot.
+     - medium
+     - The notes and README name the ideal source.
+     - runs listed under Runs in "Two-stage Miller op amp"
+     - documented
    * - N1
      - The pfet_01v8_lvt pair coefficient is about 15 mV·um, not 12, so the
        first cut's offset sigma is 1.43 to 1.52 mV (gm3/gm1 about 0.5).

@@ -362,7 +362,8 @@ unity-gain follower (OUT joined to INN through a probe, a voltage and then a cur
 the break, Tian's formula), and prints the 1 GH loop's figures beside them unjudged. dc and
 offset run in the 1 GH and 1 F unity-gain loop, startup ties OUT to INN after a 1 us ramp, and
 slow_ramp and brownout keep the same tie; offset runs 40 mismatch samples at tt and 1.08 V.
-After extraction every row is met at every corner, at least 63.23 dB, 7.57 MHz and 60.83 deg, at
+After extraction every row is met at every corner, with INP driven from an ideal source
+(`doc/opamp.md`, section Margins), at least 63.23 dB, 7.57 MHz and 60.83 deg, at
 most 50.66 uA and 6.29 mV of start-up error, offset sigma 1.169 mV, each within the budget's
 margins after extraction, and the block's width and height (at most 200 and 150 um) are rows
 of our own. Read on the follower's loop, the block signed off before had 51.40 deg at fs_hot,

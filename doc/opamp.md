@@ -274,6 +274,10 @@ used to read, printed beside it.
 | width | at most 200 um | | 199.91 um | 0.09 um | |
 | height | at most 150 um | | 144.88 um | 5.12 um | |
 
+Every row is held with INP driven from an ideal source, as the benches drive it. A resistance in
+series with INP lowers the follower's UGF and phase margin, and 20 kohm fails the phase-margin row
+at fs_hot.
+
 Every row keeps its budget after extraction. The phase margin at fs_hot has the least room over
 its budget, 2.83 deg, and the gain 1.23 dB. The extraction took 2.6 deg at fs_hot and 0.37 MHz at
 ss_hot against the estimate. fs_hot is the phase margin's corner with the kit's low MIM and
@@ -726,6 +730,7 @@ nfet_01v8, a missing file and a garbled line. `make test` also writes the netlis
 
 | run | when (UTC) | what it gave |
 |---|---|---|
+| one-off runs of the ac bench on `signoff extract`'s netlist of main 20bfa2f at fs_hot, with 1 milliohm, 2 kohm and 20 kohm in series with INP | 2026-12-26 14:15 to 14:16 | the sentence on INP's source under Margins; with 1 milliohm the figures of the sign-off run to every printed digit |
 | `signoff run signoff/opamp.toml -v` with the start-up supply rows and bias_long_brownout, pinned to 3 cores | 2026-12-26 02:06 to 02:20 | SIGNOFF FAIL only because the pending rows of startup_removed and startup_removed_brownout stand over faults that are now caught; every row met, every other row as in the run of 22:45 to 22:54; the table of Start-up supply rows |
 | `python3 study/opamp/run.py --workers 3 --run /tmp/su23/opamp_study` | 2026-12-26 02:21 to 02:23 | the schematic column of the supply rows under Margins; every other figure as in the run of 22:52 to 22:54 |
 | one-off runs of the slow-ramp and brown-out benches on the schematic, without the wiring estimate, and on a copy with `tests/faults/startup_removed.patch` applied | 2026-12-26 01:30 to 01:31 | without the branch 83.80, 91.31 and 81.90 % after the ramp at ss_cold, ff_cold and sf_cold, at most 0.010 % after the brown-out; with it at most 0.0114 % |

@@ -106,6 +106,7 @@ gallery cells at opamp_cd's sizes and a block route estimate, written by `study/
 --block opamp_cd`. It puts 133 fF on N1, 114 fF on N2, 178 fF on N3 and 76 fF on Z. signoff
 holds the schematic to every row with the same benches (items ROW/schematic) until the block
 is laid out.
+Every row is held with INP driven from an ideal source, as the benches drive it.
 
 | row | limit | worst on the schematic (corner) | margin | budget | without the wiring |
 |---|---|---|---|---|---|
